@@ -1,0 +1,18 @@
+BUILD := build
+RTL_SIM := $(BUILD)/rtl/lna_trim
+
+.PHONY: all rtl test clean
+
+all: rtl
+
+rtl: $(RTL_SIM)
+
+$(RTL_SIM): rtl/lna_trim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+test: rtl
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,32 @@
+lna function: enable, calibrate on transistors, then amplify a 5.2 GHz tone
+.include $ROOT/netlist/lna.sp
+.include $ROOT/netlist/lna_analog.sp
+.param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u
+.include $ROOT/benches/lna_fixture.sp
+
+* 100 ohm differential source, silent until DONE; -40 dBm available from 1.0 us, -22 dBm from 1.015 us
+.param freq=5.2g
+.param emf_small=8.944m
+.param emf_large=71.03m
+bsrcp srcp 0 v='(v(done) > 0.5*vddd ? 1 : 0) * (time > 1.0u ? 1 : 0) * (time < 1.015u ? emf_small : emf_large) * 0.5 * sin(6.283185307*freq*time)'
+bsrcn srcn 0 v='-(v(done) > 0.5*vddd ? 1 : 0) * (time > 1.0u ? 1 : 0) * (time < 1.015u ? emf_small : emf_large) * 0.5 * sin(6.283185307*freq*time)'
+rsp srcp inp 50
+rsn srcn inn 50
+
+.tran 0.5n 1.03u
+.save v(done) v(inp) v(inn) v(mixp) v(mixn)
+
+* quadrature components over 52 periods (10 ns), the tone settled for 5 ns
+.meas tran in_cos_small integ par('(v(inp)-v(inn))*cos(6.283185307*freq*time)') from=1.004u to=1.014u
+.meas tran in_sin_small integ par('(v(inp)-v(inn))*sin(6.283185307*freq*time)') from=1.004u to=1.014u
+.meas tran out_cos_small integ par('(v(mixp)-v(mixn))*cos(6.283185307*freq*time)') from=1.004u to=1.014u
+.meas tran out_sin_small integ par('(v(mixp)-v(mixn))*sin(6.283185307*freq*time)') from=1.004u to=1.014u
+.meas tran gain_db param='10*log10((out_cos_small^2+out_sin_small^2)/(in_cos_small^2+in_sin_small^2))'
+
+.meas tran in_cos_large integ par('(v(inp)-v(inn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
+.meas tran in_sin_large integ par('(v(inp)-v(inn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
+.meas tran out_cos_large integ par('(v(mixp)-v(mixn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
+.meas tran out_sin_large integ par('(v(mixp)-v(mixn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
+.meas tran gain_m22dbm_db param='10*log10((out_cos_large^2+out_sin_large^2)/(in_cos_large^2+in_sin_large^2))'
+.meas tran t_done when v(done)={0.5*vddd} rise=1
+.end

@@ -1,0 +1,86 @@
+"""Shared steps of the command benches: ngspice runs at signoff's corner, and the calibration on transistors."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+from measure.figures import read_values
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
+
+
+def run_folder():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def project_text(relative):
+    """A project netlist with $ROOT resolved; the trim logic is linked into the run folder, since ngspice lowers the case of sim_args."""
+    text = (ROOT / relative).read_text()
+    if "sim_args" in text:
+        link = run_folder() / "lna_trim_logic"
+        link.unlink(missing_ok=True)
+        link.symlink_to(ROOT / "build" / "rtl" / "lna_trim")
+        text = text.replace("$ROOT/build/rtl/lna_trim", "./lna_trim_logic")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def header():
+    header_file = os.environ.get("SIGNOFF_HEADER")
+    netlist_file = os.environ.get("SIGNOFF_NETLIST")
+    if not header_file or not netlist_file:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this bench through signoff")
+    return f'.include "{header_file}"\n.include "{netlist_file}"\n'
+
+
+def simulate(name, body):
+    """Run one deck in the run folder; any ngspice failure stops the bench with a non-zero exit."""
+    folder = run_folder()
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n{header()}{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failure = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", log)
+    if done.returncode != 0 or failure:
+        raise SystemExit(f"ngspice run {name} failed ({failure[0].strip() if failure else f'exit {done.returncode}'}); see {folder / name}.log")
+    return log
+
+
+def calibrate():
+    """The code that the trim logic finds on transistors at this corner and sample."""
+    body = "\n".join([
+        project_text("netlist/lna.sp"),
+        project_text("netlist/lna_analog.sp"),
+        ".param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u",
+        project_text("benches/lna_fixture.sp"),
+        "rsp inp 0 50",
+        "rsn inn 0 50",
+        ".tran 0.5n 1.05u",
+        ".save v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)",
+        ".meas tran done_level find v(done) at=1.0u",
+        *[f".meas tran bit{index} find v(xdut.t{index}) at=1.0u" for index in range(5)],
+    ])
+    values = read_values(simulate("calibration", body), ["done_level", *[f"bit{index}" for index in range(5)]])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    if values["done_level"] < 0.5 * vddd:
+        raise SystemExit("calibration did not finish: DONE is low at 1 us")
+    return sum((values[f"bit{index}"] > 0.5 * vddd) << index for index in range(5))
+
+
+def logic_levels(code, sel=(1, 0), half=1, vddd="{vddd}"):
+    """DC sources for the logic ports of lna_analog, each through 100 ohm as from the logic's buffers."""
+    levels = {f"T{index}": (code >> index) & 1 for index in range(5)} | {"HALF": half, "SEL1": sel[0], "SEL0": sel[1], "CRST": 0}
+    lines = []
+    for port in LOGIC_VECTOR:
+        lines.append(f"vlogic_{port.lower()} logic_{port.lower()}_src 0 {vddd if levels[port] else 0}")
+        lines.append(f"rlogic_{port.lower()} logic_{port.lower()}_src logic_{port.lower()} 100")
+    return "\n".join(lines)
+
+
+def analog_instance(inp="inp", inn="inn", outp="outp", outn="outn", vdd="vdd", vddd="vddd"):
+    ports = " ".join(f"logic_{port.lower()}" for port in LOGIC_VECTOR)
+    return f"xdut {vdd} {vddd} 0 {inp} {inn} {outp} {outn} iref_pin {ports} cmp_out lna_analog\ncmpload cmp_out 0 2f"

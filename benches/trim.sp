@@ -1,0 +1,42 @@
+lna trim: calibration from enable on transistors
+.include $ROOT/netlist/lna.sp
+.include $ROOT/netlist/lna_analog.sp
+.param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u
+.include $ROOT/benches/lna_fixture.sp
+
+* quiet 50 ohm source a side
+rsp inp 0 50
+rsn inn 0 50
+
+.tran 0.5n 1.2u
+.save v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xana.xbias.vr)
++ i(vvdd) i(vvddd) i(l.xdut.xana.ltp) i(l.xdut.xana.ltn)
+
+* calibration time and bias start-up, from the enable edge at 50 ns
+.meas tran t_done when v(done)={0.5*vddd} rise=1
+.meas tran cal_time_us param='(t_done-50n)*1e6'
+.meas tran vr_final find v(xdut.xana.xbias.vr) at=1.15u
+.meas tran t_settle when v(xdut.xana.xbias.vr)='0.98*vr_final' rise=1
+.meas tran bias_settle_us param='(t_settle-50n)*1e6'
+
+* untrimmed: code 16 with the half-LSB cell off, at the end of the first decision period
+.meas tran side_p_untrimmed find i(l.xdut.xana.ltp) at=495n
+.meas tran side_n_untrimmed find i(l.xdut.xana.ltn) at=495n
+
+* trimmed, settled after DONE
+.meas tran side_p avg i(l.xdut.xana.ltp) from=1.1u to=1.2u
+.meas tran side_n avg i(l.xdut.xana.ltn) from=1.1u to=1.2u
+.meas tran side_p_ma param='side_p*1e3'
+.meas tran side_n_ma param='side_n*1e3'
+.meas tran bit4 find v(xdut.t4) at=1.15u
+.meas tran bit3 find v(xdut.t3) at=1.15u
+.meas tran bit2 find v(xdut.t2) at=1.15u
+.meas tran bit1 find v(xdut.t1) at=1.15u
+.meas tran bit0 find v(xdut.t0) at=1.15u
+.meas tran final_code param='(16*bit4+8*bit3+4*bit2+2*bit1+bit0)/vddd'
+
+* power from both supplies with the calibration circuits on
+.meas tran ivdd avg i(vvdd) from=1.1u to=1.2u
+.meas tran ivddd avg i(vvddd) from=1.1u to=1.2u
+.meas tran power_mw param='-(ivdd*vdd+ivddd*vddd)*1e3'
+.end

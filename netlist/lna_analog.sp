@@ -1,0 +1,40 @@
+* lna_analog
+
+.subckt lna_analog VDD VDDD GND INP INN OUTP OUTN IREF T4 T3 T2 T1 T0 HALF SEL1 SEL0 CRST CMP
+
+* input coupling, base and emitter inductors
+xccp INP INPC cap_cmim w=20u l=20u
+xccn INN INNC cap_cmim w=20u l=20u
+lbp INPC lbpr 1.3n
+rlbp lbpr BP 4.25
+lbn INNC lbnr 1.3n
+rlbn lbnr BN 4.25
+lep EMP lepr 0.18n
+rlep lepr GND 0.59
+len EMN lenr 0.18n
+rlen lenr GND 0.59
+
+* tank inductors
+ltp VDD ltpr 2n
+rltp ltpr OUTP 6.53
+ltn VDD ltnr 2n
+rltn ltnr OUTN 6.53
+
+xcore VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC lna_core
+xbias VDD GND VBIAS PREF SEL1H SEL0H SLEEP IDAC lna_bias
+xdac VDD PREF IDAC T4H T3H T2H T1H T0H HALFH lna_trim_dac
+xcascode VDD GND VCAS SLEEP lna_cascode_bias
+xcomparator VDD GND REPC IREF SLEEP CRSTH CMPH lna_comparator
+
+* logic levels into the VDD domain and back
+xup4 VDD VDDD GND T4 T4H lna_level_up
+xup3 VDD VDDD GND T3 T3H lna_level_up
+xup2 VDD VDDD GND T2 T2H lna_level_up
+xup1 VDD VDDD GND T1 T1H lna_level_up
+xup0 VDD VDDD GND T0 T0H lna_level_up
+xuphalf VDD VDDD GND HALF HALFH lna_level_up
+xupsel1 VDD VDDD GND SEL1 SEL1H lna_level_up
+xupsel0 VDD VDDD GND SEL0 SEL0H lna_level_up
+xupcrst VDD VDDD GND CRST CRSTH lna_level_up
+xdown VDDD GND CMPH CMP lna_level_down
+.ends

@@ -6,7 +6,7 @@ from benches import lnasim
 from measure.figures import collector_emitter, read_device_table
 
 # the input units of the core, by instance name inside lna_core
-INPUT_UNIT = re.compile(r"^q\.xdut\.xcore\.xqin[pn]\d+\.")
+INPUT_UNIT = re.compile(r"^q\.xdut\.xcore\.xin[pn]\d+\.")
 
 STATES = {
     "low": dict(sel=(0, 1), half=1),

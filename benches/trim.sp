@@ -10,22 +10,21 @@ rsn inn 0 50
 
 .tran 0.5n 1.2u
 .save v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xana.xbias.vr)
-+ i(vvdd) i(vvddd) i(l.xdut.xana.ltp) i(l.xdut.xana.ltn)
++ i(vvdd) i(vvddd) i(l.xdut.xana.lep) i(l.xdut.xana.len)
++ @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic]
++ @q.xdut.xana.xcore.xrepcas.xg3.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq4.qnpn13g2[ic]
 
 * calibration time and bias start-up, from the enable edge at 50 ns
 .meas tran t_done when v(done)={0.5*vddd} rise=1
 .meas tran cal_time_us param='(t_done-50n)*1e6'
-.meas tran vr_final find v(xdut.xana.xbias.vr) at=1.15u
-.meas tran t_settle when v(xdut.xana.xbias.vr)='0.98*vr_final' rise=1
-.meas tran bias_settle_us param='(t_settle-50n)*1e6'
 
 * untrimmed: code 16 with the half-LSB cell off, at the end of the first decision period
-.meas tran side_p_untrimmed find i(l.xdut.xana.ltp) at=495n
-.meas tran side_n_untrimmed find i(l.xdut.xana.ltn) at=495n
+.meas tran side_p_untrimmed find i(l.xdut.xana.lep) at=495n
+.meas tran side_n_untrimmed find i(l.xdut.xana.len) at=495n
 
 * trimmed, settled after DONE
-.meas tran side_p avg i(l.xdut.xana.ltp) from=1.1u to=1.2u
-.meas tran side_n avg i(l.xdut.xana.ltn) from=1.1u to=1.2u
+.meas tran side_p avg i(l.xdut.xana.lep) from=1.1u to=1.2u
+.meas tran side_n avg i(l.xdut.xana.len) from=1.1u to=1.2u
 .meas tran side_p_ma param='side_p*1e3'
 .meas tran side_n_ma param='side_n*1e3'
 .meas tran bit4 find v(xdut.t4) at=1.15u
@@ -39,4 +38,21 @@ rsn inn 0 50
 .meas tran ivdd avg i(vvdd) from=1.1u to=1.2u
 .meas tran ivddd avg i(vvddd) from=1.1u to=1.2u
 .meas tran power_mw param='-(ivdd*vdd+ivddd*vddd)*1e3'
+
+* replica: the collector current of its 16 cascode units
+.control
+run
+let replica_sum = @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic]
+let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic]
+let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg3.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq4.qnpn13g2[ic]
+let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg4.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg4.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg4.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg4.xq4.qnpn13g2[ic]
+meas tran replica avg replica_sum from=1.1u to=1.2u
+
+* reference start-up: within 2% of its final value
+meas tran vr_final find v(xdut.xana.xbias.vr) at=1.15u
+let vr_settled = 0.98 * vr_final
+meas tran t_settle when v(xdut.xana.xbias.vr)=$&vr_settled rise=1
+let bias_settle_us = (t_settle - 50e-9) * 1e6
+print bias_settle_us
+.endc
 .end

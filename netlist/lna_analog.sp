@@ -2,27 +2,27 @@
 
 .subckt lna_analog VDD VDDD GND INP INN OUTP OUTN IREF T4 T3 T2 T1 T0 HALF SEL1 SEL0 CRST CMP
 
-* input coupling, base and emitter inductors
-xccp INP INPC cap_cmim w=20u l=20u
-xccn INN INNC cap_cmim w=20u l=20u
-lbp INPC lbpr 1.3n
-rlbp lbpr BP 4.25
-lbn INNC lbnr 1.3n
-rlbn lbnr BN 4.25
-lep EMP lepr 0.18n
-rlep lepr GND 0.59
-len EMN lenr 0.18n
-rlen lenr GND 0.59
+* input coupling, base and emitter inductors (q 10 at 5.2 ghz, the series r stands at dc too)
+xccp INP INPC cap_cmim w=45u l=45u
+xccn INN INNC cap_cmim w=45u l=45u
+lbp INPC lbpr 1.45n
+rlbp lbpr BP 4.74
+lbn INNC lbnr 1.45n
+rlbn lbnr BN 4.74
+lep EMP lepr 0.33n
+rlep lepr GND 1.08
+len EMN lenr 0.33n
+rlen lenr GND 1.08
 
 * tank inductors
-ltp VDD ltpr 2n
-rltp ltpr OUTP 6.53
-ltn VDD ltnr 2n
-rltn ltnr OUTN 6.53
+ltp VDD ltpr 1n
+rltp ltpr OUTP 3.27
+ltn VDD ltnr 1n
+rltn ltnr OUTN 3.27
 
 xcore VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC lna_core
 xbias VDD GND VBIAS PREF SEL1H SEL0H SLEEP IDAC lna_bias
-xdac VDD PREF IDAC T4H T3H T2H T1H T0H HALFH lna_trim_dac
+xdac VDD GND PREF IDAC T4H T3H T2H T1H T0H HALFH lna_trim_dac
 xcascode VDD GND VCAS SLEEP lna_cascode_bias
 xcomparator VDD GND REPC IREF SLEEP CRSTH CMPH lna_comparator
 

@@ -1,0 +1,80 @@
+"""Gain, noise figure, match and mixed-mode stability of lna_analog at the code that the trim finds on transistors."""
+
+import numpy as np
+
+from benches import lnasim
+from measure import rf
+
+PORTS = ("inp", "inn", "mixp", "mixn")
+MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
+
+
+def fixture(code):
+    return "\n".join([
+        lnasim.project_text("netlist/lna_analog.sp"),
+        "vvdd vdd 0 {vdd}",
+        "vvddd vddd 0 {vddd}",
+        "vvref vref 0 {vdd}",
+        "iref vref iref_pin 50u",
+        lnasim.analog_instance(),
+        lnasim.logic_levels(code),
+        MIXER_LOAD,
+    ])
+
+
+def gain_match_noise(code):
+    """.ac and .noise from a 100 ohm source whose resistors are noiseless, so that its noise counts at 290 K."""
+    body = "\n".join([
+        fixture(code),
+        "vin sp sn dc 0 ac 1",
+        "rsp sp inp 50 noisy=0",
+        "rsn sn inn 50 noisy=0",
+        "rdcp sp 0 1g noisy=0",
+        "rdcn sn 0 1g noisy=0",
+        ".control",
+        "op",
+        "ac lin 41 5.0e9 5.4e9",
+        "let gain_db = db(v(mixp, mixn) / v(inp, inn))",
+        "let s11_db = db(2 * v(inp, inn) - 1)",
+        "wrdata ac.txt gain_db s11_db",
+        "noise v(mixp, mixn) vin lin 1 5.2e9 5.2e9",
+        "setplot noise1",
+        "wrdata noise.txt inoise_spectrum",
+        ".endc",
+    ])
+    lnasim.simulate("ac_noise", body)
+    folder = lnasim.run_folder()
+    frequency, (gain_db, s11_db) = rf.read_wrdata(folder / "ac.txt")
+    _, (input_noise,) = rf.read_wrdata(folder / "noise.txt")
+    return (rf.gain_min_db(frequency, gain_db), rf.s11_max_db(frequency, s11_db), rf.noise_figure_db(input_noise[0]),
+            float(np.interp(5.2e9, frequency, gain_db)))
+
+
+def stability(code):
+    """Single-ended S-parameters at the input pins and the mixer inputs, 1 to 20 GHz."""
+    sources = [f"vport{index} {node} 0 dc 0 ac 1 portnum {index} z0 50" for index, node in enumerate(PORTS, 1)]
+    names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+    parts = [f"let {name.lower()}_re = real({name})\nlet {name.lower()}_im = imag({name})" for name in names]
+    columns = " ".join(f"{name.lower()}_re {name.lower()}_im" for name in names)
+    body = "\n".join([fixture(code), *sources, ".control", "op", "sp lin 96 1e9 20e9", *parts, f"wrdata sp.txt {columns}", ".endc"])
+    lnasim.simulate("sp", body)
+    frequency, values = rf.read_wrdata(lnasim.run_folder() / "sp.txt")
+    s = np.array([values[2 * index] + 1j * values[2 * index + 1] for index in range(16)]).T.reshape(-1, 4, 4)
+    return rf.mixed_mode_stability(s, frequency)
+
+
+def main():
+    code = lnasim.calibrate()
+    print(f"final_code = {code}")
+    gain_min, s11_max, nf, gain_center = gain_match_noise(code)
+    print(f"gain_min_db = {gain_min:.4f}")
+    print(f"gain_5g2_db = {gain_center:.4f}")
+    print(f"s11_max_db = {s11_max:.4f}")
+    print(f"nf_db = {nf:.4f}")
+    k_min, delta_max = stability(code)
+    print(f"k_min = {k_min:.4f}")
+    print(f"delta_max = {delta_max:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of the amplifier was reviewed before design by reviewers who had no part in it. They worked concrete cases
+through it by hand and by reading the kit's models, and reported the faults below. A second reading of the plan added
+R1 to R3. Each row gives the failing case, its severity, the fix in the design and the run that covers it. Results
+name the run that made them, and every one comes from the schematic unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The DC resistance of LE (Q 10) lowers the core's current but not the replica's, and an m:1 mirror against
+       50 uA trims 48 units of 52 uA to 2.40 mA, so every corner misses the core current row before mismatch.
+     - blocking
+     - The replica has an emitter resistor RER equal to LE's resistance times n/m and its own cascode on VCAS. The
+       comparator's mirror ratio is m times 52 uA to 50 uA.
+     - The trim bench prints each side's current against the replica's times n/m (replica_tracking_pct) at every
+       corner.
+   * - DR2
+     - The diode that sets VBIAS drops no base current while the core drops IB RB, and a (VDD - VSG)/R reference
+       follows the supply, so the untrimmed current moves by -30 to +40% and the search pins at code 0 or 31.
+     - blocking
+     - The diode's base is fed through RBD = RB n / n_d, the reference is VBE over rppd with a start-up circuit, and
+       the DAC's range is set from the measured spread with two codes of margin at each end.
+     - The trim bench prints final_code at every corner; the untrimmed_spread rows report the spread; the
+       bias_startup and bias_loop_stability rows.
+   * - DR3
+     - A search that keeps a bit while the replica is below the target leaves up to one LSB, and ten mismatch
+       samples reach about 2.5 sigma, so the mismatch row is likely to fail.
+     - major
+     - The search rounds by the half-LSB cell (see R1 for the order of HALF), and the budget is set at 2.5 sigma.
+     - The core_current_mismatch row runs ten samples in CI and prints each side's error.
+   * - DR4
+     - At -22 dBm the input junction, not the output swing, compresses, and with 330 fF at the input P1dB is about
+       -21.6 dBm at tt and -24.6 dBm at ff_cold.
+     - major
+     - CEX (cap_cmim, base to emitter) brings the input capacitance to 600 fF or more a side.
+     - The function bench prints the transistors' gain at -22 dBm (gain_m22dbm_db).
+   * - DR5
+     - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
+     - major
+     - A sub-microampere path holds VCAS at about 0.55 VDD in sleep, and the replica's collector is held at VDD
+       (see R3).
+     - The modes bench judges EN low and VDDD absent from operating points at 1.98 V, every HBT's VCE.
+   * - DR6
+     - Half an LSB (0.4 uA) on 60 to 100 fF, starting 0.3 to 0.5 V from the trip point, needs 43 to 120 ns, so the
+       code lands 4% off at ss.
+     - major
+     - The logic drives CRST, which holds the comparator's node at its trip point for the first half of each period.
+     - The comparator bench steps half an LSB from either previous decision at ss_cold and ff_hot.
+   * - DR7
+     - With VDD up and VDDD absent the level shifters float, so the bias can run with VCAS collapsed.
+     - major
+     - SLEEP is decoded from SEL in the VDD domain and lna_level_up gives 0 without VDDD; EN is raised only with both
+       supplies in range.
+     - The modes bench's operating point at 1.98 V with VDDD at 0.
+   * - DR8
+     - A signed error fails a row that has only a max (a core 1.1% low printed as -1.1).
+     - minor
+     - Every error is printed as a magnitude and every current as a positive number.
+     - tests/test_figures.py feeds -3% and +3% and expects 3 both times.
+   * - DR9
+     - A DC-coupled 2 kohm load draws 0.9 mA a side; S11 was -10.7 dB at ff_cold with LB's loss left out.
+     - minor
+     - The load is AC-coupled; LE is set with LB's resistance included.
+     - The rf bench at every corner.
+   * - R1
+     - The half-LSB cell only adds current, so with HALF on during the search the final error is -0.5 to -1.5 LSB.
+     - major
+     - HALF is low during the five decisions and high from DONE onwards in every active mode.
+     - The logic bench checks that the final current lies within half an LSB of the target for 65 targets.
+   * - R2
+     - Emitter wiring of 1 ohm more on a side than the scaled replica path lowers the core current by about 5%, and a
+       capacitance-only extraction hides it.
+     - major
+     - To be drawn: emitter-path resistances from the drawn geometry are added to the extracted core, and the
+       replica's path is drawn to n/m times the core's.
+     - Not built yet: listed as emitter_wiring in signoff/pending.
+   * - R3
+     - Holding the replica's collector low in sleep forward-biases the replica cascode's base-collector junction,
+       which clamps VCAS near 0.6 V and overstresses the core cascodes.
+     - major
+     - The comparator holds REPC at VDD in sleep.
+     - The modes bench's operating points at 1.98 V (EN low, VDDD absent).

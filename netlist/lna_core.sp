@@ -1,0 +1,110 @@
+* lna_core
+.subckt lna_core VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC
+
+* unit groups
+* Local groups of repeated npn13G2 instances keep one mismatch draw per unit, which m= would not.
+.subckt quad c b e s
+xq1 c b e s npn13G2 Nx=1
+xq2 c b e s npn13G2 Nx=1
+xq3 c b e s npn13G2 Nx=1
+xq4 c b e s npn13G2 Nx=1
+.ends
+.subckt dummy s
+xq1 s s s s npn13G2 Nx=1 selft=0
+xq2 s s s s npn13G2 Nx=1 selft=0
+xq3 s s s s npn13G2 Nx=1 selft=0
+xq4 s s s s npn13G2 Nx=1 selft=0
+xq5 s s s s npn13G2 Nx=1 selft=0
+xq6 s s s s npn13G2 Nx=1 selft=0
+xq7 s s s s npn13G2 Nx=1 selft=0
+xq8 s s s s npn13G2 Nx=1 selft=0
+.ends
+.subckt sixteen c b e s
+xg1 c b e s quad
+xg2 c b e s quad
+xg3 c b e s quad
+xg4 c b e s quad
+.ends
+
+* input units, 48 a side at 52 uA (0.85 mA/um2, near least NFmin, fT 58 GHz)
+xinp1 MIDP BP EMP GND sixteen
+xinp2 MIDP BP EMP GND sixteen
+xinp3 MIDP BP EMP GND sixteen
+xinn1 MIDN BN EMN GND sixteen
+xinn2 MIDN BN EMN GND sixteen
+xinn3 MIDN BN EMN GND sixteen
+
+* cascodes, n/4 = 12 a side
+xcasp1 OUTP VCAS MIDP GND quad
+xcasp2 OUTP VCAS MIDP GND quad
+xcasp3 OUTP VCAS MIDP GND quad
+xcasn1 OUTN VCAS MIDN GND quad
+xcasn2 OUTN VCAS MIDN GND quad
+xcasn3 OUTN VCAS MIDN GND quad
+
+* replica, m = 64 units with its own cascode of 16
+xrep1 REPM REPB REPE GND sixteen
+xrep2 REPM REPB REPE GND sixteen
+xrep3 REPM REPB REPE GND sixteen
+xrep4 REPM REPB REPE GND sixteen
+xrepcas REPC VCAS REPM GND sixteen
+
+* dummy ring, 56 units around the 16 x 10 array
+* Self-heating is off in the tied-off dummies because at zero dissipation the model's
+* thermal limiter receives NaN.
+xdum1 GND dummy
+xdum2 GND dummy
+xdum3 GND dummy
+xdum4 GND dummy
+xdum5 GND dummy
+xdum6 GND dummy
+xdum7 GND dummy
+
+* rer = dc resistance of le (1.08 ohm) times 48/64, silicided poly because rppd cannot go below 1 ohm
+xrer REPE GND GND rsil w=20u l=1u b=0
+
+* rb = 4 ru a side
+xrbp1 VBIAS rbp1 GND rppd w=0.5u l=3.5u b=0
+xrbp2 rbp1 rbp2 GND rppd w=0.5u l=3.5u b=0
+xrbp3 rbp2 rbp3 GND rppd w=0.5u l=3.5u b=0
+xrbp4 rbp3 BP GND rppd w=0.5u l=3.5u b=0
+xrbn1 VBIAS rbn1 GND rppd w=0.5u l=3.5u b=0
+xrbn2 rbn1 rbn2 GND rppd w=0.5u l=3.5u b=0
+xrbn3 rbn2 rbn3 GND rppd w=0.5u l=3.5u b=0
+xrbn4 rbn3 BN GND rppd w=0.5u l=3.5u b=0
+
+* rbr = 3 ru, rb times 48/64
+xrbr1 VBIAS rbr1 GND rppd w=0.5u l=3.5u b=0
+xrbr2 rbr1 rbr2 GND rppd w=0.5u l=3.5u b=0
+xrbr3 rbr2 REPB GND rppd w=0.5u l=3.5u b=0
+
+* cex, 384 fF takes the input to about 620 fF with the units' own 240 fF
+xcexp BP EMP cap_cmim w=16u l=16u
+xcexn BN EMN cap_cmim w=16u l=16u
+
+* tank, ct split in two for a later switched bank
+xctp1 OUTP VDD cap_cmim w=15.5u l=15.5u
+xctp2 OUTP VDD cap_cmim w=15.5u l=15.5u
+xctn1 OUTN VDD cap_cmim w=15.5u l=15.5u
+xctn2 OUTN VDD cap_cmim w=15.5u l=15.5u
+
+* tank load, sets the loaded q near 3 so that cmim spread costs little gain
+xrtp OUTP VDD GND rppd w=4u l=2.5u b=0
+xrtn OUTN VDD GND rppd w=4u l=2.5u b=0
+
+* cascode base decoupling
+xcvc VCAS GND cap_cmim w=36u l=36u
+
+* wire loads
+xwbp BP GND cparasitic c=20f
+xwbn BN GND cparasitic c=20f
+xwep EMP GND cparasitic c=20f
+xwen EMN GND cparasitic c=20f
+xwop OUTP GND cparasitic c=25f
+xwon OUTN GND cparasitic c=25f
+xwmp MIDP GND cparasitic c=15f
+xwmn MIDN GND cparasitic c=15f
+xwrm REPM GND cparasitic c=15f
+xwvb VBIAS GND cparasitic c=10f
+xwvc VCAS GND cparasitic c=10f
+.ends

@@ -8,40 +8,39 @@ lna trim: calibration from enable on transistors
 rsp inp 0 50
 rsn inn 0 50
 
-.tran 0.5n 1.2u
-.save v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xana.xbias.vr)
+.save v(vdd) v(vddd) v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xana.xbias.vr)
 + i(vvdd) i(vvddd) i(l.xdut.xana.lep) i(l.xdut.xana.len)
 + @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic]
 + @q.xdut.xana.xcore.xrepcas.xg3.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq4.qnpn13g2[ic]
 
-* calibration time and bias start-up, from the enable edge at 50 ns
-.meas tran t_done when v(done)={0.5*vddd} rise=1
-.meas tran cal_time_us param='(t_done-50n)*1e6'
+* the transient runs from the control section alone, because a second run cannot restart the logic's co-simulation
+.control
+tran 0.5n 1.2u
+let vdd_level = v(vdd)[0]
+let vddd_level = v(vddd)[0]
+let vddd_half = 0.5 * vddd_level
+
+* calibration time, from the enable edge at 50 ns
+meas tran t_done when v(done)=$&vddd_half rise=1
 
 * untrimmed: code 16 with the half-LSB cell off, at the end of the first decision period
-.meas tran side_p_untrimmed find i(l.xdut.xana.lep) at=495n
-.meas tran side_n_untrimmed find i(l.xdut.xana.len) at=495n
+meas tran side_p_untrimmed find i(l.xdut.xana.lep) at=495n
+meas tran side_n_untrimmed find i(l.xdut.xana.len) at=495n
 
 * trimmed, settled after DONE
-.meas tran side_p avg i(l.xdut.xana.lep) from=1.1u to=1.2u
-.meas tran side_n avg i(l.xdut.xana.len) from=1.1u to=1.2u
-.meas tran side_p_ma param='side_p*1e3'
-.meas tran side_n_ma param='side_n*1e3'
-.meas tran bit4 find v(xdut.t4) at=1.15u
-.meas tran bit3 find v(xdut.t3) at=1.15u
-.meas tran bit2 find v(xdut.t2) at=1.15u
-.meas tran bit1 find v(xdut.t1) at=1.15u
-.meas tran bit0 find v(xdut.t0) at=1.15u
-.meas tran final_code param='(16*bit4+8*bit3+4*bit2+2*bit1+bit0)/vddd'
+meas tran side_p avg i(l.xdut.xana.lep) from=1.1u to=1.2u
+meas tran side_n avg i(l.xdut.xana.len) from=1.1u to=1.2u
+meas tran bit4 find v(xdut.t4) at=1.15u
+meas tran bit3 find v(xdut.t3) at=1.15u
+meas tran bit2 find v(xdut.t2) at=1.15u
+meas tran bit1 find v(xdut.t1) at=1.15u
+meas tran bit0 find v(xdut.t0) at=1.15u
 
 * power from both supplies with the calibration circuits on
-.meas tran ivdd avg i(vvdd) from=1.1u to=1.2u
-.meas tran ivddd avg i(vvddd) from=1.1u to=1.2u
-.meas tran power_mw param='-(ivdd*vdd+ivddd*vddd)*1e3'
+meas tran ivdd avg i(vvdd) from=1.1u to=1.2u
+meas tran ivddd avg i(vvddd) from=1.1u to=1.2u
 
 * replica: the collector current of its 16 cascode units
-.control
-run
 let replica_sum = @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic]
 let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic]
 let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg3.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq4.qnpn13g2[ic]
@@ -54,5 +53,17 @@ let vr_settled = 0.98 * vr_final
 meas tran t_settle when v(xdut.xana.xbias.vr)=$&vr_settled rise=1
 let bias_settle_us = (t_settle - 50e-9) * 1e6
 print bias_settle_us
+
+* figures from the measures above
+let cal_time_us = (t_done - 50e-9) * 1e6
+print cal_time_us
+let side_p_ma = side_p * 1e3
+print side_p_ma
+let side_n_ma = side_n * 1e3
+print side_n_ma
+let final_code = (16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0) / vddd_level
+print final_code
+let power_mw = -(ivdd * vdd_level + ivddd * vddd_level) * 1e3
+print power_mw
 .endc
 .end

@@ -1,0 +1,55 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures come from the schematic.
+
+## Replica cascode short of headroom with a PMOS diode on REPC
+
+A plain diode-connected sg13_hv_pmos on the replica's collector drops 0.8 V or more at ss and -40 C, even at 0.1 uA per square, which leaves the replica cascode about 0.3 V from collector to emitter. The comparator now holds the mirror's gate one NMOS VGS below REPC through a source-follower diode with a bypass capacitor, and the node d is reset to REPC during CRST so that both mirror halves see the same source-drain voltage without cascodes.
+
+## IREF pin driven far above VDD at the operating point
+
+A series hv NMOS sleep switch in the IREF pin had too little gate drive, and the bench's current source pushed the pin to 5 to 9 V. The switch was replaced by sleep footers under each NMOS mirror device, scaled with their currents so that the drops match.
+
+## Comparator trip point high by 0.26 to 0.65%
+
+The output NMOS of the reference mirror sits at a drain voltage equal to REPC while the input diode sits at one VGS. The level-shift current was raised to two units (25 uA), which moves the trip down by about 0.375%. The remaining error is -0.08 to +0.30% over the corners that converged.
+
+## Comparator operating point lost at ss_hot
+
+With CRST starting low, the operating point was solved with the high-gain comparator open. The comparator bench now starts with CRST high, which closes the auto-zero loop. The operating point at ff_cold still fails in that bench.
+
+## Replica collapsed at wake-up
+
+In the first transient of the whole circuit the replica turned on while the comparator's 134-finger mirror (L = 3 um) still had its gate near VDD, because only the 25 uA level-shift current slews that gate. REPC fell to 0.2 V, the replica cascode saturated, its base current pulled VCAS down, and ngspice stopped with a time step too small. The mirror pair now has L = 1 um at the same ratio, which cuts the gate capacitance by nine and keeps REPC above 0.95 V during start-up at tt.
+
+## Reference start-up too slow
+
+The start-up device lifted the compensation node c1 with about 20 uA into 10 pF, so the reference reached 2% of its final value 0.63 us after SEL left 00. A stronger start-up PMOS (w = 4 um, l = 0.45 um) settles it in 150 ns without overshoot at tt.
+
+## Reference loop unstable at first
+
+A capacitor on the gate of mn1 behind a series resistor gave no zero, and the loop had -3 degrees of phase margin at tt. The gate of mn1 now sits on c1, which is compensated by rppd in series with 10 pF, placing a zero near the crossover.
+
+## Operating point of the bias block would not converge
+
+The idle mode-resistor strings and the internal nodes of the r3_cmc resistors gave a singular matrix. The bias benches set rshunt = 1e12, which adds about a nanoampere, and at ss_hot a nodeset as well.
+
+## Trimmed code out of range
+
+With a 1.6% LSB, ss_hot needed code 29.7. The fixed share was cut to 66 units for a 1.98% LSB, with a nominal resistor of 10.25 segments, which puts every corner between codes 5 and 28.
+
+## VCAS too high
+
+The first divider gave 0.92 VDD because the cascode base current is only about 12 uA at ss_cold, not the 50 uA first allowed for. A longer top resistor brought VCAS to 0.88 to 0.89 VDD.
+
+## NaN from the thermal limiter of the dummies
+
+Tied-off dummy npn13G2 units dissipate nothing, and the self-heating network then passes NaN to its limiter. The dummies carry selft = 0.
+
+## Replica emitter resistor drifts against LE
+
+RER is rsil, which at ff_cold (res_bcs, -40 C) falls to about 0.60 ohm, while the DC resistance of LE that it copies is an ideal constant. The replica then runs +2.4% against 64/48 of a side at ff_cold and -1.2% at ss_hot in the core bench. This is open: candidate fixes are RER from parallel rppd strips, which spread less, or an LE resistance that follows the same material.
+
+## Side current read through LT alone
+
+The first core current reading was 1.8% off, because RT carries about 45 uA from VDD to the tank node besides LT. Side currents are now read through LE.

@@ -3,10 +3,12 @@
 import re
 
 from benches import lnasim
-from measure.figures import collector_emitter, read_device_table
+from measure.figures import collector_emitter, read_device_table, read_values
 
 # the input units of the core, by instance name inside lna_core
 INPUT_UNIT = re.compile(r"^q\.xdut\.xcore\.xin[pn]\d+\.")
+
+SHIFTED = ["t4h", "t3h", "t2h", "t1h", "t0h", "halfh", "sel1h", "sel0h", "crsth"]
 
 STATES = {
     "low": dict(sel=(0, 1), half=1),
@@ -18,7 +20,9 @@ STATES = {
 ACTIVE = ("low", "nominal", "high")
 
 
-def operating_point(name, code, sel, half, vddd="{vddd}"):
+def operating_point(name, code, sel, half, vddd="{vddd}", guess=()):
+    """VCE of every HBT, and the node voltages; with VDDD absent, also proof that the level shifters sent the IP to sleep."""
+    absent = vddd == "0"
     body = "\n".join([
         lnasim.project_text("netlist/lna_analog.sp"),
         "vvdd vdd 0 {vdd}",
@@ -29,19 +33,38 @@ def operating_point(name, code, sel, half, vddd="{vddd}"):
         "rsn inn 0 50",
         lnasim.analog_instance(),
         lnasim.logic_levels(code, sel, half, vddd),
+        lnasim.ACTIVE_GUESS if sel != (0, 0) else "",
         "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f",
-        ".control\nop\nshow q : vbe vbc\n.endc",
+        *[".nodeset " + " ".join(guess[start:start + 8]) for start in range(0, len(guess), 8)],
+        ".control\nop\nshow q : vbe vbc\nprint all",
+        *[f"let {node}_level = v(xdut.{node})\nprint {node}_level" for node in SHIFTED + ["sleep"]],
+        "let vdd_level = v(vdd)\nprint vdd_level\n.endc",
     ])
-    return collector_emitter(read_device_table(lnasim.simulate(f"op_{name}", body), ["vbe", "vbc"]))
+    log = lnasim.simulate(f"op_{name}", body)
+    if absent:
+        levels = read_values(log, [f"{node}_level" for node in SHIFTED + ["sleep"]] + ["vdd_level"])
+        highest = max(levels[f"{node}_level"] for node in SHIFTED)
+        print(f"shifted_max_{name}_v = {highest:.4f}")
+        if highest > 0.1 or levels["sleep_level"] < 0.9 * levels["vdd_level"]:
+            raise SystemExit(f"with VDDD absent the level shifters left a control high ({highest:.3f} V) or SLEEP low")
+    return collector_emitter(read_device_table(log, ["vbe", "vbc"])), node_voltages(log)
+
+
+def node_voltages(log):
+    """Nodeset terms for the plain circuit nodes that 'print all' listed."""
+    found = re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", log)
+    return [f"v({node})={value}" for node, value in found if not node.startswith(("n.", "q.")) and not node.endswith("_level")]
 
 
 def main():
     code = lnasim.calibrate()
     print(f"final_code = {code}")
-    worst_high, least_input = 0.0, None
+    worst_high, least_input, asleep = 0.0, None, ()
     for name, state in STATES.items():
-        state = {"code": code} | state
-        vce = operating_point(name, **state)
+        # without VDDD the state rests on leakage alone, so its operating point starts from the one with EN low
+        state = {"code": code} | state | ({"guess": asleep} if name == "vddd_absent" else {})
+        vce, nodes = operating_point(name, **state)
+        asleep = nodes if name == "en_low" else asleep
         device, highest = max(vce.items(), key=lambda pair: pair[1])
         print(f"vce_max_{name}_v = {highest:.4f}")
         print(f"# highest in {name}: {device}")

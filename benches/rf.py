@@ -4,6 +4,7 @@ import numpy as np
 
 from benches import lnasim
 from measure import rf
+from measure.figures import read_values
 
 PORTS = ("inp", "inn", "mixp", "mixn")
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
@@ -18,6 +19,7 @@ def fixture(code):
         "iref vref iref_pin 50u",
         lnasim.analog_instance(),
         lnasim.logic_levels(code),
+        lnasim.ACTIVE_GUESS,
         MIXER_LOAD,
     ])
 
@@ -33,6 +35,8 @@ def gain_match_noise(code):
         "rdcn sn 0 1g noisy=0",
         ".control",
         "op",
+        "let side_ma = i(l.xdut.lep) * 1e3",
+        "print side_ma",
         "ac lin 41 5.0e9 5.4e9",
         "let gain_db = db(v(mixp, mixn) / v(inp, inn))",
         "let s11_db = db(2 * v(inp, inn) - 1)",
@@ -42,7 +46,11 @@ def gain_match_noise(code):
         "wrdata noise.txt inoise_spectrum",
         ".endc",
     ])
-    lnasim.simulate("ac_noise", body)
+    side_ma = read_values(lnasim.simulate("ac_noise", body), ["side_ma"])["side_ma"]
+    print(f"side_current_ma = {side_ma:.4f}")
+    # the operating point must be the calibrated one, not a state that the reference's start-up never leaves
+    if abs(side_ma / 2.5 - 1) > 0.1:
+        raise SystemExit(f"the operating point carries {side_ma:.3f} mA a side, not the calibrated 2.5 mA")
     folder = lnasim.run_folder()
     frequency, (gain_db, s11_db) = rf.read_wrdata(folder / "ac.txt")
     _, (input_noise,) = rf.read_wrdata(folder / "noise.txt")

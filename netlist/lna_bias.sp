@@ -92,9 +92,9 @@ xrh8 rh7 rhigh GND rppd w=1u l=6u b=0
 xmsh rhigh high GND GND sg13_hv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
 
 * start-up
-xmps run PREF VDD VDD sg13_hv_pmos w=3u l=1u ng=1 as=0.51p ad=0.51p ps=6.68u pd=6.68u $ one unit senses the reference
+xmps run PREF VDD VDD sg13_hv_pmos w=4.5u l=1u ng=1 as=0.77p ad=0.77p ps=11.3u pd=11.3u $ 1.5 units, so that run sits at VDD once the reference runs and the kick is off at ff_cold
 xmpk run active GND GND sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak sink, well below one unit
-xmpu c1 run VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ kick strong enough to lift c1 past mn1 threshold within 50 ns
+xmpu c1 run VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ kick that lifts c1 past the threshold of mn1 within 50 ns
 xmpr run active VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sleep cut

@@ -1,0 +1,102 @@
+# 5.2 GHz differential LNA with start-up bias trim (IHP SG13G2)
+
+This IP is the low-noise amplifier of a 5.2 GHz WLAN receiver on IHP SG13G2. It is an inductively degenerated
+differential cascode of npn13G2 units that drives the next mixer's input directly. Its bias comes from a VBE-referenced
+PMOS source set by rppd, and at every enable a successive-approximation loop trims that source until a scaled replica
+of the input stage carries the current that the bench's reference asks for. The analog blocks run from VDD (1.8 V,
+1.62 to 1.98 V), and the trim logic and its level shifters from VDDD (1.2 V, 1.08 to 1.32 V).
+
+## Block diagram
+
+```
+                  VDD                                            VDD
+                   |                                              |
+              LT || CT || RT                                 LT || CT || RT
+                   |                                              |
+   OUTP -----------+                                              +----------- OUTN
+                 QCAS (12) <------------- VCAS -------------> QCAS (12)
+                   |                 (lna_cascode_bias)           |
+   INP -CC-LB--+--QIN (48)                                   QIN (48)--+--LB-CC- INN
+               |   |  CEX                                 CEX  |       |
+               RB  LE                                          LE      RB
+               |   |                                           |       |
+               +---+------------- VBIAS (lna_bias) ------------+-------+
+                                    |  ^ IDAC (lna_trim_dac)   |
+                   replica QREP (64) + cascode (16), RER, RBR  |
+                                    | REPC                     |
+                  IREF ----> lna_comparator ---- CMP ----> lna_trim (SystemVerilog)
+                                    ^ CRST                      | TRIM[4:0], HALF, SEL[1:0]
+                                    +-------- lna_level_up <----+ (VDDD to VDD)
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, GND | supply | 1.8 V | Analog supply and ground |
+| VDDD | supply | 1.2 V | Trim logic and level shifters |
+| INP, INN | input | RF | Differential input, matched to 100 ohm, AC-coupled on chip |
+| OUTP, OUTN | output | RF | Tank nodes at VDD, into the mixer (150 fF in parallel with 2 kohm a side, AC-coupled) |
+| IREF | input | analog | Reference current of 50 uA into the pin |
+| EN | input | VDDD | High: power up and calibrate. Low: power down and clear the code. Raise it only with both supplies in range |
+| CLK | input | VDDD | 10 MHz calibration clock, running while EN is high |
+| MODE[1:0] | input | VDDD | 00 sleep, 01 low (1.5 mA a side), 10 nominal (2.5 mA a side), 11 high (3.5 mA a side) |
+| DONE | output | VDDD | Calibration finished; the code is held until EN falls |
+
+## Results
+
+Every figure below comes from the schematic (transistor-level netlists with estimated wire loads), in the nominal mode
+after trim. Each was printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-23, with the bench
+named in the table. The core is not drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | tt | Worst corner seen | Bench |
+|---|---|---|---|---|
+| Gain, least from 5.15 to 5.35 GHz | at least 13 dB | 19.23 dB | see doc/results.md | rf |
+| Noise figure at 5.2 GHz | at most 3.5 dB | 1.76 dB | see doc/results.md | rf |
+| Input reflection, greatest in band | at most -10 dB | -17.8 dB | see doc/results.md | rf |
+| Mixed-mode K, least from 1 to 20 GHz | above 1 | 122 | see doc/results.md | rf |
+| Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.867 | see doc/results.md | rf |
+| Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.38 dB | see doc/results.md | function |
+| Gain at -22 dBm (transistors) | reported | 19.41 dB | see doc/results.md | function |
+| Core current error after trim | at most 5% | 0.21% | 1.79% (ff_cold) | trim |
+| Core current error before trim | reported | 1.0% | 22.5% (ff_cold) | trim |
+| Calibration time from EN | at most 2 us | 0.853 us | 0.853 us | trim |
+| Reference start-up to 2% | at most 0.4 us | 0.152 us | 0.311 us (ss_hot) | trim |
+| Power, both supplies | at most 20 mW (tt) | 16.3 mW | | trim |
+| Sleep current at 85 C | under 1 uA (stretch) | | 0.43 uA (ff_hot) | sleep |
+
+## Getting started
+
+The project needs ngspice 45 with its XSPICE code models, Icarus Verilog, the IHP SG13G2 PDK in `$PDK_ROOT`,
+OpenROAD-flow-scripts in `$FLOW_HOME` and Python 3 with the packages in requirements.txt. It also needs `signoff`, the
+sign-off command of the team, which runs the benches at every corner and holds each figure to its limit. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in
+signoff/pending.
+
+On a fresh machine, the main job (enable, calibrate on transistors, then amplify a 5.2 GHz tone, at the typical
+corner) is:
+
+```
+make rtl && signoff sim signoff/lna.toml function --corner tt
+```
+
+and the tests are:
+
+```
+python3 -m pip install -r requirements.txt && make test
+```
+
+The whole sign-off is `signoff run signoff/lna.toml`, which `.ci/run` runs after building and testing.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| netlist/ | One hand-written subcircuit a block, and the upper levels lna_analog and lna |
+| rtl/ | The trim logic (SystemVerilog) |
+| benches/ | ngspice decks and command benches of the sign-off configuration |
+| measure/ | Measurement code (noise figure, mixed-mode stability, figure reading), with tests in tests/ |
+| sizing/ | Scripts that extract the sizing tables from the PDK models, and their generated tables |
+| flow/ | The OpenROAD flow configuration of the trim logic |
+| signoff/ | The sign-off configuration, the locked limits and the list of open items |
+| doc/ | Design review, design failures and detailed results |

@@ -76,19 +76,42 @@ def calibrate():
     return sum((values[f"bit{index}"] > 0.5 * vddd) << index for index in range(5))
 
 
-def logic_levels(code, sel=(1, 0), half=1, vddd="{vddd}"):
-    """DC sources for the logic ports of lna_analog, each through 100 ohm as from the logic's buffers."""
+def logic_levels(code, sel=(1, 0), half=1, vddd="{vddd}", wake=False):
+    """DC sources for the logic ports of lna_analog, each through 100 ohm as from the logic's buffers.
+    With wake, the mode bits rise at 10 ns, so that a transient starts from the sleep state."""
     levels = {f"T{index}": (code >> index) & 1 for index in range(5)} | {"HALF": half, "SEL1": sel[0], "SEL0": sel[1], "CRST": 0}
     lines = []
     for port in LOGIC_VECTOR:
-        lines.append(f"vlogic_{port.lower()} logic_{port.lower()}_src 0 {vddd if levels[port] else 0}")
-        lines.append(f"rlogic_{port.lower()} logic_{port.lower()}_src logic_{port.lower()} 100")
+        name = port.lower()
+        level = vddd if levels[port] else 0
+        if wake and port.startswith("SEL") and levels[port]:
+            level = f"pulse(0 {vddd} 10n 1n 1n 1 2)"
+        lines.append(f"vlogic_{name} logic_{name}_src 0 {level}")
+        lines.append(f"rlogic_{name} logic_{name}_src logic_{name} 100")
     return "\n".join(lines)
 
 
-# a guess near the active state, without which the operating point at ss_hot can land in the reference's zero-current state
-ACTIVE_GUESS = (".nodeset v(xdut.pref)={vdd-0.95} v(xdut.xbias.vr)=0.7 v(xdut.xbias.c1)=1.05 v(xdut.vbias)=0.8"
-                " v(xdut.vcas)={0.88*vdd} v(xdut.xbias.run)={vdd} v(xdut.repc)={vdd-0.45}")
+def nodesets(terms):
+    return "\n".join(".nodeset " + " ".join(terms[start:start + 8]) for start in range(0, len(terms), 8))
+
+
+def settled_state(name, fixture):
+    """Nodeset terms from the end of a 1 us wake-up transient of a fixture built with logic_levels(wake=True).
+    The active operating point of the whole circuit does not converge from scratch at every corner, and this one is the
+    state that the circuit itself reaches."""
+    log = simulate(name, fixture + "\n.control\ntran 1n 1u 0.99u\nprint all\n.endc")
+    table = {}
+    header = None
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == "Index" and words[1] == "time":
+            header = words[2:]
+        elif header and words and words[0].isdigit() and len(words) == len(header) + 2:
+            for node, value in zip(header, words[2:]):
+                table[node] = value
+    if not table:
+        raise SystemExit(f"the wake-up transient {name} printed no node voltages")
+    return [f"v({node})={value}" for node, value in table.items() if "#" not in node and not node.startswith(("n.", "q.", "i("))]
 
 
 def analog_instance(inp="inp", inn="inn", outp="outp", outn="outn", vdd="vdd", vddd="vddd"):

@@ -7,8 +7,8 @@ from measure.figures import collector_emitter, read_device_table, read_values
 
 # the input units of the core, by instance name inside lna_core
 INPUT_UNIT = re.compile(r"^q\.xdut\.xcore\.xin[pn]\d+\.")
-
 SHIFTED = ["t4h", "t3h", "t2h", "t1h", "t0h", "halfh", "sel1h", "sel0h", "crsth"]
+MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 STATES = {
     "low": dict(sel=(0, 1), half=1),
@@ -20,10 +20,8 @@ STATES = {
 ACTIVE = ("low", "nominal", "high")
 
 
-def operating_point(name, code, sel, half, vddd="{vddd}", guess=()):
-    """VCE of every HBT, and the node voltages; with VDDD absent, also proof that the level shifters sent the IP to sleep."""
-    absent = vddd == "0"
-    body = "\n".join([
+def fixture(code, sel, half, vddd="{vddd}", guess=(), wake=False):
+    return "\n".join([
         lnasim.project_text("netlist/lna_analog.sp"),
         "vvdd vdd 0 {vdd}",
         f"vvddd vddd 0 {vddd}",
@@ -32,16 +30,22 @@ def operating_point(name, code, sel, half, vddd="{vddd}", guess=()):
         "rsp inp 0 50",
         "rsn inn 0 50",
         lnasim.analog_instance(),
-        lnasim.logic_levels(code, sel, half, vddd),
-        lnasim.ACTIVE_GUESS if sel != (0, 0) else "",
-        "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f",
-        *[".nodeset " + " ".join(guess[start:start + 8]) for start in range(0, len(guess), 8)],
+        lnasim.logic_levels(code, sel, half, vddd, wake=wake),
+        MIXER_LOAD,
+        lnasim.nodesets(guess),
+    ])
+
+
+def operating_point(name, code, sel, half, vddd="{vddd}", guess=()):
+    """VCE of every HBT and the node voltages; with VDDD absent, also proof that the level shifters sent the IP to sleep."""
+    body = "\n".join([
+        fixture(code, sel, half, vddd, guess),
         ".control\nop\nshow q : vbe vbc\nprint all",
         *[f"let {node}_level = v(xdut.{node})\nprint {node}_level" for node in SHIFTED + ["sleep"]],
         "let vdd_level = v(vdd)\nprint vdd_level\n.endc",
     ])
     log = lnasim.simulate(f"op_{name}", body)
-    if absent:
+    if vddd == "0":
         levels = read_values(log, [f"{node}_level" for node in SHIFTED + ["sleep"]] + ["vdd_level"])
         highest = max(levels[f"{node}_level"] for node in SHIFTED)
         print(f"shifted_max_{name}_v = {highest:.4f}")
@@ -61,9 +65,13 @@ def main():
     print(f"final_code = {code}")
     worst_high, least_input, asleep = 0.0, None, ()
     for name, state in STATES.items():
-        # without VDDD the state rests on leakage alone, so its operating point starts from the one with EN low
-        state = {"code": code} | state | ({"guess": asleep} if name == "vddd_absent" else {})
-        vce, nodes = operating_point(name, **state)
+        state = {"code": code} | state
+        if name in ACTIVE:
+            guess = lnasim.settled_state(f"wake_{name}", fixture(**state, wake=True))
+        else:
+            # without VDDD the state rests on leakage alone, so its operating point starts from the one with EN low
+            guess = asleep if name == "vddd_absent" else ()
+        vce, nodes = operating_point(name, **state, guess=guess)
         asleep = nodes if name == "en_low" else asleep
         device, highest = max(vce.items(), key=lambda pair: pair[1])
         print(f"vce_max_{name}_v = {highest:.4f}")

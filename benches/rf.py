@@ -10,7 +10,7 @@ PORTS = ("inp", "inn", "mixp", "mixn")
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
-def fixture(code):
+def fixture(code, guess=(), wake=False):
     return "\n".join([
         lnasim.project_text("netlist/lna_analog.sp"),
         "vvdd vdd 0 {vdd}",
@@ -18,16 +18,16 @@ def fixture(code):
         "vvref vref 0 {vdd}",
         "iref vref iref_pin 50u",
         lnasim.analog_instance(),
-        lnasim.logic_levels(code),
-        lnasim.ACTIVE_GUESS,
+        lnasim.logic_levels(code, wake=wake),
+        lnasim.nodesets(guess),
         MIXER_LOAD,
     ])
 
 
-def gain_match_noise(code):
+def gain_match_noise(code, guess):
     """.ac and .noise from a 100 ohm source whose resistors are noiseless, so that its noise counts at 290 K."""
     body = "\n".join([
-        fixture(code),
+        fixture(code, guess),
         "vin sp sn dc 0 ac 1",
         "rsp sp inp 50 noisy=0",
         "rsn sn inn 50 noisy=0",
@@ -58,13 +58,13 @@ def gain_match_noise(code):
             float(np.interp(5.2e9, frequency, gain_db)))
 
 
-def stability(code):
+def stability(code, guess):
     """Single-ended S-parameters at the input pins and the mixer inputs, 1 to 20 GHz."""
     sources = [f"vport{index} {node} 0 dc 0 ac 1 portnum {index} z0 50" for index, node in enumerate(PORTS, 1)]
     names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
     parts = [f"let {name.lower()}_re = real({name})\nlet {name.lower()}_im = imag({name})" for name in names]
     columns = " ".join(f"{name.lower()}_re {name.lower()}_im" for name in names)
-    body = "\n".join([fixture(code), *sources, ".control", "op", "sp lin 96 1e9 20e9", *parts, f"wrdata sp.txt {columns}", ".endc"])
+    body = "\n".join([fixture(code, guess), *sources, ".control", "op", "sp lin 96 1e9 20e9", *parts, f"wrdata sp.txt {columns}", ".endc"])
     lnasim.simulate("sp", body)
     frequency, values = rf.read_wrdata(lnasim.run_folder() / "sp.txt")
     s = np.array([values[2 * index] + 1j * values[2 * index + 1] for index in range(16)]).T.reshape(-1, 4, 4)
@@ -74,12 +74,13 @@ def stability(code):
 def main():
     code = lnasim.calibrate()
     print(f"final_code = {code}")
-    gain_min, s11_max, nf, gain_center = gain_match_noise(code)
+    guess = lnasim.settled_state("wake", fixture(code, wake=True))
+    gain_min, s11_max, nf, gain_center = gain_match_noise(code, guess)
     print(f"gain_min_db = {gain_min:.4f}")
     print(f"gain_5g2_db = {gain_center:.4f}")
     print(f"s11_max_db = {s11_max:.4f}")
     print(f"nf_db = {nf:.4f}")
-    k_min, delta_max = stability(code)
+    k_min, delta_max = stability(code, guess)
     print(f"k_min = {k_min:.4f}")
     print(f"delta_max = {delta_max:.4f}")
 

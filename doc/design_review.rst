@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before design by reviewers who had no part in it. They worked concrete cases
-through it by hand and by reading the kit's models, and reported the faults below. A second reading of the plan added
+The first architecture of the amplifier was reviewed before design by reviewers who had no part in it. They worked concrete cases
+through it by hand and by reading the kit's models, and reported the faults below. A second reading of the architecture added
 R1 to R3. Each row gives the failing case, its severity, the fix in the design and the run that covers it. Results
 name the run that made them, and every one comes from the schematic unless it says otherwise.
 

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import numpy as np
@@ -113,10 +112,3 @@ def s11_max_db(frequency_hz, s11_db, low_hz=5.15e9, high_hz=5.35e9):
     """Greatest input reflection (dB) from low_hz to high_hz, both included."""
     return float(np.max(_band(frequency_hz, s11_db, low_hz, high_hz)))
 
-
-def error_pct(measured, target):
-    """Relative error in percent, as a magnitude."""
-    value, reference = float(measured), float(target)
-    if not (math.isfinite(value) and math.isfinite(reference)) or reference == 0:
-        raise ValueError("error needs a finite measurement and a finite, non-zero target")
-    return abs(value / reference - 1) * 100

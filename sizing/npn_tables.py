@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-RUN = ROOT / "build" / "h1" / "sizing"
+RUN = ROOT / "build" / "sizing" / "npn"
 OUT_CSV = ROOT / "sizing" / "npn13g2_unit.csv"
 OUT_PNG = ROOT / "sizing" / "npn13g2_unit.png"
 

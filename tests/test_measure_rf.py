@@ -80,11 +80,6 @@ def test_s11_max_in_both_orders():
     assert rf.s11_max_db(frequency, [-3.0, -14.0, -20.0, -12.0, -2.0]) == -12.0
 
 
-def test_error_is_a_magnitude():
-    assert rf.error_pct(2.425, 2.5) == pytest.approx(3.0)
-    assert rf.error_pct(2.575, 2.5) == pytest.approx(3.0)
-
-
 @pytest.mark.parametrize("call", [
     lambda: rf.noise_figure_db([]),
     lambda: rf.noise_figure_db([float("nan")]),
@@ -97,7 +92,6 @@ def test_error_is_a_magnitude():
     lambda: rf.gain_min_db([1e9, 2e9], [10.0, 12.0]),
     lambda: rf.gain_min_db([5.2e9], [float("inf")]),
     lambda: rf.s11_max_db([5.2e9, 5.3e9], [-12.0]),
-    lambda: rf.error_pct(2.5, 0.0),
 ])
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):

@@ -41,9 +41,7 @@ def simulate(name, body, transient_op=False):
     An operating point that ngspice found only by its transient fallback is a failure unless transient_op is set."""
     folder = run_folder()
     deck = folder / f"{name}.sp"
-    # 1 Tohm from every node to ground lets the operating point of the dummies and idle resistor strings converge;
-    # it adds about 2 nA over the whole circuit
-    deck.write_text(f"* {name}\n{header()}.option rshunt=1e12\n{body}\n.end\n")
+    deck.write_text(f"* {name}\n{header()}{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -89,6 +87,16 @@ def logic_levels(code, sel=(1, 0), half=1, vddd="{vddd}", wake=False):
         lines.append(f"vlogic_{name} logic_{name}_src 0 {level}")
         lines.append(f"rlogic_{name} logic_{name}_src logic_{name} 100")
     return "\n".join(lines)
+
+
+def operating_point_run(name, build, guess):
+    """Run a deck whose operating point starts from the settled state, and again from scratch if that fails.
+    ngspice's solver reaches the active state of the whole circuit from one start or the other, not always from the same."""
+    try:
+        return simulate(name, build(guess))
+    except SystemExit:
+        print(f"# {name}: no operating point from the settled state, so the deck is run again from scratch")
+        return simulate(f"{name}_plain", build(()))
 
 
 def nodesets(terms):

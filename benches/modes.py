@@ -38,13 +38,15 @@ def fixture(code, sel, half, vddd="{vddd}", guess=(), wake=False):
 
 def operating_point(name, code, sel, half, vddd="{vddd}", guess=()):
     """VCE of every HBT and the node voltages; with VDDD absent, also proof that the level shifters sent the IP to sleep."""
-    body = "\n".join([
-        fixture(code, sel, half, vddd, guess),
-        ".control\nop\nshow q : vbe vbc\nprint all",
-        *[f"let {node}_level = v(xdut.{node})\nprint {node}_level" for node in SHIFTED + ["sleep"]],
-        "let vdd_level = v(vdd)\nprint vdd_level\n.endc",
-    ])
-    log = lnasim.simulate(f"op_{name}", body)
+    def body(start):
+        return "\n".join([
+            fixture(code, sel, half, vddd, start),
+            ".control\nop\nshow q : vbe vbc\nprint all",
+            *[f"let {node}_level = v(xdut.{node})\nprint {node}_level" for node in SHIFTED + ["sleep"]],
+            "let vdd_level = v(vdd)\nprint vdd_level\n.endc",
+        ])
+
+    log = lnasim.operating_point_run(f"op_{name}", body, guess)
     if vddd == "0":
         levels = read_values(log, [f"{node}_level" for node in SHIFTED + ["sleep"]] + ["vdd_level"])
         highest = max(levels[f"{node}_level"] for node in SHIFTED)

@@ -26,27 +26,29 @@ def fixture(code, guess=(), wake=False):
 
 def gain_match_noise(code, guess):
     """.ac and .noise from a 100 ohm source whose resistors are noiseless, so that its noise counts at 290 K."""
-    body = "\n".join([
-        fixture(code, guess),
-        "vin sp sn dc 0 ac 1",
-        "rsp sp inp 50 noisy=0",
-        "rsn sn inn 50 noisy=0",
-        "rdcp sp 0 1g noisy=0",
-        "rdcn sn 0 1g noisy=0",
-        ".control",
-        "op",
-        "let side_ma = i(l.xdut.lep) * 1e3",
-        "print side_ma",
-        "ac lin 41 5.0e9 5.4e9",
-        "let gain_db = db(v(mixp, mixn) / v(inp, inn))",
-        "let s11_db = db(2 * v(inp, inn) - 1)",
-        "wrdata ac.txt gain_db s11_db",
-        "noise v(mixp, mixn) vin lin 1 5.2e9 5.2e9",
-        "setplot noise1",
-        "wrdata noise.txt inoise_spectrum",
-        ".endc",
-    ])
-    side_ma = read_values(lnasim.simulate("ac_noise", body), ["side_ma"])["side_ma"]
+    def body(start):
+        return "\n".join([
+            fixture(code, start),
+            "vin sp sn dc 0 ac 1",
+            "rsp sp inp 50 noisy=0",
+            "rsn sn inn 50 noisy=0",
+            "rdcp sp 0 1g noisy=0",
+            "rdcn sn 0 1g noisy=0",
+            ".control",
+            "op",
+            "let side_ma = i(l.xdut.lep) * 1e3",
+            "print side_ma",
+            "ac lin 41 5.0e9 5.4e9",
+            "let gain_db = db(v(mixp, mixn) / v(inp, inn))",
+            "let s11_db = db(2 * v(inp, inn) - 1)",
+            "wrdata ac.txt gain_db s11_db",
+            "noise v(mixp, mixn) vin lin 1 5.2e9 5.2e9",
+            "setplot noise1",
+            "wrdata noise.txt inoise_spectrum",
+            ".endc",
+        ])
+
+    side_ma = read_values(lnasim.operating_point_run("ac_noise", body, guess), ["side_ma"])["side_ma"]
     print(f"side_current_ma = {side_ma:.4f}")
     # the operating point must be the calibrated one, not a state that the reference's start-up never leaves
     if abs(side_ma / 2.5 - 1) > 0.1:
@@ -64,8 +66,11 @@ def stability(code, guess):
     names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
     parts = [f"let {name.lower()}_re = real({name})\nlet {name.lower()}_im = imag({name})" for name in names]
     columns = " ".join(f"{name.lower()}_re {name.lower()}_im" for name in names)
-    body = "\n".join([fixture(code, guess), *sources, ".control", "op", "sp lin 96 1e9 20e9", *parts, f"wrdata sp.txt {columns}", ".endc"])
-    lnasim.simulate("sp", body)
+
+    def body(start):
+        return "\n".join([fixture(code, start), *sources, ".control", "op", "sp lin 96 1e9 20e9", *parts, f"wrdata sp.txt {columns}", ".endc"])
+
+    lnasim.operating_point_run("sp", body, guess)
     frequency, values = rf.read_wrdata(lnasim.run_folder() / "sp.txt")
     s = np.array([values[2 * index] + 1j * values[2 * index + 1] for index in range(16)]).T.reshape(-1, 4, 4)
     return rf.mixed_mode_stability(s, frequency)

@@ -15,77 +15,74 @@ STATES = {
     "nominal": dict(sel=(1, 0), half=1),
     "high": dict(sel=(1, 1), half=1),
     "en_low": dict(sel=(0, 0), half=0, code=0),
-    "vddd_absent": dict(sel=(0, 0), half=0, code=0, vddd="0"),
 }
 ACTIVE = ("low", "nominal", "high")
 
 
-def fixture(code, sel, half, vddd="{vddd}", guess=(), wake=False):
+def fixture(code, sel, half, guess=(), wake=False):
     return "\n".join([
         lnasim.project_text("netlist/lna_analog.sp"),
         "vvdd vdd 0 {vdd}",
-        f"vvddd vddd 0 {vddd}",
+        "vvddd vddd 0 {vddd}",
         "vvref vref 0 {vdd}",
         f"iref vref iref_pin {'50u' if sel != (0, 0) else '0'}",
         "rsp inp 0 50",
         "rsn inn 0 50",
         lnasim.analog_instance(),
-        lnasim.logic_levels(code, sel, half, vddd, wake=wake),
+        lnasim.logic_levels(code, sel, half, wake=wake),
         MIXER_LOAD,
         lnasim.nodesets(guess),
     ])
 
 
-def operating_point(name, code, sel, half, vddd="{vddd}", guess=()):
-    """VCE of every HBT and the node voltages; with VDDD absent, also proof that the level shifters sent the IP to sleep."""
+def operating_point(name, code, sel, half, guess=()):
+    """VCE of every HBT in a state that the operating point defines."""
     def body(start):
-        return "\n".join([
-            fixture(code, sel, half, vddd, start),
-            ".control\nop\nshow q : vbe vbc\nprint all",
-            *[f"let {node}_level = v(xdut.{node})\nprint {node}_level" for node in SHIFTED + ["sleep"]],
-            "let vdd_level = v(vdd)\nprint vdd_level\n.endc",
-        ])
+        return "\n".join([fixture(code, sel, half, guess=start), ".control\nop\nshow q : vbe vbc\n.endc"])
 
-    log = lnasim.operating_point_run(f"op_{name}", body, guess)
-    if vddd == "0":
-        levels = read_values(log, [f"{node}_level" for node in SHIFTED + ["sleep"]] + ["vdd_level"])
-        highest = max(levels[f"{node}_level"] for node in SHIFTED)
-        print(f"shifted_max_{name}_v = {highest:.4f}")
-        if highest > 0.1 or levels["sleep_level"] < 0.9 * levels["vdd_level"]:
-            raise SystemExit(f"with VDDD absent the level shifters left a control high ({highest:.3f} V) or SLEEP low")
-    return collector_emitter(read_device_table(log, ["vbe", "vbc"])), node_voltages(log)
+    return collector_emitter(read_device_table(lnasim.operating_point_run(f"op_{name}", body, guess), ["vbe", "vbc"]))
 
 
-def node_voltages(log):
-    """Nodeset terms for the plain circuit nodes that 'print all' listed."""
-    found = re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", log)
-    return [f"v({node})={value}" for node, value in found if not node.startswith(("n.", "q.")) and not node.endswith("_level")]
+def without_vddd():
+    """VCE of every HBT after VDDD falls from the EN-low operating point, and proof that the level shifters keep the IP asleep.
+    The VDD domain starts at its own operating point and only the VDDD domain moves, so the state at the end is that
+    operating point, reached without asking the solver for the leakage-defined latches of the unpowered shifters."""
+    circuit = fixture(0, (0, 0), 0).replace("vvddd vddd 0 {vddd}", "vvddd vddd 0 pwl(0 {vddd} 10n {vddd} 20n 0)")
+    levels = [f"meas tran {node}_level find v(xdut.{node}) at=1u" for node in SHIFTED + ["sleep", "vcas"]]
+    body = "\n".join([circuit, ".control\ntran 1n 1u", *levels, "meas tran vdd_level find v(vdd) at=1u",
+                       "meas tran vddd_level find v(vddd) at=1u", "show q : vbe vbc\n.endc"])
+    log = lnasim.simulate("tran_vddd_absent", body)
+    found = read_values(log, [f"{node}_level" for node in SHIFTED + ["sleep", "vcas", "vdd", "vddd"]])
+    highest = max(found[f"{node}_level"] for node in SHIFTED)
+    print(f"shifted_max_vddd_absent_v = {highest:.4f}")
+    print(f"vcas_vddd_absent_v = {found['vcas_level']:.4f}")
+    if found["vddd_level"] > 0.01 or highest > 0.1 or found["sleep_level"] < 0.9 * found["vdd_level"]:
+        raise SystemExit(f"with VDDD absent the level shifters left a control high ({highest:.3f} V) or SLEEP low")
+    return collector_emitter(read_device_table(log, ["vbe", "vbc"]))
 
 
 def main():
     code = lnasim.calibrate()
     print(f"final_code = {code}")
-    worst_high, least_input, asleep = 0.0, None, ()
+    results = {}
     for name, state in STATES.items():
         state = {"code": code} | state
-        if name in ACTIVE:
-            guess = lnasim.settled_state(f"wake_{name}", fixture(**state, wake=True))
-        else:
-            # without VDDD the state rests on leakage alone, so its operating point starts from the one with EN low
-            guess = asleep if name == "vddd_absent" else ()
-        vce, nodes = operating_point(name, **state, guess=guess)
-        asleep = nodes if name == "en_low" else asleep
+        guess = lnasim.settled_state(f"wake_{name}", fixture(**state, wake=True)) if name in ACTIVE else ()
+        results[name] = operating_point(name, **state, guess=guess)
+    results["vddd_absent"] = without_vddd()
+
+    least_input = None
+    for name, vce in results.items():
         device, highest = max(vce.items(), key=lambda pair: pair[1])
         print(f"vce_max_{name}_v = {highest:.4f}")
         print(f"# highest in {name}: {device}")
-        worst_high = max(worst_high, highest)
         if name in ACTIVE:
             inputs = [value for device, value in vce.items() if INPUT_UNIT.match(device)]
             if not inputs:
                 raise SystemExit("no input unit of the core found among the HBTs")
             print(f"input_vce_min_{name}_v = {min(inputs):.4f}")
             least_input = min(inputs) if least_input is None else min(least_input, min(inputs))
-    print(f"vce_max_v = {worst_high:.4f}")
+    print(f"vce_max_v = {max(max(vce.values()) for vce in results.values()):.4f}")
     print(f"input_vce_min_v = {least_input:.4f}")
 
 

@@ -90,13 +90,21 @@ def logic_levels(code, sel=(1, 0), half=1, vddd="{vddd}", wake=False):
 
 
 def operating_point_run(name, build, guess):
-    """Run a deck whose operating point starts from the settled state, and again from scratch if that fails.
-    ngspice's solver reaches the active state of the whole circuit from one start or the other, not always from the same."""
+    """Run a deck whose control section starts with 'op': from the settled state, then from scratch, then by ngspice's
+    transient operating point with the supplies ramped over 1 us. The solver reaches the active state of the whole circuit
+    from one of these starts, not from the same one at every corner; the caller checks that it is the calibrated state."""
     try:
         return simulate(name, build(guess))
     except SystemExit:
         print(f"# {name}: no operating point from the settled state, so the deck is run again from scratch")
+    try:
         return simulate(f"{name}_plain", build(()))
+    except SystemExit:
+        print(f"# {name}: no operating point from scratch, so the supplies are ramped")
+    deck = build(())
+    if ".control\nop\n" not in deck:
+        raise SystemExit(f"the deck {name} does not start its control section with op")
+    return simulate(f"{name}_ramped", deck.replace(".control\nop\n", ".control\noptran 1 0 0 1n 2u 1u\nop\n"), transient_op=True)
 
 
 def nodesets(terms):

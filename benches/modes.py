@@ -10,6 +10,9 @@ INPUT_UNIT = re.compile(r"^q\.xdut\.xcore\.xin[pn]\d+\.")
 SHIFTED = ["t4h", "t3h", "t2h", "t1h", "t0h", "halfh", "sel1h", "sel0h", "crsth"]
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
+# side current of each active mode at the calibrated code, mA
+MODE_CURRENT = {"low": 1.5, "nominal": 2.5, "high": 3.5}
+
 STATES = {
     "low": dict(sel=(0, 1), half=1),
     "nominal": dict(sel=(1, 0), half=1),
@@ -36,11 +39,18 @@ def fixture(code, sel, half, guess=(), wake=False):
 
 
 def operating_point(name, code, sel, half, guess=()):
-    """VCE of every HBT in a state that the operating point defines."""
+    """VCE of every HBT in a state that the operating point defines, which in an active mode must carry its own current."""
     def body(start):
-        return "\n".join([fixture(code, sel, half, guess=start), ".control\nop\nshow q : vbe vbc\n.endc"])
+        return "\n".join([fixture(code, sel, half, guess=start),
+                           ".control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma\nshow q : vbe vbc\n.endc"])
 
-    return collector_emitter(read_device_table(lnasim.operating_point_run(f"op_{name}", body, guess), ["vbe", "vbc"]))
+    log = lnasim.operating_point_run(f"op_{name}", body, guess)
+    if name in MODE_CURRENT:
+        side_ma = read_values(log, ["side_ma"])["side_ma"]
+        print(f"side_current_{name}_ma = {side_ma:.4f}")
+        if abs(side_ma / MODE_CURRENT[name] - 1) > 0.15:
+            raise SystemExit(f"the operating point of mode {name} carries {side_ma:.3f} mA a side")
+    return collector_emitter(read_device_table(log, ["vbe", "vbc"]))
 
 
 def without_vddd():

@@ -4,7 +4,8 @@ Design review
 The first architecture of the amplifier was reviewed before design by reviewers who had no part in it. They worked concrete cases
 through it by hand and by reading the kit's models, and reported the faults below. A second reading of the architecture added
 R1 to R3. Each row gives the failing case, its severity, the fix in the design and the run that covers it. Results
-name the run that made them, and every one comes from the schematic unless it says otherwise.
+come from runs of `signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-24, one bench at one corner, and every
+one comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,28 +22,35 @@ name the run that made them, and every one comes from the schematic unless it sa
      - blocking
      - The replica has an emitter resistor RER equal to LE's resistance times n/m and its own cascode on VCAS. The
        comparator's mirror ratio is m times 52 uA to 50 uA.
-     - The trim bench prints each side's current against the replica's times n/m (replica_tracking_pct) at every
-       corner.
+     - The trim bench prints each side's current against the replica's times n/m (replica_tracking_pct): 0.19% at
+       tt, 0.68% at ss_cold, 1.27% at ss_hot, 2.28% at ff_cold and 0.69% at ff_hot. The 0.5% aim holds at tt only,
+       because RER (rsil) moves with the resistor corner while LE's resistance is ideal; the core_current row still
+       holds at every corner (at most 1.14%).
    * - DR2
      - The diode that sets VBIAS drops no base current while the core drops IB RB, and a (VDD - VSG)/R reference
        follows the supply, so the untrimmed current moves by -30 to +40% and the search pins at code 0 or 31.
      - blocking
      - The diode's base is fed through RBD = RB n / n_d, the reference is VBE over rppd with a start-up circuit, and
        the DAC's range is set from the measured spread with two codes of margin at each end.
-     - The trim bench prints final_code at every corner; the untrimmed_spread rows report the spread; the
-       bias_startup and bias_loop_stability rows.
+     - The trim bench prints final_code: 16 at tt, 15 at ss_cold, 28 at ss_hot, 7 at ff_cold and 17 at ff_hot,
+       never 0 or 31. The untrimmed error reaches 20.0% at ss_hot and 17.7% at ff_cold. The reference settles
+       within 2% in at most 0.31 us (ss_hot), and the bias loop has at least 57.8 degrees of phase margin
+       (ff_cold).
    * - DR3
      - A search that keeps a bit while the replica is below the target leaves up to one LSB, and ten mismatch
        samples reach about 2.5 sigma, so the mismatch row is likely to fail.
      - major
      - The search rounds by the half-LSB cell (see R1 for the order of HALF), and the budget is set at 2.5 sigma.
-     - The core_current_mismatch row runs ten samples in CI and prints each side's error.
+     - The core_current_mismatch row runs ten samples in CI; the worst side error over the ten samples is 3.10%
+       against 5%.
    * - DR4
      - At -22 dBm the input junction, not the output swing, compresses, and with 330 fF at the input P1dB is about
        -21.6 dBm at tt and -24.6 dBm at ff_cold.
      - major
      - CEX (cap_cmim, base to emitter) brings the input capacitance to 600 fF or more a side.
-     - The function bench prints the transistors' gain at -22 dBm (gain_m22dbm_db).
+     - The function bench prints the transistors' gain at -22 dBm (gain_m22dbm_db): 19.41 dB at tt against 19.38 dB
+       for small signal, and 18.89 dB against 18.92 dB at ff_cold, so the transistors are not compressed at -22 dBm.
+       The model's P1dB row waits for the model.
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major
@@ -54,7 +62,8 @@ name the run that made them, and every one comes from the schematic unless it sa
        code lands 4% off at ss.
      - major
      - The logic drives CRST, which holds the comparator's node at its trip point for the first half of each period.
-     - The comparator bench steps half an LSB from either previous decision at ss_cold and ff_hot.
+     - The comparator bench steps half an LSB from either previous decision at ss_cold and ff_hot: no wrong decision,
+       resolved within 3.8 ns of the end of the reset phase at both corners.
    * - DR7
      - With VDD up and VDDD absent the level shifters float, so the bias can run with VCAS collapsed.
      - major
@@ -70,7 +79,7 @@ name the run that made them, and every one comes from the schematic unless it sa
      - A DC-coupled 2 kohm load draws 0.9 mA a side; S11 was -10.7 dB at ff_cold with LB's loss left out.
      - minor
      - The load is AC-coupled; LE is set with LB's resistance included.
-     - The rf bench at every corner.
+     - The rf bench at every corner: S11 at most -12.5 dB in the band (ss_hot).
    * - R1
      - The half-LSB cell only adds current, so with HALF on during the search the final error is -0.5 to -1.5 LSB.
      - major

@@ -89,22 +89,22 @@ def logic_levels(code, sel=(1, 0), half=1, vddd="{vddd}", wake=False):
     return "\n".join(lines)
 
 
-def operating_point_run(name, build, guess):
-    """Run a deck whose control section starts with 'op': from the settled state, then from scratch, then by ngspice's
-    transient operating point with the supplies ramped over 1 us. The solver reaches the active state of the whole circuit
-    from one of these starts, not from the same one at every corner; the caller checks that it is the calibrated state."""
+def operating_point_run(name, build, guess, ramped=False):
+    """Run a deck whose control section starts with 'op', first from the settled state and then from scratch.
+    ngspice's own fallback, a transient operating point, is set to ramp the supplies over 1 us of a 2 us run. Its node
+    voltages are the state that the circuit reaches, so a bench that reads only those may accept it (ramped); an .ac or
+    .noise after it gave results far from the transient's in this ngspice, so those benches never do."""
+    def deck(start):
+        text = build(start)
+        if ".control\nop\n" not in text:
+            raise SystemExit(f"the deck {name} does not start its control section with op")
+        return text.replace(".control\nop\n", ".control\noptran 1 1 1 1n 2u 1u\nop\n")
+
     try:
-        return simulate(name, build(guess))
+        return simulate(name, deck(guess), transient_op=ramped)
     except SystemExit:
         print(f"# {name}: no operating point from the settled state, so the deck is run again from scratch")
-    try:
-        return simulate(f"{name}_plain", build(()))
-    except SystemExit:
-        print(f"# {name}: no operating point from scratch, so the supplies are ramped")
-    deck = build(())
-    if ".control\nop\n" not in deck:
-        raise SystemExit(f"the deck {name} does not start its control section with op")
-    return simulate(f"{name}_ramped", deck.replace(".control\nop\n", ".control\noptran 1 0 0 1n 2u 1u\nop\n"), transient_op=True)
+    return simulate(f"{name}_plain", deck(()), transient_op=ramped)
 
 
 def nodesets(terms):

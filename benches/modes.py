@@ -44,7 +44,7 @@ def operating_point(name, code, sel, half, guess=()):
         return "\n".join([fixture(code, sel, half, guess=start),
                            ".control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma\nshow q : vbe vbc\n.endc"])
 
-    log = lnasim.operating_point_run(f"op_{name}", body, guess)
+    log = lnasim.operating_point_run(f"op_{name}", body, guess, ramped=True)
     if name in MODE_CURRENT:
         side_ma = read_values(log, ["side_ma"])["side_ma"]
         print(f"side_current_{name}_ma = {side_ma:.4f}")

@@ -46,24 +46,34 @@ of the input stage carries the current that the bench's reference asks for. The 
 ## Results
 
 Every figure below comes from the schematic (transistor-level netlists with estimated wire loads), in the nominal mode
-after trim. Each was printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-23, with the bench
-named in the table. The core is not drawn yet, so no figure comes from an extracted layout.
+after trim, and was printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-24, one bench at one
+corner, with the bench named in the table. The core is not drawn yet, so no figure comes from an extracted layout,
+and the model rows have no figure yet.
 
-| Row | Limit | tt | Worst corner seen | Bench |
+| Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Gain, least from 5.15 to 5.35 GHz | at least 13 dB | 19.23 dB | see doc/results.md | rf |
-| Noise figure at 5.2 GHz | at most 3.5 dB | 1.76 dB | see doc/results.md | rf |
-| Input reflection, greatest in band | at most -10 dB | -17.8 dB | see doc/results.md | rf |
-| Mixed-mode K, least from 1 to 20 GHz | above 1 | 122 | see doc/results.md | rf |
-| Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.867 | see doc/results.md | rf |
-| Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.38 dB | see doc/results.md | function |
-| Gain at -22 dBm (transistors) | reported | 19.41 dB | see doc/results.md | function |
-| Core current error after trim | at most 5% | 0.21% | 1.79% (ff_cold) | trim |
-| Core current error before trim | reported | 1.0% | 22.5% (ff_cold) | trim |
+| Gain, least from 5.15 to 5.35 GHz | at least 13 dB | 19.23 dB | 18.05 dB (ss_hot) | rf |
+| Noise figure at 5.2 GHz | at most 3.5 dB | 1.76 dB | 2.59 dB (ss_hot) | rf |
+| Input reflection, greatest in band | at most -10 dB | -17.8 dB | -12.5 dB (ss_hot) | rf |
+| Mixed-mode K, least from 1 to 20 GHz | above 1 | 122 | 85.7 (ss_cold) | rf |
+| Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.867 | 0.869 (ff_cold) | rf |
+| Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.38 dB | 18.42 dB (ff_hot) | function |
+| Gain at -22 dBm in the same transient | reported | 19.41 dB | | function |
+| Core current error after trim, worse side | at most 5% | 0.21% | 1.44% (ff_hot) | trim |
+| The same over ten mismatch samples | at most 5% | 3.10% (worst sample) | | trim |
+| Core current error before trim | reported | 1.0% | 20.0% (ss_hot) | trim |
 | Calibration time from EN | at most 2 us | 0.853 us | 0.853 us | trim |
-| Reference start-up to 2% | at most 0.4 us | 0.152 us | 0.311 us (ss_hot) | trim |
-| Power, both supplies | at most 20 mW (tt) | 16.3 mW | | trim |
+| Reference start-up to 2% | at most 0.4 us | 0.24 us | 0.31 us (ss_hot) | trim |
+| Phase margin of the bias loop | at least 45 deg | 72.2 deg | 57.8 deg (ff_cold) | bias_loop |
+| Power, both supplies, calibration circuits on | at most 20 mW (tt) | 16.3 mW | | trim |
+| Largest HBT VCE in any mode at 1.98 V | at most 1.5 V | 1.23 V | 1.38 V (ss_cold) | modes |
+| Least input HBT VCE in an active mode | at least 0.4 V | 0.75 V | 0.52 V (ss_cold) | modes |
 | Sleep current at 85 C | under 1 uA (stretch) | | 0.43 uA (ff_hot) | sleep |
+
+The rf bench has no figure at ff_hot, where no DC operating point of the active circuit converges (the HBTs' thermal
+limiter receives NaN during the iterations), and the worst corner above is the worst of the other four. The gain at
+5.2 GHz at ff_hot from the transient after calibration is 18.42 dB (function bench). The trim logic's own rows (its self-checking bench, its reset test, and the OpenROAD flow with no violation and
+0.17 ns of least slack) are met.
 
 ## Getting started
 

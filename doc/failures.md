@@ -53,3 +53,15 @@ RER is rsil, which at ff_cold (res_bcs, -40 C) falls to about 0.60 ohm, while th
 ## Side current read through LT alone
 
 The first core current reading was 1.8% off, because RT carries about 45 uA from VDD to the tank node besides LT. Side currents are now read through LE.
+
+## Reference loop lost its margin at ff_cold after the stronger kick
+
+The stronger start-up PMOS conducted a little in steady state at ff_cold, because one unit into the node run did not lift it clear of the weak sink there. That added a second path around the loop, and the phase margin fell to 26 degrees with the crossover at 180 MHz. The sensing device is now 1.5 units and the kick PMOS w = 8 um, which keeps run at VDD once the reference runs: 57.8 degrees at ff_cold, and the start-up stays within 0.31 us at ss_hot.
+
+## Operating points of the whole circuit
+
+The operating point of the active circuit did not converge from scratch at ss_cold, ss_hot and ff_hot, and some mismatch samples of the trim bench failed their first operating point, with the HBT's thermal limiter receiving NaN. Every bench now sets rshunt = 1e12, and the benches that need an active operating point start from the state at the end of a 1 us wake-up transient, then from scratch, then from ngspice's transient operating point with the supplies ramped over 1 us. Each such bench checks that the operating point carries the calibrated side current. The state with VDDD absent is taken from a transient that starts at the operating point with EN low and drops VDDD, since the unpowered level shifters' latches rest on leakage.
+
+## No operating point for the RF benches at ff_hot
+
+At ff_hot no DC operating point of the active circuit converges, from the settled state or from scratch, because the thermal limiter of the HBT model receives NaN during the iterations. ngspice's transient operating point does reach the calibrated state (2.536 mA a side, as in the trim bench), but an .ac run after it gave -69 dB of gain at tt, where the DC operating point gives 19.4 dB, so the RF benches never use it. This is open, and the RF rows at ff_hot stand in the list of open items. The mode bench reads only VCE from that state, and accepts it.

@@ -4,8 +4,9 @@ Design review
 The first architecture of the amplifier was reviewed before design by reviewers who had no part in it. They worked concrete cases
 through it by hand and by reading the kit's models, and reported the faults below. A second reading of the architecture added
 R1 to R3. Each row gives the failing case, its severity, the fix in the design and the run that covers it. Results
-come from runs of `signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-24, one bench at one corner, and every
-one comes from the schematic.
+come from the run of `.ci/run` (signoff run signoff/lna.toml) on commit 9902c58 of 2026-12-24, except the comparator
+bench, which ran as `signoff sim signoff/lna.toml comparator --corner ss_cold` and `--corner ff_hot`. Every result
+comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,8 @@ one comes from the schematic.
      - major
      - A sub-microampere path holds VCAS at about 0.55 VDD in sleep, and the replica's collector is held at VDD
        (see R3).
-     - The modes bench judges EN low and VDDD absent from operating points at 1.98 V, every HBT's VCE.
+     - The modes bench judges EN low from an operating point at 1.98 V, every HBT's VCE: at most 1.38 V (ss_cold).
+       The gmin 1e-15 run is not recorded yet.
    * - DR6
      - Half an LSB (0.4 uA) on 60 to 100 fF, starting 0.3 to 0.5 V from the trip point, needs 43 to 120 ns, so the
        code lands 4% off at ss.
@@ -69,7 +71,8 @@ one comes from the schematic.
      - major
      - SLEEP is decoded from SEL in the VDD domain and lna_level_up gives 0 without VDDD; EN is raised only with both
        supplies in range.
-     - The modes bench's operating point at 1.98 V with VDDD at 0.
+     - The modes bench drops VDDD to 0 from the EN-low operating point at 1.98 V: every shifted control stays below
+       0.1 V, SLEEP stays high, and every HBT's VCE stays at most 1.38 V (ss_cold).
    * - DR8
      - A signed error fails a row that has only a max (a core 1.1% low printed as -1.1).
      - minor
@@ -97,4 +100,5 @@ one comes from the schematic.
        which clamps VCAS near 0.6 V and overstresses the core cascodes.
      - major
      - The comparator holds REPC at VDD in sleep.
-     - The modes bench's operating points at 1.98 V (EN low, VDDD absent).
+     - The modes bench's states at 1.98 V (EN low, VDDD absent): the cascodes see at most 1.38 V (ss_cold), and VCAS
+       sits at 1.13 V.

@@ -46,9 +46,9 @@ of the input stage carries the current that the bench's reference asks for. The 
 ## Results
 
 Every figure below comes from the schematic (transistor-level netlists with estimated wire loads), in the nominal mode
-after trim, and was printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-24, one bench at one
-corner, with the bench named in the table. The core is not drawn yet, so no figure comes from an extracted layout,
-and the model rows have no figure yet.
+after trim. Each was printed by `signoff run signoff/lna.toml` in the run of `.ci/run` on commit 9902c58 (2026-12-24,
+1,073 s on 8 cores), which ended SIGNOFF OPEN, with the bench named in the table. The core is not drawn yet, so no
+figure comes from an extracted layout, and the model rows have no figure yet.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ and the model rows have no figure yet.
 | The same over ten mismatch samples | at most 5% | 3.10% (worst sample) | | trim |
 | Core current error before trim | reported | 1.0% | 20.0% (ss_hot) | trim |
 | Calibration time from EN | at most 2 us | 0.853 us | 0.853 us | trim |
-| Reference start-up to 2% | at most 0.4 us | 0.24 us | 0.31 us (ss_hot) | trim |
+| Reference start-up to 2% | at most 0.4 us | 0.23 us | 0.31 us (ss_hot) | trim |
 | Phase margin of the bias loop | at least 45 deg | 72.2 deg | 57.8 deg (ff_cold) | bias_loop |
 | Power, both supplies, calibration circuits on | at most 20 mW (tt) | 16.3 mW | | trim |
 | Largest HBT VCE in any mode at 1.98 V | at most 1.5 V | 1.23 V | 1.38 V (ss_cold) | modes |

@@ -50,7 +50,7 @@ comes from the schematic.
      - major
      - CEX (cap_cmim, base to emitter) brings the input capacitance to 600 fF or more a side.
      - The function bench prints the transistors' gain at -22 dBm (gain_m22dbm_db): 19.41 dB at tt against 19.38 dB
-       for small signal, and 18.89 dB against 18.92 dB at ff_cold, so the transistors are not compressed at -22 dBm.
+       for small signal, and 18.90 dB against 18.92 dB at ff_cold, so the transistors are not compressed at -22 dBm.
        The model's P1dB row waits for the model.
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.

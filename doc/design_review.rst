@@ -77,7 +77,7 @@ comes from the schematic.
      - A signed error fails a row that has only a max (a core 1.1% low printed as -1.1).
      - minor
      - Every error is printed as a magnitude and every current as a positive number.
-     - tests/test_figures.py feeds -3% and +3% and expects 3 both times.
+     - The tests of the measurement code feed -3% and +3% and expect 3 both times, in either order of the sides.
    * - DR9
      - A DC-coupled 2 kohm load draws 0.9 mA a side; S11 was -10.7 dB at ff_cold with LB's loss left out.
      - minor
@@ -94,7 +94,7 @@ comes from the schematic.
      - major
      - To be drawn: emitter-path resistances from the drawn geometry are added to the extracted core, and the
        replica's path is drawn to n/m times the core's.
-     - Not built yet: listed as emitter_wiring in signoff/pending.
+     - Not built yet: it stands in the list of open items (emitter_wiring).
    * - R3
      - Holding the replica's collector low in sleep forward-biases the replica cascode's base-collector junction,
        which clamps VCAS near 0.6 V and overstresses the core cascodes.

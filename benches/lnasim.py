@@ -9,6 +9,7 @@ from measure.figures import read_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
+MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
 def run_folder():
@@ -74,16 +75,16 @@ def calibrate():
     return sum((values[f"bit{index}"] > 0.5 * vddd) << index for index in range(5))
 
 
-def logic_levels(code, sel=(1, 0), half=1, vddd="{vddd}", wake=False):
+def logic_levels(code, sel=(1, 0), half=1, wake=False):
     """DC sources for the logic ports of lna_analog, each through 100 ohm as from the logic's buffers.
     With wake, the mode bits rise at 10 ns, so that a transient starts from the sleep state."""
     levels = {f"T{index}": (code >> index) & 1 for index in range(5)} | {"HALF": half, "SEL1": sel[0], "SEL0": sel[1], "CRST": 0}
     lines = []
     for port in LOGIC_VECTOR:
         name = port.lower()
-        level = vddd if levels[port] else 0
+        level = "{vddd}" if levels[port] else 0
         if wake and port.startswith("SEL") and levels[port]:
-            level = f"pulse(0 {vddd} 10n 1n 1n 1 2)"
+            level = "pulse(0 {vddd} 10n 1n 1n 1 2)"
         lines.append(f"vlogic_{name} logic_{name}_src 0 {level}")
         lines.append(f"rlogic_{name} logic_{name}_src logic_{name} 100")
     return "\n".join(lines)
@@ -130,6 +131,19 @@ def settled_state(name, fixture):
     return [f"v({node})={value}" for node, value in table.items() if "#" not in node and not node.startswith(("n.", "q.", "i("))]
 
 
-def analog_instance(inp="inp", inn="inn", outp="outp", outn="outn", vdd="vdd", vddd="vddd"):
+def analog_fixture(code, sel=(1, 0), half=1, guess=(), wake=False):
+    """lna_analog on its supplies and the bench's reference, with its logic ports held at a code and mode, and the mixer load.
+    The reference is off in sleep, as the bench's would be."""
     ports = " ".join(f"logic_{port.lower()}" for port in LOGIC_VECTOR)
-    return f"xdut {vdd} {vddd} 0 {inp} {inn} {outp} {outn} iref_pin {ports} cmp_out lna_analog\ncmpload cmp_out 0 2f"
+    return "\n".join([
+        project_text("netlist/lna_analog.sp"),
+        "vvdd vdd 0 {vdd}",
+        "vvddd vddd 0 {vddd}",
+        "vvref vref 0 {vdd}",
+        f"iref vref iref_pin {'50u' if sel != (0, 0) else '0'}",
+        f"xdut vdd vddd 0 inp inn outp outn iref_pin {ports} cmp_out lna_analog",
+        "cmpload cmp_out 0 2f",
+        logic_levels(code, sel, half, wake=wake),
+        MIXER_LOAD,
+        nodesets(guess),
+    ])

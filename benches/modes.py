@@ -8,7 +8,6 @@ from measure.figures import collector_emitter, read_device_table, read_values
 # the input units of the core, by instance name inside lna_core
 INPUT_UNIT = re.compile(r"^q\.xdut\.xcore\.xin[pn]\d+\.")
 SHIFTED = ["t4h", "t3h", "t2h", "t1h", "t0h", "halfh", "sel1h", "sel0h", "crsth"]
-MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 # side current of each active mode at the calibrated code, mA
 MODE_CURRENT = {"low": 1.5, "nominal": 2.5, "high": 3.5}
@@ -23,19 +22,7 @@ ACTIVE = ("low", "nominal", "high")
 
 
 def fixture(code, sel, half, guess=(), wake=False):
-    return "\n".join([
-        lnasim.project_text("netlist/lna_analog.sp"),
-        "vvdd vdd 0 {vdd}",
-        "vvddd vddd 0 {vddd}",
-        "vvref vref 0 {vdd}",
-        f"iref vref iref_pin {'50u' if sel != (0, 0) else '0'}",
-        "rsp inp 0 50",
-        "rsn inn 0 50",
-        lnasim.analog_instance(),
-        lnasim.logic_levels(code, sel, half, wake=wake),
-        MIXER_LOAD,
-        lnasim.nodesets(guess),
-    ])
+    return lnasim.analog_fixture(code, sel, half, guess, wake) + "\nrsp inp 0 50\nrsn inn 0 50"
 
 
 def operating_point(name, code, sel, half, guess=()):

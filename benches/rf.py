@@ -7,28 +7,13 @@ from measure import rf
 from measure.figures import read_values
 
 PORTS = ("inp", "inn", "mixp", "mixn")
-MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
-
-
-def fixture(code, guess=(), wake=False):
-    return "\n".join([
-        lnasim.project_text("netlist/lna_analog.sp"),
-        "vvdd vdd 0 {vdd}",
-        "vvddd vddd 0 {vddd}",
-        "vvref vref 0 {vdd}",
-        "iref vref iref_pin 50u",
-        lnasim.analog_instance(),
-        lnasim.logic_levels(code, wake=wake),
-        lnasim.nodesets(guess),
-        MIXER_LOAD,
-    ])
 
 
 def gain_match_noise(code, guess):
     """.ac and .noise from a 100 ohm source whose resistors are noiseless, so that its noise counts at 290 K."""
     def body(start):
         return "\n".join([
-            fixture(code, start),
+            lnasim.analog_fixture(code, guess=start),
             "vin sp sn dc 0 ac 1",
             "rsp sp inp 50 noisy=0",
             "rsn sn inn 50 noisy=0",
@@ -68,7 +53,7 @@ def stability(code, guess):
     columns = " ".join(f"{name.lower()}_re {name.lower()}_im" for name in names)
 
     def body(start):
-        return "\n".join([fixture(code, start), *sources, ".control", "op", "sp lin 96 1e9 20e9", *parts, f"wrdata sp.txt {columns}", ".endc"])
+        return "\n".join([lnasim.analog_fixture(code, guess=start), *sources, ".control", "op", "sp lin 96 1e9 20e9", *parts, f"wrdata sp.txt {columns}", ".endc"])
 
     lnasim.operating_point_run("sp", body, guess)
     frequency, values = rf.read_wrdata(lnasim.run_folder() / "sp.txt")
@@ -79,7 +64,7 @@ def stability(code, guess):
 def main():
     code = lnasim.calibrate()
     print(f"final_code = {code}")
-    guess = lnasim.settled_state("wake", fixture(code, wake=True))
+    guess = lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
     gain_min, s11_max, nf, gain_center = gain_match_noise(code, guess)
     print(f"gain_min_db = {gain_min:.4f}")
     print(f"gain_5g2_db = {gain_center:.4f}")

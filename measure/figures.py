@@ -42,7 +42,7 @@ def worst_error_pct(values, target):
 
 def read_device_table(text, quantities):
     """{device: {quantity: value}} from the tables of ngspice's 'show' command; a device missing a quantity raises ValueError."""
-    devices, table, columns = {}, None, []
+    devices, columns = {}, []
     for line in text.splitlines():
         words = line.split()
         if not words:

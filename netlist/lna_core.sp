@@ -3,11 +3,18 @@
 
 * unit groups
 * Local groups of repeated npn13G2 instances keep one mismatch draw per unit, which m= would not.
-.subckt quad c b e s
+.subckt five c b e s
 xq1 c b e s npn13G2 Nx=1
 xq2 c b e s npn13G2 Nx=1
 xq3 c b e s npn13G2 Nx=1
 xq4 c b e s npn13G2 Nx=1
+xq5 c b e s npn13G2 Nx=1
+.ends
+.subckt twenty c b e s
+xg1 c b e s five
+xg2 c b e s five
+xg3 c b e s five
+xg4 c b e s five
 .ends
 .subckt dummy s
 xq1 s s s s npn13G2 Nx=1 selft=0
@@ -19,37 +26,31 @@ xq6 s s s s npn13G2 Nx=1 selft=0
 xq7 s s s s npn13G2 Nx=1 selft=0
 xq8 s s s s npn13G2 Nx=1 selft=0
 .ends
-.subckt sixteen c b e s
-xg1 c b e s quad
-xg2 c b e s quad
-xg3 c b e s quad
-xg4 c b e s quad
-.ends
 
-* input units, 48 a side at 52 uA (0.85 mA/um2, near least NFmin, fT 58 GHz)
-xinp1 MIDP BP EMP GND sixteen
-xinp2 MIDP BP EMP GND sixteen
-xinp3 MIDP BP EMP GND sixteen
-xinn1 MIDN BN EMN GND sixteen
-xinn2 MIDN BN EMN GND sixteen
-xinn3 MIDN BN EMN GND sixteen
+* input units, 60 a side at 41.7 uA (bare ropt 50 ohm a side, near least nfmin)
+xinp1 MIDP BP EMP GND twenty
+xinp2 MIDP BP EMP GND twenty
+xinp3 MIDP BP EMP GND twenty
+xinn1 MIDN BN EMN GND twenty
+xinn2 MIDN BN EMN GND twenty
+xinn3 MIDN BN EMN GND twenty
 
-* cascodes, n/4 = 12 a side
-xcasp1 OUTP VCAS MIDP GND quad
-xcasp2 OUTP VCAS MIDP GND quad
-xcasp3 OUTP VCAS MIDP GND quad
-xcasn1 OUTN VCAS MIDN GND quad
-xcasn2 OUTN VCAS MIDN GND quad
-xcasn3 OUTN VCAS MIDN GND quad
+* cascodes, n/4 = 15 a side
+xcasp1 OUTP VCAS MIDP GND five
+xcasp2 OUTP VCAS MIDP GND five
+xcasp3 OUTP VCAS MIDP GND five
+xcasn1 OUTN VCAS MIDN GND five
+xcasn2 OUTN VCAS MIDN GND five
+xcasn3 OUTN VCAS MIDN GND five
 
-* replica, m = 64 units with its own cascode of 16
-xrep1 REPM REPB REPE GND sixteen
-xrep2 REPM REPB REPE GND sixteen
-xrep3 REPM REPB REPE GND sixteen
-xrep4 REPM REPB REPE GND sixteen
-xrepcas REPC VCAS REPM GND sixteen
+* replica, m = 80 units with its own cascode of 20
+xrep1 REPM REPB REPE GND twenty
+xrep2 REPM REPB REPE GND twenty
+xrep3 REPM REPB REPE GND twenty
+xrep4 REPM REPB REPE GND twenty
+xrepcas REPC VCAS REPM GND twenty
 
-* dummy ring, 56 units around the 16 x 10 array
+* dummy ring, 64 units around the 20 x 10 array
 * Self-heating is off in the tied-off dummies because at zero dissipation the model's
 * thermal limiter receives NaN.
 xdum1 GND dummy
@@ -59,8 +60,9 @@ xdum4 GND dummy
 xdum5 GND dummy
 xdum6 GND dummy
 xdum7 GND dummy
+xdum8 GND dummy
 
-* rer = dc resistance of le (1.08 ohm) times 48/64, silicided poly because rppd cannot go below 1 ohm
+* rer = dc resistance of le (1.08 ohm) times 60/80, silicided poly because rppd cannot go below 1 ohm
 xrer REPE GND GND rsil w=20u l=1u b=0
 
 * rb = 4 ru a side
@@ -73,7 +75,7 @@ xrbn2 rbn1 rbn2 GND rppd w=0.5u l=3.5u b=0
 xrbn3 rbn2 rbn3 GND rppd w=0.5u l=3.5u b=0
 xrbn4 rbn3 BN GND rppd w=0.5u l=3.5u b=0
 
-* rbr = 3 ru, rb times 48/64
+* rbr = 3 ru, rb times 60/80
 xrbr1 VBIAS rbr1 GND rppd w=0.5u l=3.5u b=0
 xrbr2 rbr1 rbr2 GND rppd w=0.5u l=3.5u b=0
 xrbr3 rbr2 REPB GND rppd w=0.5u l=3.5u b=0

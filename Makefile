@@ -1,9 +1,11 @@
 BUILD := build
 RTL_SIM := $(BUILD)/rtl/lna_trim
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl test clean
+.PHONY: all rtl venv test clean
 
-all: rtl
+all: rtl venv
 
 rtl: $(RTL_SIM)
 
@@ -11,8 +13,17 @@ $(RTL_SIM): rtl/lna_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-test: rtl
-	python3 -m pytest -q tests
+# the system python may refuse pip (externally managed), so the project's packages live in a venv
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: rtl venv
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)

@@ -87,13 +87,13 @@ On a fresh machine, the main job (enable, calibrate on transistors, then amplify
 corner) is:
 
 ```
-make rtl && signoff sim signoff/lna.toml function --corner tt
+make && signoff sim signoff/lna.toml function --corner tt
 ```
 
 and the tests are:
 
 ```
-python3 -m pip install -r requirements.txt && make test
+make test
 ```
 
 The whole sign-off is `signoff run signoff/lna.toml`, which `.ci/run` runs after building and testing.

@@ -1,4 +1,4 @@
-lna compression: calibrate on transistors, then step a 5.2 GHz tone from -40 to -10 dBm available
+lna compression: calibrate on transistors, then step a 5.2 GHz tone from -40 to 0 dBm available
 .include $ROOT/netlist/lna.sp
 .include $ROOT/netlist/lna_analog.sp
 .param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u
@@ -6,11 +6,11 @@ lna compression: calibrate on transistors, then step a 5.2 GHz tone from -40 to 
 
 * 100 ohm differential source after DONE, 15 ns a level; emf in volts for the available power
 vemf emf 0 pwl(0 0 1000.0n 0 1000.5n 0.0089443 1015.0n 0.0089443
-+ 1015.5n 0.028284 1030.0n 0.028284 1030.5n 0.050297 1045.0n 0.050297
-+ 1045.5n 0.071047 1060.0n 0.071047 1060.5n 0.089443 1075.0n 0.089443
-+ 1075.5n 0.1126 1090.0n 0.1126 1090.5n 0.14176 1105.0n 0.14176
-+ 1105.5n 0.17846 1120.0n 0.17846 1120.5n 0.22467 1135.0n 0.22467
-+ 1135.5n 0.28284 1150.0n 0.28284)
++ 1015.5n 0.028284 1030.0n 0.028284 1030.5n 0.071047 1045.0n 0.071047
++ 1045.5n 0.1126 1060.0n 0.1126 1060.5n 0.17846 1075.0n 0.17846
++ 1075.5n 0.28284 1090.0n 0.28284 1090.5n 0.39953 1105.0n 0.39953
++ 1105.5n 0.56435 1120.0n 0.56435 1120.5n 0.71047 1135.0n 0.71047
++ 1135.5n 0.89443 1150.0n 0.89443)
 bsrcp srcp 0 v='(v(done) > 0.5*vddd ? 1 : 0) * v(emf) * 0.5 * sin(6.283185307*5.2e9*time)'
 bsrcn srcn 0 v='-(v(done) > 0.5*vddd ? 1 : 0) * v(emf) * 0.5 * sin(6.283185307*5.2e9*time)'
 rsp srcp inp 50
@@ -30,7 +30,7 @@ let out_cos = (v(mixp) - v(mixn)) * cos(phase)
 let out_sin = (v(mixp) - v(mixn)) * sin(phase)
 
 * gain at each level over its last 10 ns
-compose attenuation values 40 30 25 22 20 18 16 14 12 10
+compose attenuation values 40 30 22 18 14 10 7 4 2 0
 let index = 0
 let found = 0
 let p1db_dbm = 0
@@ -59,7 +59,7 @@ print small_signal_db
 if found = 1
   print p1db_dbm
 else
-  echo "p1db_above_dbm = -10"
+  echo "p1db_above_dbm = 0"
 end
 .endc
 .end

@@ -27,3 +27,34 @@ test: rtl venv
 
 clean:
 	rm -rf $(BUILD)
+
+# records outside the sign-off, written under doc/records
+comma := ,
+space := $(empty) $(empty)
+RECORD = $(PYTHON) sweeps/record.py
+SWEEPS := sweeps/lna_sweeps.toml
+CROSSINGS := crossings/lna_crossings.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_passives ff_wcs_passives
+CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
+
+.PHONY: compression-sweep trim-mismatch sleep-gmin crossings
+
+compression-sweep: all
+	mkdir -p doc/records
+	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold --samples 0 -j 2 2>&1 \
+	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md
+
+trim-mismatch: all
+	mkdir -p doc/records
+	{ for corner in tt ff_hot; do signoff sim signoff/lna.toml trim --corner $$corner --samples 50 2>&1; done; } \
+	  | $(RECORD) "Trim over 50 mismatch samples" $@ doc/records/trim_mismatch.md
+
+sleep-gmin: all
+	mkdir -p doc/records
+	signoff sim $(SWEEPS) modes --corner ss_cold_gmin,ff_hot_gmin --samples 0 -j 2 2>&1 \
+	  | $(RECORD) "Sleep and supply-loss states with gmin 1e-15" $@ doc/records/sleep_gmin.md
+
+crossings: all
+	mkdir -p doc/records
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 2>&1 \
+	  | $(RECORD) "Crossings of the specification's ranges" $@ doc/records/crossings.md

@@ -3,7 +3,7 @@ RTL_SIM := $(BUILD)/rtl/lna_trim
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv test clean
+.PHONY: all rtl venv test clean layout layout-check extract layout-png
 
 all: rtl venv
 
@@ -21,6 +21,9 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
+
+layout: venv
+	$(PYTHON) -m layout.lna_core
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 * lna_core
-.subckt lna_core VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC
+.subckt lna_core VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC REPG
 
 * unit groups
 * Local groups of repeated npn13G2 instances keep one mismatch draw per unit, which m= would not.
@@ -63,7 +63,7 @@ xdum7 GND dummy
 xdum8 GND dummy
 
 * rer = dc resistance of le (1.08 ohm) times 60/80, silicided poly because rppd cannot go below 1 ohm
-xrer REPE GND GND rsil w=20u l=1u b=0
+xrer REPE REPG GND rsil w=20u l=1u b=0
 
 * rb = 4 ru a side
 xrbp1 VBIAS rbp1 GND rppd w=0.5u l=3.5u b=0
@@ -97,16 +97,4 @@ xrtn OUTN VDD GND rppd w=4u l=2.5u b=0
 * cascode base decoupling
 xcvc VCAS GND cap_cmim w=36u l=36u
 
-* wire loads
-xwbp BP GND cparasitic c=20f
-xwbn BN GND cparasitic c=20f
-xwep EMP GND cparasitic c=20f
-xwen EMN GND cparasitic c=20f
-xwop OUTP GND cparasitic c=25f
-xwon OUTN GND cparasitic c=25f
-xwmp MIDP GND cparasitic c=15f
-xwmn MIDN GND cparasitic c=15f
-xwrm REPM GND cparasitic c=15f
-xwvb VBIAS GND cparasitic c=10f
-xwvc VCAS GND cparasitic c=10f
 .ends

@@ -45,16 +45,18 @@ HALF_W, HALF_H = COLUMNS * PITCH_X / 2, ROWS * PITCH_Y / 2
 # left half of the array, outside in; the right half is its mirror image
 LEFT_HALF = "SRSSRSRSRS"
 SIDE_UNITS, REPLICA_UNITS, DUMMIES = 60, 80, 64
+# 1 ohm of side-referred excess moves the core current by about 8.3% at ff_cold
+MISMATCH_OHM = 0.03
 
 TRACK_W = 0.36
 BASE_OFFSET, COLLECTOR_OFFSET, EMITTER_OFFSET = 2.1, 1.45, 1.67
 EMITTER_TRACK_W, REPLICA_STRAP_W, VIA_TRACK_W = 1.68, 5.02, 1.9
 
 # distances out from the dummy ring, bottom (P side and replica) and top (N side)
-EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0, 19.0)
+EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0, 21.0)
 BASE_BAND, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND, MIDDLE_BAND = (1.0, 1.6), (2.2, 2.8), (3.4, 4.6), (5.2, 6.4)
-BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 20.0, 32.0, 8.0
-BOTTOM_PASSIVES, TOP_PASSIVES = 44.0, 21.0
+BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 22.0, 34.0, 8.0
+BOTTOM_PASSIVES, TOP_PASSIVES = 46.0, 21.0
 BUS_END = 71.5
 
 # x of the vertical runs beside the array
@@ -628,19 +630,16 @@ class Core:
         self.gnd_top = tab_y + 0.5
 
     def rer(self, edge):
-        """RER centred on the axis below the replica's bus, its near pin joined upward to TopMetal2."""
+        """RER centred on the axis below the replica's bus; its near pin is widened on Metal1 and stacked to TopMetal2."""
         d = self.draw
         width, height = self.size(self.passive("xrer"))
-        cell, origin = self.place("xrer", -width / 2, edge - 4.0 - height)
+        cell, origin = self.place("xrer", -width / 2, edge - 6.0 - height)
         low, high = self.terminals(cell, origin)
-        x0, x1 = high[0], high[2]
-        pad_top = edge - 0.5
-        d.box("m2", x0, high[1], x1, pad_top)
-        counts = {"via1": d.vias("via1", x0 + 0.07, high[1], x1 - 0.07, high[3], 0.035)}
-        region = (x0, high[3] + 0.3, x1, pad_top)
-        for metal in ("m3", "m4", "m5", "tm1", "tm2"):
+        region = (high[0] + 0.07, high[1], high[2] - 0.07, edge - 0.5)
+        d.box("m1", high[0], high[1], high[2], region[3])
+        counts = {}
+        for metal, via in zip(METALS[1:], VIAS):
             d.box(metal, *region)
-        for via in ("via2", "via3", "via4", "topvia1", "topvia2"):
             counts[via] = d.vias(via, *region)
         d.label("REPG", "m1", (low[0] + low[2]) / 2, (low[1] + low[3]) / 2)
         self.rer_pad = (region, counts)
@@ -760,8 +759,10 @@ def main():
     for name in ("side", "other", "replica"):
         ohms, henries = paths[name]
         print(f"emitter path {name}: R_eff {ohms:.4f} ohm, L {henries * 1e12:.1f} pH")
-    print(f"replica drop width {paths['drop_width']:.2f} um, side-referred mismatch "
-          f"{paths['replica'][0] * REPLICA_UNITS / SIDE_UNITS - paths['side'][0]:+.4f} ohm")
+    mismatch = paths["replica"][0] * REPLICA_UNITS / SIDE_UNITS - paths["side"][0]
+    print(f"replica drop width {paths['drop_width']:.2f} um, side-referred mismatch {mismatch:+.4f} ohm")
+    if abs(mismatch) > MISMATCH_OHM:
+        print(f"warning: the replica's emitter path is off n/m of a side's by more than {MISMATCH_OHM} ohm side-referred")
     return 0
 
 

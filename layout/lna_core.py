@@ -331,7 +331,10 @@ class Core:
                 sign = outer if net in ("P", "REP") else -outer
                 y = self.array_y(row)
                 self.base_via(x, y, sign * BASE_OFFSET)
-                self.collector_via(x, y, sign * COLLECTOR_OFFSET)
+                # a unit's collector track lies on the far side of the column from its own base track, so that
+                # in the columns where both sides' tracks run together each base track neighbours the other
+                # side's collector, whose signal is in phase with it, rather than its own
+                self.collector_via(x, y, -sign * COLLECTOR_OFFSET)
                 self.unit_ohms = self.emitter_stack(x, y, "tm1", sign * EMITTER_OFFSET)
                 self.tracks[net].append((a, x, sign, y))
         assert counted == {"P": SIDE_UNITS, "N": SIDE_UNITS, "REP": REPLICA_UNITS}, counted
@@ -377,7 +380,7 @@ class Core:
         for (a, x, sign), ys in by_column.items():
             far = max(ys) if side < 0 else min(ys)
             self.m3_track(x + sign * BASE_OFFSET, far + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2, base_y, base_rows)
-            self.m3_track(x + sign * COLLECTOR_OFFSET, far + (COLLECTOR_STRIPE[2] + COLLECTOR_STRIPE[3]) / 2,
+            self.m3_track(x - sign * COLLECTOR_OFFSET, far + (COLLECTOR_STRIPE[2] + COLLECTOR_STRIPE[3]) / 2,
                           collector_y, collector_rows)
         return (left, right), base_y, collector_y
 

@@ -25,6 +25,17 @@ $(VENV)/ready: requirements.txt
 layout: venv
 	$(PYTHON) -m layout.lna_core
 
+layout-check: layout
+	$(PYTHON) -m layout.rule_check $(BUILD)/gds/lna_core.gds --top lna_core
+
+# the extracted dummies take the model's default self-heating, which gives NaN at zero dissipation
+extract: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) -m layout.quiet_dummies $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_quiet.spice
+
+layout-png: layout
+	$(PYTHON) -m layout.picture
+
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
 

@@ -55,9 +55,9 @@ EMITTER_TRACK_W, REPLICA_STRAP_W, VIA_TRACK_W = 1.68, 5.02, 1.9
 # distances out from the dummy ring, bottom (P side and replica) and top (N side)
 EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0, 21.0)
 BASE_BAND, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND, MIDDLE_BAND = (1.0, 1.6), (2.2, 2.8), (3.4, 4.6), (5.2, 6.4)
-BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 22.0, 34.0, 8.0
-BOTTOM_PASSIVES, TOP_PASSIVES = 46.0, 21.0
-BUS_END = 71.5
+BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 8.0, 20.0, 8.0
+BOTTOM_PASSIVES, TOP_PASSIVES = 32.0, 21.0
+BUS_END, REPLICA_BUS_END = 71.5, 60.0
 
 # x of the vertical runs beside the array
 GND_X, VBIAS_X, VCAS_X, BASE_DROP_X, REPB_DROP_X, EMITTER_DROP_X, VDD_X = 80.5, -78.0, -76.0, -73.5, -71.5, -69.5, 76.0
@@ -394,7 +394,8 @@ class Core:
             for a, x, sign, y in self.tracks[net]:
                 by_column.setdefault((a, x, sign), []).append(y + emitter_y)
             y_near, y_far = self.out(side, band[0]), self.out(side, band[1])
-            d.box("tm2", -BUS_END, y_near, BUS_END, y_far)
+            end = REPLICA_BUS_END if net == "REP" else BUS_END
+            d.box("tm2", -end, y_near, end, y_far)
             feeds = []
             for (a, x, sign), ys in by_column.items():
                 far = max(ys) if side < 0 else min(ys)
@@ -509,8 +510,12 @@ class Core:
         far = min(p[1] for p in bottom_plates) if side < 0 else max(p[3] for p in bottom_plates)
         d.box("m5", bottom_plates[0][0], far - side * 0.5, VDD_X + 1.0, far + side * 1.5)
         # output drop from the line to the first plate
-        self.draw.stack(drop_x, line_y, 2.0, 1.2, "m4", "tm2")
-        d.box("tm2", drop_x - 1.0, line_y, drop_x + 1.0, (top_a[1] + top_a[3]) / 2)
+        # the output runs on Metal5 between the replica cascodes' stubs and under the replica's bus
+        join = edge - side * 2.5
+        self.draw.stack(drop_x, line_y, 2.0, 1.2, "m4", "m5")
+        d.box("m5", drop_x - 1.0, line_y, drop_x + 1.0, join)
+        self.draw.stack(drop_x, join, 2.0, 2.0, "m5", "tm2")
+        d.box("tm2", drop_x - 1.0, join, drop_x + 1.0, (top_a[1] + top_a[3]) / 2)
         d.label(net, "m4", drop_x, line_y)
         # load resistor beside the plates, output pin toward the array
         width, height = self.size(self.passive(names[2]))

@@ -53,7 +53,7 @@ BASE_OFFSET, COLLECTOR_OFFSET, EMITTER_OFFSET = 2.1, 1.45, 1.67
 EMITTER_TRACK_W, REPLICA_STRAP_W, VIA_TRACK_W = 1.68, 5.02, 1.9
 
 # distances out from the dummy ring, bottom (P side and replica) and top (N side)
-EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0, 21.0)
+EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0, 25.0)
 BASE_BAND, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND, MIDDLE_BAND = (1.0, 1.6), (2.2, 2.8), (3.4, 4.6), (5.2, 6.4)
 BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 8.0, 20.0, 8.0
 BOTTOM_PASSIVES, TOP_PASSIVES = 32.0, 21.0
@@ -641,7 +641,7 @@ class Core:
         """RER centred on the axis below the replica's bus; its near pin is widened on Metal1 and stacked to TopMetal2."""
         d = self.draw
         width, height = self.size(self.passive("xrer"))
-        cell, origin = self.place("xrer", -width / 2, edge - 6.0 - height)
+        cell, origin = self.place("xrer", -width / 2, edge - 9.0 - height)
         low, high = self.terminals(cell, origin)
         region = (high[0] + 0.07, high[1], high[2] - 0.07, edge - 0.5)
         d.box("m1", high[0], high[1], high[2], region[3])
@@ -704,7 +704,7 @@ class Core:
         (x0, y0, x1, y1), counts = self.rer_pad
         _, y_near, y_far = self.bus["REP"]
         bus_y = (y_near + y_far) / 2
-        segments = [wire("tm2", abs(bus_y - y1), width, REPLICA_UNITS)]
+        segments = [wire("tm2", abs(bus_y - y1), width, REPLICA_UNITS), wire("m1", (y1 - y0) / 2, x1 - x0, REPLICA_UNITS)]
         segments += [(VIA_OHM[via] / count, 0.0, REPLICA_UNITS) for via, count in counts.items()]
         return segments
 

@@ -586,7 +586,7 @@ class Core:
         self.drop(REPB_DROP_X, repb_y, rbr_end)
         self.drop(BASE_DROP_X, bp_y, rbp_end)
         self.cex("xcexp", side, -44.6, edge, rbp_end, self.out(side, sum(EMITTER_BAND) / 2), "BP")
-        self.vdd_ends = [self.tank(side, 14.0, edge, outp, 26.8, "OUTP")]
+        self.vdd_ends = [self.tank(side, 21.0, edge, outp, 26.8, "OUTP")]
         self.rer(edge)
 
     def top_side(self):
@@ -610,7 +610,7 @@ class Core:
         self.drop(BASE_DROP_X, bn_y, rbn_end)
         self.cex("xcexn", side, -44.6, edge, rbn_end, self.out(side, sum(EMITTER_BAND) / 2), "BN")
         self.cvc(edge, vcas_n)
-        self.vdd_ends.append(self.tank(side, 21.0, edge, outn, 30.0, "OUTN"))
+        self.vdd_ends.append(self.tank(side, 21.0, edge, outn, 26.8, "OUTN"))
 
     def drop(self, x, line_y, end):
         """M5 from a line beside the array to a resistor chain's end."""

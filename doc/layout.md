@@ -1,0 +1,74 @@
+# Drawn core
+
+The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim, rppd and rsil. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 196 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
+
+![lna_core](lna_core_layout.png)
+
+## Floorplan
+
+The 120 input units and the 80 replica units form one array of 20 columns by 10 rows, inside a ring of 64 tied-off dummy units. Eight columns hold the replica, four in each half at mirrored places. Each of the other twelve columns holds five units of each side: in the left half the P units fill the lower five rows and the N units the upper five, and the mirror column in the right half holds them the other way round. Both sides and the replica therefore have their centroid at the centre of the array, and the units of one side are the mirror image of the other's about the vertical axis.
+
+The P side's wiring leaves the array downward and the N side's upward, so the wiring, the cascodes and the passives of the two sides are mirrored about the horizontal axis. The replica is wired downward, and its cascode row, RBR and RER lie below the P side's cascodes. CVC sits above the N side's cascodes.
+
+Inside a column, each side has its own Metal3 base track, Metal3 collector track and TopMetal1 emitter track. A unit's collector track lies on the far side of the column from its own base track. In the right-half columns, where the tracks of both sides run together, each base track therefore neighbours the other side's collector, and the base-collector wiring capacitance of a side stays near 6 fF.
+
+Every unit's substrate ring carries contacts on its centre line, 0.37 um from TRANS, and a Metal1 mesh over the rings ties them to GND. The mesh also shorts the dummies, and every N+ area lies within a few um of a tie.
+
+## Ports
+
+Every port is labelled on metal in the top cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| VDD | Metal5 | Spine on the right |
+| GND | Metal1 | Substrate mesh, left edge of the array |
+| OUTP, OUTN | Metal4 | Output lines below and above the cascode rows |
+| BP, BN | Metal4 | Base lines at the left end |
+| EMP, EMN | TopMetal2 | Centre of each side's emitter bus, which is the only tap of that path |
+| VCAS, VBIAS | Metal5 | Spines on the left |
+| REPC | Metal4 | Replica cascodes' collector line |
+| REPG | Metal1 | Far pin of RER |
+
+## Emitter paths
+
+The extraction is capacitance only, so the script computes the resistance of each emitter path from the drawn geometry, with the sheet and via resistances of the kit's parasitic technology file (sg13g2_typ.itf). With N units on a path and N_s of them carrying their current through segment s, the figure that sets each unit's bias is R_eff = sum of R_s (N_s / N)^2. The script also estimates each path's partial inductance in the same way. It writes the figures to build/layout/lna_emitter_paths.sp, and netlist/lna_emitter_paths.sp is a copy of that file.
+
+| Path | Tap | R_eff (ohm) | L (pH) |
+|---|---|---|---|
+| P side, 60 units | EMP | 0.1595 | 7.2 |
+| N side, 60 units | EMN | 0.1578 | 7.3 |
+| Replica, 80 units | near pin of RER | 0.2344 | 9.2 |
+
+The replica's network of straps, vias and bus is n/m of a side's within 0.001 ohm, side-referred. The path to RER then adds a drop and a via stack down to RER's contact stripe, about 0.115 ohm in all, which no side path has. The replica path is therefore 0.153 ohm high, side-referred, against a tolerance of 0.03 ohm. This cannot be drawn away, because RER's pin is on Metal1 and the sides' taps are on TopMetal2. The remedy is to lower RER by about 0.115 ohm.
+
+## Extracted capacitance
+
+Capacitance from build/extracted/lna_core.spice, in fF. The total includes the coupling to every other net.
+
+| Net | To GND | Total | Largest couplings |
+|---|---|---|---|
+| BP | 54.6 | 166.8 | MIDN 56.8, EMP 20.6, REPB 14.2 |
+| BN | 55.4 | 159.0 | MIDP 61.4, EMN 22.6, MIDN 8.3 |
+| EMP | 65.2 | 256.6 | REPE 68.9, EMN 47.9, MIDP 28.7 |
+| EMN | 77.1 | 229.6 | EMP 47.9, REPE 40.5, MIDN 28.1 |
+| OUTP | 21.2 | 61.1 | VCAS 14.8, REPM 9.7, REPE 5.1 |
+| OUTN | 20.3 | 44.4 | VCAS 16.2, VDD 4.6, MIDN 2.3 |
+| MIDP | 53.4 | 204.1 | BN 61.4, EMP 28.7, REPM 23.6 |
+| MIDN | 57.0 | 174.6 | BP 56.8, EMN 28.1, EMP 10.4 |
+
+The P side carries more capacitance than the N side on EMP (by 27 fF) and on OUTP (by 17 fF), because the replica's bus and cascodes lie on the P side.
+
+## Extracted dummies
+
+Magic's netlist gives every npn13G2 the model's default self-heating, including the 64 dummies, whose terminals are all on GND. layout/quiet_dummies.py sets selft=0 on exactly those units and stops unless it finds 64 of them. `make extract` writes build/extracted/lna_core_quiet.spice.
+
+## Make targets
+
+| Target | Result |
+|---|---|
+| layout | build/gds/lna_core.gds, the passives' GDS under build/passives, and build/layout/lna_emitter_paths.sp |
+| layout-check | LU.b and the space beside wide lines, measured by layout/rule_check.py |
+| extract | build/extracted/lna_core.spice and lna_core_quiet.spice |
+| layout-png | doc/lna_core_layout.png |
+
+The planted layout fault tests/faults/replica_emitters_on_side_bus.patch draws the replica's emitter bus in the P side's band, and LVS refuses it.

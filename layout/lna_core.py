@@ -16,7 +16,7 @@ PATHS = pathlib.Path("build/layout/lna_emitter_paths.sp")
 KIT_GDS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 GRID = 0.005
-LAYER = {"activ": (1, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+LAYER = {"cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
          "topvia2": (133, 0), "tm2": (134, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
@@ -144,10 +144,6 @@ def read_passives(path):
     return found
 
 
-def microns(text):
-    return float(text.rstrip("u"))
-
-
 class Core:
     def __init__(self, netlist=NETLIST):
         self.library = gdstk.Library("lna_core_lib", unit=1e-6, precision=1e-9)
@@ -159,7 +155,6 @@ class Core:
         self.draw = Drawing(self.top)
         self.passives = read_passives(netlist)
         self.placed = {}
-        self.paths = {}
 
     # kit cells
 
@@ -221,11 +216,9 @@ class Core:
                 stub_left, stub_right = min(left, offset - 0.33), max(right, offset + 0.33)
                 d.box("m5", x + stub_left, y + bottom, x + stub_right, y + top)
                 ohms += SHEET_OHM["m5"] * abs(offset) / (top - bottom)
-                count = 0
                 for dy in (-0.42, 0.42):
-                    cy = y + (bottom + top) / 2 + dy
-                    d.square("topvia1", x + offset, cy, 0.42)
-                    count += 1
+                    d.square("topvia1", x + offset, y + (bottom + top) / 2 + dy, 0.42)
+                count = 2
             else:
                 d.box(upper, x + left, y + bottom, x + right, y + top)
                 count = d.vias(via, x + left + 0.1, y + bottom + 0.1, x + right - 0.1, y + top - 0.1, 0.05)
@@ -382,7 +375,7 @@ class Core:
             self.m3_track(x + sign * BASE_OFFSET, far + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2, base_y, base_rows)
             self.m3_track(x - sign * COLLECTOR_OFFSET, far + (COLLECTOR_STRIPE[2] + COLLECTOR_STRIPE[3]) / 2,
                           collector_y, collector_rows)
-        return (left, right), base_y, collector_y
+        return base_y, collector_y
 
     def emitter_buses(self):
         """TopMetal1 tracks from each emitter group to its TopMetal2 bus, which is tapped once."""
@@ -501,7 +494,7 @@ class Core:
             self.top_plate(cell, origin)
             x += width + 0.6
         top_a, top_b = plates[0][0], plates[1][0]
-        # the plates stand apart for TopMetal1 spacing, and their Metal5 is joined again across the gap
+        # the plates stand apart for TopMetal1 spacing, and their Metal5 is joined across the gap
         first, second = plates[0][1], plates[1][1]
         d.box("m5", first[2] - 0.1, max(first[1], second[1]), second[0] + 0.1, min(first[3], second[3]))
         middle = (max(top_a[1], top_b[1]) + min(top_a[3], top_b[3])) / 2
@@ -509,7 +502,6 @@ class Core:
         bottom_plates = [plate[1] for plate in plates]
         far = min(p[1] for p in bottom_plates) if side < 0 else max(p[3] for p in bottom_plates)
         d.box("m5", bottom_plates[0][0], far - side * 0.5, VDD_X + 1.0, far + side * 1.5)
-        # output drop from the line to the first plate
         # the output runs on Metal5 between the replica cascodes' stubs and under the replica's bus
         join = edge - side * 2.5
         self.draw.stack(drop_x, line_y, 2.0, 1.2, "m4", "m5")
@@ -535,10 +527,10 @@ class Core:
         d.box("m5", bottom_plates[1][2] - 1, vdd_y_pin - 0.5, cx, vdd_y_pin + 0.5)
         return far
 
-    def cex(self, name, side, x_left, edge, base_end, emitter_bus_y, base_net):
+    def cex(self, name, side, x_left, edge, base_end, emitter_bus_y):
         """CEX: top plate to the base chain's end, bottom plate to the emitter drop."""
         d = self.draw
-        width, height = self.size(self.passive(name))
+        _, height = self.size(self.passive(name))
         y = edge - height if side < 0 else edge
         cell, origin = self.place(name, x_left, y)
         plate, bottom, mim = self.mim_plates(cell, origin)
@@ -558,8 +550,8 @@ class Core:
     def bottom_side(self):
         d = self.draw
         side = -1
-        _, bp_y, midp_y = self.unit_lines("P", side, BASE_BAND, MIDDLE_BAND)
-        _, repb_y, repm_y = self.unit_lines("REP", side, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND)
+        bp_y, midp_y = self.unit_lines("P", side, BASE_BAND, MIDDLE_BAND)
+        repb_y, repm_y = self.unit_lines("REP", side, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND)
         d.box("m4", BASE_DROP_X - 0.5, bp_y - 0.3, -60.0, bp_y + 0.3)
         d.box("m4", REPB_DROP_X - 0.5, repb_y - 0.3, -60.0, repb_y + 0.3)
         d.label("BP", "m4", BASE_DROP_X, bp_y)
@@ -585,14 +577,14 @@ class Core:
         d.box("m2", VBIAS_X - 0.5, vbias_y - 0.3, rbp_start + 0.3, vbias_y + 0.3)
         self.drop(REPB_DROP_X, repb_y, rbr_end)
         self.drop(BASE_DROP_X, bp_y, rbp_end)
-        self.cex("xcexp", side, -44.6, edge, rbp_end, self.out(side, sum(EMITTER_BAND) / 2), "BP")
+        self.cex("xcexp", side, -44.6, edge, rbp_end, self.out(side, sum(EMITTER_BAND) / 2))
         self.vdd_ends = [self.tank(side, 21.0, edge, outp, 26.8, "OUTP")]
         self.rer(edge)
 
     def top_side(self):
         d = self.draw
         side = 1
-        _, bn_y, midn_y = self.unit_lines("N", side, BASE_BAND, MIDDLE_BAND)
+        bn_y, midn_y = self.unit_lines("N", side, BASE_BAND, MIDDLE_BAND)
         d.box("m4", BASE_DROP_X - 0.5, bn_y - 0.3, -60.0, bn_y + 0.3)
         d.label("BN", "m4", BASE_DROP_X, bn_y)
         vcas_n = self.out(side, TOP_CASCODES + 8.3)
@@ -608,7 +600,7 @@ class Core:
         self.vbias_ends.append(vbias_y)
         d.box("m2", VBIAS_X - 0.5, vbias_y - 0.3, rbn_start + 0.3, vbias_y + 0.3)
         self.drop(BASE_DROP_X, bn_y, rbn_end)
-        self.cex("xcexn", side, -44.6, edge, rbn_end, self.out(side, sum(EMITTER_BAND) / 2), "BN")
+        self.cex("xcexn", side, -44.6, edge, rbn_end, self.out(side, sum(EMITTER_BAND) / 2))
         self.cvc(edge, vcas_n)
         self.vdd_ends.append(self.tank(side, 21.0, edge, outn, 26.8, "OUTN"))
 
@@ -623,7 +615,7 @@ class Core:
 
     def cvc(self, edge, vcas_y):
         d = self.draw
-        width, height = self.size(self.passive("xcvc"))
+        width, _ = self.size(self.passive("xcvc"))
         cell, origin = self.place("xcvc", -width / 2, edge)
         plate, bottom, mim = self.mim_plates(cell, origin)
         self.top_plate(cell, origin)
@@ -654,8 +646,6 @@ class Core:
 
     def spines(self):
         d = self.draw
-        bottom = min(self.vbias_ends + self.vcas_ends)
-        top = max(self.vbias_ends + self.vcas_ends)
         d.box("m5", VBIAS_X - 0.5, min(self.vbias_ends), VBIAS_X + 0.5, max(self.vbias_ends))
         for y in self.vbias_ends:
             d.stack(VBIAS_X, y, 1.0, 0.6, "m2", "m5")
@@ -678,7 +668,6 @@ class Core:
         bus_y = (y_near + y_far) / 2
         bus_width = abs(y_far - y_near)
         track_width = REPLICA_STRAP_W if net == "REP" else EMITTER_TRACK_W
-        emitter_y = (EMITTER_PAD[2] + EMITTER_PAD[3]) / 2
         segments = []
         injections = []
         for x, ys, count, via_x in feeds:

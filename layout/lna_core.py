@@ -58,6 +58,11 @@ BASE_BAND, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND, MIDDLE_BAND = (1.0, 1.6), 
 BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 8.0, 20.0, 8.0
 BOTTOM_PASSIVES, TOP_PASSIVES = 32.0, 21.0
 BUS_END, REPLICA_BUS_END = 71.5, 60.0
+# the side's cascode rows start at the left, which leaves room for CVC at the top right; their emitter stubs
+# fall on the array's column boundaries, clear of the array's collector tracks
+CASCODE_LEFT, LINE_LEFT, LINE_RIGHT = -70.35, -72.5, 30.0
+# tank passives: P side right of RER, N side left of CVC; each output drop lands on its first plate
+P_TANK_LEFT, P_OUTPUT_X, N_TANK_LEFT, N_OUTPUT_X, CVC_LEFT, CVC_NEAR = 12.0, 26.8, -25.0, -20.1, 31.0, 11.0
 
 # x of the vertical runs beside the array
 GND_X, VBIAS_X, VCAS_X, BASE_DROP_X, REPB_DROP_X, EMITTER_DROP_X, VDD_X = 80.5, -78.0, -76.0, -73.5, -71.5, -69.5, 76.0
@@ -365,7 +370,7 @@ class Core:
         for a, x, sign, y in self.tracks[net]:
             by_column.setdefault((a, x, sign), []).append(y)
         xs = [x for _, x, _ in by_column]
-        left, right = min(min(xs) - 3.0, -66.0), max(max(xs) + 3.0, 66.0)
+        left, right = min(min(xs) - 3.0, LINE_LEFT), max(max(xs) + 3.0, 66.0)
         base_y = self.line("m4", side, base_band, left, right)
         collector_y = self.line("m4", side, collector_band, left, right)
         base_rows = 2 if base_band[1] - base_band[0] >= 1.0 else 1
@@ -411,15 +416,16 @@ class Core:
 
     # cascodes
 
-    def cascode_row(self, count, side, near, emitter_line, emitter_metal, base_line, collector_line):
+    def cascode_row(self, count, side, near, emitter_line, emitter_metal, base_line, collector_line, x_left=None):
         """A row of cascode units; emitters go toward the array, bases and collectors away from it."""
         d = self.draw
         origin = self.out(side, near) + (-CELL_ABOVE if side < 0 else CELL_BELOW)
-        x_left = -count * PITCH_X / 2
+        x_left = -count * PITCH_X / 2 if x_left is None else x_left
+        x_right = x_left + count * PITCH_X
         self.row_mesh(x_left, count, origin)
         for y in (origin - 2.9, origin + 3.35):
             d.box("m1", -GND_X - 0.5, y - 0.4, x_left, y + 0.4)
-            d.box("m1", -x_left, y - 0.4, GND_X + 0.5, y + 0.4)
+            d.box("m1", x_right, y - 0.4, GND_X + 0.5, y + 0.4)
         emitter_y = origin + (EMITTER_PAD[2] + EMITTER_PAD[3]) / 2
         for k in range(count):
             x = x_left + (k + 0.5) * PITCH_X
@@ -480,8 +486,8 @@ class Core:
             self.draw.box("tm2", x0, y0, x1, y0 + 4.0)
         return plate
 
-    def tank(self, side, x_left, edge, line_y, drop_x, net):
-        """Two CT plates and RT between the output line and VDD; returns the bottom plates' far edge."""
+    def tank(self, side, x_left, edge, line_y, drop_x, net, feeder=None):
+        """Two CT plates and RT between the output line and VDD; returns the y of their VDD feeder."""
         d = self.draw
         names = {"OUTP": ("xctp1", "xctp2", "xrtp"), "OUTN": ("xctn1", "xctn2", "xrtn")}[net]
         x = x_left
@@ -501,7 +507,10 @@ class Core:
         d.box("tm2", top_a[2] - 1, middle - 3, top_b[0] + 1, middle + 3)
         bottom_plates = [plate[1] for plate in plates]
         far = min(p[1] for p in bottom_plates) if side < 0 else max(p[3] for p in bottom_plates)
-        d.box("m5", bottom_plates[0][0], far - side * 0.5, VDD_X + 1.0, far + side * 1.5)
+        if feeder is None:
+            feeder = far + side * 0.5
+        d.box("m5", bottom_plates[0][0], far - side * 0.5, bottom_plates[1][2], feeder)
+        d.box("m5", bottom_plates[0][0], feeder - side * 1.0, VDD_X + 1.0, feeder + side * 1.0)
         # the output runs on Metal5 between the replica cascodes' stubs and under the replica's bus
         join = edge - side * 2.5
         self.draw.stack(drop_x, line_y, 2.0, 1.2, "m4", "m5")
@@ -525,7 +534,7 @@ class Core:
         d.box("tm2", top_b[2] - 1, out_y - 1.0, cx, out_y + 1.0)
         d.stack(cx, vdd_y_pin, 1.0, 1.0, "m1", "m5")
         d.box("m5", bottom_plates[1][2] - 1, vdd_y_pin - 0.5, cx, vdd_y_pin + 0.5)
-        return far
+        return feeder
 
     def cex(self, name, side, x_left, edge, base_end, emitter_bus_y):
         """CEX: top plate to the base chain's end, bottom plate to the emitter drop."""
@@ -559,12 +568,14 @@ class Core:
         # cascodes of the P side, then the replica's
         vcas_p = self.out(side, BOTTOM_CASCODES + 8.3)
         outp = self.out(side, BOTTOM_CASCODES + 9.8)
-        self.cascode_row(15, side, BOTTOM_CASCODES, midp_y, "m3", vcas_p, outp)
+        self.cascode_row(15, side, BOTTOM_CASCODES, midp_y, "m3", vcas_p, outp, CASCODE_LEFT)
         vcas_r = self.out(side, REPLICA_CASCODES + 8.3)
         repc = self.out(side, REPLICA_CASCODES + 9.8)
         self.cascode_row(20, side, REPLICA_CASCODES, repm_y, "m5", vcas_r, repc)
-        for y, half in ((vcas_p, 0.3), (outp, 0.6), (vcas_r, 0.3), (repc, 0.6)):
-            d.box("m4", VCAS_X - 0.5 if half < 0.5 else -68.0, y - half, 68.0, y + half)
+        d.box("m4", VCAS_X - 0.5, vcas_p - 0.3, 68.0, vcas_p + 0.3)
+        d.box("m4", LINE_LEFT, outp - 0.6, LINE_RIGHT, outp + 0.6)
+        d.box("m4", VCAS_X - 0.5, vcas_r - 0.3, 68.0, vcas_r + 0.3)
+        d.box("m4", -68.0, repc - 0.6, 68.0, repc + 0.6)
         d.label("REPC", "m4", 60.0, repc)
         self.vcas_ends = [vcas_p, vcas_r]
 
@@ -578,7 +589,7 @@ class Core:
         self.drop(REPB_DROP_X, repb_y, rbr_end)
         self.drop(BASE_DROP_X, bp_y, rbp_end)
         self.cex("xcexp", side, -44.6, edge, rbp_end, self.out(side, sum(EMITTER_BAND) / 2))
-        self.vdd_ends = [self.tank(side, 21.0, edge, outp, 26.8, "OUTP")]
+        self.vdd_ends = [self.tank(side, P_TANK_LEFT, edge, outp, P_OUTPUT_X, "OUTP")]
         self.rer(edge)
 
     def top_side(self):
@@ -589,9 +600,9 @@ class Core:
         d.label("BN", "m4", BASE_DROP_X, bn_y)
         vcas_n = self.out(side, TOP_CASCODES + 8.3)
         outn = self.out(side, TOP_CASCODES + 9.8)
-        self.cascode_row(15, side, TOP_CASCODES, midn_y, "m3", vcas_n, outn)
-        d.box("m4", VCAS_X - 0.5, vcas_n - 0.3, 68.0, vcas_n + 0.3)
-        d.box("m4", -68.0, outn - 0.6, 68.0, outn + 0.6)
+        self.cascode_row(15, side, TOP_CASCODES, midn_y, "m3", vcas_n, outn, CASCODE_LEFT)
+        d.box("m4", VCAS_X - 0.5, vcas_n - 0.3, LINE_RIGHT, vcas_n + 0.3)
+        d.box("m4", LINE_LEFT, outn - 0.6, LINE_RIGHT, outn + 0.6)
         self.vcas_ends.append(vcas_n)
 
         edge = self.out(side, TOP_PASSIVES)
@@ -601,8 +612,8 @@ class Core:
         d.box("m2", VBIAS_X - 0.5, vbias_y - 0.3, rbn_start + 0.3, vbias_y + 0.3)
         self.drop(BASE_DROP_X, bn_y, rbn_end)
         self.cex("xcexn", side, -44.6, edge, rbn_end, self.out(side, sum(EMITTER_BAND) / 2))
-        self.cvc(edge, vcas_n)
-        self.vdd_ends.append(self.tank(side, 21.0, edge, outn, 26.8, "OUTN"))
+        cvc_top = self.cvc(vcas_n)
+        self.vdd_ends.append(self.tank(side, N_TANK_LEFT, edge, outn, N_OUTPUT_X, "OUTN", cvc_top + 2.0))
 
     def drop(self, x, line_y, end):
         """M5 from a line beside the array to a resistor chain's end."""
@@ -613,21 +624,21 @@ class Core:
         d.box("m5", x - 0.5, line_y, x + 0.5, ey)
         d.box("m4", x, ey - 0.3, ex, ey + 0.3)
 
-    def cvc(self, edge, vcas_y):
+    def cvc(self, vcas_y):
+        """CVC at the top right, its top plate to the VCAS line and its bottom plate to the right GND strap."""
         d = self.draw
-        width, _ = self.size(self.passive("xcvc"))
-        cell, origin = self.place("xcvc", -width / 2, edge)
+        cell, origin = self.place("xcvc", CVC_LEFT, self.out(1, CVC_NEAR))
         plate, bottom, mim = self.mim_plates(cell, origin)
         self.top_plate(cell, origin)
-        x = mim[0] + 3.0
+        x = bottom[0] - 2.0
         d.stack(x, vcas_y, 2.0, 0.6, "m4", "tm2")
-        d.box("tm2", x - 1.0, vcas_y, x + 1.0, plate[1] + 2.0)
-        # bottom plate to the GND straps along the top edge
-        tab_y = bottom[3] + 1.0
-        d.box("m5", bottom[0], bottom[3] - 0.5, bottom[2], tab_y + 1.0)
-        d.stack(0.0, tab_y, 4.0, 1.0, "m1", "m5")
-        d.box("m1", -GND_X - 0.5, tab_y - 0.5, GND_X + 0.5, tab_y + 0.5)
-        self.gnd_top = tab_y + 0.5
+        d.box("tm2", x - 1.0, vcas_y - 1.0, plate[0] + 2.0, vcas_y + 1.0)
+        tab_y = (bottom[1] + bottom[3]) / 2
+        d.box("m5", bottom[2] - 0.5, tab_y - 1.5, bottom[2] + 2.5, tab_y + 1.5)
+        d.stack(bottom[2] + 1.5, tab_y, 2.0, 3.0, "m1", "m5")
+        d.box("m1", bottom[2] + 1.0, tab_y - 1.0, GND_X + 0.5, tab_y + 1.0)
+        self.gnd_top = tab_y + 1.0
+        return bottom[3]
 
     def rer(self, edge):
         """RER centred on the axis below the replica's bus; its near pin is widened on Metal1 and stacked to TopMetal2."""

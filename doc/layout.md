@@ -1,6 +1,6 @@
 # Drawn core
 
-The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim, rppd and rsil. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 196 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
+The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim, rppd and rsil. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 188 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
 
 ![lna_core](lna_core_layout.png)
 
@@ -8,7 +8,7 @@ The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the
 
 The 120 input units and the 80 replica units form one array of 20 columns by 10 rows, inside a ring of 64 tied-off dummy units. Eight columns hold the replica, four in each half at mirrored places. Each of the other twelve columns holds five units of each side: in the left half the P units fill the lower five rows and the N units the upper five, and the mirror column in the right half holds them the other way round. Both sides and the replica therefore have their centroid at the centre of the array, and the units of one side are the mirror image of the other's about the vertical axis.
 
-The P side's wiring leaves the array downward and the N side's upward, so the wiring, the cascodes and the passives of the two sides are mirrored about the horizontal axis. The replica is wired downward, and its cascode row, RBR and RER lie below the P side's cascodes. CVC sits above the N side's cascodes.
+The P side's wiring leaves the array downward and the N side's upward, so the wiring, the cascodes and the passives of the two sides are mirrored about the horizontal axis. The replica is wired downward, and its cascode row, RBR and RER lie below the P side's cascodes. The cascode rows of the two sides start at the left, and CVC sits at the top right beside the N side's row.
 
 Inside a column, each side has its own Metal3 base track, Metal3 collector track and TopMetal1 emitter track. A unit's collector track lies on the far side of the column from its own base track. In the right-half columns, where the tracks of both sides run together, each base track therefore neighbours the other side's collector, and the base-collector wiring capacitance of a side stays near 6 fF.
 
@@ -47,16 +47,16 @@ Capacitance from build/extracted/lna_core.spice, in fF. The total includes the c
 
 | Net | To GND | Total | Largest couplings |
 |---|---|---|---|
-| BP | 54.6 | 166.8 | MIDN 56.8, EMP 20.6, REPB 14.2 |
-| BN | 55.4 | 159.0 | MIDP 61.4, EMN 22.6, MIDN 8.3 |
-| EMP | 65.2 | 256.6 | REPE 68.9, EMN 47.9, MIDP 28.7 |
-| EMN | 77.1 | 229.6 | EMP 47.9, REPE 40.5, MIDN 28.1 |
-| OUTP | 21.2 | 61.1 | VCAS 14.8, REPM 9.7, REPE 5.1 |
-| OUTN | 20.3 | 44.4 | VCAS 16.2, VDD 4.6, MIDN 2.3 |
-| MIDP | 53.4 | 204.1 | BN 61.4, EMP 28.7, REPM 23.6 |
-| MIDN | 57.0 | 174.6 | BP 56.8, EMN 28.1, EMP 10.4 |
+| BP | 54.6 | 166.9 | MIDN 56.8, EMP 20.6, REPB 14.2 |
+| BN | 54.5 | 159.4 | MIDP 61.4, EMN 22.6, MIDN 8.4 |
+| EMP | 65.0 | 257.5 | REPE 68.9, EMN 47.9, MIDP 29.2 |
+| EMN | 75.7 | 231.5 | EMP 47.9, REPE 40.5, MIDN 28.5 |
+| OUTP | 19.3 | 55.0 | VCAS 12.1, REPM 7.6, REPE 5.4 |
+| OUTN | 18.0 | 40.2 | VCAS 12.1, VDD 5.4, MIDN 2.3 |
+| MIDP | 53.7 | 205.5 | BN 61.4, EMP 29.2, REPM 24.0 |
+| MIDN | 57.5 | 175.6 | BP 56.8, EMN 28.5, EMP 10.4 |
 
-The P side carries more capacitance than the N side on EMP (by 27 fF) and on OUTP (by 17 fF), because the replica's bus and cascodes lie on the P side.
+The P side carries more capacitance than the N side on EMP (by 26 fF) and on OUTP (by 15 fF), because the replica's bus and cascodes lie on the P side.
 
 ## Extracted dummies
 

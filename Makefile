@@ -3,7 +3,7 @@ RTL_SIM := $(BUILD)/rtl/lna_trim
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv test clean
+.PHONY: all rtl venv test clean layout layout-check extract layout-png
 
 all: rtl venv
 
@@ -21,6 +21,20 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
+
+layout: venv
+	$(PYTHON) -m layout.lna_core
+
+layout-check: layout
+	$(PYTHON) -m layout.rule_check $(BUILD)/gds/lna_core.gds --top lna_core
+
+# the extracted dummies take the model's default self-heating, which gives NaN at zero dissipation
+extract: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) -m layout.quiet_dummies $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_quiet.spice
+
+layout-png: layout
+	$(PYTHON) -m layout.picture
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 .PHONY: all rtl venv test clean layout layout-check extract layout-png
 
-all: rtl venv
+all: rtl venv extract
 
 rtl: $(RTL_SIM)
 

@@ -65,3 +65,35 @@ The operating point of the active circuit did not converge from scratch at ss_co
 ## No operating point for the RF benches at ff_hot
 
 At ff_hot no DC operating point of the active circuit converges, from the settled state or from scratch, because the thermal limiter of the HBT model receives NaN during the iterations. ngspice's transient operating point does reach the calibrated state (2.536 mA a side, as in the trim bench), but an .ac run after it gave -69 dB of gain at tt, where the DC operating point gives 19.4 dB, so the RF benches never use it. This is open, and the RF rows at ff_hot stand in the list of open items. The mode bench reads only VCE from that state, and accepts it.
+
+## Drawn core: vias off size
+
+Each via edge was snapped to the 5 nm grid on its own, which gave 0.185 or 0.195 um vias and uneven spacing, and hundreds of V2.a, V3.a, V4.a, TV1.a and Vn.b errors. The script now snaps a via's centre and draws half its size on each side.
+
+## Drawn core: cascode emitters open
+
+LVS found 53 distinct npn13G2 and 67 nets, with M5.c1 and V3.c1 errors at the cascode rows. A sign error drew each cascode emitter stub away from its MID line, so the vias missed the stub and all 50 cascode emitters were open. The stub now runs toward the array.
+
+## Drawn core: TopMetal spacing at the MIM plates
+
+The cmim PCell insets its TopMetal1 by 0.19 um at 15.5 um but by 0.44 um at 16 um, so the two abutted CT plates of a side were 1.58 um apart (TM1.b, TM2.b). They now sit 0.6 um apart with Metal5 joined across the gap. TopMetal1 spacing also applies within one net, so the stack pads sit 2.4 um from CEX and 2.5 um from the passive row.
+
+## Drawn core: slots in CVC's top metal
+
+TopMetal2 over CVC's 35 um plate was wider than 30 um (Slt.c.TM2). Plates wider than 28 um get a comb of strips. The comb is not used on the 15.5 um CT plates, where it made a 2 um notch beside the output drop.
+
+## Drawn core: via enclosures after snapping
+
+TopMetal1 enclosure of TopVia1 at the ends of the emitter tracks was exactly 0.42 um and fell below it after snapping (TV1.d), and the Via1 row at RER's pin used the 0.035 um side enclosure at its ends too (V1.c1, M2.c1). The tracks now end 1.1 um past the last emitter centre, and the via row has 0.1 um end caps.
+
+## Drawn core: base-collector wiring capacitance
+
+The first extraction gave 107 fF between each side's base and collector, because their Metal3 tracks ran side by side 0.29 um apart over up to 70 um. Each collector track now lies on the far side of its column from the unit's own base track, which gives about 6 fF.
+
+## Drawn core: replica emitter path
+
+The replica's straps first had as many TopVia2 as a side's five-unit tracks while carrying ten units, and the path ends in a via stack down to RER's Metal1 pin, which no side path has. The replica bus is now 11 um tall with eight TopVia2 a strap, which matches n/m of a side's network within 0.001 ohm. The drop and stack to RER add about 0.115 ohm, which cannot be drawn away because RER's pin is on Metal1 and the sides' taps are on TopMetal2, so RER is made smaller by that amount.
+
+## Drawn core: dummies' self-heating
+
+The extracted core gives every npn13G2 the model's default self-heating, and the unmodified extracted netlist prints the thermal limiter's NaN message once at tt. Its results at tt, ff_cold and ff_hot were the same as those of the netlist with selft = 0 on the 64 dummies, and a single biased npn13G2 prints the message at ff_hot too, so the message is not by itself a failure. The sign-off still simulates the netlist with the dummies' self-heating off, which changes nothing else.

@@ -770,7 +770,8 @@ def main():
     mismatch = paths["replica"][0] * REPLICA_UNITS / SIDE_UNITS - paths["side"][0]
     print(f"replica drop width {paths['drop_width']:.2f} um, side-referred mismatch {mismatch:+.4f} ohm")
     if abs(mismatch) > MISMATCH_OHM:
-        print(f"warning: the replica's emitter path is off n/m of a side's by more than {MISMATCH_OHM} ohm side-referred")
+        print(f"the replica's wiring is off n/m of a side's by more than {MISMATCH_OHM} ohm side-referred, "
+              f"so RER must differ from n/m of LE's resistance by {-mismatch * SIDE_UNITS / REPLICA_UNITS:+.4f} ohm")
     return 0
 
 

@@ -1,12 +1,8 @@
 """Quiescent VCE of every HBT: the three active modes at the calibrated code, EN low, and VDDD absent."""
 
-import re
-
 from benches import lnasim
 from measure.figures import collector_emitter, read_device_table, read_values
 
-# the input units of the core, by instance name inside lna_core
-INPUT_UNIT = re.compile(r"^q\.xdut\.xcore\.xin[pn]\d+\.")
 SHIFTED = ["t4h", "t3h", "t2h", "t1h", "t0h", "halfh", "sel1h", "sel0h", "crsth"]
 
 # side current of each active mode at the calibrated code, mA
@@ -27,9 +23,13 @@ def fixture(code, sel, half, guess=(), wake=False):
 
 def operating_point(name, code, sel, half, guess=()):
     """VCE of every HBT in a state that the operating point defines, which in an active mode must carry its own current."""
+    # the input units of a side share their collector and emitter nets, in the schematic and in the extracted core
     def body(start):
         return "\n".join([fixture(code, sel, half, guess=start),
-                           ".control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma\nshow q : vbe vbc\n.endc"])
+                           ".control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma",
+                           "let input_p_vce = v(xdut.xcore.midp) - v(xdut.xcore.emp)",
+                           "let input_n_vce = v(xdut.xcore.midn) - v(xdut.xcore.emn)",
+                           "print input_p_vce input_n_vce\nshow q : vbe vbc\n.endc"])
 
     log = lnasim.operating_point_run(f"op_{name}", body, guess, ramped=True)
     if name in MODE_CURRENT:
@@ -37,7 +37,8 @@ def operating_point(name, code, sel, half, guess=()):
         print(f"side_current_{name}_ma = {side_ma:.4f}")
         if abs(side_ma / MODE_CURRENT[name] - 1) > 0.15:
             raise SystemExit(f"the operating point of mode {name} carries {side_ma:.3f} mA a side")
-    return collector_emitter(read_device_table(log, ["vbe", "vbc"]))
+    inputs = read_values(log, ["input_p_vce", "input_n_vce"])
+    return collector_emitter(read_device_table(log, ["vbe", "vbc"])), min(inputs.values())
 
 
 def without_vddd():
@@ -62,10 +63,11 @@ def main():
     code = lnasim.calibrate()
     print(f"final_code = {code}")
     results = {}
+    input_vce = {}
     for name, state in STATES.items():
         state = {"code": code} | state
         guess = lnasim.settled_state(f"wake_{name}", fixture(**state, wake=True)) if name in ACTIVE else ()
-        results[name] = operating_point(name, **state, guess=guess)
+        results[name], input_vce[name] = operating_point(name, **state, guess=guess)
     results["vddd_absent"] = without_vddd()
 
     least_input = None
@@ -74,11 +76,8 @@ def main():
         print(f"vce_max_{name}_v = {highest:.4f}")
         print(f"# highest in {name}: {device}")
         if name in ACTIVE:
-            inputs = [value for device, value in vce.items() if INPUT_UNIT.match(device)]
-            if not inputs:
-                raise SystemExit("no input unit of the core found among the HBTs")
-            print(f"input_vce_min_{name}_v = {min(inputs):.4f}")
-            least_input = min(inputs) if least_input is None else min(least_input, min(inputs))
+            print(f"input_vce_min_{name}_v = {input_vce[name]:.4f}")
+            least_input = input_vce[name] if least_input is None else min(least_input, input_vce[name])
     print(f"vce_max_v = {max(max(vce.values()) for vce in results.values()):.4f}")
     print(f"input_vce_min_v = {least_input:.4f}")
 

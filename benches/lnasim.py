@@ -5,7 +5,7 @@ import pathlib
 import re
 import subprocess
 
-from measure.figures import read_values
+from measure.figures import read_ascii_raw, read_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
@@ -116,19 +116,15 @@ def settled_state(name, fixture):
     """Nodeset terms from the end of a 1 us wake-up transient of a fixture built with logic_levels(wake=True).
     The active operating point of the whole circuit does not converge from scratch at every corner, and this one is the
     state that the circuit itself reaches."""
-    log = simulate(name, fixture + "\n.control\ntran 1n 1u 0.99u\nprint all\n.endc")
-    table = {}
-    header = None
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == "Index" and words[1] == "time":
-            header = words[2:]
-        elif header and words and words[0].isdigit() and len(words) == len(header) + 2:
-            for node, value in zip(header, words[2:]):
-                table[node] = value
-    if not table:
-        raise SystemExit(f"the wake-up transient {name} printed no node voltages")
-    return [f"v({node})={value}" for node, value in table.items() if "#" not in node and not node.startswith(("n.", "q.", "i("))]
+    raw = run_folder() / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    simulate(name, fixture + f"\n.control\ntran 1n 1u 0.99u\nset filetype=ascii\nwrite {raw.name}\n.endc")
+    state = read_ascii_raw(raw)
+    terms = [f"{vector}={value:.9g}" for vector, (kind, value) in state.items()
+             if kind == "voltage" and vector.startswith("v(") and "#" not in vector]
+    if not terms:
+        raise SystemExit(f"the wake-up transient {name} wrote no node voltages")
+    return terms
 
 
 def analog_fixture(code, sel=(1, 0), half=1, guess=(), wake=False):

@@ -1,6 +1,7 @@
 """Figures read from ngspice logs, and the errors that the rows judge, always as magnitudes."""
 
 import math
+import pathlib
 import re
 
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -72,3 +73,52 @@ def read_device_table(text, quantities):
 def collector_emitter(devices):
     """VCE of each bipolar from its junction voltages (vbe - vbc)."""
     return {name: found["vbe"] - found["vbc"] for name, found in devices.items()}
+
+
+def read_ascii_raw(path):
+    """{vector: (type, value at the last point)} from a real ngspice raw file written with filetype=ascii."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"can't read the raw file {path}") from error
+    fields = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:") or line.startswith("Values:"):
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:")
+        finish = lines.index("Values:")
+    except (KeyError, ValueError):
+        raise ValueError(f"{path} is not an ngspice raw file in ascii") from None
+    if fields.get("Flags") != "real":
+        raise ValueError(f"{path} holds {fields.get('Flags')} vectors, not real ones")
+
+    variables = []
+    for line in lines[start + 1:finish]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(variables)):
+            raise ValueError(f"'{line.strip()}' is not a variable line")
+        variables.append((words[1], words[2]))
+    if len(variables) != count or points < 1:
+        raise ValueError(f"{path} lists {len(variables)} of {count} variables over {points} points")
+
+    numbers = " ".join(lines[finish + 1:]).split()
+    if len(numbers) != points * (count + 1):
+        raise ValueError(f"{path} holds {len(numbers)} numbers, not {points} points of {count} variables")
+    last = numbers[-count:]
+    if numbers[-count - 1] != str(points - 1):
+        raise ValueError(f"{path} does not end with point {points - 1}")
+    state = {}
+    for (name, kind), word in zip(variables, last):
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{name} is '{word}', not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {word}")
+        state[name] = (kind, value)
+    return state

@@ -9,6 +9,9 @@ from measure.figures import read_ascii_raw, read_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
+# Each analysis stops after this many output points, so that a run whose time step collapses fails instead of
+# hanging. The longest run here (the calibration transient) keeps about 5000 points.
+MAX_POINTS = 100000
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
@@ -42,13 +45,15 @@ def simulate(name, body, transient_op=False):
     An operating point that ngspice found only by its transient fallback is a failure unless transient_op is set."""
     folder = run_folder()
     deck = folder / f"{name}.sp"
+    bound = f".control\nstop after {MAX_POINTS}\n"
+    body = body.replace(".control\n", bound, 1) if ".control\n" in body else body + "\n" + bound + ".endc"
     deck.write_text(f"* {name}\n{header()}{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    failure = re.search(r"(?im)^.*(error|timestep too small|aborted|transient op started).*$", log)
+    failure = re.search(r"(?im)^.*(error|timestep too small|aborted|interrupted|transient op started).*$", log)
     if transient_op and failure and "transient op started" in failure[0].lower() and "Transient op finished successfully" in log:
-        failure = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", log)
+        failure = re.search(r"(?im)^.*(error|timestep too small|aborted|interrupted).*$", log)
     if done.returncode != 0 or failure:
         raise SystemExit(f"ngspice run {name} failed ({failure[0].strip() if failure else f'exit {done.returncode}'}); see {folder / name}.log")
     return log

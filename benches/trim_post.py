@@ -12,6 +12,6 @@ values = read_values(log, ["side_p", "side_n", "side_p_untrimmed", "side_n_untri
 print(f"current_error_pct = {worst_error_pct([values['side_p'], values['side_n']], TARGET):.4f}")
 print(f"untrimmed_error_pct = {worst_error_pct([values['side_p_untrimmed'], values['side_n_untrimmed']], TARGET):.4f}")
 
-# each side against the replica scaled by n/m = 48/64
-scaled = values["replica"] * 48 / 64
+# each side against the replica scaled by n/m = 60/80
+scaled = values["replica"] * 60 / 80
 print(f"replica_tracking_pct = {worst_error_pct([values['side_p'], values['side_n']], scaled):.4f}")

@@ -1,6 +1,6 @@
 core_rf: lna_core with a stand-in bias, lumped inductors and the mixer load
 
-.param lb=1.45n le=0.33n lt=1n
+.param lb=1.64n le=0.455n lt=0.98n
 .param w0=6.2832*5.2e9
 
 * supplies and stand-in bias
@@ -15,6 +15,8 @@ xqd5 vbias dbase 0 0 npn13G2 Nx=1
 xqd6 vbias dbase 0 0 npn13G2 Nx=1
 xqd7 vbias dbase 0 0 npn13G2 Nx=1
 xqd8 vbias dbase 0 0 npn13G2 Nx=1
+xqd9 vbias dbase 0 0 npn13G2 Nx=1
+xqd10 vbias dbase 0 0 npn13G2 Nx=1
 xrbd1 vbias rbd1 0 rppd w=0.5u l=3.5u b=0
 xrbd2 rbd1 rbd2 0 rppd w=0.5u l=3.5u b=0
 xrbd3 rbd2 rbd3 0 rppd w=0.5u l=3.5u b=0

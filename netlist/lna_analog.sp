@@ -5,20 +5,20 @@
 * input coupling, base and emitter inductors (q 10 at 5.2 ghz, the series r stands at dc too)
 xccp INP INPC cap_cmim w=45u l=45u
 xccn INN INNC cap_cmim w=45u l=45u
-lbp INPC lbpr 1.45n
-rlbp lbpr BP 4.74
-lbn INNC lbnr 1.45n
-rlbn lbnr BN 4.74
-lep EMP lepr 0.33n
-rlep lepr GND 1.08
-len EMN lenr 0.33n
-rlen lenr GND 1.08
+lbp INPC lbpr 1.64n
+rlbp lbpr BP 5.36
+lbn INNC lbnr 1.64n
+rlbn lbnr BN 5.36
+lep EMP lepr 0.455n
+rlep lepr GND 1.49
+len EMN lenr 0.455n
+rlen lenr GND 1.49
 
 * tank inductors
-ltp VDD ltpr 1n
-rltp ltpr OUTP 3.27
-ltn VDD ltnr 1n
-rltn ltnr OUTN 3.27
+ltp VDD ltpr 0.98n
+rltp ltpr OUTP 3.20
+ltn VDD ltnr 0.98n
+rltn ltnr OUTN 3.20
 
 xcore VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC lna_core
 xbias VDD GND VBIAS PREF SEL1H SEL0H SLEEP IDAC lna_bias

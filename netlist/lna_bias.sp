@@ -103,7 +103,7 @@ xmclc c1 SLEEP GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmclr vr sleep_int GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmclb VBIAS sleep_int GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* diode mirror, n_d = 8 units, rbd = 24 ru
+* diode mirror, n_d = 10 units at the core's 41.7 uA, rbd = rb 60/10 = 24 ru
 xrf IDAC VBIAS GND rppd w=4u l=0.5u b=0
 xqd1 VBIAS bd GND GND npn13G2 Nx=1
 xqd2 VBIAS bd GND GND npn13G2 Nx=1
@@ -113,6 +113,8 @@ xqd5 VBIAS bd GND GND npn13G2 Nx=1
 xqd6 VBIAS bd GND GND npn13G2 Nx=1
 xqd7 VBIAS bd GND GND npn13G2 Nx=1
 xqd8 VBIAS bd GND GND npn13G2 Nx=1
+xqd9 VBIAS bd GND GND npn13G2 Nx=1
+xqd10 VBIAS bd GND GND npn13G2 Nx=1
 xrbd1 VBIAS rbd1 GND rppd w=0.5u l=3.5u b=0
 xrbd2 rbd1 rbd2 GND rppd w=0.5u l=3.5u b=0
 xrbd3 rbd2 rbd3 GND rppd w=0.5u l=3.5u b=0

@@ -1,5 +1,7 @@
 """Gain, noise figure, match and mixed-mode stability of lna_analog at the code that the trim finds on transistors."""
 
+import re
+
 import numpy as np
 
 from benches import lnasim
@@ -22,7 +24,8 @@ def gain_match_noise(code, guess):
             ".control",
             "op",
             "let side_ma = i(l.xdut.lep) * 1e3",
-            "print side_ma",
+            "let side_vce = v(xdut.xcore.midp) - v(xdut.emp)",
+            "print side_ma side_vce",
             "ac lin 41 5.0e9 5.4e9",
             "let gain_db = db(v(mixp, mixn) / v(inp, inn))",
             "let s11_db = db(2 * v(inp, inn) - 1)",
@@ -33,8 +36,10 @@ def gain_match_noise(code, guess):
             ".endc",
         ])
 
-    side_ma = read_values(lnasim.operating_point_run("ac_noise", body, guess), ["side_ma"])["side_ma"]
+    side = read_values(lnasim.operating_point_run("ac_noise", body, guess), ["side_ma", "side_vce"])
+    side_ma = side["side_ma"]
     print(f"side_current_ma = {side_ma:.4f}")
+    print(f"side_vce_v = {side['side_vce']:.4f}")
     # the operating point must be the calibrated one, not a state that the reference's start-up never leaves
     if abs(side_ma / 2.5 - 1) > 0.1:
         raise SystemExit(f"the operating point carries {side_ma:.3f} mA a side, not the calibrated 2.5 mA")
@@ -42,7 +47,46 @@ def gain_match_noise(code, guess):
     frequency, (gain_db, s11_db) = rf.read_wrdata(folder / "ac.txt")
     _, (input_noise,) = rf.read_wrdata(folder / "noise.txt")
     return (rf.gain_min_db(frequency, gain_db), rf.s11_max_db(frequency, s11_db), rf.noise_figure_db(input_noise[0]),
-            float(np.interp(5.2e9, frequency, gain_db)))
+            float(np.interp(5.2e9, frequency, gain_db)), side_ma, side["side_vce"])
+
+
+def noise_match(side_ma, side_vce):
+    """Noise parameters of one side's input units at their bias, bare and with CEX, from one .sp run at 5.2 GHz.
+    Each copy is a common-emitter two-port whose emitter current is the side's, with its VCE held by a source that
+    follows the emitter, so that the noise optimum is the units' own and not that of the cascode or RB."""
+    core = (lnasim.ROOT / "netlist" / "lna_core.sp").read_text()
+    cex = re.search(r"(?m)^xcexp BP EMP cap_cmim (w=\S+ l=\S+)", core)
+    units = len(re.findall(r"(?m)^xinp\d+ MIDP BP EMP GND twenty", core)) * 20
+    if not cex or not units:
+        raise SystemExit("lna_core.sp no longer has xcexp or the input groups xinp of twenty units")
+    lines = []
+    for copy, extra in ((1, ""), (2, f"xcex b2 e2 cap_cmim {cex[1]}")):
+        base, collector = 2 * copy - 1, 2 * copy
+        lines += [f"xq{copy}_{unit} c{copy} b{copy} e{copy} 0 npn13G2 Nx=1" for unit in range(units)]
+        lines += [
+            extra,
+            f"lb{copy} b{copy} 0 1",
+            f"ie{copy} e{copy} 0 dc {side_ma * 1e-3:.6e}",
+            f"ce{copy} e{copy} 0 1",
+            f"ec{copy} cc{copy} vce{copy} e{copy} 0 1",
+            f"vc{copy} vce{copy} 0 dc {side_vce:.6f}",
+            f"lc{copy} cc{copy} c{copy} 1",
+            f"vport{base} p{base} 0 dc 0 ac 1 portnum {base} z0 50",
+            f"cp{base} p{base} b{copy} 1",
+            f"vport{collector} p{collector} 0 dc 0 ac 0 portnum {collector} z0 50",
+            f"cp{collector} p{collector} c{copy} 1",
+        ]
+    names = [f"{kind}_{row}_{column}" for kind in ("Y", "Cy") for row in range(1, 5) for column in range(1, 5)]
+    parts = [f"let {name.lower()}_re = real({name})\nlet {name.lower()}_im = imag({name})" for name in names]
+    columns = " ".join(f"{name.lower()}_re {name.lower()}_im" for name in names)
+    lnasim.simulate("noise_match", "\n".join([*lines, ".control", "sp lin 1 5.2e9 5.2e9 1", *parts, f"wrdata match.txt {columns}", ".endc"]))
+    _, values = rf.read_wrdata(lnasim.run_folder() / "match.txt")
+    matrix = np.array([values[2 * index][0] + 1j * values[2 * index + 1][0] for index in range(32)]).reshape(2, 4, 4)
+    y, cy = matrix
+    bare = rf.noise_parameters(y[:2, :2], cy[:2, :2])
+    loaded = rf.noise_parameters(y[2:, 2:], cy[2:, 2:])
+    input_ff = y[2, 2].imag / (2 * np.pi * 5.2e9) * 1e15
+    return bare, loaded, input_ff
 
 
 def stability(code, guess):
@@ -65,11 +109,19 @@ def main():
     code = lnasim.calibrate()
     print(f"final_code = {code}")
     guess = lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
-    gain_min, s11_max, nf, gain_center = gain_match_noise(code, guess)
+    gain_min, s11_max, nf, gain_center, side_ma, side_vce = gain_match_noise(code, guess)
     print(f"gain_min_db = {gain_min:.4f}")
     print(f"gain_5g2_db = {gain_center:.4f}")
     print(f"s11_max_db = {s11_max:.4f}")
     print(f"nf_db = {nf:.4f}")
+    bare, loaded, input_ff = noise_match(side_ma, side_vce)
+    print(f"ropt_bare_ohm = {bare[1].real:.3f}")
+    print(f"xopt_bare_ohm = {bare[1].imag:.3f}")
+    print(f"zopt_re_ohm = {loaded[1].real:.3f}")
+    print(f"zopt_im_ohm = {loaded[1].imag:.3f}")
+    print(f"nfmin_db = {loaded[0]:.4f}")
+    print(f"rn_ohm = {loaded[2]:.3f}")
+    print(f"input_cap_ff = {input_ff:.1f}")
     k_min, delta_max = stability(code, guess)
     print(f"k_min = {k_min:.4f}")
     print(f"delta_max = {delta_max:.4f}")

@@ -112,3 +112,30 @@ def s11_max_db(frequency_hz, s11_db, low_hz=5.15e9, high_hz=5.35e9):
     """Greatest input reflection (dB) from low_hz to high_hz, both included."""
     return float(np.max(_band(frequency_hz, s11_db, low_hz, high_hz)))
 
+
+
+def noise_parameters(y, cy, temperature_k=T0):
+    """Fmin (dB), Zopt (ohm) and Rn (ohm) of a two-port from its Y matrix and its short-circuit noise current
+    correlation Cy (A^2/Hz, one-sided, as ngspice's .sp writes it), with the source's noise taken at temperature_k."""
+    y = _finite(np.asarray(y, dtype=complex), "Y-matrix")
+    cy = _finite(np.asarray(cy, dtype=complex), "Cy-matrix")
+    if y.shape != (2, 2) or cy.shape != (2, 2):
+        raise ValueError(f"two-port Y and Cy expected, got shapes {y.shape} and {cy.shape}")
+    if y[1, 0] == 0:
+        raise ValueError("Y21 is zero, the two-port has no gain to refer its noise through")
+    if cy[0, 0].real <= 0 or cy[1, 1].real <= 0 or abs(cy[0, 1] - np.conj(cy[1, 0])) > 1e-6 * abs(cy).max():
+        raise ValueError("Cy is not a positive Hermitian correlation matrix")
+
+    # the output noise current referred to a series voltage and a shunt current at the input
+    chain = np.array([[0, -1 / y[1, 0]], [1, -y[0, 0] / y[1, 0]]])
+    ca = chain @ cy @ chain.conj().T
+    four_kt = 4 * BOLTZMANN * temperature_k
+    rn = ca[0, 0].real / four_kt
+    correlation = ca[1, 0] / ca[0, 0]
+    uncorrelated = (ca[1, 1].real - abs(ca[1, 0]) ** 2 / ca[0, 0].real) / four_kt
+    if uncorrelated < 0:
+        raise ValueError("Cy gives a negative uncorrelated noise conductance")
+    gopt = np.sqrt(uncorrelated / rn + correlation.real ** 2)
+    yopt = complex(gopt, -correlation.imag)
+    fmin = 1 + 2 * rn * (correlation.real + gopt)
+    return float(10 * np.log10(fmin)), 1 / yopt, float(rn)

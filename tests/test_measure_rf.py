@@ -96,3 +96,52 @@ def test_s11_max_in_both_orders():
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# 60 npn13G2 units at 2.5 mA, VCE 0.7 V, 27 C, 5.2 GHz: ngspice's .sp with noise gave NFmin 0.30294 dB,
+# Sopt 0.49169 + j0.48531 (Zopt 52.92 + j98.26 ohm) and Rn 8.2810 ohm, all at the circuit's 300.15 K
+UNITS_Y = [[2.1526228962e-04 + 1.0044028321e-02j, -2.912816649e-05 - 3.690151246e-03j],
+           [8.8862580538e-02 - 5.363474345e-03j, 8.1047185856e-05 + 6.2289751648e-03j]]
+UNITS_CY = [[3.1146672107e-24, -3.472435406e-25 + 2.6360051607e-23j],
+            [-3.472435406e-25 - 2.636005161e-23j, 1.0878761632e-21]]
+
+
+def test_noise_parameters_agree_with_ngspice():
+    nfmin, zopt, rn = rf.noise_parameters(UNITS_Y, UNITS_CY, temperature_k=300.15)
+    assert nfmin == pytest.approx(0.30294, abs=1e-4)
+    assert zopt.real == pytest.approx(52.916, abs=0.01)
+    assert zopt.imag == pytest.approx(98.260, abs=0.01)
+    assert rn == pytest.approx(8.2810, abs=1e-3)
+
+
+def test_noise_parameters_at_290_k():
+    # the same noise against a cooler source: Zopt stays, Rn and Fmin - 1 scale by 300.15 / 290
+    nfmin, zopt, rn = rf.noise_parameters(UNITS_Y, UNITS_CY)
+    assert zopt.real == pytest.approx(52.916, abs=0.01)
+    assert rn == pytest.approx(8.2810 * 300.15 / 290, abs=1e-3)
+    assert 10 ** (nfmin / 10) - 1 == pytest.approx((10 ** (0.30294 / 10) - 1) * 300.15 / 290, rel=1e-3)
+
+
+def test_shunt_capacitance_moves_only_the_optimum_susceptance():
+    # a lossless shunt at the input leaves Gopt, Fmin and Rn and subtracts its susceptance from Bopt
+    susceptance = 2 * math.pi * 5.2e9 * 330e-15
+    shunted = np.array(UNITS_Y) + np.array([[1j * susceptance, 0], [0, 0]])
+    bare = rf.noise_parameters(UNITS_Y, UNITS_CY)
+    loaded = rf.noise_parameters(shunted, UNITS_CY)
+    assert loaded[0] == pytest.approx(bare[0], abs=1e-9)
+    assert loaded[2] == pytest.approx(bare[2])
+    assert (1 / loaded[1]).real == pytest.approx((1 / bare[1]).real)
+    assert (1 / loaded[1]).imag == pytest.approx((1 / bare[1]).imag - susceptance)
+
+
+def test_noise_parameters_refuse_bad_input():
+    with pytest.raises(ValueError):
+        rf.noise_parameters(UNITS_Y, [[1e-24, 0], [0, 1e-21, 0]])
+    with pytest.raises(ValueError):
+        rf.noise_parameters([[1, 0], [0, 1]], UNITS_CY)
+    with pytest.raises(ValueError):
+        rf.noise_parameters(UNITS_Y, [[-1e-24, 0], [0, 1e-21]])
+    with pytest.raises(ValueError):
+        rf.noise_parameters(UNITS_Y, [[float("nan"), 0], [0, 1e-21]])
+    with pytest.raises(ValueError):
+        rf.noise_parameters(UNITS_Y, [[1e-24, 1e-23], [1e-23j, 1e-21]])

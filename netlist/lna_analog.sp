@@ -5,14 +5,14 @@
 * input coupling, base and emitter inductors (q 10 at 5.2 ghz, the series r stands at dc too)
 xccp INP INPC cap_cmim w=45u l=45u
 xccn INN INNC cap_cmim w=45u l=45u
-lbp INPC lbpr 1.64n
-rlbp lbpr BP 5.36
-lbn INNC lbnr 1.64n
-rlbn lbnr BN 5.36
-lep EMP lepr 0.455n
-rlep lepr GND 1.49
-len EMN lenr 0.455n
-rlen lenr GND 1.49
+lbp INPC lbpr 1.56n
+rlbp lbpr BP 5.10
+lbn INNC lbnr 1.56n
+rlbn lbnr BN 5.10
+lep EMP lepr 0.476n
+rlep lepr GND 1.56
+len EMN lenr 0.476n
+rlen lenr GND 1.56
 
 * tank inductors
 ltp VDD ltpr 0.98n

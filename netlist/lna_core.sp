@@ -62,9 +62,9 @@ xdum6 GND dummy
 xdum7 GND dummy
 xdum8 GND dummy
 
-* rer = dc resistance of le (1.49 ohm) times 60/80, silicided poly because rppd cannot go below 1 ohm
+* rer = dc resistance of le (1.56 ohm) times 60/80, silicided poly because rppd cannot go below 1 ohm
 * It is made wide so that the high mode's 4.7 mA stays under the model's current density warning of 0.1 mA/um.
-xrer REPE GND GND rsil w=50u l=6.7u b=0
+xrer REPE GND GND rsil w=50u l=7.05u b=0
 
 * rb = 4 ru a side
 xrbp1 VBIAS rbp1 GND rppd w=0.5u l=3.5u b=0
@@ -81,9 +81,9 @@ xrbr1 VBIAS rbr1 GND rppd w=0.5u l=3.5u b=0
 xrbr2 rbr1 rbr2 GND rppd w=0.5u l=3.5u b=0
 xrbr3 rbr2 REPB GND rppd w=0.5u l=3.5u b=0
 
-* cex, 331 fF takes the input to about 640 fF with the units' own 307 fF
-xcexp BP EMP cap_cmim w=14.8u l=14.8u
-xcexn BN EMN cap_cmim w=14.8u l=14.8u
+* cex, 377 fF with the units' own 307 fF keeps the input above 600 fF at the bcs cap corner
+xcexp BP EMP cap_cmim w=15.8u l=15.8u
+xcexn BN EMN cap_cmim w=15.8u l=15.8u
 
 * tank, ct split in two for a later switched bank
 xctp1 OUTP VDD cap_cmim w=15.5u l=15.5u
@@ -91,9 +91,9 @@ xctp2 OUTP VDD cap_cmim w=15.5u l=15.5u
 xctn1 OUTN VDD cap_cmim w=15.5u l=15.5u
 xctn2 OUTN VDD cap_cmim w=15.5u l=15.5u
 
-* tank load, 290 ohm sets about 20 dB at tt and a loaded q near 3, so that cmim spread costs little gain
-xrtp OUTP VDD GND rppd w=4u l=4.2u b=0
-xrtn OUTN VDD GND rppd w=4u l=4.2u b=0
+* tank load, 320 ohm sets about 20 dB at tt with a loaded q near 4.6, so that cmim spread costs under 1 dB
+xrtp OUTP VDD GND rppd w=4u l=4.7u b=0
+xrtn OUTN VDD GND rppd w=4u l=4.7u b=0
 
 * cascode base decoupling
 xcvc VCAS GND cap_cmim w=36u l=36u

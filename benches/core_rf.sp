@@ -7,16 +7,17 @@ core_rf: lna_core with a stand-in bias, lumped inductors and the mixer load
 vdd vdd 0 {vdd}
 vcas vcas 0 {0.88*vdd}
 ibias vdd vbias dc 416u
-xqd1 vbias dbase 0 0 npn13G2 Nx=1
-xqd2 vbias dbase 0 0 npn13G2 Nx=1
-xqd3 vbias dbase 0 0 npn13G2 Nx=1
-xqd4 vbias dbase 0 0 npn13G2 Nx=1
-xqd5 vbias dbase 0 0 npn13G2 Nx=1
-xqd6 vbias dbase 0 0 npn13G2 Nx=1
-xqd7 vbias dbase 0 0 npn13G2 Nx=1
-xqd8 vbias dbase 0 0 npn13G2 Nx=1
-xqd9 vbias dbase 0 0 npn13G2 Nx=1
-xqd10 vbias dbase 0 0 npn13G2 Nx=1
+xqd1 vbias dbase ded 0 npn13G2 Nx=1
+xqd2 vbias dbase ded 0 npn13G2 Nx=1
+xqd3 vbias dbase ded 0 npn13G2 Nx=1
+xqd4 vbias dbase ded 0 npn13G2 Nx=1
+xqd5 vbias dbase ded 0 npn13G2 Nx=1
+xqd6 vbias dbase ded 0 npn13G2 Nx=1
+xqd7 vbias dbase ded 0 npn13G2 Nx=1
+xqd8 vbias dbase ded 0 npn13G2 Nx=1
+xqd9 vbias dbase ded 0 npn13G2 Nx=1
+xqd10 vbias dbase ded 0 npn13G2 Nx=1
+xred ded 0 0 rsil w=6.25u l=7.05u b=0
 xrbd1 vbias rbd1 0 rppd w=0.5u l=3.5u b=0
 xrbd2 rbd1 rbd2 0 rppd w=0.5u l=3.5u b=0
 xrbd3 rbd2 rbd3 0 rppd w=0.5u l=3.5u b=0

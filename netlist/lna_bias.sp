@@ -105,16 +105,18 @@ xmclb VBIAS sleep_int GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p p
 
 * diode mirror, n_d = 10 units at the core's 41.7 uA, rbd = rb 60/10 = 24 ru
 xrf IDAC VBIAS GND rppd w=4u l=0.5u b=0
-xqd1 VBIAS bd GND GND npn13G2 Nx=1
-xqd2 VBIAS bd GND GND npn13G2 Nx=1
-xqd3 VBIAS bd GND GND npn13G2 Nx=1
-xqd4 VBIAS bd GND GND npn13G2 Nx=1
-xqd5 VBIAS bd GND GND npn13G2 Nx=1
-xqd6 VBIAS bd GND GND npn13G2 Nx=1
-xqd7 VBIAS bd GND GND npn13G2 Nx=1
-xqd8 VBIAS bd GND GND npn13G2 Nx=1
-xqd9 VBIAS bd GND GND npn13G2 Nx=1
-xqd10 VBIAS bd GND GND npn13G2 Nx=1
+xqd1 VBIAS bd ed GND npn13G2 Nx=1
+xqd2 VBIAS bd ed GND npn13G2 Nx=1
+xqd3 VBIAS bd ed GND npn13G2 Nx=1
+xqd4 VBIAS bd ed GND npn13G2 Nx=1
+xqd5 VBIAS bd ed GND npn13G2 Nx=1
+xqd6 VBIAS bd ed GND npn13G2 Nx=1
+xqd7 VBIAS bd ed GND npn13G2 Nx=1
+xqd8 VBIAS bd ed GND npn13G2 Nx=1
+xqd9 VBIAS bd ed GND npn13G2 Nx=1
+xqd10 VBIAS bd ed GND npn13G2 Nx=1
+* red = rer 80/10, the replica's resistor at an eighth of its width, so that the diode drops what a core unit drops in le
+xred ed GND GND rsil w=6.25u l=7.05u b=0
 xrbd1 VBIAS rbd1 GND rppd w=0.5u l=3.5u b=0
 xrbd2 rbd1 rbd2 GND rppd w=0.5u l=3.5u b=0
 xrbd3 rbd2 rbd3 GND rppd w=0.5u l=3.5u b=0

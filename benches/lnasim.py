@@ -5,7 +5,7 @@ import pathlib
 import re
 import subprocess
 
-from measure.figures import read_ascii_raw, read_values
+from measure.figures import read_node_state, read_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
@@ -121,12 +121,12 @@ def settled_state(name, fixture):
     """Nodeset terms from the end of a 1 us wake-up transient of a fixture built with logic_levels(wake=True).
     The active operating point of the whole circuit does not converge from scratch at every corner, and this one is the
     state that the circuit itself reaches."""
-    raw = run_folder() / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    simulate(name, fixture + f"\n.control\ntran 1n 1u 0.99u\nset filetype=ascii\nwrite {raw.name}\n.endc")
-    state = read_ascii_raw(raw)
-    terms = [f"{vector}={value:.9g}" for vector, (kind, value) in state.items()
-             if kind == "voltage" and vector.startswith("v(") and "#" not in vector]
+    # The run keeps every time point of one vector, so that MAX_POINTS bounds the whole transient (a start time would
+    # leave the points before it uncounted), and wrnodev writes the last state of every node under its full name.
+    state = run_folder() / f"{name}.ic"
+    state.unlink(missing_ok=True)
+    simulate(name, fixture + f"\n.save v(vdd)\n.control\ntran 1n 1u\nwrnodev {state.name}\n.endc")
+    terms = [f"{node}={value:.9g}" for node, value in read_node_state(state).items() if "#" not in node]
     if not terms:
         raise SystemExit(f"the wake-up transient {name} wrote no node voltages")
     return terms

@@ -75,50 +75,27 @@ def collector_emitter(devices):
     return {name: found["vbe"] - found["vbc"] for name, found in devices.items()}
 
 
-def read_ascii_raw(path):
-    """{vector: (type, value at the last point)} from a real ngspice raw file written with filetype=ascii."""
+
+def read_node_state(path):
+    """{v(node): voltage} from the .ic lines that ngspice's wrnodev writes at the last time point."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
-        raise ValueError(f"can't read the raw file {path}") from error
-    fields = {}
-    for number, line in enumerate(lines):
-        if line.startswith("Variables:") or line.startswith("Values:"):
-            break
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        start = lines.index("Variables:")
-        finish = lines.index("Values:")
-    except (KeyError, ValueError):
-        raise ValueError(f"{path} is not an ngspice raw file in ascii") from None
-    if fields.get("Flags") != "real":
-        raise ValueError(f"{path} holds {fields.get('Flags')} vectors, not real ones")
-
-    variables = []
-    for line in lines[start + 1:finish]:
-        words = line.split()
-        if len(words) != 3 or words[0] != str(len(variables)):
-            raise ValueError(f"'{line.strip()}' is not a variable line")
-        variables.append((words[1], words[2]))
-    if len(variables) != count or points < 1:
-        raise ValueError(f"{path} lists {len(variables)} of {count} variables over {points} points")
-
-    numbers = " ".join(lines[finish + 1:]).split()
-    if len(numbers) != points * (count + 1):
-        raise ValueError(f"{path} holds {len(numbers)} numbers, not {points} points of {count} variables")
-    last = numbers[-count:]
-    if numbers[-count - 1] != str(points - 1):
-        raise ValueError(f"{path} does not end with point {points - 1}")
+        raise ValueError(f"can't read the node state {path}") from error
     state = {}
-    for (name, kind), word in zip(variables, last):
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"'{line.strip()}' is not an .ic line")
         try:
-            value = float(word)
+            value = float(match[2])
         except ValueError:
-            raise ValueError(f"{name} is '{word}', not a number") from None
+            raise ValueError(f"{match[1]} is '{match[2]}', not a number") from None
         if not math.isfinite(value):
-            raise ValueError(f"{name} is {word}")
-        state[name] = (kind, value)
+            raise ValueError(f"{match[1]} is {match[2]}")
+        state[match[1]] = value
+    if not state:
+        raise ValueError(f"{path} holds no node voltage")
     return state

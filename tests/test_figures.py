@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from measure.figures import collector_emitter, error_pct, read_ascii_raw, read_device_table, read_values, worst_error_pct
+from measure.figures import collector_emitter, error_pct, read_device_table, read_node_state, read_values, worst_error_pct
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -83,18 +83,19 @@ def test_device_table_missing_or_garbled_raises():
         read_device_table(SHOW.replace("        vbc              0.10\n", "        vbc\n"), ["vbe", "vbc"])
 
 
-def test_ascii_raw_keeps_full_names_and_the_last_point():
-    state = read_ascii_raw(CASES / "wake_state.txt")
-    assert state["v(xdut.xbias.active)"] == ("voltage", 1.8)
-    assert state["v(xdut.xcore.xinp1.xg1.xq1.c)"] == ("voltage", 0.72)
-    assert state["i(vvdd)"] == ("current", -8.3e-3)
-    assert state["time"] == ("time", 1.0e-6)
+
+def test_node_state_keeps_full_names():
+    state = read_node_state(CASES / "wake_state.txt")
+    assert state["v(xdut.xbias.active)"] == 1.79998
+    assert state["v(xdut.xcore.xinp1.xg1.xq1.c)"] == 0.72
+    assert state["v(vdd)"] == 1.8
+    assert len(state) == 4
 
 
-def test_cut_or_missing_raw_file_raises():
+def test_garbled_or_missing_node_state_raises():
     with pytest.raises(ValueError):
-        read_ascii_raw(CASES / "wake_state_cut.txt")
+        read_node_state(CASES / "wake_state_garbled.txt")
     with pytest.raises(ValueError):
-        read_ascii_raw(CASES / "no_such.txt")
+        read_node_state(CASES / "no_such.txt")
     with pytest.raises(ValueError):
-        read_ascii_raw(CASES / "noise_wrdata.txt")
+        read_node_state(CASES / "noise_wrdata.txt")

@@ -9,8 +9,9 @@ from measure.figures import read_node_state, read_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
-# Each analysis stops after this many output points, so that a run whose time step collapses fails instead of
-# hanging. The longest run here (the calibration transient) keeps about 5000 points.
+# Each analysis stops after this many stored points, so that a run whose time step collapses fails instead of
+# hanging, because ngspice reads itl5 but never applies it. An operating point is bounded by itl1 and its gmin and
+# source steps, but the transient that optran runs for it is not counted. The calibration keeps about 5000 points.
 MAX_POINTS = 100000
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 

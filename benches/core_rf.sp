@@ -1,20 +1,23 @@
 core_rf: lna_core with a stand-in bias, lumped inductors and the mixer load
 
-.param lb=1.45n le=0.33n lt=1n
+.param lb=1.56n le=0.476n lt=0.98n
 .param w0=6.2832*5.2e9
 
 * supplies and stand-in bias
 vdd vdd 0 {vdd}
 vcas vcas 0 {0.88*vdd}
 ibias vdd vbias dc 416u
-xqd1 vbias dbase 0 0 npn13G2 Nx=1
-xqd2 vbias dbase 0 0 npn13G2 Nx=1
-xqd3 vbias dbase 0 0 npn13G2 Nx=1
-xqd4 vbias dbase 0 0 npn13G2 Nx=1
-xqd5 vbias dbase 0 0 npn13G2 Nx=1
-xqd6 vbias dbase 0 0 npn13G2 Nx=1
-xqd7 vbias dbase 0 0 npn13G2 Nx=1
-xqd8 vbias dbase 0 0 npn13G2 Nx=1
+xqd1 vbias dbase ded 0 npn13G2 Nx=1
+xqd2 vbias dbase ded 0 npn13G2 Nx=1
+xqd3 vbias dbase ded 0 npn13G2 Nx=1
+xqd4 vbias dbase ded 0 npn13G2 Nx=1
+xqd5 vbias dbase ded 0 npn13G2 Nx=1
+xqd6 vbias dbase ded 0 npn13G2 Nx=1
+xqd7 vbias dbase ded 0 npn13G2 Nx=1
+xqd8 vbias dbase ded 0 npn13G2 Nx=1
+xqd9 vbias dbase ded 0 npn13G2 Nx=1
+xqd10 vbias dbase ded 0 npn13G2 Nx=1
+xred ded 0 0 rsil w=6.25u l=7.05u b=0
 xrbd1 vbias rbd1 0 rppd w=0.5u l=3.5u b=0
 xrbd2 rbd1 rbd2 0 rppd w=0.5u l=3.5u b=0
 xrbd3 rbd2 rbd3 0 rppd w=0.5u l=3.5u b=0
@@ -42,18 +45,24 @@ xrbd24 rbd23 dbase 0 rppd w=0.5u l=3.5u b=0
 xcvb vbias 0 cap_cmim w=50u l=50u
 vrep vdd repc dc 0
 
-* core
-xdut vdd 0 outp outn bp bn emp emn vcas vbias repc lna_core
+* core and its emitter wiring
+.include $ROOT/netlist/lna_emitter_paths.sp
+xdut vdd 0 outp outn bp bn emp emn vcas vbias repc repg lna_core
+lwep emp wepl {l_emitter_side}
+rwep wepl empw {r_emitter_side}
+lwen emn wenl {l_emitter_side}
+rwen wenl emnw {r_emitter_side}
+rwrep repg 0 {r_emitter_replica}
 
 * lumped inductors, q 10 at 5.2 GHz
 llbp ccp lbp {lb}
 rlbp lbp bp {w0*lb/10}
 llbn ccn lbn {lb}
 rlbn lbn bn {w0*lb/10}
-llep emp lep {le}
+llep empw lep {le}
 rlep lep sep {w0*le/10}
 vep sep 0 dc 0
-llen emn len {le}
+llen emnw len {le}
 rlen len sen {w0*le/10}
 ven sen 0 dc 0
 lltp vdd ltp {lt}

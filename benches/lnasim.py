@@ -5,10 +5,14 @@ import pathlib
 import re
 import subprocess
 
-from measure.figures import read_values
+from measure.figures import read_node_state, read_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
+# Each analysis stops after this many stored points, so that a run whose time step collapses fails instead of
+# hanging, because ngspice reads itl5 but never applies it. An operating point is bounded by itl1 and its gmin and
+# source steps, but the transient that optran runs for it is not counted. The calibration keeps about 5000 points.
+MAX_POINTS = 100000
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
@@ -42,13 +46,15 @@ def simulate(name, body, transient_op=False):
     An operating point that ngspice found only by its transient fallback is a failure unless transient_op is set."""
     folder = run_folder()
     deck = folder / f"{name}.sp"
+    bound = f".control\nstop after {MAX_POINTS}\n"
+    body = body.replace(".control\n", bound, 1) if ".control\n" in body else body + "\n" + bound + ".endc"
     deck.write_text(f"* {name}\n{header()}{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    failure = re.search(r"(?im)^.*(error|timestep too small|aborted|transient op started).*$", log)
+    failure = re.search(r"(?im)^.*(error|timestep too small|aborted|interrupted|transient op started).*$", log)
     if transient_op and failure and "transient op started" in failure[0].lower() and "Transient op finished successfully" in log:
-        failure = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", log)
+        failure = re.search(r"(?im)^.*(error|timestep too small|aborted|interrupted).*$", log)
     if done.returncode != 0 or failure:
         raise SystemExit(f"ngspice run {name} failed ({failure[0].strip() if failure else f'exit {done.returncode}'}); see {folder / name}.log")
     return log
@@ -116,19 +122,15 @@ def settled_state(name, fixture):
     """Nodeset terms from the end of a 1 us wake-up transient of a fixture built with logic_levels(wake=True).
     The active operating point of the whole circuit does not converge from scratch at every corner, and this one is the
     state that the circuit itself reaches."""
-    log = simulate(name, fixture + "\n.control\ntran 1n 1u 0.99u\nprint all\n.endc")
-    table = {}
-    header = None
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == "Index" and words[1] == "time":
-            header = words[2:]
-        elif header and words and words[0].isdigit() and len(words) == len(header) + 2:
-            for node, value in zip(header, words[2:]):
-                table[node] = value
-    if not table:
-        raise SystemExit(f"the wake-up transient {name} printed no node voltages")
-    return [f"v({node})={value}" for node, value in table.items() if "#" not in node and not node.startswith(("n.", "q.", "i("))]
+    # The run keeps every time point of one vector, so that MAX_POINTS bounds the whole transient (a start time would
+    # leave the points before it uncounted), and wrnodev writes the last state of every node under its full name.
+    state = run_folder() / f"{name}.ic"
+    state.unlink(missing_ok=True)
+    simulate(name, fixture + f"\n.save v(vdd)\n.control\ntran 1n 1u\nwrnodev {state.name}\n.endc")
+    terms = [f"{node}={value:.9g}" for node, value in read_node_state(state).items() if "#" not in node]
+    if not terms:
+        raise SystemExit(f"the wake-up transient {name} wrote no node voltages")
+    return terms
 
 
 def analog_fixture(code, sel=(1, 0), half=1, guess=(), wake=False):

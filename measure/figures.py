@@ -1,6 +1,7 @@
 """Figures read from ngspice logs, and the errors that the rows judge, always as magnitudes."""
 
 import math
+import pathlib
 import re
 
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -72,3 +73,29 @@ def read_device_table(text, quantities):
 def collector_emitter(devices):
     """VCE of each bipolar from its junction voltages (vbe - vbc)."""
     return {name: found["vbe"] - found["vbc"] for name, found in devices.items()}
+
+
+
+def read_node_state(path):
+    """{v(node): voltage} from the .ic lines that ngspice's wrnodev writes at the last time point."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"can't read the node state {path}") from error
+    state = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"'{line.strip()}' is not an .ic line")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ValueError(f"{match[1]} is '{match[2]}', not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{match[1]} is {match[2]}")
+        state[match[1]] = value
+    if not state:
+        raise ValueError(f"{path} holds no node voltage")
+    return state

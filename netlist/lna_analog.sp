@@ -1,26 +1,34 @@
 * lna_analog
+.include $ROOT/netlist/lna_emitter_paths.sp
 
 .subckt lna_analog VDD VDDD GND INP INN OUTP OUTN IREF T4 T3 T2 T1 T0 HALF SEL1 SEL0 CRST CMP
 
 * input coupling, base and emitter inductors (q 10 at 5.2 ghz, the series r stands at dc too)
 xccp INP INPC cap_cmim w=45u l=45u
 xccn INN INNC cap_cmim w=45u l=45u
-lbp INPC lbpr 1.45n
-rlbp lbpr BP 4.74
-lbn INNC lbnr 1.45n
-rlbn lbnr BN 4.74
-lep EMP lepr 0.33n
-rlep lepr GND 1.08
-len EMN lenr 0.33n
-rlen lenr GND 1.08
+lbp INPC lbpr 1.56n
+rlbp lbpr BP 5.10
+lbn INNC lbnr 1.56n
+rlbn lbnr BN 5.10
+lep EMPW lepr 0.476n
+rlep lepr GND 1.56
+len EMNW lenr 0.476n
+rlen lenr GND 1.56
+
+* emitter wiring of the drawn core, which its capacitance-only extraction leaves out
+lwep EMP wepl {l_emitter_side}
+rwep wepl EMPW {r_emitter_side}
+lwen EMN wenl {l_emitter_side}
+rwen wenl EMNW {r_emitter_side}
+rwrep REPG GND {r_emitter_replica}
 
 * tank inductors
-ltp VDD ltpr 1n
-rltp ltpr OUTP 3.27
-ltn VDD ltnr 1n
-rltn ltnr OUTN 3.27
+ltp VDD ltpr 0.98n
+rltp ltpr OUTP 3.20
+ltn VDD ltnr 0.98n
+rltn ltnr OUTN 3.20
 
-xcore VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC lna_core
+xcore VDD GND OUTP OUTN BP BN EMP EMN VCAS VBIAS REPC REPG lna_core
 xbias VDD GND VBIAS PREF SEL1H SEL0H SLEEP IDAC lna_bias
 xdac VDD GND PREF IDAC T4H T3H T2H T1H T0H HALFH lna_trim_dac
 xcascode VDD GND VCAS SLEEP lna_cascode_bias

@@ -1,6 +1,10 @@
+import pathlib
+
 import pytest
 
-from measure.figures import collector_emitter, error_pct, read_device_table, read_values, worst_error_pct
+from measure.figures import collector_emitter, error_pct, read_device_table, read_node_state, read_values, worst_error_pct
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 LOG = """
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -77,3 +81,21 @@ def test_device_table_missing_or_garbled_raises():
         read_device_table(SHOW, ["vbe", "vbc", "vce"])
     with pytest.raises(ValueError):
         read_device_table(SHOW.replace("        vbc              0.10\n", "        vbc\n"), ["vbe", "vbc"])
+
+
+
+def test_node_state_keeps_full_names():
+    state = read_node_state(CASES / "wake_state.txt")
+    assert state["v(xdut.xbias.active)"] == 1.79998
+    assert state["v(xdut.xcore.xinp1.xg1.xq1.c)"] == 0.72
+    assert state["v(vdd)"] == 1.8
+    assert len(state) == 4
+
+
+def test_garbled_or_missing_node_state_raises():
+    with pytest.raises(ValueError):
+        read_node_state(CASES / "wake_state_garbled.txt")
+    with pytest.raises(ValueError):
+        read_node_state(CASES / "no_such.txt")
+    with pytest.raises(ValueError):
+        read_node_state(CASES / "noise_wrdata.txt")

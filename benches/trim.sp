@@ -9,11 +9,7 @@ rsp inp 0 50
 rsn inn 0 50
 
 .save v(vdd) v(vddd) v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xana.xbias.vr)
-+ i(vvdd) i(vvddd) i(l.xdut.xana.lep) i(l.xdut.xana.len)
-+ @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq5.qnpn13g2[ic]
-+ @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq5.qnpn13g2[ic]
-+ @q.xdut.xana.xcore.xrepcas.xg3.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq5.qnpn13g2[ic]
-+ @q.xdut.xana.xcore.xrepcas.xg4.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq5.qnpn13g2[ic]
++ i(vvdd) i(vvddd) i(l.xdut.xana.lep) i(l.xdut.xana.len) @r.xdut.xana.rwrep[i]
 
 * the transient runs from the control section alone, because a second run cannot restart the logic's co-simulation
 .control
@@ -42,12 +38,8 @@ meas tran bit0 find v(xdut.t0) at=1.15u
 meas tran ivdd avg i(vvdd) from=1.1u to=1.2u
 meas tran ivddd avg i(vvddd) from=1.1u to=1.2u
 
-* replica: the collector current of its 20 cascode units
-let replica_sum = @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq5.qnpn13g2[ic]
-let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq5.qnpn13g2[ic]
-let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg3.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq4.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg3.xq5.qnpn13g2[ic]
-let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg4.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg4.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg4.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg4.xq4.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg4.xq5.qnpn13g2[ic]
-meas tran replica avg replica_sum from=1.1u to=1.2u
+* replica: its emitter current, through its drawn wiring, like the sides' through LE
+meas tran replica avg @r.xdut.xana.rwrep[i] from=1.1u to=1.2u
 
 * reference start-up: within 2% of its final value
 meas tran vr_final find v(xdut.xana.xbias.vr) at=1.15u

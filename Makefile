@@ -30,7 +30,7 @@ layout-check: layout
 
 # the extracted dummies take the model's default self-heating, which gives NaN at zero dissipation
 extract: layout
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract -D quiet_netlist= signoff/lna_core.toml lna_core
 	$(PYTHON) -m layout.quiet_dummies $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_quiet.spice
 
 layout-png: layout

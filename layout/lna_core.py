@@ -646,7 +646,8 @@ class Core:
         width, height = self.size(self.passive("xrer"))
         cell, origin = self.place("xrer", -width / 2, edge - 9.0 - height)
         low, high = self.terminals(cell, origin)
-        region = (high[0] + 0.07, high[1], high[2] - 0.07, edge - 0.5)
+        # a wide RER reaches under the P side's tank, so its stack stops short of the tank's plates
+        region = (high[0] + 0.07, high[1], min(high[2] - 0.07, P_TANK_LEFT - 2.0), edge - 0.5)
         d.box("m1", high[0], high[1], high[2], region[3])
         counts = {}
         for metal, via in zip(METALS[1:], VIAS):
@@ -720,7 +721,8 @@ class Core:
         spare = target - rest[0] - effective(self.replica_tail(1e9), REPLICA_UNITS)[0]
         width = SHEET_OHM["tm2"] * length / spare if spare > 0 else float("inf")
         width = min(max(width, MIN_WIDTH["tm2"]), x1 - x0)
-        self.draw.box("tm2", -width / 2, y1 - 0.5, width / 2, y_far)
+        centre = (x0 + x1) / 2
+        self.draw.box("tm2", centre - width / 2, y1 - 0.5, centre + width / 2, y_far)
         tail = effective(self.replica_tail(width), REPLICA_UNITS)
         replica = (rest[0] + tail[0], rest[1] + tail[1])
         return {"side": side, "other": other, "replica": replica, "drop_width": width}

@@ -63,9 +63,9 @@ xdum7 GND dummy
 xdum8 GND dummy
 
 * rer = n/m of le's dc resistance (1.56 ohm) and of a side's emitter wiring, less the replica's own wiring
-* with its via stack onto rer (0.165 ohm as drawn); silicided poly because rppd cannot go below 1 ohm
+* with its via stack onto rer (0.185 ohm as drawn); silicided poly because rppd cannot go below 1 ohm
 * It is made wide so that the high mode's 4.7 mA stays under the model's current density warning of 0.1 mA/um.
-xrer REPE REPG GND rsil w=50u l=6.75u b=0
+xrer REPE REPG GND rsil w=50u l=6.6u b=0
 
 * rb = 4 ru a side
 xrbp1 VBIAS rbp1 GND rppd w=0.5u l=3.5u b=0

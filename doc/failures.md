@@ -48,7 +48,7 @@ Tied-off dummy npn13G2 units dissipate nothing, and the self-heating network the
 
 ## Replica emitter resistor drifts against LE
 
-RER is rsil, which at ff_cold (res_bcs, -40 C) falls to about 0.60 ohm, while the DC resistance of LE that it copies is an ideal constant. The replica then runs +2.4% against 64/48 of a side at ff_cold and -1.2% at ss_hot in the core bench. This is open: candidate fixes are RER from parallel rppd strips, which spread less, or an LE resistance that follows the same material.
+RER is rsil, which moves by about -30% at ff_cold and +32% at ss_hot, while the DC resistance of LE that it copies is an ideal constant. With LE at 0.476 nH the replica's emitter drop is 3.9 mV at tt, and on the schematic the replica tracks a side within 0.2% at tt but 3.7% off at ff_cold and 1.9% at ss_hot, so after trim the core is 3.1% low at ff_cold and 2.4% high at ss_hot. This is open. Candidate fixes are RER from parallel rppd strips, which spread less (-5 to +8%), or an LE resistance that follows the same material.
 
 ## Side current read through LT alone
 
@@ -64,7 +64,7 @@ The operating point of the active circuit did not converge from scratch at ss_co
 
 ## No operating point for the RF benches at ff_hot
 
-At ff_hot no DC operating point of the active circuit converges, from the settled state or from scratch, because the thermal limiter of the HBT model receives NaN during the iterations. ngspice's transient operating point does reach the calibrated state (2.536 mA a side, as in the trim bench), but an .ac run after it gave -69 dB of gain at tt, where the DC operating point gives 19.4 dB, so the RF benches never use it. This is open, and the RF rows at ff_hot stand in the list of open items. The mode bench reads only VCE from that state, and accepts it.
+At ff_hot no DC operating point of the active circuit converged, from the settled state or from scratch, and the thermal limiter's NaN message was blamed at first. The cause was the nodesets. The wake-up state was read from `print all`, whose columns cut node names to 16 characters (xdut.xbias.acti for xdut.xbias.active), so most nodesets named no node and were dropped with a warning, and the first operating point failed at every corner. The wake-up transient now stores one vector, and `wrnodev` writes the last state of every node under its full name. No nodeset warning remains, and the rf bench converges at ff_hot.
 
 ## Drawn core: vias off size
 
@@ -97,3 +97,31 @@ The replica's straps first had as many TopVia2 as a side's five-unit tracks whil
 ## Drawn core: dummies' self-heating
 
 The extracted core gives every npn13G2 the model's default self-heating, and the unmodified extracted netlist prints the thermal limiter's NaN message once at tt. Its results at tt, ff_cold and ff_hot were the same as those of the netlist with selft = 0 on the 64 dummies, and a single biased npn13G2 prints the message at ff_hot too, so the message is not by itself a failure. The sign-off still simulates the netlist with the dummies' self-heating off, which changes nothing else.
+
+## Wake-up transient outside the point bound
+
+ngspice's `stop after`, which bounds every command-bench run by its number of stored points, counts only stored points, so a wake-up transient with a start time of 0.99 us left its first 0.99 us unbounded. The transient now stores from zero and keeps one vector, which puts the whole run under the bound (about 1200 points at tt). The bound does not cover the transient that `optran` runs as its fallback, a hang inside the logic's Icarus process, or time points that are rejected.
+
+## Input capacitance below 600 fF at the fast corners
+
+With 331 fF of CEX the input had 638 fF at tt but only 560 to 564 fF at ff_cold and ff_hot, because the bcs cap corner takes 10% off CEX and the units' own capacitance falls there too. CEX is now 377 fF, which gives 683 fF at tt and 602 to 606 fF at the fast corners. LE, LB, RT and RER were re-centred.
+
+## RER above the model's current density
+
+RER in rsil at w = 14.3 um carried the replica's 3.3 mA, and the model warned in every operating point that the current density was above its 0.1 mA/um. RER is 50 um wide, so the high mode's 4.7 mA stays under that limit. At that width RER reached under the P side's tank plates, and its contact stack shorted VDD to OUTP in LVS; the stack now stops short of the plates.
+
+## Untrimmed current off by LE's drop
+
+The core's emitters sit 3.9 mV above ground on LE's resistance, while the diode that sets VBIAS had its emitters grounded, so at ss_hot the trim needed code 30, one code from the end of the range. The diode now has an emitter resistor RED (rsil, RER times 80/10), and the codes on the schematic run from 4 (ff_cold) to 27 (ss_hot).
+
+## Noise-parameter bench biased through a loop
+
+The first two-port for the noise parameters held the collector at a fixed VCE from a source tied to the emitter, so the collector current circulated through that source and the units ran at 272 mA. The collector supply now follows the emitter through a VCVS to ground, so that the emitter source sets the side's current.
+
+## Noise parameters at the circuit's temperature
+
+ngspice's `.sp` noise analysis refers NFmin and Rn to the circuit's temperature (300.15 K at tt). The bench computes each two-port's noise parameters from Y and Cy with the source at 290 K, as the noise figure row does, and its test reproduces ngspice's own figures at 300.15 K.
+
+## Slow transients at ss_hot
+
+The calibration transient at ss_hot takes about ten times as long as at tt for a similar number of points, and the rf bench about 20 minutes. The first 100 ns cost only 1.4 times more per iteration than at tt, so the slowdown comes later in the run. The cause is not found. A guess is the HBT thermal limiter, whose NaN message appears in these runs.

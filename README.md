@@ -77,8 +77,10 @@ limiter receives NaN during the iterations), and the worst corner above is the w
 
 ## Getting started
 
-The project needs ngspice 45 with its XSPICE code models, Icarus Verilog, the IHP SG13G2 PDK in `$PDK_ROOT`,
-OpenROAD-flow-scripts in `$FLOW_HOME` and Python 3 with the packages in requirements.txt. It also needs `signoff`, the
+The project needs ngspice 45 with its XSPICE code models, Icarus Verilog, Magic and netgen, the IHP SG13G2 PDK in
+`$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME` and Python 3 with its venv module. `make` puts the packages of
+requirements.txt into a virtual environment under build/, builds the trim logic for the co-simulation, draws the core
+and extracts it. It also needs `signoff`, the
 sign-off command of the team, which runs the benches at every corner and holds each figure to its limit. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 signoff/pending.
@@ -96,7 +98,11 @@ and the tests are:
 make test
 ```
 
-The whole sign-off is `signoff run signoff/lna.toml`, which `.ci/run` runs after building and testing.
+The whole sign-off is `signoff run signoff/lna.toml` (every row of the specification, with the drawn core extracted)
+and `signoff run signoff/lna_core.toml` (DRC, LVS and extraction of the drawn core, with one row on the core alone),
+which `.ci/run` runs after building, testing and the project's own check of two layout rules (`make layout-check`).
+Longer records that CI does not run are make targets: `compression-sweep`, `trim-mismatch`, `sleep-gmin`,
+`crossings` and `comparator-mismatch`, each writing its result under doc/.
 
 ## Layout of the project
 
@@ -109,4 +115,6 @@ The whole sign-off is `signoff run signoff/lna.toml`, which `.ci/run` runs after
 | sizing/ | Scripts that extract the sizing tables from the PDK models, and their generated tables |
 | flow/ | The OpenROAD flow configuration of the trim logic |
 | signoff/ | The sign-off configuration, the locked limits and the list of open items |
-| doc/ | Design review, design failures and detailed results |
+| layout/ | The layout script of the core, its passives, the dummies' netlist fix and the project's rule check |
+| sweeps/, crossings/ | Configurations and decks of the records outside the sign-off |
+| doc/ | Design review, design failures, the drawn core and the records |

@@ -17,7 +17,7 @@ xqd7 vbias dbase ded 0 npn13G2 Nx=1
 xqd8 vbias dbase ded 0 npn13G2 Nx=1
 xqd9 vbias dbase ded 0 npn13G2 Nx=1
 xqd10 vbias dbase ded 0 npn13G2 Nx=1
-xred ded 0 0 rsil w=6.25u l=7.05u b=0
+xred ded 0 0 rppd w=23.93u l=0.5u b=0
 xrbd1 vbias rbd1 0 rppd w=0.5u l=3.5u b=0
 xrbd2 rbd1 rbd2 0 rppd w=0.5u l=3.5u b=0
 xrbd3 rbd2 rbd3 0 rppd w=0.5u l=3.5u b=0

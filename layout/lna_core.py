@@ -61,6 +61,8 @@ BUS_END, REPLICA_BUS_END = 71.5, 60.0
 # the side's cascode rows start at the left, which leaves room for CVC at the top right; their emitter stubs
 # fall on the array's column boundaries, clear of the array's collector tracks
 CASCODE_LEFT, LINE_LEFT, LINE_RIGHT = -70.35, -72.5, 30.0
+# space between the facing pins of two RER strips, which their shared pad spans
+RER_GAP = 2.4
 # tank passives: P side right of RER, N side left of CVC; each output drop lands on its first plate
 P_TANK_LEFT, P_OUTPUT_X, N_TANK_LEFT, N_OUTPUT_X, CVC_LEFT, CVC_NEAR = 12.0, 26.8, -25.0, -20.1, 31.0, 11.0
 
@@ -641,20 +643,69 @@ class Core:
         return bottom[3]
 
     def rer(self, edge):
-        """RER centred on the axis below the replica's bus; its near pin is widened on Metal1 and stacked to TopMetal2."""
+        """RER's strips stacked below the replica's bus, every second one mirrored so that facing pins share a pad."""
         d = self.draw
-        width, height = self.size(self.passive("xrer"))
-        cell, origin = self.place("xrer", -width / 2, edge - 9.0 - height)
-        low, high = self.terminals(cell, origin)
-        # a wide RER reaches under the P side's tank, so its stack stops short of the tank's plates
-        region = (high[0] + 0.07, high[1], min(high[2] - 0.07, P_TANK_LEFT - 2.0), edge - 0.5)
-        d.box("m1", high[0], high[1], high[2], region[3])
-        counts = {}
-        for metal, via in zip(METALS[1:], VIAS):
+        names = sorted((name for name in self.passives if re.fullmatch(r"xrer\d+", name)), key=lambda name: int(name[4:]))
+        if len({repr(self.passives[name]) for name in names}) != 1 or len(names) % 2:
+            raise ValueError("RER must be an even number of strips of one size")
+        cell = self.passive(names[0])
+        _, (_, top) = cell.bounding_box()
+        far, near = self.terminals(cell, (0.0, 0.0))
+        f0, f1, n0, n1 = far[1], far[3], near[1], near[3]
+
+        # strips end short of the P side's tank plates, which the planes must not reach
+        x = snap(P_TANK_LEFT - 2.0 + 0.07 - near[2])
+        pin_left, pin_right = x + near[0], x + near[2]
+        ys = [snap(edge - 9.0 - top)]
+        for k in range(1, len(names)):
+            step = 2 * f0 - RER_GAP if k % 2 else -2 * n1 - RER_GAP
+            ys.append(snap(ys[-1] + step))
+        for k, y in enumerate(ys):
+            self.top.add(gdstk.Reference(cell, (x, y), x_reflection=k % 2 == 1))
+
+        # near pads from the top, then far plates, as (y0, y1, strips)
+        pads = [(ys[0] + n0, edge - 0.5, 1)]
+        pads += [(ys[k + 1] + n0, ys[k] - n0, 2) for k in range(1, len(names) - 1, 2)]
+        pads.append((ys[-1] - n1 - RER_GAP, ys[-1] - n0, 1))
+        plates = [(ys[k + 1] - f1, ys[k] + f1, 2) for k in range(0, len(names), 2)]
+        # planes stay under the 30 um width above which the kit's rules ask for slits
+        region = (max(pin_left + 0.07, pin_right - 0.07 - 29.5), pads[-1][0], pin_right - 0.07, edge - 0.5)
+        units = REPLICA_UNITS / len(names)
+
+        # near pads and planes
+        segments = []
+        for y0, y1, strips in pads:
+            for metal in ("m1", "m2"):
+                d.box(metal, pin_left, y0, pin_right, y1)
+            for via in ("via1", "via2"):
+                count = d.vias(via, region[0], y0, region[2], y1)
+                segments.append((VIA_OHM[via] / count, 0.0, strips * units))
+        for metal, via in zip(METALS[2:], VIAS[2:]):
             d.box(metal, *region)
-            counts[via] = d.vias(via, *region)
-        d.label("REPG", "m1", (low[0] + low[2]) / 2, (low[1] + low[3]) / 2)
-        self.rer_pad = (region, counts)
+            count = d.vias(via, *region)
+            segments.append((VIA_OHM[via] / count, 0.0, REPLICA_UNITS))
+        d.box("tm2", *region)
+        segments.append(wire("tm2", (region[3] - region[1]) / 2, region[2] - region[0], REPLICA_UNITS))
+
+        # far plates on Metal1 and Metal2, in parallel, to the REPG bar
+        bar_left, bar_right = pin_left - 4.5, pin_left - 0.5
+        bar_bottom, bar_top = plates[-1][0], plates[0][1]
+        label_y = (plates[len(plates) // 2][0] + plates[len(plates) // 2][1]) / 2
+        sheet = 1 / (1 / SHEET_OHM["m1"] + 1 / SHEET_OHM["m2"])
+        for metal in ("m1", "m2"):
+            d.box(metal, bar_left, bar_bottom, bar_right, bar_top)
+        d.vias("via1", bar_left, bar_bottom, bar_right, bar_top)
+        for y0, y1, strips in plates:
+            for metal in ("m1", "m2"):
+                d.box(metal, bar_left, y0, pin_right, y1)
+            d.vias("via1", bar_right + 0.3, y0, pin_right - 0.07, y1)
+            # current enters evenly along the pin, so a third of the pin's length counts
+            length = (pin_right - pin_left) / 3 + (pin_left - (bar_left + bar_right) / 2)
+            segments.append((sheet * length / (y1 - y0), 0.0, strips * units))
+            segments.append((sheet * abs((y0 + y1) / 2 - label_y) / (bar_right - bar_left), 0.0, strips * units))
+        d.label("REPG", "m1", (bar_left + bar_right) / 2, label_y)
+        self.rer_pad = region
+        self.rer_segments = segments
 
     def spines(self):
         d = self.draw
@@ -701,13 +752,11 @@ class Core:
         return segments
 
     def replica_tail(self, width):
-        """The drop from the replica's bus to RER and the via stack onto RER's near pin."""
-        (x0, y0, x1, y1), counts = self.rer_pad
+        """The drop from the replica's bus to RER's planes, and RER's pads, vias and far plates."""
+        x0, y0, x1, y1 = self.rer_pad
         _, y_near, y_far = self.bus["REP"]
         bus_y = (y_near + y_far) / 2
-        segments = [wire("tm2", abs(bus_y - y1), width, REPLICA_UNITS), wire("m1", (y1 - y0) / 2, x1 - x0, REPLICA_UNITS)]
-        segments += [(VIA_OHM[via] / count, 0.0, REPLICA_UNITS) for via, count in counts.items()]
-        return segments
+        return [wire("tm2", abs(bus_y - y1), width, REPLICA_UNITS)] + self.rer_segments
 
     def emitter_paths(self):
         """Sizes the replica's drop so that its path is n/m of a side's, draws it and returns the three paths."""
@@ -715,7 +764,7 @@ class Core:
         other = effective(self.emitter_network("N"), SIDE_UNITS)
         rest = effective(self.emitter_network("REP"), REPLICA_UNITS)
         target = side[0] * SIDE_UNITS / REPLICA_UNITS
-        (x0, y0, x1, y1), _ = self.rer_pad
+        x0, y0, x1, y1 = self.rer_pad
         _, y_near, y_far = self.bus["REP"]
         length = abs((y_near + y_far) / 2 - y1)
         spare = target - rest[0] - effective(self.replica_tail(1e9), REPLICA_UNITS)[0]

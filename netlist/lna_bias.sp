@@ -115,8 +115,9 @@ xqd7 VBIAS bd ed GND npn13G2 Nx=1
 xqd8 VBIAS bd ed GND npn13G2 Nx=1
 xqd9 VBIAS bd ed GND npn13G2 Nx=1
 xqd10 VBIAS bd ed GND npn13G2 Nx=1
-* red = rer 80/10, the replica's resistor at an eighth of its width, so that the diode drops what a core unit drops in le
-xred ed GND GND rsil w=6.25u l=7.05u b=0
+* red = rer 80/10, one strip of rer's length at an eighth of rer's total width, so that the diode drops what a
+* core unit drops in le and follows rer over the corners
+xred ed GND GND rppd w=23.93u l=0.5u b=0
 xrbd1 VBIAS rbd1 GND rppd w=0.5u l=3.5u b=0
 xrbd2 rbd1 rbd2 GND rppd w=0.5u l=3.5u b=0
 xrbd3 rbd2 rbd3 GND rppd w=0.5u l=3.5u b=0

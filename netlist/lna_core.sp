@@ -62,10 +62,16 @@ xdum6 GND dummy
 xdum7 GND dummy
 xdum8 GND dummy
 
-* rer = n/m of le's dc resistance (1.56 ohm) and of a side's emitter wiring, less the replica's own wiring
-* with its via stack onto rer (0.185 ohm as drawn); silicided poly because rppd cannot go below 1 ohm
-* It is made wide so that the high mode's 4.7 mA stays under the model's current density warning of 0.1 mA/um.
-xrer REPE REPG GND rsil w=50u l=6.6u b=0
+* rer = n/m of le's dc resistance (1.56 ohm) and of a side's emitter wiring, less the replica's own drawn wiring
+* up to repg (0.245 ohm), so 1.044 ohm in six rppd strips of the shortest length
+* The strips' heads drift against their body over temperature, which holds rer within -5% and +6% of tt at
+* ff_cold and ss_hot, where silicided poly moved by -30% and +32%. The 4.7 mA of the high mode is 0.025 mA/um.
+xrer1 REPE REPG GND rppd w=31.91u l=0.5u b=0
+xrer2 REPE REPG GND rppd w=31.91u l=0.5u b=0
+xrer3 REPE REPG GND rppd w=31.91u l=0.5u b=0
+xrer4 REPE REPG GND rppd w=31.91u l=0.5u b=0
+xrer5 REPE REPG GND rppd w=31.91u l=0.5u b=0
+xrer6 REPE REPG GND rppd w=31.91u l=0.5u b=0
 
 * rb = 4 ru a side
 xrbp1 VBIAS rbp1 GND rppd w=0.5u l=3.5u b=0

@@ -48,10 +48,17 @@ def test_a_stub_shorter_than_wide_has_no_inductance():
 
 def test_passive_sizes_are_read_by_instance():
     found = lna_core.read_passives(ROOT / "netlist/lna_core.sp")
-    assert found["xrer"][0] == "rsil"
     assert found["xcvc"][0] == "cap_cmim"
     assert {f"xrbp{k}" for k in range(1, 5)} | {f"xrbr{k}" for k in range(1, 4)} <= set(found)
     assert set(found["xctp1"][1]) == {"w", "l"}
+
+
+def test_rer_is_an_even_number_of_equal_rppd_strips():
+    found = lna_core.read_passives(ROOT / "netlist/lna_core.sp")
+    strips = [found[name] for name in found if re.fullmatch(r"xrer\d+", name)]
+    assert strips and len(strips) % 2 == 0
+    assert all(strip == strips[0] for strip in strips)
+    assert strips[0][0] == "rppd"
 
 
 def test_a_changed_value_flows_into_the_drawing(tmp_path):

@@ -1,6 +1,6 @@
 # Drawn core
 
-The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim, rppd and rsil. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 188 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
+The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim, rppd and rsil. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 201 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
 
 ![lna_core](lna_core_layout.png)
 
@@ -11,6 +11,8 @@ The 120 input units and the 80 replica units form one array of 20 columns by 10 
 The P side's wiring leaves the array downward and the N side's upward, so the wiring, the cascodes and the passives of the two sides are mirrored about the horizontal axis. The replica is wired downward, and its cascode row, RBR and RER lie below the P side's cascodes. The cascode rows of the two sides start at the left, and CVC sits at the top right beside the N side's row.
 
 Inside a column, each side has its own Metal3 base track, Metal3 collector track and TopMetal1 emitter track. A unit's collector track lies on the far side of the column from its own base track. In the right-half columns, where the tracks of both sides run together, each base track therefore neighbours the other side's collector, and the base-collector wiring capacitance of a side stays near 6 fF.
+
+RER is six rppd strips of 31.91 by 0.5 um stacked below the replica's bus, every second one mirrored, so that the facing pins of two strips share one pad. The near pads rise on Metal1 and Metal2 into planes from Metal3 to TopMetal2, which the replica's TopMetal2 drop reaches from above. The far plates stay on Metal1 and Metal2 and run left to a bar that carries the REPG label. The strips end 2 um short of the P side's tank plates, and the planes are 29.5 um wide, because a wider plane would need slits.
 
 Every unit's substrate ring carries contacts on its centre line, 0.37 um from TRANS, and a Metal1 mesh over the rings ties them to GND. The mesh also shorts the dummies, and every N+ area lies within a few um of a tie.
 
@@ -27,7 +29,7 @@ Every port is labelled on metal in the top cell.
 | EMP, EMN | TopMetal2 | Centre of each side's emitter bus, which is the only tap of that path |
 | VCAS, VBIAS | Metal5 | Spines on the left |
 | REPC | Metal4 | Replica cascodes' collector line |
-| REPG | Metal1 | Far pin of RER |
+| REPG | Metal1 | Bar joining RER's far plates |
 
 ## Emitter paths
 
@@ -37,9 +39,9 @@ The extraction is capacitance only, so the script computes the resistance of eac
 |---|---|---|---|
 | P side, 60 units | EMP | 0.1595 | 7.2 |
 | N side, 60 units | EMN | 0.1578 | 7.3 |
-| Replica, 80 units | near pin of RER | 0.2344 | 9.2 |
+| Replica, 80 units | REPG | 0.2454 | 9.2 |
 
-The replica's network of straps, vias and bus is n/m of a side's within 0.001 ohm, side-referred. The path to RER then adds a drop and a via stack down to RER's contact stripe, about 0.115 ohm in all, which no side path has. The replica path is therefore 0.153 ohm high, side-referred, against a tolerance of 0.03 ohm. This cannot be drawn away, because RER's pin is on Metal1 and the sides' taps are on TopMetal2. The remedy is to lower RER by about 0.115 ohm.
+The replica's network of straps, vias and bus is n/m of a side's within 0.001 ohm, side-referred. RER's wiring then adds the drop, the planes and pads with their vias (0.035 ohm), and the far plates and the REPG bar (0.092 ohm), which no side path has. The replica path is therefore 0.168 ohm high, side-referred, against a tolerance of 0.03 ohm. This cannot be drawn away, because RER's pins are on Metal1 and the sides' taps are on TopMetal2, so RER is made smaller by n/m of that, 0.126 ohm. The script prints this figure, and RER's strip width is set from it.
 
 ## Extracted capacitance
 

@@ -48,7 +48,7 @@ Tied-off dummy npn13G2 units dissipate nothing, and the self-heating network the
 
 ## Replica emitter resistor drifts against LE
 
-RER is rsil, which moves by about -30% at ff_cold and +32% at ss_hot, while the DC resistance of LE that it copies is an ideal constant. With LE at 0.476 nH the replica's emitter drop is 3.9 mV at tt, and on the schematic the replica tracks a side within 0.2% at tt but 3.7% off at ff_cold and 1.9% at ss_hot, so after trim the core is 3.1% low at ff_cold and 2.4% high at ss_hot. This is open. Candidate fixes are RER from parallel rppd strips, which spread less (-5 to +8%), or an LE resistance that follows the same material.
+RER was rsil, which moves by about -30% at ff_cold and +32% at ss_hot, while the DC resistance of LE that it copies is an ideal constant. On the extracted core the replica then tracked a side within 0.01% at tt but 3.43% off at ff_cold and 1.14% at ss_hot, and the trimmed core was 4.2% off at ff_cold. RER and the diode's RED are now rppd strips at the kit's 0.5 um minimum length. Their heads, which do not follow the process corner and have a negative temperature coefficient, drift against the body, so RER stays within -4.8% and +5.4% of its tt value at ff_cold and ss_hot, and the replica tracks a side within 0.53% at ff_cold and 0.18% at ss_hot. At ff_hot and ss_cold the strips move by -7.8% and +8.0%, so the tracking there is 0.51% and 0.55%, where rsil gave 0.29% and 0.83%.
 
 ## Side current read through LT alone
 
@@ -125,3 +125,11 @@ ngspice's `.sp` noise analysis refers NFmin and Rn to the circuit's temperature 
 ## Slow transients at ss_hot
 
 The calibration transient at ss_hot takes about ten times as long as at tt for a similar number of points, and the rf bench about 20 minutes. The first 100 ns cost only 1.4 times more per iteration than at tt, so the slowdown comes later in the run. The cause is not found. A guess is the HBT thermal limiter, whose NaN message appears in these runs.
+
+## Drawn core: RER's planes above the slit width
+
+The first drawing of RER's six strips had plates from Metal3 to TopMetal2 of 31.7 by 31.2 um, which DRC refused (Slt.c: 30 um is the widest a metal may be without slits). The plates are 29.5 um wide, and the strips' last 2 um reach them through the Metal1 and Metal2 pads.
+
+## Drawn core: RER's far wiring
+
+Each strip's far pin gathers current along its whole length. With 2 um far plates and a 2 um REPG bar this wiring added 0.13 ohm to the replica path. Taller plates and a 4 um bar bring it to 0.092 ohm, which is counted in the replica's path, and RER is made smaller by it.

@@ -12,7 +12,7 @@ vcrst crstsrc 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 rcrst crstsrc crst 2k
 ccrst crst 0 5f
 
-* replica cascode, 16 units on 0.88 vdd
+* replica cascode, 20 units on 0.88 vdd
 vcas vcas 0 {0.88*vdd}
 xq1 repc vcas e 0 npn13G2 Nx=1
 xq2 repc vcas e 0 npn13G2 Nx=1
@@ -30,6 +30,10 @@ xq13 repc vcas e 0 npn13G2 Nx=1
 xq14 repc vcas e 0 npn13G2 Nx=1
 xq15 repc vcas e 0 npn13G2 Nx=1
 xq16 repc vcas e 0 npn13G2 Nx=1
+xq17 repc vcas e 0 npn13G2 Nx=1
+xq18 repc vcas e 0 npn13G2 Nx=1
+xq19 repc vcas e 0 npn13G2 Nx=1
+xq20 repc vcas e 0 npn13G2 Nx=1
 xwe e 0 cparasitic c=50f
 
 * replica current, stepped at each period start (3.3333 mA nominal, half lsb 0.8 %)

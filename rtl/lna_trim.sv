@@ -42,8 +42,9 @@ module lna_trim (
     end
   end
 
-  // the comparator is held at its trip point for the first half of every decision period
-  assign CRST = (trial != '0) & CLK;
+  // CRST holds the comparator's node at its trip point for the first half of every decision period, and
+  // parks it there while the bias settles and after DONE, which also holds the gain stage off with CMP high
+  assign CRST = EN & (done | (trial == '0) | CLK);
 
   // the half-LSB cell stays off during the search, so the search ends on the code just below the target
   assign HALF = done;

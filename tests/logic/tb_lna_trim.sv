@@ -51,14 +51,18 @@ module tb_lna_trim;
     repeat (3) begin
       @(negedge clk);
       check(sel == 2'b10 && !done && !half, "nominal mode forced while settling");
+      check(crst, "comparator parked while settling");
     end
-    repeat (6) @(negedge clk);
+    repeat (6) begin
+      @(negedge clk);
+      #1 check(!crst || done, "CRST low in the second half of a decision period");
+    end
     expected = wanted < 0.0 ? 0 : wanted >= 31.0 ? 31 : $floor(wanted);
     check(done, "DONE after four settling periods and five decisions");
     check(trim == expected, $sformatf("code %0d for target %.2f, expected %0d", trim, wanted, expected));
     check(half, "half-LSB cell on after DONE");
     check(sel == run_mode, "SEL follows MODE after DONE");
-    check(!crst, "no reset phase after DONE");
+    check(crst, "comparator parked after DONE");
   endtask
 
   initial begin
@@ -89,8 +93,5 @@ module tb_lna_trim;
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
-
-  // the reset phase covers the first half of every decision period only
-  always @(negedge clk) #1 if (en && !done) check(!crst, "CRST low in the second half of a period");
 
 endmodule

@@ -1,7 +1,7 @@
 BUILD := build
 RTL_SIM := $(BUILD)/rtl/lna_trim
 
-.PHONY: all rtl test clean
+.PHONY: all rtl test clean comparator-mismatch
 
 all: rtl
 
@@ -13,6 +13,9 @@ $(RTL_SIM): rtl/lna_trim.sv
 
 test: rtl
 	python3 -m pytest -q tests
+
+comparator-mismatch:
+	python3 benches/comparator_mismatch.py
 
 clean:
 	rm -rf $(BUILD)

@@ -13,6 +13,9 @@ rsn inn 0 50
 + @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic]
 + @q.xdut.xana.xcore.xrepcas.xg3.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg3.xq4.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq1.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq2.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq3.qnpn13g2[ic] @q.xdut.xana.xcore.xrepcas.xg4.xq4.qnpn13g2[ic]
 
+* comparator nodes for the parked state after DONE
+.save v(xdut.cmp) v(xdut.xana.cmph) v(xdut.xana.xcomparator.stage)
+
 * the transient runs from the control section alone, because a second run cannot restart the logic's co-simulation
 .control
 tran 0.5n 1.2u
@@ -40,6 +43,12 @@ meas tran bit0 find v(xdut.t0) at=1.15u
 meas tran ivdd avg i(vvdd) from=1.1u to=1.2u
 meas tran ivddd avg i(vvddd) from=1.1u to=1.2u
 
+* comparator parked after DONE: its gain stage held low, CMP at a rail and still
+meas tran gain_stage_after_done avg v(xdut.xana.xcomparator.stage) from=1.1u to=1.2u
+meas tran comparator_output_after_done avg v(xdut.xana.cmph) from=1.1u to=1.2u
+meas tran cmp_after_done avg v(xdut.cmp) from=1.1u to=1.2u
+meas tran cmp_swing_after_done pp v(xdut.cmp) from=1.1u to=1.2u
+
 * replica: the collector current of its 16 cascode units
 let replica_sum = @q.xdut.xana.xcore.xrepcas.xg1.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg1.xq4.qnpn13g2[ic]
 let replica_sum = replica_sum + @q.xdut.xana.xcore.xrepcas.xg2.xq1.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq2.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq3.qnpn13g2[ic] + @q.xdut.xana.xcore.xrepcas.xg2.xq4.qnpn13g2[ic]
@@ -65,5 +74,13 @@ let final_code = (16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0) / vddd_leve
 print final_code
 let power_mw = -(ivdd * vdd_level + ivddd * vddd_level) * 1e3
 print power_mw
+let gain_stage_after_done_v = gain_stage_after_done
+print gain_stage_after_done_v
+let comparator_output_after_done_v = comparator_output_after_done
+print comparator_output_after_done_v
+let cmp_after_done_v = cmp_after_done
+print cmp_after_done_v
+let cmp_swing_after_done_v = cmp_swing_after_done
+print cmp_swing_after_done_v
 .endc
 .end

@@ -36,8 +36,8 @@ xq19 repc vcas e 0 npn13G2 Nx=1
 xq20 repc vcas e 0 npn13G2 Nx=1
 xwe e 0 cparasitic c=50f
 
-* replica current, stepped at each period start (3.3333 mA nominal, half lsb 0.8 %)
-.param inom=3.3333m h=0.008
+* replica current, stepped at each period start (3.3333 mA nominal, half lsb 0.65 %, the least of any corner)
+.param inom=3.3333m h=0.0065
 .param ilow={0.8*inom} ihigh={1.2*inom} iup={(1+h)*inom} idown={(1-h)*inom}
 irep e 0 pwl(0 {ilow} 100n {ilow} 102n {idown} 200n {idown} 202n {iup} 300n {iup} 302n {iup}
 + 400n {iup} 402n {idown} 500n {idown} 502n {idown} 600n {idown} 602n {ihigh} 700n {ihigh} 702n {idown}

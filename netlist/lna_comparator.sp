@@ -96,7 +96,7 @@ xmg1n stage sense GND GND sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.1
 xmgoff stage CRST GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 
 * trip point: the gain stage eight times over, input and output joined
-xmthdr trip_top SLEEP VDD VDD sg13_hv_pmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=16.68u pd=16.68u
+xmthdr trip_top GND VDD VDD sg13_hv_pmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=16.68u pd=16.68u
 xmtp trip trip trip_top VDD sg13_hv_pmos w=12u l=1u ng=2 as=2.04p ad=4.08p ps=4.68u pd=12.68u
 xmtn trip trip trip_foot GND sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=0.68u
 xmtfoot trip_foot sleepb GND GND sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=1.36p ps=5.36u pd=5.36u
@@ -109,7 +109,7 @@ xmrp sense crstb trip VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=1.
 xmi2p CMP stage VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u
 xmi2n CMP stage GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 
-* sleep: IREF to ground, REPC and the node at VDD
+* sleep: IREF to ground, REPC, the node and the trip point at VDD
 * The pmos cascode gate is held low instead, so that the cascodes conduct as soon as the mirror wakes.
 xmnoff IREF SLEEP GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u
 xmrepc REPC sleepb VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=11.36u pd=0.68u
@@ -117,6 +117,7 @@ xmgoffp pgate SLEEP GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=
 xmcoff pcas SLEEP GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 xmboff pbias sleepb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 xmsoff sense sleepb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
+xmtoff trip sleepb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 
 * wire loads
 xwrepc REPC GND cparasitic c=60f

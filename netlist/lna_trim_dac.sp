@@ -15,13 +15,16 @@ xpi0 t0b T0 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xnih halfb HALF GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpih halfb HALF VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* current cells, unit w=3u l=1u as in the reference mirror
-xmc4 d4 PREF VDD VDD sg13_hv_pmos w=96u l=1u ng=32 as=16.3p ad=16.3p ps=129u pd=129u $ 32 units
-xmc3 d3 PREF VDD VDD sg13_hv_pmos w=48u l=1u ng=16 as=8.16p ad=8.16p ps=64.7u pd=64.7u $ 16 units
-xmc2 d2 PREF VDD VDD sg13_hv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=32.7u pd=32.7u $ 8 units
-xmc1 d1 PREF VDD VDD sg13_hv_pmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=16.7u pd=16.7u $ 4 units
-xmc0 d0 PREF VDD VDD sg13_hv_pmos w=6u l=1u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u $ 2 units, one lsb
-xmch dh PREF VDD VDD sg13_hv_pmos w=3u l=1u ng=1 as=0.51p ad=0.51p ps=6.68u pd=6.68u $ half lsb
+* current cells of 2.6 um fingers at l=1u, one lsb of two fingers (1.73 units of the 3 um reference unit)
+* The range is set from the untrimmed spread of the re-centred core (+25.5 % at ff_cold at code 16 of the
+* previous cells, and about -18 % at ss_hot) with two codes to spare at each end.
+xmcf IDAC PREF VDD VDD sg13_hv_pmos w=13u l=1u ng=5 as=2.652p ad=2.652p ps=4.64u pd=4.64u $ fixed share, 4.33 units beside the 66 in lna_bias
+xmc4 d4 PREF VDD VDD sg13_hv_pmos w=83.2u l=1u ng=32 as=15.03p ad=14.14p ps=16.76u pd=10.88u $ 16 lsb
+xmc3 d3 PREF VDD VDD sg13_hv_pmos w=41.6u l=1u ng=16 as=7.956p ad=7.072p ps=11.32u pd=5.44u $ 8 lsb
+xmc2 d2 PREF VDD VDD sg13_hv_pmos w=20.8u l=1u ng=8 as=4.42p ad=3.536p ps=8.6u pd=2.72u $ 4 lsb
+xmc1 d1 PREF VDD VDD sg13_hv_pmos w=10.4u l=1u ng=4 as=2.652p ad=1.768p ps=7.24u pd=1.36u $ 2 lsb
+xmc0 d0 PREF VDD VDD sg13_hv_pmos w=5.2u l=1u ng=2 as=1.768p ad=0.884p ps=6.56u pd=0.68u $ one lsb
+xmch dh PREF VDD VDD sg13_hv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=3.28u pd=3.28u $ half lsb
 
 * switches, width scaled with the cell current
 xms4 IDAC t4b d4 VDD sg13_hv_pmos w=16u l=0.45u ng=4 as=2.72p ad=2.72p ps=21.4u pd=21.4u

@@ -3,7 +3,7 @@ RTL_SIM := $(BUILD)/rtl/lna_trim
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv test clean layout layout-check extract layout-png
+.PHONY: all rtl venv test clean layout layout-check extract layout-png comparator-mismatch
 
 all: rtl venv extract
 
@@ -38,6 +38,9 @@ layout-png: layout
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
+
+comparator-mismatch: venv
+	$(PYTHON) benches/comparator_mismatch.py
 
 clean:
 	rm -rf $(BUILD)

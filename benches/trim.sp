@@ -11,6 +11,9 @@ rsn inn 0 50
 .save v(vdd) v(vddd) v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xana.xbias.vr)
 + i(vvdd) i(vvddd) i(l.xdut.xana.lep) i(l.xdut.xana.len) @r.xdut.xana.rwrep[i]
 
+* comparator nodes for the parked state after DONE
+.save v(xdut.cmp) v(xdut.xana.cmph) v(xdut.xana.xcomparator.stage)
+
 * the transient runs from the control section alone, because a second run cannot restart the logic's co-simulation
 .control
 tran 0.5n 1.2u
@@ -41,6 +44,12 @@ meas tran ivddd avg i(vvddd) from=1.1u to=1.2u
 * replica: its emitter current, through its drawn wiring, like the sides' through LE
 meas tran replica avg @r.xdut.xana.rwrep[i] from=1.1u to=1.2u
 
+* comparator parked after DONE: its gain stage held low, CMP at a rail and still
+meas tran gain_stage_after_done avg v(xdut.xana.xcomparator.stage) from=1.1u to=1.2u
+meas tran comparator_output_after_done avg v(xdut.xana.cmph) from=1.1u to=1.2u
+meas tran cmp_after_done avg v(xdut.cmp) from=1.1u to=1.2u
+meas tran cmp_swing_after_done pp v(xdut.cmp) from=1.1u to=1.2u
+
 * reference start-up: within 2% of its final value
 meas tran vr_final find v(xdut.xana.xbias.vr) at=1.15u
 let vr_settled = 0.98 * vr_final
@@ -59,5 +68,13 @@ let final_code = (16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0) / vddd_leve
 print final_code
 let power_mw = -(ivdd * vdd_level + ivddd * vddd_level) * 1e3
 print power_mw
+let gain_stage_after_done_v = gain_stage_after_done
+print gain_stage_after_done_v
+let comparator_output_after_done_v = comparator_output_after_done
+print comparator_output_after_done_v
+let cmp_after_done_v = cmp_after_done
+print cmp_after_done_v
+let cmp_swing_after_done_v = cmp_swing_after_done
+print cmp_swing_after_done_v
 .endc
 .end

@@ -133,3 +133,35 @@ The first drawing of RER's six strips had plates from Metal3 to TopMetal2 of 31.
 ## Drawn core: RER's far wiring
 
 Each strip's far pin gathers current along its whole length. With 2 um far plates and a 2 um REPG bar this wiring added 0.13 ohm to the replica path. Taller plates and a 4 um bar bring it to 0.092 ohm, which is counted in the replica's path, and RER is made smaller by it.
+
+## Comparator: reference mirror memory
+
+When the comparator's node railed low, the reference mirror's output device went into triode. The channel charge that it then drew from IREF (about 12 pF at 0.3 mS) took about 40 ns to recover, so the next reset phase began 1.6 uA off and a half-LSB step was decided wrongly. An NMOS clamp with its gate on the NMOS cascode bias now holds the node near the cascode's saturation edge.
+
+## Comparator: weak trip reference
+
+A trip reference the size of the gain stage was pulled 0.4 V by the reset current and had not recovered by the next reset. It is now eight times the stage.
+
+## Comparator: offset from one length draw per instance
+
+The first mismatch run gave an offset sigma of 0.31%. With mismatch turned off device by device, the PMOS mains alone gave 0.22%, because the kit draws one 3 nm length error per instance, which is 0.1% on L = 3 um whatever the area. Each mirror finger is now its own instance, which gives 0.224% in all.
+
+## Comparator: REPC collapsed at wake-up
+
+The trim transient stalled after about 200 ns. The mirror gate (about 90 pF) could only slew through the level-shift resistor and the PMOS cascode gate (about 7 pF) through 16.7 uA, so the replica pulled REPC to about 0.1 V and saturated its cascode. Both gates are now held low in sleep, a diode lifts the mirror gate from REPC at wake-up, a PMOS catch pulls it down, and the cascode bias carries 50 uA.
+
+## Comparator: sleep path and a starved cascode
+
+Holding the gates low in sleep opened a path through the output mirror into the node's pull-down. A series PMOS switch added to cut it starved the output cascode at ss (170 mV of VSD difference, 3.7% of error). The node and the trip reference are now pulled up in sleep, and the trip reference has a footer instead.
+
+## Comparator: level-shift switch at ss_cold
+
+The PMOS switch in series with the level-shift resistor, and the header of the PMOS cascode bias, dropped large voltages at ss_cold, which raised the shift to 0.5 V and pushed the input cascode into triode. Both are now wide (400 um and 40 um).
+
+## Comparator mismatch samples without an operating point
+
+Some samples of the comparator's mismatch run failed their operating point ("timestep too small" in the replica HBT) and took about 50 s each. The run now sets nodesets at the nominal operating point, and each sample takes about 1.3 s with no failure.
+
+## Trimmed code at the end of the range at ff_cold
+
+With the previous DAC and the un-centred core, ff_cold needed about 67 units of reference against the 66 fixed in lna_bias and ended on code 0. The DAC's fixed share and step were set again from the re-centred core's spread (about +26% at ff_cold and -18% at ss_hot at code 16), with two codes to spare at each end.

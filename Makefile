@@ -22,16 +22,23 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-layout: venv
+GDS := $(BUILD)/gds/lna_core.gds
+QUIET := $(BUILD)/extracted/lna_core_quiet.spice
+
+layout: $(GDS)
+
+$(GDS): $(VENV)/ready netlist/lna_core.sp $(wildcard layout/*.py)
 	$(PYTHON) -m layout.lna_core
 
 layout-check: layout
-	$(PYTHON) -m layout.rule_check $(BUILD)/gds/lna_core.gds --top lna_core
+	$(PYTHON) -m layout.rule_check $(GDS) --top lna_core
 
 # the extracted dummies take the model's default self-heating, which gives NaN at zero dissipation
-extract: layout
+extract: $(QUIET)
+
+$(QUIET): $(GDS) signoff/lna_core.toml
 	signoff extract -D quiet_netlist= signoff/lna_core.toml lna_core
-	$(PYTHON) -m layout.quiet_dummies $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_quiet.spice
+	$(PYTHON) -m layout.quiet_dummies $(BUILD)/extracted/lna_core.spice $@
 
 layout-png: layout
 	$(PYTHON) -m layout.picture

@@ -38,7 +38,12 @@ def header():
     netlist_file = os.environ.get("SIGNOFF_NETLIST")
     if not header_file or not netlist_file:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this bench through signoff")
-    return f'.include "{header_file}"\n.include "{netlist_file}"\n'
+    text = f'.include "{header_file}"\n.include "{netlist_file}"\n'
+    # a corner of the records may lower every node's leakage path to ground below the sign-off's
+    gmin = os.environ.get("SIGNOFF_GMIN")
+    if gmin:
+        text += f".options gmin={gmin} rshunt={1 / float(gmin):g}\n"
+    return text
 
 
 def simulate(name, body, transient_op=False):

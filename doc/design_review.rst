@@ -2,11 +2,14 @@ Design review
 =============
 
 The first architecture of the amplifier was reviewed before design by reviewers who had no part in it. They worked concrete cases
-through it by hand and by reading the kit's models, and reported the faults below. A second reading of the architecture added
-R1 to R3. Each row gives the failing case, its severity, the fix in the design and the run that covers it. Results
-come from the run of `.ci/run` (signoff run signoff/lna.toml) on commit 9902c58 of 2026-12-24, except the comparator
-bench, which ran as `signoff sim signoff/lna.toml comparator --corner ss_cold` and `--corner ff_hot`. Every result
-comes from the schematic.
+through it by hand and by reading the kit's models, and reported DR1 to DR9. A second reading of the architecture added R1 to R3,
+a review of the first landing added R4 to R9, and a reviewer with no part in the comparator's change or the floorplan read both
+before the core was drawn and reported R10 to R19. Each row gives the failing case, its severity, the fix in the design and the
+run that covers it.
+
+Sign-off figures come from the run of `.ci/run` in a clean clone of commit f2324fb (2026-12-24), which simulates the extracted
+core with the other blocks as schematics. Records name their make target. The comparator bench ran as
+`signoff sim signoff/lna.toml comparator --corner ss_cold,ff_hot` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -18,54 +21,56 @@ comes from the schematic.
      - Fix
      - Test or run
    * - DR1
-     - The DC resistance of LE (Q 10) lowers the core's current but not the replica's, and an m:1 mirror against
-       50 uA trims 48 units of 52 uA to 2.40 mA, so every corner misses the core current row before mismatch.
+     - The DC resistance of LE (Q 10) lowers the core's current but not the replica's, and an m:1 mirror against 50
+       uA trims the core low, so every corner misses the core current row before mismatch.
      - blocking
-     - The replica has an emitter resistor RER equal to LE's resistance times n/m and its own cascode on VCAS. The
-       comparator's mirror ratio is m times 52 uA to 50 uA.
-     - The trim bench prints each side's current against the replica's times n/m (replica_tracking_pct): 0.19% at
-       tt, 0.68% at ss_cold, 1.27% at ss_hot, 2.28% at ff_cold and 0.69% at ff_hot. The 0.5% aim holds at tt only,
-       because RER (rsil) moves with the resistor corner while LE's resistance is ideal; the core_current row still
-       holds at every corner (at most 1.14%).
+     - The replica has an emitter resistor RER equal to n/m of LE's resistance and a side's drawn emitter wiring,
+       less the replica's own wiring, and its own cascode on VCAS. The comparator's mirror ratio is 3.333 mA to 50
+       uA, exactly 200 to 3.
+     - The trim bench prints each side's current against the replica's times n/m (replica_tracking_pct): 0.002% at
+       tt, 0.56% at ss_cold, 0.18% at ss_hot, 0.53% at ff_cold and 0.50% at ff_hot. See R15 for RER's material.
    * - DR2
      - The diode that sets VBIAS drops no base current while the core drops IB RB, and a (VDD - VSG)/R reference
        follows the supply, so the untrimmed current moves by -30 to +40% and the search pins at code 0 or 31.
      - blocking
-     - The diode's base is fed through RBD = RB n / n_d, the reference is VBE over rppd with a start-up circuit, and
-       the DAC's range is set from the measured spread with two codes of margin at each end.
-     - The trim bench prints final_code: 16 at tt, 15 at ss_cold, 28 at ss_hot, 7 at ff_cold and 17 at ff_hot,
-       never 0 or 31. The untrimmed error reaches 20.0% at ss_hot and 17.7% at ff_cold. The reference settles
-       within 2% in at most 0.31 us (ss_hot), and the bias loop has at least 57.8 degrees of phase margin
-       (ff_cold).
+     - The diode's base is fed through RBD = RB n / n_d and its emitter through RED (eight times RER), the reference
+       is VBE over rppd with a start-up circuit, and the DAC's range is set from the measured spread with two codes
+       of margin at each end.
+     - The trim bench prints final_code: 14 at tt, 13 at ss_cold, 28 at ss_hot, 3 at ff_cold and 14 at ff_hot, never
+       0 or 31. The untrimmed error reaches 26.8% at ff_cold and 17.8% at ss_hot. The reference settles within 2% in
+       at most 0.32 us (ss_hot), and the bias loop has at least 58.0 degrees of phase margin (ff_cold).
    * - DR3
-     - A search that keeps a bit while the replica is below the target leaves up to one LSB, and ten mismatch
-       samples reach about 2.5 sigma, so the mismatch row is likely to fail.
+     - A search that keeps a bit while the replica is below the target leaves up to one LSB, and ten mismatch samples
+       reach about 2.5 sigma, so the mismatch row is likely to fail.
      - major
      - The search rounds by the half-LSB cell (see R1 for the order of HALF), and the budget is set at 2.5 sigma.
-     - The core_current_mismatch row runs ten samples in CI; the worst side error over the ten samples is 3.10%
-       against 5%.
+     - The core_current_mismatch row runs ten samples in CI: the worst side error is 2.56% against 5%. The 50-sample
+       record (make trim-mismatch) is in doc/records.
    * - DR4
      - At -22 dBm the input junction, not the output swing, compresses, and with 330 fF at the input P1dB is about
        -21.6 dBm at tt and -24.6 dBm at ff_cold.
      - major
-     - CEX (cap_cmim, base to emitter) brings the input capacitance to 600 fF or more a side.
-     - The function bench prints the transistors' gain at -22 dBm (gain_m22dbm_db): 19.41 dB at tt against 19.38 dB
-       for small signal, and 18.90 dB against 18.92 dB at ff_cold, so the transistors are not compressed at -22 dBm.
-       The model's P1dB row waits for the model.
+     - CEX (cap_cmim, 377 fF, base to emitter) brings the input capacitance to 600 fF or more a side at every corner.
+     - The function bench prints the transistors' gain at -22 dBm: 19.62 dB against 19.55 dB small signal at tt,
+       19.50 against 19.33 dB at ss_cold and 19.34 against 19.38 dB at ff_cold. The rf bench prints the input
+       capacitance, 602 fF at least (ff_hot). The compression record (make compression-sweep) and the model's P1dB
+       row are listed separately.
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major
-     - A sub-microampere path holds VCAS at about 0.55 VDD in sleep, and the replica's collector is held at VDD
-       (see R3).
-     - The modes bench judges EN low from an operating point at 1.98 V, every HBT's VCE: at most 1.38 V (ss_cold).
-       The gmin 1e-15 run is not recorded yet.
+     - A sub-microampere path holds VCAS at about 0.55 VDD in sleep, and the comparator holds the replica's collector
+       at VDD (see R3).
+     - The modes bench judges EN low from an operating point at 1.98 V, every HBT's VCE: at most 1.38 V (ss_cold), and 1.23 V at tt. The gmin 1e-15
+       record is make sleep-gmin.
    * - DR6
      - Half an LSB (0.4 uA) on 60 to 100 fF, starting 0.3 to 0.5 V from the trip point, needs 43 to 120 ns, so the
        code lands 4% off at ss.
      - major
-     - The logic drives CRST, which holds the comparator's node at its trip point for the first half of each period.
-     - The comparator bench steps half an LSB from either previous decision at ss_cold and ff_hot: no wrong decision,
-       resolved within 3.8 ns of the end of the reset phase at both corners.
+     - The logic drives CRST, which joins the comparator's node to its trip reference for the first half of each
+       period.
+     - The comparator bench steps by the least half LSB of the DAC (0.65%) from either previous decision at ss_cold
+       and ff_hot: no wrong decision, resolved within 12.8 ns (ss_cold) and 14.7 ns (ff_hot) of the end of the reset
+       phase.
    * - DR7
      - With VDD up and VDDD absent the level shifters float, so the bias can run with VCAS collapsed.
      - major
@@ -82,7 +87,7 @@ comes from the schematic.
      - A DC-coupled 2 kohm load draws 0.9 mA a side; S11 was -10.7 dB at ff_cold with LB's loss left out.
      - minor
      - The load is AC-coupled; LE is set with LB's resistance included.
-     - The rf bench at every corner: S11 at most -12.5 dB in the band (ss_hot).
+     - The rf bench at every corner: S11 at most -13.1 dB in the band (ff_cold).
    * - R1
      - The half-LSB cell only adds current, so with HALF on during the search the final error is -0.5 to -1.5 LSB.
      - major
@@ -92,13 +97,131 @@ comes from the schematic.
      - Emitter wiring of 1 ohm more on a side than the scaled replica path lowers the core current by about 5%, and a
        capacitance-only extraction hides it.
      - major
-     - To be drawn: emitter-path resistances from the drawn geometry are added to the extracted core, and the
-       replica's path is drawn to n/m times the core's.
-     - Not built yet: it stands in the list of open items (emitter_wiring).
+     - The layout script computes each drawn emitter path's current-weighted resistance, the benches add it between
+       the extracted core and LE or ground, and RER takes up what the replica's wiring has beyond n/m of a side's.
+     - The trim bench on the extracted core with those resistances: core error at most 0.74% (ss_cold) at the five
+       corners and replica tracking at most 0.56%.
    * - R3
      - Holding the replica's collector low in sleep forward-biases the replica cascode's base-collector junction,
        which clamps VCAS near 0.6 V and overstresses the core cascodes.
      - major
      - The comparator holds REPC at VDD in sleep.
-     - The modes bench's states at 1.98 V (EN low, VDDD absent): the cascodes see at most 1.38 V (ss_cold), and VCAS
-       sits at 1.13 V.
+     - The modes bench's states at 1.98 V (EN low, VDDD absent): the cascodes see at most 1.38 V (ss_cold), and VCAS sits at 1.13 V.
+   * - R4
+     - With CEX in place no unit count gives a 50 ohm noise optimum, and 48 bare units at 52 uA have an optimum of
+       about 72 ohm.
+     - major
+     - 60 input units a side at 41.7 uA and an 80-unit replica, so n/m stays 3/4; CEX keeps the input at 600 fF or
+       more, and LE (0.476 nH), LB (1.56 nH) and the tank are re-centred.
+     - The rf bench prints the bare side's Ropt: 53.4 ohm at tt (49.0 to 57.5 over the corners); the side's Zopt with
+       CEX, 10.3 + j47.4 ohm at tt; NFmin 0.32 dB and NF 2.23 dB at tt, NF 3.27 dB at ss_hot. The mismatch between
+       Zopt with CEX and the 50 ohm match costs about 1.9 dB of NF at tt, which is the price of the compression
+       margin.
+   * - R5
+     - The wake-up state was read from print all, whose columns cut node names, so most nodesets were dropped and no
+       operating point of the RF benches converged at ff_hot.
+     - major
+     - wrnodev writes the wake-up state under full names.
+     - The rf bench at all five corners: gain at least 16.96 dB (ss_hot), NF at most 3.27 dB (ss_hot), S11 at most
+       -13.1 dB (ff_cold), K at least 3.57 and delta at most 0.986.
+   * - R6
+     - An extracted npn13G2 takes the model's default self-heating, so the tied-off dummies of the drawn core could
+       bring back the thermal limiter's NaN.
+     - major
+     - layout/quiet_dummies.py derives the simulated netlist from Magic's by setting selft = 0 on exactly the 64
+       instances whose terminals share one net, and fails on any other count; nothing else changes.
+     - Every row of lna on the extracted core at five corners and ten mismatch samples. The unmodified netlist also
+       converged at tt, ff_cold and ff_hot with the same results, so the fix is a precaution.
+   * - R7
+     - The comparator was a simple mirror into an auto-zeroed inverter, and its offset budget did not close once
+       cascoded.
+     - major
+     - Cascoded wide-swing mirrors: a 1:1 NMOS mirror of IREF and a PMOS mirror of exactly 200:3 fingers of 46/3 um,
+       both output devices cascoded, into a push-pull gain stage. The DAC's step is set from the re-centred core's
+       spread with two codes to spare at each end.
+     - make comparator-mismatch (50 samples at tt): offset sigma 0.224% of the target, mean -0.035%. The 10-sample
+       row in CI: worst side 2.56%. The trim bench's codes run from 3 to 28.
+   * - R8
+     - After DONE the comparator's first stage rested at mid-rail, drawing crowbar current and leaving CMP free to
+       toggle.
+     - minor
+     - The logic holds CRST high while the bias settles and after DONE. The gain stage is then off with its output
+       pulled low, CMP sits at a rail, and the replica and the mirrors stay on, so VBIAS does not move.
+     - The trim bench prints the parked state after DONE: the gain stage at 0.4 uV and CMP at VDDD (1.2 V) with 0.4
+       pV of swing at tt, and the same at the other four corners.
+   * - R9
+     - The emitter wiring's tolerance was set at tt, but ff_cold is more sensitive (8.3% for 1 ohm).
+     - major
+     - The replica's drawn network is n/m of a side's within 0.001 ohm side-referred, and RER takes up the drop and
+       stack to RER (0.245 ohm in all) at tt.
+     - The trim bench on the extracted core at ff_cold: 0.47% of core error and 0.53% of replica tracking.
+   * - R10
+     - Only the output devices were cascoded, so the IREF mirror's diode sits at VDS = VGS while its output sits near
+       saturation, and its output runs 1 to 4.5% below IREF at ss_cold.
+     - major
+     - The NMOS mirror is wide swing too: both mains (140/14 um) have cascodes on one bias, so both sit at the same
+       VDS.
+     - make comparator-mismatch: mean offset -0.035% at tt. The trim bench: core error at most 0.74% at the five
+       corners.
+   * - R11
+     - The kit draws l and w of every hv MOS once per instance (3 nm sigma), so a mirror of one 200-finger and one
+       3-finger instance has 0.16 to 0.23% of offset from length alone.
+     - major
+     - Every finger of the PMOS mirror is its own instance.
+     - make comparator-mismatch: sigma 0.224%, where one instance per side gave 0.31%.
+   * - R12
+     - An offset sigma of 0.25% needs a very large comparator at the gm/ID that the ss_cold stack allows, and the
+       IREF gate's charge could then outlast the settling wait after sleep.
+     - major
+     - The 0.25% target was kept with large devices (1960 um2 for each NMOS main, 3 x 138 um2 for the PMOS output
+       fingers). The replica mirror's gate is held low in sleep and lifted by a diode from REPC at wake-up.
+     - make comparator-mismatch: sigma 0.224%. The trim bench decides every bit right at the five corners (codes 3 to
+       28, core error at most 0.74%).
+   * - R13
+     - A source-follower level shift of REPC needs more than the stack leaves at ss_cold, and a resistor shift forms
+       a poorly damped loop with the mirror gate.
+     - minor
+     - A resistor shift of about 0.22 V (50 uA in rppd) bypassed by 9.6 pF, with a matched 50 uA source that returns
+       the shift current.
+     - REPC at ss_cold is 0.99 V in the comparator alone; the trim bench at ss_cold: core error 0.73% and replica
+       tracking 0.56%.
+   * - R14
+     - The architecture's text gave the mirror ratio as m times 52 uA to 50 uA, which with m = 80 would run the core
+       25% high.
+     - minor
+     - The ratio is 3.333 mA to 50 uA, exactly 200 to 3 fingers.
+     - The trim bench's core error at the five corners (at most 0.74%).
+   * - R15
+     - RER (rsil) follows the resistor corner and temperature while LE's resistance is constant, so the replica
+       tracked a side 3.4% off at ff_cold.
+     - major
+     - RER is six rppd strips of 31.9/0.5 um and RED one of 23.9/0.5 um; the heads, which do not follow the process
+       corner, offset the body's drift.
+     - replica_tracking_pct on the extracted core: 0.53% at ff_cold and 0.18% at ss_hot, where rsil gave 3.43% and
+       1.14%; 0.50% at ff_hot, where rsil gave 0.29%.
+   * - R16
+     - The kit cell's substrate ring has no contact, so an array tied only at its edge leaves its centre units 40 to
+       70 um from a tie (LU.b) and the substrate terminal floating in LVS.
+     - minor
+     - Every unit's ring carries contacts on its centre line, 0.37 um from TRANS, and a Metal1 mesh ties the rings to
+       GND.
+     - make layout-check finds no LU.b fault; DRC and LVS of signoff/lna_core.toml pass.
+   * - R17
+     - A tap-to-unit resistance does not define the bias of many units on one bus; the current-weighted mean drop
+       does.
+     - minor
+     - The layout script computes R_eff = sum of R_s (N_s/N)^2 for each path.
+     - The layout script's tests check the sums on small networks with known answers. The drawn paths are 0.160 ohm
+       (P), 0.158 ohm (N) and 0.245 ohm (replica, to REPG).
+   * - R18
+     - The capacitance-only extraction hides the emitter bus's inductance, which the review put at 30 to 40 pH.
+     - minor
+     - The layout script estimates each side's partial inductance (7.2 pH as drawn) and the benches add it in series
+       with LE.
+     - The rf bench on the extracted core with it: S11 at most -13.1 dB and gain at least 16.96 dB.
+   * - R19
+     - Interleaved base runs load the input with about 120 fF, which lowers the input's real part.
+     - minor
+     - Each collector track lies on the far side of its column from the unit's own base track, which keeps the base-
+       collector wiring near 6 fF; BP carries 55 fF to ground.
+     - The rf bench on the extracted core: S11 at most -13.1 dB (ff_cold), -18.5 dB at tt.

@@ -14,15 +14,15 @@ of the input stage carries the current that the bench's reference asks for. The 
               LT || CT || RT                                 LT || CT || RT
                    |                                              |
    OUTP -----------+                                              +----------- OUTN
-                 QCAS (12) <------------- VCAS -------------> QCAS (12)
+                 QCAS (15) <------------- VCAS -------------> QCAS (15)
                    |                 (lna_cascode_bias)           |
-   INP -CC-LB--+--QIN (48)                                   QIN (48)--+--LB-CC- INN
+   INP -CC-LB--+--QIN (60)                                   QIN (60)--+--LB-CC- INN
                |   |  CEX                                 CEX  |       |
                RB  LE                                          LE      RB
                |   |                                           |       |
                +---+------------- VBIAS (lna_bias) ------------+-------+
                                     |  ^ IDAC (lna_trim_dac)   |
-                   replica QREP (64) + cascode (16), RER, RBR  |
+                   replica QREP (80) + cascode (20), RER, RBR  |
                                     | REPC                     |
                   IREF ----> lna_comparator ---- CMP ----> lna_trim (SystemVerilog)
                                     ^ CRST                      | TRIM[4:0], HALF, SEL[1:0]
@@ -45,35 +45,37 @@ of the input stage carries the current that the bench's reference asks for. The 
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with estimated wire loads), in the nominal mode
-after trim. Each was printed by `signoff run signoff/lna.toml` in the run of `.ci/run` on commit 9902c58 (2026-12-24,
-1,073 s on 8 cores), which ended SIGNOFF OPEN, with the bench named in the table. The core is not drawn yet, so no
-figure comes from an extracted layout, and the model rows have no figure yet.
+Every figure below was printed by `signoff run signoff/lna.toml` in the run of `.ci/run` in a clean clone of commit
+f2324fb (2026-12-24, 1,905 s on 8 cores, with the record runs beside it at low priority), which ended SIGNOFF OPEN, with the bench named in the table. The benches
+simulate the whole circuit in the nominal mode after trim, with the drawn core extracted (capacitance only, with the
+emitter paths' resistance and inductance from the layout script added) and every other block as its schematic with
+estimated wire loads. The model rows have no figure yet.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Gain, least from 5.15 to 5.35 GHz | at least 13 dB | 19.23 dB | 18.05 dB (ss_hot) | rf |
-| Noise figure at 5.2 GHz | at most 3.5 dB | 1.76 dB | 2.59 dB (ss_hot) | rf |
-| Input reflection, greatest in band | at most -10 dB | -17.8 dB | -12.5 dB (ss_hot) | rf |
-| Mixed-mode K, least from 1 to 20 GHz | above 1 | 122 | 85.7 (ss_cold) | rf |
-| Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.867 | 0.869 (ff_cold) | rf |
-| Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.38 dB | 18.42 dB (ff_hot) | function |
-| Gain at -22 dBm in the same transient | reported | 19.41 dB | | function |
-| Core current error after trim, worse side | at most 5% | 0.21% | 1.44% (ff_hot) | trim |
-| The same over ten mismatch samples | at most 5% | 3.10% (worst sample) | | trim |
-| Core current error before trim | reported | 1.0% | 20.0% (ss_hot) | trim |
+| Gain, least from 5.15 to 5.35 GHz | at least 13 dB | 19.23 dB | 16.96 dB (ss_hot) | rf |
+| Noise figure at 5.2 GHz | at most 3.5 dB | 2.23 dB | 3.27 dB (ss_hot) | rf |
+| Input reflection, greatest in band | at most -10 dB | -18.5 dB | -13.1 dB (ff_cold) | rf |
+| Mixed-mode K, least from 1 to 20 GHz | above 1 | 12.4 | 3.57 (ff_cold) | rf |
+| Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.985 | 0.986 (ss_cold) | rf |
+| Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.55 dB | 17.97 dB (ss_hot) | function |
+| Gain at -22 dBm in the same transient | reported | 19.62 dB | 18.16 dB (ss_hot) | function |
+| Core current error after trim, worse side | at most 5% | 0.45% | 0.73% (ss_cold) | trim |
+| The same over ten mismatch samples | at most 5% | 2.56% (worst sample) | | trim |
+| Core current error before trim | reported | 3.3% | 26.8% (ff_cold) | trim |
 | Calibration time from EN | at most 2 us | 0.853 us | 0.853 us | trim |
-| Reference start-up to 2% | at most 0.4 us | 0.23 us | 0.31 us (ss_hot) | trim |
-| Phase margin of the bias loop | at least 45 deg | 72.2 deg | 57.8 deg (ff_cold) | bias_loop |
-| Power, both supplies, calibration circuits on | at most 20 mW (tt) | 16.3 mW | | trim |
+| Reference start-up to 2% | at most 0.4 us | 0.24 us | 0.32 us (ss_hot) | trim |
+| Phase margin of the bias loop | at least 45 deg | 72.5 deg | 58.0 deg (ff_cold) | bias_loop |
+| Power, both supplies, calibration circuits on | at most 20 mW (tt) | 16.5 mW | | trim |
 | Largest HBT VCE in any mode at 1.98 V | at most 1.5 V | 1.23 V | 1.38 V (ss_cold) | modes |
-| Least input HBT VCE in an active mode | at least 0.4 V | 0.75 V | 0.52 V (ss_cold) | modes |
-| Sleep current at 85 C | under 1 uA (stretch) | | 0.43 uA (ff_hot) | sleep |
+| Least input HBT VCE in an active mode | at least 0.4 V | 0.76 V | 0.53 V (ss_cold) | modes |
+| Sleep current at 85 C | under 1 uA (stretch) | | 0.44 uA (ff_hot) | sleep |
 
-The rf bench has no figure at ff_hot, where no DC operating point of the active circuit converges (the HBTs' thermal
-limiter receives NaN during the iterations), and the worst corner above is the worst of the other four. The gain at
-5.2 GHz at ff_hot from the transient after calibration is 18.42 dB (function bench). The trim logic's own rows (its self-checking bench, its reset test, and the OpenROAD flow with no violation and
-0.17 ns of least slack) are met.
+The trim logic's own rows (its self-checking bench, its reset test, and the OpenROAD flow with no violation and
+0.167 ns of least slack) are met. `signoff run signoff/lna_core.toml` passes in the same run: zero DRC errors, an LVS
+match, and the drawn core alone, biased by the project's own bias, DAC and cascode-bias netlists at code 16, gives
+at least 17.57 dB (ss_hot) of gain at 5.2 GHz at its worst corner. The drawn core and its emitter paths are described in doc/layout.md,
+and the records outside CI in doc/records/ and doc/comparator_mismatch.md.
 
 ## Getting started
 

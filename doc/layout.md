@@ -1,6 +1,6 @@
 # Drawn core
 
-The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim, rppd and rsil. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 201 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
+The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim and rppd. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 201 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
 
 ![lna_core](lna_core_layout.png)
 
@@ -49,12 +49,12 @@ Capacitance from build/extracted/lna_core.spice, in fF. The total includes the c
 
 | Net | To GND | Total | Largest couplings |
 |---|---|---|---|
-| BP | 54.6 | 166.9 | MIDN 56.8, EMP 20.6, REPB 14.2 |
-| BN | 54.5 | 159.4 | MIDP 61.4, EMN 22.6, MIDN 8.4 |
-| EMP | 65.0 | 257.5 | REPE 68.9, EMN 47.9, MIDP 29.2 |
+| BP | 54.0 | 167.0 | MIDN 56.8, EMP 20.7, REPB 14.2 |
+| BN | 54.5 | 159.5 | MIDP 61.4, EMN 22.7, MIDN 8.4 |
+| EMP | 64.8 | 257.6 | REPE 69.0, EMN 47.9, MIDP 29.2 |
 | EMN | 75.7 | 231.5 | EMP 47.9, REPE 40.5, MIDN 28.5 |
-| OUTP | 19.3 | 55.0 | VCAS 12.1, REPM 7.6, REPE 5.4 |
-| OUTN | 18.0 | 40.2 | VCAS 12.1, VDD 5.4, MIDN 2.3 |
+| OUTP | 18.9 | 55.3 | VCAS 12.1, REPM 7.6, REPE 6.0 |
+| OUTN | 17.9 | 40.1 | VCAS 12.1, VDD 5.3, MIDN 2.3 |
 | MIDP | 53.7 | 205.5 | BN 61.4, EMP 29.2, REPM 24.0 |
 | MIDN | 57.5 | 175.6 | BP 56.8, EMN 28.5, EMP 10.4 |
 

@@ -80,5 +80,5 @@ sleep-gmin: all
 
 crossings: all
 	mkdir -p doc/records
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 2>&1 \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j 4 2>&1 \
 	  | $(RECORD) "Crossings of the specification's ranges" $@ doc/records/crossings.md

@@ -45,7 +45,8 @@ core with the other blocks as schematics. Records name their make target. The co
      - major
      - The search rounds by the half-LSB cell (see R1 for the order of HALF), and the budget is set at 2.5 sigma.
      - The core_current_mismatch row runs ten samples in CI: the worst side error is 2.56% against 5%. The 50-sample
-       record (make trim-mismatch) is in doc/records.
+       record (make trim-mismatch) gave 0.12 to 2.63% at tt, and 0.31 to 3.39% (median 1.18%) over 49 samples at
+       ff_hot, where sample 40 found no operating point (listed as open).
    * - DR4
      - At -22 dBm the input junction, not the output swing, compresses, and with 330 fF at the input P1dB is about
        -21.6 dBm at tt and -24.6 dBm at ff_cold.

@@ -165,3 +165,11 @@ Some samples of the comparator's mismatch run failed their operating point ("tim
 ## Trimmed code at the end of the range at ff_cold
 
 With the previous DAC and the un-centred core, ff_cold needed about 67 units of reference against the 66 fixed in lna_bias and ended on code 0. The DAC's fixed share and step were set again from the re-centred core's spread (about +26% at ff_cold and -18% at ss_hot at code 16), with two codes to spare at each end.
+
+## Crossing ff_hot_low: no operating point in the bias bench
+
+At the crossing ff_hot_low (ff, 85 C, 1.62 V) the bias network's DC bench (bias_dc) stopped with "Transient op failed, timestep too small", so it gave no figure there (make crossings). The whole circuit calibrated at the same crossing, and every other block's bench ran, so the cause is guessed to be the bench's start, not the block. It is not reduced yet and stands in the list of open items.
+
+## Trim at ff_hot: one mismatch sample without an operating point
+
+In the 50-sample trim record at ff_hot (make trim-mismatch), sample 40 stopped with "Transient op failed, timestep too small" and gave no figure. The other 49 samples met the core current row (0.31 to 3.39%). The case is kept and stands in the list of open items; it is not reduced yet.

@@ -61,8 +61,9 @@ core with the other blocks as schematics. Records name their make target. The co
      - major
      - A sub-microampere path holds VCAS at about 0.55 VDD in sleep, and the comparator holds the replica's collector
        at VDD (see R3).
-     - The modes bench judges EN low from an operating point at 1.98 V, every HBT's VCE: at most 1.38 V (ss_cold), and 1.23 V at tt. The gmin 1e-15
-       record is make sleep-gmin.
+     - The modes bench judges EN low from an operating point at 1.98 V, every HBT's VCE: at most 1.38 V (ss_cold),
+       and 1.23 V at tt. With gmin 1e-15 and no 1e12 ohm shunts (make sleep-gmin), the largest VCE at 1.98 V is 1.27
+       V (ss_cold) and EN low gives 1.25 V.
    * - DR6
      - Half an LSB (0.4 uA) on 60 to 100 fF, starting 0.3 to 0.5 V from the trip point, needs 43 to 120 ns, so the
        code lands 4% off at ss.

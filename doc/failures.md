@@ -173,3 +173,7 @@ At the crossing ff_hot_low (ff, 85 C, 1.62 V) the bias network's DC bench (bias_
 ## Trim at ff_hot: one mismatch sample without an operating point
 
 In the 50-sample trim record at ff_hot (make trim-mismatch), sample 40 stopped with "Transient op failed, timestep too small" and gave no figure. The other 49 samples met the core current row (0.31 to 3.39%). The case is kept and stands in the list of open items; it is not reduced yet.
+
+## Compression sweep past the bench's time limit
+
+The first run of `make compression-sweep` ran beside the sign-off and the other records, and both corners stopped at signoff's 30-minute limit for a deck before they finished (the record kept the time-out). The deck's ten levels of 15 ns of a 5.2 GHz tone after the calibration take about 15 minutes at tt on an idle core, so the sweep's own configuration now allows 60 minutes.

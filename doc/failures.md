@@ -177,3 +177,4 @@ In the 50-sample trim record at ff_hot (make trim-mismatch), sample 40 stopped w
 ## Compression sweep past the bench's time limit
 
 The first run of `make compression-sweep` ran beside the sign-off and the other records, and both corners stopped at signoff's 30-minute limit for a deck before they finished (the record kept the time-out). The deck's ten levels of 15 ns of a 5.2 GHz tone after the calibration take about 15 minutes at tt on an idle core, so the sweep's own configuration now allows 60 minutes.
+The rerun with 60 minutes allowed had not stored a compression point at either corner after 32 minutes on an idle machine and was stopped, so the sweep has no figure yet and stands in the list of open items. The cause of its length is not found; the slow transients at ss corners are a guess.

@@ -33,7 +33,7 @@ $(GDS): $(VENV)/ready netlist/lna_core.sp $(wildcard layout/*.py)
 layout-check: layout
 	$(PYTHON) -m layout.rule_check $(GDS) --top lna_core
 
-# the extracted dummies take the model's default self-heating, which gives NaN at zero dissipation
+# the extracted dummies take the model's default self-heating, whose thermal limiter can meet NaN at zero dissipation
 extract: $(QUIET)
 
 $(QUIET): $(GDS) signoff/lna_core.toml

@@ -13,6 +13,10 @@ LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
 # hanging, because ngspice reads itl5 but never applies it. An operating point is bounded by itl1 and its gmin and
 # source steps, but the transient that optran runs for it is not counted. The calibration keeps about 5000 points.
 MAX_POINTS = 100000
+# collector minus emitter of a side's input units, whose collectors share one net and whose emitters are the core's
+# port, in the schematic and in the extracted core
+SIDE_VCE = {side: f"v(xdut.xcore.mid{side}) - v(xdut.em{side})" for side in ("p", "n")}
+FAILURES = ["error", "timestep too small", "aborted", "interrupted"]
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
@@ -57,9 +61,9 @@ def simulate(name, body, transient_op=False):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    failure = re.search(r"(?im)^.*(error|timestep too small|aborted|interrupted|transient op started).*$", log)
+    failure = re.search(rf"(?im)^.*({'|'.join(FAILURES + ['transient op started'])}).*$", log)
     if transient_op and failure and "transient op started" in failure[0].lower() and "Transient op finished successfully" in log:
-        failure = re.search(r"(?im)^.*(error|timestep too small|aborted|interrupted).*$", log)
+        failure = re.search(rf"(?im)^.*({'|'.join(FAILURES)}).*$", log)
     if done.returncode != 0 or failure:
         raise SystemExit(f"ngspice run {name} failed ({failure[0].strip() if failure else f'exit {done.returncode}'}); see {folder / name}.log")
     return log

@@ -23,12 +23,11 @@ def fixture(code, sel, half, guess=(), wake=False):
 
 def operating_point(name, code, sel, half, guess=()):
     """VCE of every HBT in a state that the operating point defines, which in an active mode must carry its own current."""
-    # the input units of a side share their collector net and the core's emitter port, in the schematic and the extracted core
     def body(start):
         return "\n".join([fixture(code, sel, half, guess=start),
                            ".control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma",
-                           "let input_p_vce = v(xdut.xcore.midp) - v(xdut.emp)",
-                           "let input_n_vce = v(xdut.xcore.midn) - v(xdut.emn)",
+                           f"let input_p_vce = {lnasim.SIDE_VCE['p']}",
+                           f"let input_n_vce = {lnasim.SIDE_VCE['n']}",
                            "print input_p_vce input_n_vce\nshow q : vbe vbc\n.endc"])
 
     log = lnasim.operating_point_run(f"op_{name}", body, guess, ramped=True)

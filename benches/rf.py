@@ -24,7 +24,7 @@ def gain_match_noise(code, guess):
             ".control",
             "op",
             "let side_ma = i(l.xdut.lep) * 1e3",
-            "let side_vce = v(xdut.xcore.midp) - v(xdut.emp)",
+            f"let side_vce = {lnasim.SIDE_VCE['p']}",
             "print side_ma side_vce",
             "ac lin 41 5.0e9 5.4e9",
             "let gain_db = db(v(mixp, mixn) / v(inp, inn))",

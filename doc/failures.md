@@ -178,3 +178,7 @@ In the 50-sample trim record at ff_hot (make trim-mismatch), sample 40 stopped w
 
 The first run of `make compression-sweep` ran beside the sign-off and the other records, and both corners stopped at signoff's 30-minute limit for a deck before they finished (the record kept the time-out). The deck's ten levels of 15 ns of a 5.2 GHz tone after the calibration take about 15 minutes at tt on an idle core, so the sweep's own configuration now allows 60 minutes.
 The rerun with 60 minutes allowed had not stored a compression point at either corner after 32 minutes on an idle machine and was stopped, so the sweep has no figure yet and stands in the list of open items. The cause of its length is not found; the slow transients at ss corners are a guess.
+
+## Modes bench read the emitter inside the core
+
+The first clean-clone run of `.ci/run` on the drawn core failed the vce_max and input_saturation rows, because the modes bench read each side's emitter as v(xdut.xcore.emp). EMP is a port of lna_core, so its node is the parent's, v(xdut.emp), and ngspice refused the expression. The bench now takes the side's VCE from one shared expression, which the rf bench uses too, and the second run met both rows.

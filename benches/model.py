@@ -1,0 +1,248 @@
+"""The model at this corner: its parameters from block simulations of the drawn core, the bias strings and the
+coupling capacitor at the calibrated operating point, its figures, and the transistors' own gain at 5.2 GHz."""
+
+import math
+import os
+import re
+
+import numpy as np
+
+from benches import lnasim
+from measure import rf
+from measure.figures import read_values
+from model import lna_model
+
+FREQUENCY = 5.2e9
+# the cascode saturates below this collector-emitter voltage, the lower end of the kit model's fitted range and the
+# specification's saturation row
+CASCODE_SATURATION_V = 0.4
+MODE_TARGETS_A = {"low": 1.5e-3, "nominal": 2.5e-3, "high": 3.5e-3}
+STRINGS = {"n": "nominal", "l": "low", "h": "high"}
+SIDES = {"p": ("bp", "emp", "outp"), "n": ("bn", "emn", "outn")}
+OP_NODES = ["vbias", "vcas", "repc", "xbias.vr", "xcore.midp", "xcore.midn"]
+
+
+def netlist_value(text, pattern, name):
+    found = re.search(pattern, text, re.MULTILINE)
+    if not found:
+        raise SystemExit(f"the netlist has no {name} ({pattern})")
+    return found[1]
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise SystemExit(f"not a SPICE number: {text!r}")
+    return float(found[1]) * scale.get(found[2] or "", 1.0)
+
+
+def passives(c_cc, r_cc):
+    analog = (lnasim.ROOT / "netlist" / "lna_analog.sp").read_text()
+    paths = (lnasim.ROOT / "netlist" / "lna_emitter_paths.sp").read_text()
+    value = {name: spice_number(netlist_value(analog, pattern, name)) for name, pattern in {
+        "lb": r"^lbp \S+ \S+ (\S+)", "r_lb": r"^rlbp \S+ \S+ (\S+)", "le": r"^lep \S+ \S+ (\S+)",
+        "r_le": r"^rlep \S+ \S+ (\S+)", "lt": r"^ltp \S+ \S+ (\S+)", "r_lt": r"^rltp \S+ \S+ (\S+)"}.items()}
+    wiring = {name: spice_number(netlist_value(paths, rf"{name}=(\S+)", name)) for name in ("r_emitter_side", "l_emitter_side")}
+    load = {name: spice_number(netlist_value(lnasim.MIXER_LOAD, pattern, name)) for name, pattern in {
+        "c_couple": r"^ccp \S+ \S+ (\S+)", "r_mixer": r"^rmp \S+ \S+ (\S+)", "c_mixer": r"^cmp \S+ \S+ (\S+)"}.items()}
+    return lna_model.Passives(lb=value["lb"], r_lb=value["r_lb"], le=value["le"] + wiring["l_emitter_side"],
+                              r_le=value["r_le"] + wiring["r_emitter_side"], c_cc=c_cc, r_cc=r_cc, lt=value["lt"],
+                              r_lt=value["r_lt"], **load)
+
+
+def corner_conditions():
+    header = open(os.environ["SIGNOFF_HEADER"]).read() if os.environ.get("SIGNOFF_HEADER") else ""
+    temp = re.search(r"(?im)^\.temp\s+(\S+)", header)
+    vdd = re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header)
+    if not temp or not vdd:
+        raise SystemExit("the corner's header sets no .temp or vdd")
+    return float(temp[1]) + 273.15, float(vdd[1])
+
+
+def transistors(code, guess):
+    """The whole circuit at the calibrated code: its operating point and its gain at 5.2 GHz."""
+    def body(start):
+        return "\n".join([
+            lnasim.analog_fixture(code, guess=start),
+            "vin sp sn dc 0 ac 1",
+            "rsp sp inp 50",
+            "rsn sn inn 50",
+            "rdcp sp 0 1g",
+            "rdcn sn 0 1g",
+            ".control",
+            "op",
+            "let side_p_ma = i(l.xdut.lep) * 1e3",
+            "let side_n_ma = i(l.xdut.len) * 1e3",
+            *[f"let op_{node.replace('.', '_')} = v(xdut.{node})" for node in OP_NODES],
+            "print side_p_ma side_n_ma " + " ".join(f"op_{node.replace('.', '_')}" for node in OP_NODES),
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+            "let transistor_gain_db = db(v(mixp, mixn) / v(inp, inn))",
+            "print transistor_gain_db",
+            ".endc",
+        ])
+
+    names = ["side_p_ma", "side_n_ma", "transistor_gain_db"] + [f"op_{node.replace('.', '_')}" for node in OP_NODES]
+    return read_values(lnasim.operating_point_run("transistors", body, guess), names)
+
+
+def core_block(state):
+    """The drawn core alone on ideal DC sources at the circuit's operating point: its six-port admittance at f and
+    2f, the coupling capacitor's, and the side current's response to a common DC voltage in series with the
+    emitters, which is the bias network's DC feedback seen from the junction."""
+    ports = [node for side in ("p", "n") for node in SIDES[side]]
+    lines = [
+        lnasim.project_text("netlist/lna_emitter_paths.sp"),
+        "vvdd vdd 0 {vdd}",
+        f"vvbias vbias 0 {state['op_vbias']:.9g}",
+        f"vvcas vcas 0 {state['op_vcas']:.9g}",
+        f"vrepc repc 0 {state['op_repc']:.9g}",
+        "xcore vdd 0 outp outn bp bn emp emn vcas vbias repc repg lna_core",
+        "vrep repg repg_sense 0",
+        "rwrep repg_sense 0 {r_emitter_replica}",
+        "vtest series 0 0",
+        # dc paths of the emitters and the tank nodes, open at the signal
+        "lep emp ep 1", "rep ep ep_series {r_emitter_side}", "rlep ep_series ep_source 1.56", "eseriesp ep_source 0 series 0 1",
+        "len emn en 1", "ren en en_series {r_emitter_side}", "rlen en_series en_source 1.56", "eseriesn en_source 0 series 0 1",
+        "lop vdd outp 1", "lon vdd outn 1",
+    ]
+    for index, node in enumerate(ports, 1):
+        lines += [f"vport{index} port{index} 0 dc 0 ac 0 portnum {index} z0 50", f"cport{index} port{index} {node} 1"]
+    lines += ["vport7 port7 0 dc 0 ac 0 portnum 7 z0 50", "xcc port7 0 cap_cmim w=45u l=45u"]
+    names = [f"Y_{row}_{column}" for row in range(1, 8) for column in range(1, 8)]
+    parts = [f"let {name.lower()}_re = real({name})\nlet {name.lower()}_im = imag({name})" for name in names]
+    columns = " ".join(f"{name.lower()}_re {name.lower()}_im" for name in names)
+    analog = (lnasim.ROOT / "netlist" / "lna_analog.sp").read_text()
+    if not re.search(r"(?m)^xccp INP INPC cap_cmim w=45u l=45u$", analog) or "rlep lepr GND 1.56" not in analog:
+        raise SystemExit("lna_analog.sp no longer has the coupling capacitor or LE's resistance that the core block copies")
+    lines += [
+        ".control",
+        "op",
+        "let block_side_p_ma = i(lep) * 1e3",
+        "let block_side_n_ma = i(len) * 1e3",
+        "let block_base_ua = -i(vvbias) * 1e6",
+        "let block_replica_ma = i(vrep) * 1e3",
+        "let block_midp = v(xcore.midp)",
+        "print block_side_p_ma block_side_n_ma block_base_ua block_replica_ma block_midp",
+        # lin 2 gives one point in this ngspice, so the run keeps f and 2f of three
+        f"sp lin 3 {FREQUENCY:g} {2 * FREQUENCY:g}",
+        *parts,
+        f"wrdata core.txt {columns}",
+        "dc vtest -1m 1m 1m",
+        "let dc_conductance_p = (i(lep)[0] - i(lep)[2]) / 2e-3",
+        "let dc_conductance_n = (i(len)[0] - i(len)[2]) / 2e-3",
+        "print dc_conductance_p dc_conductance_n",
+        ".endc",
+    ]
+    log = lnasim.simulate("core_block", "\n".join(lines))
+    values = read_values(log, ["block_side_p_ma", "block_side_n_ma", "block_base_ua", "block_replica_ma", "block_midp",
+                               "dc_conductance_p", "dc_conductance_n"])
+    frequency, columns = rf.read_wrdata(lnasim.run_folder() / "core.txt")
+    if len(frequency) != 3 or len(columns) != 2 * len(names) or not np.allclose(frequency[[0, 2]], [FREQUENCY, 2 * FREQUENCY]):
+        raise SystemExit(f"core.txt holds {len(frequency)} frequencies and {len(columns)} columns")
+    admittance = np.array([columns[2 * index] + 1j * columns[2 * index + 1] for index in range(len(names))]).T.reshape(3, 7, 7)
+    return values, frequency[[0, 2]], admittance[[0, 2]]
+
+
+def half_circuit(y, side):
+    """Differential half circuit of one side: its own ports less the other side's, from the six-port."""
+    own, other = ([0, 1, 2], [3, 4, 5]) if side == "p" else ([3, 4, 5], [0, 1, 2])
+    return y[np.ix_(own, own)] - y[np.ix_(own, other)]
+
+
+def string_resistances(vr):
+    """Each mode's rppd string at this corner, driven at the reference's VBE, as the block that sets its current."""
+    bias = (lnasim.ROOT / "netlist" / "lna_bias.sp").read_text()
+    strings = {}
+    for letter, mode in STRINGS.items():
+        found = re.findall(rf"(?m)^xr{letter}\d+ (\S+) (\S+) GND (rppd w=\S+ l=\S+ b=0)$", bias)
+        if len(found) < 2 or found[0][0] != "vr":
+            raise SystemExit(f"lna_bias.sp has no string of the {mode} mode starting at vr")
+        strings[mode] = found
+    lines = []
+    for mode, found in strings.items():
+        lines.append(f"v{mode} {mode}_vr 0 {vr:.9g}")
+        for index, (top, bottom, device) in enumerate(found):
+            upper = f"{mode}_vr" if top == "vr" else f"{mode}_{top}"
+            lower = "0" if index == len(found) - 1 else f"{mode}_{bottom}"
+            lines.append(f"x{mode}{index} {upper} {lower} 0 {device}")
+    lines += [".control", "op", *[f"let r_{mode} = {vr:.9g} / -i(v{mode})" for mode in strings],
+              "print " + " ".join(f"r_{mode}" for mode in strings), ".endc"]
+    log = lnasim.simulate("strings", "\n".join(lines))
+    values = read_values(log, [f"r_{mode}" for mode in strings])
+    return {mode: values[f"r_{mode}"] for mode in strings}
+
+
+def main():
+    temperature_k, vdd = corner_conditions()
+    code = lnasim.calibrate()
+    print(f"final_code = {code}")
+    guess = lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
+    state = transistors(code, guess)
+    block, frequency, admittance = core_block(state)
+
+    # the block must sit where the whole circuit does
+    for side in ("p", "n"):
+        whole, alone = state[f"side_{side}_ma"], block[f"block_side_{side}_ma"]
+        print(f"side_{side}_current_ma = {whole:.4f}")
+        if abs(alone / whole - 1) > 0.005:
+            raise SystemExit(f"the core block carries {alone:.4f} mA on side {side}, the circuit {whole:.4f} mA")
+
+    w = 2 * math.pi * frequency[0]
+    y_cc = admittance[0, 6, 6]
+    elements = passives(c_cc=y_cc.imag / w, r_cc=(1 / y_cc).real)
+    emitter_total = 1e-3 * (block["block_side_p_ma"] + block["block_side_n_ma"] + block["block_replica_ma"])
+    beta = emitter_total / (1e-6 * block["block_base_ua"]) - 1
+    print(f"beta = {beta:.1f}")
+
+    figures = {}
+    for side in ("p", "n"):
+        core = lna_model.Core.from_admittance(frequency[0], half_circuit(admittance[0], side))
+        core_2f = lna_model.Core.from_admittance(frequency[1], half_circuit(admittance[1], side))
+        collector = 1e-3 * state[f"side_{side}_ma"] * beta / (beta + 1)
+        headroom = vdd - state[f"op_xcore_mid{side}"] - CASCODE_SATURATION_V
+        bias = lna_model.Bias(collector_a=collector, temperature_k=temperature_k,
+                              dc_conductance=block[f"dc_conductance_{side}"], headroom_v=headroom, beta=beta)
+        figures[side] = {
+            "gain_db": lna_model.gain_db(core, elements),
+            "s11_db": lna_model.input_reflection_db(core, elements),
+            "nf_db": lna_model.noise_figure_db(core, elements, bias),
+            "p1db_dbm": lna_model.p1db_dbm(core, elements, bias, core_2f),
+            "iip3_dbm": lna_model.iip3_dbm(core, elements, bias, core_2f),
+        }
+        print(f"# side {side}: c_be {core.y_be.imag / w * 1e15:.1f} fF, c_b0 {core.y_b0.imag / w * 1e15:.1f} fF, "
+              f"c_e0 {core.y_e0.imag / w * 1e15:.1f} fF, gm {abs(core.gm) * 1e3:.2f} mS at {math.degrees(np.angle(core.gm)):.1f} deg, "
+              f"alpha {abs(core.alpha):.4f} at {math.degrees(np.angle(core.alpha)):.1f} deg, "
+              f"c_mu {core.y_mu.imag / w * 1e15:.1f} fF, output {1 / core.y_out.real:.0f} ohm with {core.y_out.imag / w * 1e15:.1f} fF, "
+              f"dc series {bias.dc_resistance:.2f} ohm, headroom {headroom:.3f} V")
+        for name, value in figures[side].items():
+            print(f"model_{name}_{side} = {value:.4f}")
+        if side == "p":
+            levels = np.arange(-40, 11, 1.0)
+            curve = lna_model.compression_curve(core, elements, bias, levels, core_2f)
+            table = "\n".join(f"{level:.1f} {value:.4f}" for level, value in zip(levels, curve))
+            (lnasim.run_folder() / "compression.txt").write_text("# level_dbm gain_db, model, side p\n" + table + "\n")
+
+    # the differential gain is the two sides' mean; compression and intercept are the worse side's
+    model_gain = 20 * math.log10(0.5 * sum(10 ** (figures[side]["gain_db"] / 20) for side in figures))
+    print(f"model_gain_db = {model_gain:.4f}")
+    print(f"transistor_gain_db = {state['transistor_gain_db']:.4f}")
+    print(f"model_s11_db = {max(figures[side]['s11_db'] for side in figures):.4f}")
+    print(f"model_nf_db = {max(figures[side]['nf_db'] for side in figures):.4f}")
+    print(f"gain_error_db = {abs(model_gain - state['transistor_gain_db']):.4f}")
+    print(f"p1db_dbm = {min(figures[side]['p1db_dbm'] for side in figures):.4f}")
+    print(f"iip3_dbm = {min(figures[side]['iip3_dbm'] for side in figures):.4f}")
+
+    # each mode after the nominal trim
+    resistances = string_resistances(state["op_xbias_vr"])
+    nominal_side = 1e-3 * 0.5 * (state["side_p_ma"] + state["side_n_ma"])
+    errors = lna_model.mode_errors_pct(resistances, state["op_xbias_vr"], temperature_k, nominal_side, MODE_TARGETS_A)
+    for mode, error in errors.items():
+        print(f"bias_error_{mode}_pct = {error:.4f}")
+    mode, error = lna_model.worst(errors)
+    print(f"bias_error_worst_pct = {error:.4f}")
+    print(f"# worst mode: {mode}")
+
+
+if __name__ == "__main__":
+    main()

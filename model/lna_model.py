@@ -1,0 +1,362 @@
+"""Half-circuit model of the inductively degenerated cascode: gain, match, noise, compression, IIP3 and mode bias."""
+
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+T0 = 290.0
+# the 1 dB point of a gain in amplitude
+ONE_DB = 10 ** (-1 / 20)
+
+
+def _check(instance):
+    for field in fields(instance):
+        value = getattr(instance, field.name)
+        if value is None or not np.all(np.isfinite(np.asarray(value, dtype=complex))):
+            raise ValueError(f"{type(instance).__name__}.{field.name} is missing or not finite ({value!r})")
+
+
+@dataclass(frozen=True)
+class Passives:
+    """One side's lumped elements outside the core, and the source and mixer load that it sees."""
+    lb: float
+    r_lb: float
+    le: float
+    r_le: float
+    c_cc: float
+    r_cc: float
+    lt: float
+    r_lt: float
+    c_couple: float
+    c_mixer: float
+    r_mixer: float
+    source_ohm: float = 50.0
+
+    def __post_init__(self):
+        _check(self)
+        if min(self.lb, self.le, self.c_cc, self.lt, self.c_couple, self.c_mixer, self.r_mixer, self.source_ohm) <= 0:
+            raise ValueError("inductors, capacitors and the source and mixer resistances must be positive")
+
+
+@dataclass(frozen=True)
+class Core:
+    """One side of the core at one frequency, as a hybrid-pi with the cascode:
+    y_be base to emitter (the junction, CEX and their wiring), y_b0 base to ground (collector-base and wiring),
+    y_e0 emitter to ground, gm the input units' transconductance, alpha the cascode's current gain, y_mu the
+    collector-base admittance whose current the cascode passes to the output, y_out the core's own tank-node admittance."""
+    frequency: float
+    y_be: complex
+    y_b0: complex
+    y_e0: complex
+    gm: complex
+    alpha: complex
+    y_mu: complex
+    y_out: complex
+
+    def __post_init__(self):
+        _check(self)
+        if self.frequency <= 0 or self.y_be.imag <= 0 or self.gm.real <= 0:
+            raise ValueError("the core needs a positive frequency, base-emitter susceptance and transconductance")
+
+    @classmethod
+    def from_admittance(cls, frequency, y):
+        """Elements from the core's differential half-circuit admittance y (3 x 3, ports base, emitter, output)."""
+        y = np.asarray(y, dtype=complex)
+        if y.shape != (3, 3) or not np.all(np.isfinite(y)):
+            raise ValueError(f"the half-circuit admittance must be a finite 3 x 3 matrix, not {y.shape}")
+        y_be = -y[0, 1]
+        gm = -y[1, 0] - y_be
+        alpha = -y[2, 1] / gm
+        return cls(frequency=float(frequency), y_be=y_be, y_b0=y[0, 0] - y_be, y_e0=y[1, 1] - y_be - gm, gm=gm,
+                   alpha=alpha, y_mu=-(y[2, 0] + y[2, 1]) / alpha, y_out=y[2, 2])
+
+
+@dataclass(frozen=True)
+class Bias:
+    """The side's DC state: collector current, temperature, the DC conductance from a voltage in series with the
+    junction to the collector current (the bias network's feedback), the output's room to swing down before the
+    cascode saturates, and the current gain at DC."""
+    collector_a: float
+    temperature_k: float
+    dc_conductance: float
+    headroom_v: float
+    beta: float
+
+    def __post_init__(self):
+        _check(self)
+        if min(self.collector_a, self.temperature_k, self.headroom_v, self.beta) <= 0:
+            raise ValueError("bias current, temperature, headroom and current gain must be positive")
+        if not 0 < self.dc_conductance < self.collector_a / self.thermal_voltage:
+            raise ValueError("the DC conductance must lie between zero and the junction's own IC/VT")
+
+    @property
+    def thermal_voltage(self):
+        return BOLTZMANN * self.temperature_k / CHARGE
+
+    @property
+    def g1(self):
+        return self.collector_a / self.thermal_voltage
+
+    @property
+    def dc_resistance(self):
+        """Resistance in series with the junction at DC: RB over beta, LE's and the wiring's resistance."""
+        return 1 / self.dc_conductance - 1 / self.g1
+
+
+# passive branches
+
+def omega(frequency):
+    return 2 * math.pi * frequency
+
+
+def source_branch(passives, frequency):
+    """Source resistance, coupling capacitor and base inductor in series, up to the core's base."""
+    w = omega(frequency)
+    return passives.source_ohm + passives.r_cc + 1 / (1j * w * passives.c_cc) + passives.r_lb + 1j * w * passives.lb
+
+
+def emitter_branch(passives, frequency):
+    return passives.r_le + 1j * omega(frequency) * passives.le
+
+
+def mixer_admittance(passives, frequency):
+    """The mixer's input (c_mixer in parallel with r_mixer) behind its coupling capacitor."""
+    w = omega(frequency)
+    shunt = 1 / passives.r_mixer + 1j * w * passives.c_mixer
+    series = 1j * w * passives.c_couple
+    return series * shunt / (series + shunt)
+
+
+def mixer_division(passives, frequency):
+    w = omega(frequency)
+    series = 1j * w * passives.c_couple
+    return series / (series + 1 / passives.r_mixer + 1j * w * passives.c_mixer)
+
+
+def tank_admittance(core, passives):
+    w = omega(core.frequency)
+    return core.y_out + 1 / (passives.r_lt + 1j * w * passives.lt) + mixer_admittance(passives, core.frequency)
+
+
+# nodal equations of the half circuit: base, emitter, output
+
+def node_matrix(core, passives, gm_factor=1.0):
+    """Admittance matrix of the nodes B, E, O with the source branch to ground at B, LE at E and the tank at O.
+    gm_factor scales the transconductance, as the junction's large-signal drive does."""
+    f = core.frequency
+    gm = core.gm * gm_factor
+    y_source = 1 / source_branch(passives, f)
+    y_emitter = 1 / emitter_branch(passives, f)
+    return np.array([
+        [y_source + core.y_b0 + core.y_be, -core.y_be, 0],
+        [-(core.y_be + gm), core.y_be + gm + core.y_e0 + y_emitter, 0],
+        [core.alpha * (gm - core.y_mu), -core.alpha * gm, tank_admittance(core, passives)],
+    ], dtype=complex)
+
+
+def response(core, passives, emf=1.0, injected=(0, 0, 0), gm_factor=1.0):
+    """Node voltages for a source emf (a side's share) and currents injected into B, E and O."""
+    currents = np.array(injected, dtype=complex) + np.array([emf / source_branch(passives, core.frequency), 0, 0])
+    return np.linalg.solve(node_matrix(core, passives, gm_factor), currents)
+
+
+def port_voltage(core, passives, emf, base_voltage):
+    """Voltage at the input pin: the emf less the drop on the source resistance."""
+    current = (emf - base_voltage) / source_branch(passives, core.frequency)
+    return emf - passives.source_ohm * current
+
+
+def input_impedance(core, passives):
+    """Impedance at the input pin, looking into the coupling capacitor: z_port = v_port / i."""
+    base, _, _ = response(core, passives)
+    current = (1 - base) / source_branch(passives, core.frequency)
+    return (1 - passives.source_ohm * current) / current
+
+
+def gain(core, passives, gm_factor=1.0):
+    """v_mix / v_port, the specification's gain, as a complex ratio."""
+    base, _, output = response(core, passives, gm_factor=gm_factor)
+    return output * mixer_division(passives, core.frequency) / port_voltage(core, passives, 1.0, base)
+
+
+def gain_db(core, passives):
+    return 20 * math.log10(abs(gain(core, passives)))
+
+
+def input_reflection_db(core, passives):
+    z = input_impedance(core, passives)
+    return 20 * math.log10(abs((z - passives.source_ohm) / (z + passives.source_ohm)))
+
+
+# noise
+
+def noise_figure_db(core, passives, bias):
+    """Noise figure at the mixer input with the source's noise at 290 K and every other source at the bias's
+    temperature: the loss of LB and LE, the real part of the junction branch taken as base resistance, base and
+    collector shot noise, and the tank's loss. The cascode, RB and the coupling capacitor's loss are left out."""
+    f = core.frequency
+    kt = BOLTZMANN * bias.temperature_k
+    base_resistance = (1 / core.y_be).real
+    y_emitter = 1 / emitter_branch(passives, f)
+
+    def output_for(injected):
+        return response(core, passives, emf=0, injected=injected)[2]
+
+    # each source as (output per unit, its one-sided density)
+    sources = {
+        "source": (response(core, passives)[2], 4 * BOLTZMANN * T0 * passives.source_ohm),
+        "base inductor loss": (response(core, passives)[2], 4 * kt * passives.r_lb),
+        # a series voltage in the emitter branch drives the emitter node through the branch's admittance
+        "emitter inductor loss": (output_for((0, y_emitter, 0)), 4 * kt * passives.r_le),
+        # a series voltage in the base, between the base node and the junction, acts across y_be
+        "base resistance": (output_for((core.y_be, -core.y_be - core.gm, core.alpha * core.gm)), 4 * kt * base_resistance),
+        "base shot": (output_for((1, -1, 0)), 2 * CHARGE * bias.collector_a / bias.beta),
+        "collector shot": (output_for((0, 1, -core.alpha)), 2 * CHARGE * bias.collector_a),
+        "tank loss": (output_for((0, 0, 1)), 4 * kt * tank_admittance(core, passives).real),
+    }
+    source_power = abs(sources["source"][0]) ** 2 * sources["source"][1]
+    total = sum(abs(transfer) ** 2 * density for transfer, density in sources.values())
+    return 10 * math.log10(total / source_power)
+
+
+# large signal: the input junction
+
+def junction_compression(x, dc_resistance_gain, second_harmonic_gain=0j, points=64):
+    """Fundamental transconductance of the junction, driven at x VT, over its small-signal value, from a balance of
+    its exponential current at DC, f and 2f. The bias network answers the rectified current through its DC series
+    resistance (k0 = g1 R_dc) and the second harmonic through the impedance that the junction's own current sees at
+    2f (k2 = g1 Z_fb(2f)); higher harmonics are left out."""
+    if x < 1e-6:
+        return 1.0 + 0j
+    phase = 2 * np.pi * np.arange(points) / points
+    shift, second = 0.0, 0j
+    for _ in range(500):
+        current = np.exp(shift + x * np.cos(phase) + (second * np.exp(2j * phase)).real)
+        mean = current.mean()
+        harmonic = 2 * (current * np.exp(-2j * phase)).mean()
+        # each constraint's slope is about the mean current, which gives a Newton-like step
+        shift_step = (shift + dc_resistance_gain * (mean - 1)) / (1 + dc_resistance_gain * mean)
+        second_step = (second + second_harmonic_gain * harmonic) / (1 + second_harmonic_gain * mean)
+        if abs(shift_step) < 1e-13 and abs(second_step) < 1e-13:
+            return 2 * (current * np.exp(-1j * phase)).mean() / x
+        shift -= shift_step
+        second -= second_step
+    raise ValueError(f"the junction's balance did not settle at x = {x:.3f}")
+
+
+def limiter_gain(ratio):
+    """Describing function of a hard limit on the output swing, for a drive of ratio times the limit."""
+    if ratio <= 1:
+        return 1.0
+    inverse = 1 / ratio
+    return 2 / math.pi * (math.asin(inverse) + inverse * math.sqrt(1 - inverse ** 2))
+
+
+def feedback_impedance(core, passives):
+    """Junction voltage lost per unit of current injected through the junction, with gm held at zero."""
+    base, emitter, _ = response(core, passives, emf=0, injected=(0, 1, 0), gm_factor=0)
+    return -(base - emitter)
+
+
+def large_signal_gain(core, passives, bias, available_w, core_2f=None):
+    """Gain (v_mix / v_port, amplitude) at an available power from the 100 ohm source. The junction's drive x, from
+    the network at the compressed gm, sets its compression, and the unclipped output swing against the headroom
+    sets the limiter's gain."""
+    emf = math.sqrt(200 * available_w)
+    k0 = bias.g1 * bias.dc_resistance
+    k2 = bias.g1 * feedback_impedance(core_2f, passives) if core_2f is not None else 0j
+    factor = 1.0 + 0j
+    for _ in range(500):
+        base, emitter, output = response(core, passives, emf=emf, gm_factor=factor)
+        x = abs(base - emitter) / bias.thermal_voltage
+        target = junction_compression(x, k0, k2)
+        if abs(target - factor) < 1e-9:
+            break
+        factor = 0.7 * factor + 0.3 * target
+    else:
+        raise ValueError(f"the junction's drive did not settle at {10 * math.log10(available_w * 1e3):.1f} dBm")
+    small = abs(gain(core, passives, gm_factor=factor))
+    return small * limiter_gain(abs(output) / bias.headroom_v), x
+
+
+def second_harmonic_term(core_2f, passives, bias):
+    """k2 / (1 + k2), with k2 = g1 Z_fb(2f), the junction's second-order current fed back at twice the signal."""
+    k2 = bias.g1 * feedback_impedance(core_2f, passives)
+    return k2 / (1 + k2)
+
+
+def compression_curve(core, passives, bias, levels_dbm, core_2f=None):
+    return [20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (level / 10), core_2f)[0])
+            for level in levels_dbm]
+
+
+def p1db_dbm(core, passives, bias, core_2f=None, low_dbm=-40.0, high_dbm=20.0):
+    """Available input power at which the gain is 1 dB below its small-signal value: a 1 dB scan up from low_dbm to
+    the first level past the point, then bisection to 0.01 dB."""
+    def compression_db(level):
+        return reference - 20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (level / 10), core_2f)[0])
+
+    reference = 20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (low_dbm / 10), core_2f)[0])
+    below = low_dbm
+    for above in np.arange(low_dbm + 1, high_dbm + 0.5, 1.0):
+        if compression_db(above) >= 1:
+            break
+        below = above
+    else:
+        raise ValueError(f"the gain does not fall 1 dB by {high_dbm} dBm")
+    while above - below > 0.01:
+        middle = 0.5 * (below + above)
+        below, above = (middle, above) if compression_db(middle) < 1 else (below, middle)
+    return float(0.5 * (below + above))
+
+
+def iip3_dbm(core, passives, bias, core_2f):
+    """Third-order intercept, available power per tone, for close tones. The junction's third-order coefficient
+    g3 = IC / 6 VT^3 is reduced by its own second-order current fed back at the tones' difference (the DC
+    resistance) and at their sum (2f); the third-order current it injects is then divided by the loop 1 + gm Z_fb(f)."""
+    vt = bias.thermal_voltage
+    k0 = bias.g1 * bias.dc_resistance
+    g3 = bias.collector_a / (6 * vt ** 3) * (1 - 2 * k0 / (1 + k0) - second_harmonic_term(core_2f, passives, bias))
+    loop = 1 + core.gm * feedback_impedance(core, passives)
+    junction_ip2 = 4 / 3 * abs(bias.g1 * loop / g3)
+    base, emitter, _ = response(core, passives)
+    per_emf = abs(base - emitter)
+    emf = math.sqrt(junction_ip2) / per_emf
+    return 10 * math.log10(emf ** 2 / 200 * 1e3)
+
+
+# bias of each mode after a trim in the nominal mode
+
+def mode_reference_ratio(resistance, nominal_resistance, nominal_vbe, temperature_k):
+    """Reference current of a mode over the nominal one. The reference forces the VBE of an HBT that carries the
+    mode's own current across the mode's resistor, so I = (VBE_nom + VT ln(I / I_nom)) / R."""
+    vt = BOLTZMANN * temperature_k / CHARGE
+    nominal = nominal_vbe / nominal_resistance
+    current = nominal * nominal_resistance / resistance
+    for _ in range(100):
+        current = (nominal_vbe + vt * math.log(current / nominal)) / resistance
+    return current / nominal
+
+
+def mode_errors_pct(resistances, nominal_vbe, temperature_k, nominal_side_a, targets_a):
+    """Each mode's side-current error against its target, the nominal mode's own residual carried into every mode
+    through the trim's common factor. The diode mirror is taken as equal in every mode."""
+    missing = set(targets_a) - set(resistances)
+    if "nominal" not in resistances or "nominal" not in targets_a or missing:
+        raise ValueError(f"the modes need a resistance and a target each, nominal among them (missing {sorted(missing)})")
+    errors = {}
+    for mode, target in targets_a.items():
+        ratio = mode_reference_ratio(resistances[mode], resistances["nominal"], nominal_vbe, temperature_k)
+        errors[mode] = 100 * (nominal_side_a * ratio / target - 1)
+    return errors
+
+
+def worst(errors):
+    """The mode with the largest error in magnitude, and that magnitude."""
+    if not errors:
+        raise ValueError("no mode errors")
+    mode = max(errors, key=lambda name: abs(errors[name]))
+    return mode, abs(errors[mode])

@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+from scipy.special import iv
+
+from model import lna_model as m
+
+F = 5.2e9
+W = 2 * math.pi * F
+
+
+def textbook(gm=0.1, c_be=600e-15, le=0.5e-9, tank_ohm=400.0):
+    """A lossless degenerated stage: the base sees 1/(jwC) + jwLE + gm LE / C, and LB tunes it out at f."""
+    core = m.Core(F, y_be=1j * W * c_be, y_b0=0j, y_e0=0j, gm=gm + 0j, alpha=1 + 0j, y_mu=0j, y_out=1 / tank_ohm + 0j)
+    real = gm * le / c_be
+    # series resonance of the loop with a huge coupling capacitor, and a tank tuned to f with a lossless inductor
+    lb = (1 / (W * c_be) - W * le) / W
+    lt = 1e-9
+    c_tank = 1 / (W ** 2 * lt)
+    passives = m.Passives(lb=lb, r_lb=0, le=le, r_le=0, c_cc=1.0, r_cc=0, lt=lt, r_lt=0,
+                          c_couple=1.0, c_mixer=1e-21, r_mixer=1e12, source_ohm=real)
+    core = m.Core(F, core.y_be, 0j, 0j, core.gm, 1 + 0j, 0j, 1 / tank_ohm + 1j * W * c_tank - 1j * W * 1e-21)
+    return core, passives, real
+
+
+def test_degenerated_stage_match_and_gain():
+    core, passives, real = textbook()
+    assert real == pytest.approx(83.33, rel=1e-3)
+    z = m.input_impedance(core, passives)
+    assert z.real == pytest.approx(real, rel=1e-6)
+    assert abs(z.imag) < 1e-6 * real
+    assert m.input_reflection_db(core, passives) < -80
+    # v_out / v_port = gm / (jwC) * R_tank / Z_in at resonance
+    expected = 0.1 / (W * 600e-15) * 400 / real
+    assert abs(m.gain(core, passives)) == pytest.approx(expected, rel=1e-6)
+    assert m.gain_db(core, passives) == pytest.approx(20 * math.log10(expected), abs=1e-6)
+
+
+def test_gain_scales_with_the_tank_and_not_with_twice_gm():
+    core, passives, _ = textbook(tank_ohm=400)
+    doubled, _, _ = textbook(tank_ohm=800)
+    assert m.gain_db(doubled, passives) - m.gain_db(core, passives) == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_half_circuit_elements_round_trip():
+    core, _, _ = textbook()
+    core = m.Core(F, 1e-3 + 0.02j, 2e-4 + 8e-3j, 3e-5 + 9e-3j, 0.088 - 0.005j, 0.97 - 0.18j, 1e-4 + 2.5e-3j, 3e-3 + 2.7e-2j)
+    y = np.array([
+        [core.y_be + core.y_b0, -core.y_be, 0],
+        [-(core.y_be + core.gm), core.y_be + core.gm + core.y_e0, 0],
+        [core.alpha * (core.gm - core.y_mu), -core.alpha * core.gm, core.y_out],
+    ])
+    again = m.Core.from_admittance(F, y)
+    for name in ("y_be", "y_b0", "y_e0", "gm", "alpha", "y_mu", "y_out"):
+        assert getattr(again, name) == pytest.approx(getattr(core, name), rel=1e-12)
+
+
+def test_noise_figure_of_the_tank_alone_and_an_input_loss():
+    core, passives, real = textbook()
+    bias = m.Bias(collector_a=1e-12, temperature_k=290, dc_conductance=1e-12, headroom_v=1, beta=1e12)
+    # only the tank's 400 ohm is noisy: F - 1 = 4kT R / (4kT Rs |G / 2|^2) with the port at half the emf
+    tank = 400 / (real * abs(m.gain(core, passives)) ** 2 / 4)
+    assert m.noise_figure_db(core, passives, bias) == pytest.approx(10 * math.log10(1 + tank), abs=1e-4)
+    # a series loss r at the input, at 290 K, adds r / Rs to F
+    lossy = m.Passives(**{**passives.__dict__, "r_lb": 0.1 * real})
+    per_emf = abs(m.response(core, lossy)[2])
+    expected = 1 + 0.1 + 400 / (real * per_emf ** 2)
+    assert m.noise_figure_db(core, lossy, bias) == pytest.approx(10 * math.log10(expected), abs=1e-4)
+
+
+def test_junction_compression_limits():
+    # a junction on a fixed voltage expands as 2 I1(x) / x; one whose current is held compresses as 2 I1 / (x I0)
+    for x in (0.5, 1.0, 3.0):
+        assert m.junction_compression(x, 0) == pytest.approx(2 * iv(1, x) / x, rel=1e-9)
+        assert m.junction_compression(x, 1e9) == pytest.approx(2 * iv(1, x) / (x * iv(0, x)), rel=1e-6)
+    # between them the DC current solves r = I0(x) exp(-k (r - 1))
+    k, x = 1.5, 2.0
+    ratio = brentq(lambda r: math.log(r) - math.log(iv(0, x)) + k * (r - 1), 0.5, 10)
+    assert m.junction_compression(x, k) == pytest.approx(ratio * 2 * iv(1, x) / (x * iv(0, x)), rel=1e-8)
+
+
+@pytest.mark.parametrize("k0, k2", [(0.5, 0j), (3.0, 0j), (1.2, 2.0 + 0.5j), (0.0, 1.0 + 0j)])
+def test_small_drive_against_the_volterra_coefficient(k0, k2):
+    # 1 + (x^2 / 8) (1 - 2 k0 / (1 + k0) - k2 / (1 + k2)) for a small drive
+    x = 0.02
+    expected = x ** 2 / 8 * (1 - 2 * k0 / (1 + k0) - k2 / (1 + k2))
+    assert m.junction_compression(x, k0, k2) - 1 == pytest.approx(expected, rel=2e-3)
+
+
+def test_limiter():
+    assert m.limiter_gain(0.5) == 1
+    assert m.limiter_gain(2) == pytest.approx(2 / math.pi * (math.pi / 6 + 0.5 * math.sqrt(0.75)), rel=1e-12)
+    assert m.limiter_gain(4) < m.limiter_gain(2)
+
+
+def test_intercept_of_a_bare_junction():
+    """With no feedback at all, the exponential's cubic gives a junction intercept of 2 sqrt(2) VT a tone."""
+    core, passives, _ = textbook(le=1e-15)
+    passives = m.Passives(**{**passives.__dict__, "le": 1e-18, "source_ohm": 50.0})
+    bias = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=2.5e-3 / (m.BOLTZMANN * 300 / m.CHARGE) * (1 - 1e-12),
+                  headroom_v=10, beta=1e9)
+    core_2f = m.Core(2 * F, 1j * 2 * W * 600e-15, 0j, 0j, 0.1 + 0j, 1 + 0j, 0j, 1e-3 + 0j)
+    base, emitter, _ = m.response(core, passives)
+    per_emf = abs(base - emitter)
+    vt = bias.thermal_voltage
+    expected = 10 * math.log10((2 * math.sqrt(2) * vt / per_emf) ** 2 / 200 * 1e3)
+    assert m.iip3_dbm(core, passives, bias, core_2f) == pytest.approx(expected, abs=0.05)
+
+
+def test_p1db_falls_with_less_headroom():
+    core, passives, _ = textbook()
+    passives = m.Passives(**{**passives.__dict__, "source_ohm": 50.0})
+    wide = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=0.04, headroom_v=1.0, beta=300)
+    narrow = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=0.04, headroom_v=0.5, beta=300)
+    # half the swing is 6 dB less output, so about 6 dB less input where the limit sets the point
+    difference = m.p1db_dbm(core, passives, wide) - m.p1db_dbm(core, passives, narrow)
+    assert 4 < difference < 6.5
+
+
+def test_mode_errors_and_worst_in_both_orders():
+    resistances = {"nominal": 10e3, "low": 10e3 * 2.5 / 1.5, "high": 10e3 * 2.5 / 3.5}
+    targets = {"low": 1.5e-3, "nominal": 2.5e-3, "high": 3.5e-3}
+    errors = m.mode_errors_pct(resistances, 0.8, 300, 2.5e-3, targets)
+    assert errors["nominal"] == pytest.approx(0, abs=1e-9)
+    # the low mode's VBE is VT ln(0.6) lower, so its current falls short by about VT ln(0.6) / VBE
+    vt = m.BOLTZMANN * 300 / m.CHARGE
+    assert errors["low"] == pytest.approx(100 * vt * math.log(0.6) / 0.8, rel=0.05)
+    assert errors["high"] > 0
+    assert m.worst(errors) == m.worst(dict(reversed(list(errors.items()))))
+    assert m.worst({"a": -3.0, "b": 2.0}) == ("a", 3.0)
+    assert m.worst({"b": 2.0, "a": -3.0}) == ("a", 3.0)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None])
+def test_missing_or_garbled_parameters_fail(bad):
+    with pytest.raises((ValueError, TypeError)):
+        m.Bias(collector_a=bad, temperature_k=300, dc_conductance=0.04, headroom_v=1, beta=300)
+    with pytest.raises((ValueError, TypeError)):
+        m.Passives(lb=1e-9, r_lb=bad, le=1e-9, r_le=1, c_cc=1e-12, r_cc=0, lt=1e-9, r_lt=1, c_couple=2e-12,
+                   c_mixer=1.5e-13, r_mixer=2e3)
+
+
+def test_garbled_admittance_fails():
+    with pytest.raises(ValueError):
+        m.Core.from_admittance(F, np.ones((2, 3)))
+    with pytest.raises(ValueError):
+        m.Core.from_admittance(F, np.full((3, 3), np.nan))
+    with pytest.raises(TypeError):
+        m.Bias(collector_a=2.5e-3, temperature_k=300, headroom_v=1, beta=300)
+    with pytest.raises(ValueError):
+        m.mode_errors_pct({"nominal": 1e4}, 0.8, 300, 2.5e-3, {"nominal": 2.5e-3, "low": 1.5e-3})

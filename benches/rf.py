@@ -11,6 +11,14 @@ from measure.figures import read_values
 PORTS = ("inp", "inn", "mixp", "mixn")
 
 
+def grid_index(frequency, wanted):
+    """Index of a point of a sweep rounded to the hertz; the band edges and 5.2 GHz must be points."""
+    found = np.flatnonzero(frequency == wanted)
+    if found.size != 1:
+        raise SystemExit(f"the sweep has no point at {wanted / 1e9:g} GHz")
+    return int(found[0])
+
+
 def gain_match_noise(code, guess):
     """.ac and .noise from a 100 ohm source whose resistors are noiseless, so that its noise counts at 290 K."""
     def body(start):
@@ -26,11 +34,11 @@ def gain_match_noise(code, guess):
             "let side_ma = i(l.xdut.lep) * 1e3",
             f"let side_vce = {lnasim.SIDE_VCE['p']}",
             "print side_ma side_vce",
-            "ac lin 41 5.0e9 5.4e9",
+            "ac lin 251 4.0e9 6.5e9",
             "let gain_db = db(v(mixp, mixn) / v(inp, inn))",
             "let s11_db = db(2 * v(inp, inn) - 1)",
             "wrdata ac.txt gain_db s11_db",
-            "noise v(mixp, mixn) vin lin 1 5.2e9 5.2e9",
+            "noise v(mixp, mixn) vin lin 26 4.0e9 6.5e9",
             "setplot noise1",
             "wrdata noise.txt inoise_spectrum",
             ".endc",
@@ -45,9 +53,14 @@ def gain_match_noise(code, guess):
         raise SystemExit(f"the operating point carries {side_ma:.3f} mA a side, not the calibrated 2.5 mA")
     folder = lnasim.run_folder()
     frequency, (gain_db, s11_db) = rf.read_wrdata(folder / "ac.txt")
-    _, (input_noise,) = rf.read_wrdata(folder / "noise.txt")
-    return (rf.gain_min_db(frequency, gain_db), rf.s11_max_db(frequency, s11_db), rf.noise_figure_db(input_noise[0]),
-            float(np.interp(5.2e9, frequency, gain_db)), side_ma, side["side_vce"])
+    noise_frequency, (input_noise,) = rf.read_wrdata(folder / "noise.txt")
+    frequency, noise_frequency = np.round(frequency), np.round(noise_frequency)
+    center = grid_index(frequency, 5.2e9)
+    noise_center = grid_index(noise_frequency, 5.2e9)
+    for edge in (5.15e9, 5.35e9):
+        grid_index(frequency, edge)
+    return (rf.gain_min_db(frequency, gain_db), rf.s11_max_db(frequency, s11_db), rf.noise_figure_db(input_noise[noise_center]),
+            float(gain_db[center]), side_ma, side["side_vce"])
 
 
 def noise_match(side_ma, side_vce):

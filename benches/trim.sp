@@ -17,6 +17,13 @@ rsn inn 0 50
 * the transient runs from the control section alone, because a second run cannot restart the logic's co-simulation
 .control
 tran 0.5n 1.2u
+
+* calibration transient for the datasheet's plot, one time column and named columns
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xana.xbias.vr)
++ i(l.xdut.xana.lep) i(l.xdut.xana.len)
+
 let vdd_level = v(vdd)[0]
 let vddd_level = v(vddd)[0]
 let vddd_half = 0.5 * vddd_level

@@ -82,3 +82,14 @@ crossings: all
 	mkdir -p doc/records
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j 4 2>&1 \
 	  | $(RECORD) "Crossings of the specification's ranges" $@ doc/records/crossings.md
+
+# the datasheet's plots and tables from one sign-off run folder, which RUN_NAME names in every caption,
+# for example make datasheet RUN_NAME="CI of commit abc1234"
+RUN ?= $(BUILD)/signoff
+RUN_NAME ?=
+DATASHEET_PARTS ?= table,gain_s11,noise_figure,calibration,compression
+
+.PHONY: datasheet
+
+datasheet: venv
+	$(PYTHON) doc/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --only $(DATASHEET_PARTS)

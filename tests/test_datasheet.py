@@ -1,0 +1,290 @@
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FOUR_K_T0_100 = 4 * 1.380649e-23 * 290.0 * 100.0
+
+specification = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(datasheet)
+Error = datasheet.DatasheetError
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# values.csv
+
+def test_values_csv_known_rows(tmp_path):
+    path = write(tmp_path, "values.csv", HEADER + "gain,tt,19.2251,dB,schematic\ngain,ss_hot,16.9643,dB,schematic\n")
+    assert datasheet.read_values_csv(path) == [("gain", "tt", 19.2251, "dB", "schematic"),
+                                               ("gain", "ss_hot", 16.9643, "dB", "schematic")]
+
+
+def test_values_csv_missing_file_fails(tmp_path):
+    with pytest.raises(Error, match="missing"):
+        datasheet.read_values_csv(tmp_path / "values.csv")
+
+
+def test_values_csv_missing_column_fails(tmp_path):
+    path = write(tmp_path, "values.csv", "row,where,unit,netlist\ngain,tt,dB,schematic\n")
+    with pytest.raises(Error, match="no column value"):
+        datasheet.read_values_csv(path)
+
+
+@pytest.mark.parametrize("line", ["gain,tt,19.2x,dB,schematic", "gain,tt,,dB,schematic", "gain,tt,nan,dB,schematic",
+                                  "gain,tt,19.2", "gain,tt,19.2,dB,schematic,extra", ",tt,19.2,dB,schematic"])
+def test_values_csv_garbled_line_fails(tmp_path, line):
+    path = write(tmp_path, "values.csv", HEADER + line + "\n")
+    with pytest.raises(Error):
+        datasheet.read_values_csv(path)
+
+
+def test_values_csv_repeated_or_empty_fails(tmp_path):
+    with pytest.raises(Error, match="repeats"):
+        datasheet.read_values_csv(write(tmp_path, "a.csv", HEADER + "gain,tt,1,dB,schematic\ngain,tt,2,dB,schematic\n"))
+    with pytest.raises(Error, match="no figure"):
+        datasheet.read_values_csv(write(tmp_path, "b.csv", HEADER))
+
+
+# where, min, typ and max
+
+def test_parse_where():
+    assert datasheet.parse_where("tt") == ("tt", None, {})
+    assert datasheet.parse_where("tt sample 7") == ("tt", 7, {})
+    assert datasheet.parse_where("ss_cold vdd=1.98") == ("ss_cold", None, {"vdd": 1.98})
+    for garbled in ("", "nominal", "tt sample", "tt sample x", "tt vdd=high", "tt extra"):
+        with pytest.raises(Error):
+            datasheet.parse_where(garbled)
+
+
+def test_summarize_in_both_orders():
+    forward = {"tt": 19.0, "ss_hot": 17.0, "ff_cold": 21.0}
+    backward = dict(reversed(list(forward.items())))
+    assert datasheet.summarize(forward) == (17.0, 19.0, 21.0)
+    assert datasheet.summarize(backward) == (17.0, 19.0, 21.0)
+
+
+def test_summarize_signed_values_and_no_typical():
+    assert datasheet.summarize({"ss_cold": -20.0, "ff_cold": -13.0}) == (-20.0, None, -13.0)
+    assert datasheet.summarize({"tt": 16.5}) == (None, 16.5, None)
+    with pytest.raises(Error):
+        datasheet.summarize({})
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 13}) == "at least 13"
+    assert datasheet.limit_text({"max": -10}) == "at most -10"
+    assert datasheet.limit_text({"min": -10, "stretch": True}) == "at least -10 (stretch)"
+    assert datasheet.limit_text({"stretch": True}) == "reported"
+
+
+SPECS = [{"name": "gain", "figure": "rf.gain_min_db", "min": 13, "unit": "dB", "about": "Gain"},
+         {"name": "mismatch", "figure": "trim.current_error_pct", "max": 5, "unit": "%", "samples": 10, "about": "Error"},
+         {"name": "p1db", "figure": "model.p1db_dbm", "min": -22, "unit": "dBm", "about": "P1dB"},
+         {"name": "slack", "figure": "flow.worst_slack_ns", "min": 0, "unit": "ns", "about": "Slack"}]
+
+
+def test_table_rows_known_answer():
+    rows = [("gain", corner, value, "dB", "schematic") for corner, value in
+            zip(datasheet.CORNERS, (19.2, 18.5, 17.0, 19.0, 18.4))]
+    rows += [("mismatch", "tt sample 2", 2.5, "%", "schematic"), ("mismatch", "tt sample 1", 0.8, "%", "schematic"),
+             ("slack", "tt", 0.167, "ns", "configured")]
+    table = {row["name"]: row for row in datasheet.table_rows([(SPECS, rows)], "extracted")}
+    gain = table["gain"]
+    assert (gain["min"], gain["typ"], gain["max"]) == (17.0, 19.2, 19.2)
+    assert gain["conditions"] == "five corners"
+    assert gain["source"] == "schematic blocks, extracted core"
+    assert (table["mismatch"]["min"], table["mismatch"]["typ"], table["mismatch"]["max"]) == (0.8, None, 2.5)
+    assert table["mismatch"]["conditions"] == "tt, 2 mismatch samples"
+    assert table["p1db"]["missing"] and table["p1db"]["source"] == "model"
+    assert table["slack"]["source"] == "trim logic after the OpenROAD flow"
+    assert table["slack"]["conditions"] == "no analog corner"
+
+
+def test_table_rows_core_alone_and_schematic_core():
+    core = [{"name": "core_gain", "figure": "core_gain.gain_db", "min": 13, "unit": "dB"}]
+    table = datasheet.table_rows([(core, [("core_gain", "tt", 19.7, "dB", "layout"),
+                                          ("core_gain", "ss_hot", 17.6, "dB", "layout")])], "extracted")
+    assert table[0]["source"] == "extracted core alone"
+    assert table[0]["conditions"] == "tt, ss_hot"
+    table = datasheet.table_rows([(SPECS[:1], [("gain", "tt", 19.2, "dB", "schematic")])], "schematic")
+    assert table[0]["source"] == "schematic blocks"
+
+
+def test_table_rows_refuses_unknown_row_unit_or_netlist():
+    with pytest.raises(Error, match="no limits file"):
+        datasheet.table_rows([(SPECS, [("gian", "tt", 19.2, "dB", "schematic")])], "extracted")
+    with pytest.raises(Error, match="is in 'dBm'"):
+        datasheet.table_rows([(SPECS, [("gain", "tt", 19.2, "dBm", "schematic")])], "extracted")
+    with pytest.raises(Error, match="neither layout nor schematic"):
+        datasheet.table_rows([(SPECS, [("gain", "tt", 19.2, "dB", "drawn")])], "extracted")
+
+
+def test_core_netlist(tmp_path):
+    with pytest.raises(Error, match="neither"):
+        datasheet.core_netlist(tmp_path)
+    write(tmp_path, "lna/netlists/lna_core.spice", "")
+    assert datasheet.core_netlist(tmp_path) == "extracted"
+    write(tmp_path, "lna/netlists/lna_core.schematic.spice", "")
+    with pytest.raises(Error, match="both"):
+        datasheet.core_netlist(tmp_path)
+
+
+def test_mode_currents_and_worst_error(tmp_path):
+    logs = {}
+    for corner, low in (("tt", 1.46), ("ff_cold", 1.60)):
+        logs[corner] = write(tmp_path, f"{corner}.log", f"side_current_low_ma = {low}\nside_current_nominal_ma = 2.5\n"
+                                                        "side_current_high_ma = 3.5\n")
+    currents = datasheet.mode_currents(logs)
+    assert currents["low"] == {"tt": 1.46, "ff_cold": 1.60}
+    assert "| 01 | low | 1.5 | 1.46 | 1.46 | 1.6 | 6.67% |" in datasheet.markdown_modes(currents, "test run")
+    write(tmp_path, "tt.log", "side_current_low_ma = 1.46\n")
+    with pytest.raises(Error, match="side_current_nominal_ma"):
+        datasheet.mode_currents(logs)
+
+
+def test_replace_block():
+    text = "head\n<!-- a -->\nold\n<!-- b -->\ntail\n"
+    assert datasheet.replace_block(text, ("<!-- a -->", "<!-- b -->"), "new") == "head\n<!-- a -->\nnew\n<!-- b -->\ntail\n"
+    for broken in ("head\n<!-- a -->\n", "<!-- b -->\n<!-- a -->\n", "<!-- a -->\n<!-- a -->\n<!-- b -->\n"):
+        with pytest.raises(Error):
+            datasheet.replace_block(broken, ("<!-- a -->", "<!-- b -->"), "new")
+
+
+# compression record and model curve
+
+def test_compression_record():
+    points = datasheet.read_compression_record(CASES / "compression_record.md")
+    assert sorted(points) == ["ff_cold", "ss_cold"]
+    levels, gains = points["ss_cold"]
+    assert list(levels) == [-40.0, -22.0, -10.0]
+    assert list(gains) == [19.5, 19.4, 17.9]
+    assert list(points["ff_cold"][1]) == [19.3, 19.1, 16.2]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("compression_point: level_dbm -40 gain_db 19.5\n", "before any line"),
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain 19.5\n", "is not"),
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain_db x\n", "not a number"),
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain_db 19.5\ncompression_point: level_dbm -40 gain_db 19\n", "repeats"),
+    ("compression ss_cold: timed out\n", "no compression_point"),
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain_db 19.5\ncompression_point: level_dbm -20 gain_db 19\n"
+     "compression ff_cold: ngspice had not finished\n", "no compression point for it"),
+])
+def test_compression_record_garbled_fails(tmp_path, text, message):
+    with pytest.raises(Error, match=message):
+        datasheet.read_compression_record(write(tmp_path, "record.md", text))
+
+
+def test_record_origin(tmp_path):
+    assert datasheet.record_origin(CASES / "compression_record.md") == "commit 0000000"
+    with pytest.raises(Error, match="does not name"):
+        datasheet.record_origin(write(tmp_path, "record.md", "compression ss_cold: ok\n"))
+
+
+def test_model_compression(tmp_path):
+    levels, gains = datasheet.read_model_compression(write(tmp_path, "a.txt", "level_dbm gain_db\n-40 19.6\n-30 19.5\n"))
+    assert list(levels) == [-40, -30] and list(gains) == [19.6, 19.5]
+    for garbled in ("-40 19.6\n", "-40 19.6 1\n-30 19\n", "-30 19.6\n-40 19.5\n", "level gain\n-40 19\n-30 19\n"):
+        with pytest.raises(Error):
+            datasheet.read_model_compression(write(tmp_path, "b.txt", garbled))
+    with pytest.raises(Error, match="missing"):
+        datasheet.read_model_compression(tmp_path / "c.txt")
+
+
+# calibration transient and rf sweeps
+
+CALIBRATION_HEADER = " ".join(datasheet.CALIBRATION_COLUMNS) + "\n"
+
+
+def test_calibration_columns(tmp_path):
+    path = write(tmp_path, "calibration.txt", CALIBRATION_HEADER + "0 0 0 0 0 0 0 0.7 0.0025 0.0024\n"
+                                                                    "1e-9 1.2 0 1.2 0 0 0 0.7 0.0025 0.0024\n")
+    columns = datasheet.read_calibration(path)
+    assert list(columns["v(done)"]) == [0, 1.2]
+    assert columns["i(l.xdut.xana.len)"][1] == 0.0024
+
+
+@pytest.mark.parametrize("text", ["", "time v(done)\n0 0\n1 1\n", CALIBRATION_HEADER + "0 0 0 0 0 0 0 0.7 0.0025\n",
+                                  CALIBRATION_HEADER + "0 0 0 0 0 0 0 0.7 0.0025 x\n1 0 0 0 0 0 0 0.7 0.0025 0\n",
+                                  CALIBRATION_HEADER + "1 0 0 0 0 0 0 0.7 0.0025 0\n0 0 0 0 0 0 0 0.7 0.0025 0\n"])
+def test_calibration_garbled_fails(tmp_path, text):
+    with pytest.raises(Error):
+        datasheet.read_calibration(write(tmp_path, "calibration.txt", text))
+
+
+def test_sweep_must_span_the_plot(tmp_path):
+    wide = "".join(f"{frequency:.10e} 19 {frequency:.10e} -15\n" for frequency in np.linspace(4.0e9, 6.5e9, 6))
+    frequency, (gain, s11) = datasheet.read_sweep(write(tmp_path, "ac.txt", wide), 4.0e9, 6.5e9, 2)
+    assert frequency[0] == 4.0e9 and gain[0] == 19 and s11[0] == -15
+    narrow = "".join(f"{frequency:.10e} 19 {frequency:.10e} -15\n" for frequency in np.linspace(5.0e9, 5.4e9, 5))
+    with pytest.raises(Error, match="covers 5 to 5.4 GHz"):
+        datasheet.read_sweep(write(tmp_path, "narrow.txt", narrow), 4.0e9, 6.5e9, 2)
+    with pytest.raises(Error, match="not 1"):
+        datasheet.read_sweep(write(tmp_path, "ac2.txt", wide), 4.0e9, 6.5e9, 1)
+
+
+# the whole generator on a small synthetic run
+
+def synthetic_run(folder):
+    write(folder, "lna/netlists/lna_core.spice", "")
+    for corner in datasheet.CORNERS:
+        spec = folder / "lna" / "spec"
+        sweep = np.linspace(4.0e9, 6.5e9, 26)
+        write(spec, f"rf/{corner}/ac.txt", "".join(f"{f:.10e} 19 {f:.10e} -15\n" for f in sweep))
+        write(spec, f"rf/{corner}/noise.txt", "".join(f"{f:.10e} {math.sqrt(FOUR_K_T0_100):.10e}\n" for f in sweep))
+    write(folder, "lna/spec/trim/tt/calibration.txt", CALIBRATION_HEADER + "0 0 0 0 0 0 0 0.7 0.0025 0.0024\n"
+                                                                          "1e-6 1.2 0 1.2 1.2 1.2 0 0.7 0.0025 0.0025\n")
+    for corner in ("ss_cold", "ff_cold"):
+        write(folder, f"lna/spec/model/{corner}/compression.txt", "level_dbm gain_db\n-40 19.5\n-20 19.3\n0 15\n")
+
+
+def test_generator_writes_every_plot(tmp_path):
+    synthetic_run(tmp_path)
+    plots = tmp_path / "plots"
+    datasheet.main(["--run", str(tmp_path), "--run-name", "test run", "--only", "gain_s11,noise_figure,calibration,compression",
+                    "--record", str(CASES / "compression_record.md"), "--plots", str(plots), "--doc", str(tmp_path / "none.md")])
+    for name in datasheet.PLOTS:
+        size = (plots / f"{name}.png").stat().st_size
+        assert 0 < size < 120_000
+
+
+@pytest.mark.parametrize("missing, only", [("lna/spec/rf/ss_hot/noise.txt", "noise_figure"),
+                                           ("lna/spec/model/ff_cold/compression.txt", "compression"),
+                                           ("lna/spec/trim/tt/calibration.txt", "calibration")])
+def test_generator_names_a_missing_input(tmp_path, missing, only):
+    synthetic_run(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(Error, match=missing.split("/")[-1]):
+        datasheet.main(["--run", str(tmp_path), "--run-name", "test run", "--only", only,
+                        "--record", str(CASES / "compression_record.md"), "--plots", str(tmp_path / "plots"),
+                        "--doc", str(tmp_path / "none.md")])
+    assert not (tmp_path / "plots" / f"{only}.png").exists()
+
+
+def test_generator_needs_a_run_name(tmp_path):
+    with pytest.raises(Error, match="RUN_NAME"):
+        datasheet.main(["--run", str(tmp_path), "--run-name", " "])
+
+
+def test_generator_fills_the_document(tmp_path):
+    synthetic_run(tmp_path)
+    doc = write(tmp_path, "datasheet.md", "# sheet\n" + "\n".join(datasheet.FIGURES_MARKERS) + "\nend\n")
+    datasheet.main(["--run", str(tmp_path), "--run-name", "test run", "--only", ",".join(datasheet.PLOTS),
+                    "--record", str(CASES / "compression_record.md"), "--plots", str(tmp_path / "plots"), "--doc", str(doc)])
+    text = doc.read_text()
+    assert "from the sign-off run test run (schematic blocks with the extracted core)" in text
+    assert "made on commit 0000000" in text
+    assert text.count("](datasheet/") == len(datasheet.PLOTS) and text.endswith("end\n")

@@ -61,7 +61,7 @@ CROSSINGS := crossings/lna_crossings.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
 
-.PHONY: compression-sweep trim-mismatch sleep-gmin crossings
+.PHONY: compression-sweep trim-mismatch sleep-gmin crossings model-check
 
 compression-sweep: all
 	mkdir -p doc/records
@@ -93,3 +93,13 @@ DATASHEET_PARTS ?= table,gain_s11,noise_figure,calibration,compression
 
 datasheet: venv
 	$(PYTHON) doc/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --only $(DATASHEET_PARTS)
+
+# the model against the power sweep, the two-tone run and the modes bench, from those records and its own runs
+FIVE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+model-check: all doc/records/compression.md doc/records/two_tone.md
+	mkdir -p $(BUILD)/model_check
+	signoff sim signoff/lna.toml model modes --corner $(FIVE_CORNERS) --samples 0 -j 6 --out $(BUILD)/model_check/runs \
+	  > $(BUILD)/model_check/printed.txt 2>&1 || echo "signoff sim ended with a failure; the record keeps its lines"
+	PYTHONPATH=. $(PYTHON) sweeps/model_check.py $(BUILD)/model_check/printed.txt doc/records/compression.md \
+	  doc/records/two_tone.md doc/records/model_check.md

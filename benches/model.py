@@ -37,15 +37,17 @@ def spice_number(text):
     return float(found[1]) * scale.get(found[2] or "", 1.0)
 
 
-def passives(c_cc, r_cc):
+def passives(side, c_cc, r_cc):
+    """One side's inductors from lna_analog, its drawn emitter wiring, the coupling capacitor from the block run and
+    the bench's mixer load."""
     analog = (lnasim.ROOT / "netlist" / "lna_analog.sp").read_text()
     paths = (lnasim.ROOT / "netlist" / "lna_emitter_paths.sp").read_text()
-    value = {name: spice_number(netlist_value(analog, pattern, name)) for name, pattern in {
-        "lb": r"^lbp \S+ \S+ (\S+)", "r_lb": r"^rlbp \S+ \S+ (\S+)", "le": r"^lep \S+ \S+ (\S+)",
-        "r_le": r"^rlep \S+ \S+ (\S+)", "lt": r"^ltp \S+ \S+ (\S+)", "r_lt": r"^rltp \S+ \S+ (\S+)"}.items()}
+    value = {name: spice_number(netlist_value(analog, pattern.format(side=side), name)) for name, pattern in {
+        "lb": r"^lb{side} \S+ \S+ (\S+)", "r_lb": r"^rlb{side} \S+ \S+ (\S+)", "le": r"^le{side} \S+ \S+ (\S+)",
+        "r_le": r"^rle{side} \S+ \S+ (\S+)", "lt": r"^lt{side} \S+ \S+ (\S+)", "r_lt": r"^rlt{side} \S+ \S+ (\S+)"}.items()}
     wiring = {name: spice_number(netlist_value(paths, rf"{name}=(\S+)", name)) for name in ("r_emitter_side", "l_emitter_side")}
-    load = {name: spice_number(netlist_value(lnasim.MIXER_LOAD, pattern, name)) for name, pattern in {
-        "c_couple": r"^ccp \S+ \S+ (\S+)", "r_mixer": r"^rmp \S+ \S+ (\S+)", "c_mixer": r"^cmp \S+ \S+ (\S+)"}.items()}
+    load = {name: spice_number(netlist_value(lnasim.MIXER_LOAD, pattern.format(side=side), name)) for name, pattern in {
+        "c_couple": r"^cc{side} \S+ \S+ (\S+)", "r_mixer": r"^rm{side} \S+ \S+ (\S+)", "c_mixer": r"^cm{side} \S+ \S+ (\S+)"}.items()}
     return lna_model.Passives(lb=value["lb"], r_lb=value["r_lb"], le=value["le"] + wiring["l_emitter_side"],
                               r_le=value["r_le"] + wiring["r_emitter_side"], c_cc=c_cc, r_cc=r_cc, lt=value["lt"],
                               r_lt=value["r_lt"], **load)
@@ -113,8 +115,10 @@ def core_block(state):
     parts = [f"let {name.lower()}_re = real({name})\nlet {name.lower()}_im = imag({name})" for name in names]
     columns = " ".join(f"{name.lower()}_re {name.lower()}_im" for name in names)
     analog = (lnasim.ROOT / "netlist" / "lna_analog.sp").read_text()
-    if not re.search(r"(?m)^xccp INP INPC cap_cmim w=45u l=45u$", analog) or "rlep lepr GND 1.56" not in analog:
-        raise SystemExit("lna_analog.sp no longer has the coupling capacitor or LE's resistance that the core block copies")
+    copied = [r"(?m)^xccp INP INPC cap_cmim w=45u l=45u$", r"(?m)^xccn INN INNC cap_cmim w=45u l=45u$",
+              r"(?m)^rlep lepr GND 1.56$", r"(?m)^rlen lenr GND 1.56$"]
+    if not all(re.search(pattern, analog) for pattern in copied):
+        raise SystemExit("lna_analog.sp no longer has the coupling capacitors or LE's resistances that the core block copies")
     lines += [
         ".control",
         "op",
@@ -190,15 +194,17 @@ def main():
 
     w = 2 * math.pi * frequency[0]
     y_cc = admittance[0, 6, 6]
-    elements = passives(c_cc=y_cc.imag / w, r_cc=(1 / y_cc).real)
     emitter_total = 1e-3 * (block["block_side_p_ma"] + block["block_side_n_ma"] + block["block_replica_ma"])
     beta = emitter_total / (1e-6 * block["block_base_ua"]) - 1
     print(f"beta = {beta:.1f}")
 
     figures = {}
+    halves = []
     for side in ("p", "n"):
+        elements = passives(side, c_cc=y_cc.imag / w, r_cc=(1 / y_cc).real)
         core = lna_model.Core.from_admittance(frequency[0], half_circuit(admittance[0], side))
         core_2f = lna_model.Core.from_admittance(frequency[1], half_circuit(admittance[1], side))
+        halves.append((core, elements))
         collector = 1e-3 * state[f"side_{side}_ma"] * beta / (beta + 1)
         headroom = vdd - state[f"op_xcore_mid{side}"] - CASCODE_SATURATION_V
         bias = lna_model.Bias(collector_a=collector, temperature_k=temperature_k,
@@ -207,9 +213,12 @@ def main():
             "gain_db": lna_model.gain_db(core, elements),
             "s11_db": lna_model.input_reflection_db(core, elements),
             "nf_db": lna_model.noise_figure_db(core, elements, bias),
-            "p1db_dbm": lna_model.p1db_dbm(core, elements, bias, core_2f),
             "iip3_dbm": lna_model.iip3_dbm(core, elements, bias, core_2f),
         }
+        try:
+            figures[side]["p1db_dbm"] = lna_model.p1db_dbm(core, elements, bias, core_2f)
+        except ValueError as error:
+            print(f"# side {side} has no 1 dB point: {error}")
         print(f"# side {side}: c_be {core.y_be.imag / w * 1e15:.1f} fF, c_b0 {core.y_b0.imag / w * 1e15:.1f} fF, "
               f"c_e0 {core.y_e0.imag / w * 1e15:.1f} fF, gm {abs(core.gm) * 1e3:.2f} mS at {math.degrees(np.angle(core.gm)):.1f} deg, "
               f"alpha {abs(core.alpha):.4f} at {math.degrees(np.angle(core.alpha)):.1f} deg, "
@@ -223,14 +232,17 @@ def main():
             table = "\n".join(f"{level:.1f} {value:.4f}" for level, value in zip(levels, curve))
             (lnasim.run_folder() / "compression.txt").write_text("# level_dbm gain_db, model, side p\n" + table + "\n")
 
-    # the differential gain is the two sides' mean; compression and intercept are the worse side's
-    model_gain = 20 * math.log10(0.5 * sum(10 ** (figures[side]["gain_db"] / 20) for side in figures))
+    # gain and match of the pair at its port; noise, compression and intercept are the worse side's
+    model_gain, model_s11 = lna_model.differential(halves)
     print(f"model_gain_db = {model_gain:.4f}")
     print(f"transistor_gain_db = {state['transistor_gain_db']:.4f}")
-    print(f"model_s11_db = {max(figures[side]['s11_db'] for side in figures):.4f}")
+    print(f"model_s11_db = {model_s11:.4f}")
     print(f"model_nf_db = {max(figures[side]['nf_db'] for side in figures):.4f}")
     print(f"gain_error_db = {abs(model_gain - state['transistor_gain_db']):.4f}")
-    print(f"p1db_dbm = {min(figures[side]['p1db_dbm'] for side in figures):.4f}")
+    compressing = [figures[side]["p1db_dbm"] for side in figures if "p1db_dbm" in figures[side]]
+    if not compressing:
+        raise SystemExit("neither side's gain falls 1 dB by 20 dBm, so the model gives no P1dB")
+    print(f"p1db_dbm = {min(compressing):.4f}")
     print(f"iip3_dbm = {min(figures[side]['iip3_dbm'] for side in figures):.4f}")
 
     # each mode after the nominal trim

@@ -54,8 +54,11 @@ core with the other blocks as schematics. Records name their make target. The co
      - CEX (cap_cmim, 377 fF, base to emitter) brings the input capacitance to 600 fF or more a side at every corner.
      - The function bench prints the transistors' gain at -22 dBm: 19.62 dB against 19.55 dB small signal at tt,
        19.50 against 19.33 dB at ss_cold and 19.34 against 19.38 dB at ff_cold. The rf bench prints the input
-       capacitance, 602 fF at least (ff_hot). The compression record (make compression-sweep) and the model's P1dB
-       row are listed separately.
+       capacitance, 602 fF at least (ff_hot). The model bench (p1db row) solves the junction at DC, f and 2f with
+       the bias network's DC feedback, which it measures on the drawn core: its P1dB is -7.6 dBm at tt in a
+       development run on the commit that adds it, with the limit at -22 dBm. The transistors' power sweep at tt
+       gave -0.75 dBm (see the failure note on the model's linearity); the record at ss_cold and ff_cold
+       (make compression-sweep, make model-check) is listed as open.
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major

@@ -169,17 +169,21 @@ def port_voltage(core, passives, emf, base_voltage):
     return emf - passives.source_ohm * current
 
 
-def input_impedance(core, passives):
-    """Impedance at the input pin, looking into the coupling capacitor: z_port = v_port / i."""
-    base, _, _ = response(core, passives)
+def half_port(core, passives, gm_factor=1.0):
+    """The half circuit seen from its pin: impedance v_port / i and transfer v_mix / i."""
+    base, _, output = response(core, passives, gm_factor=gm_factor)
     current = (1 - base) / source_branch(passives, core.frequency)
-    return (1 - passives.source_ohm * current) / current
+    return (1 - passives.source_ohm * current) / current, output * mixer_division(passives, core.frequency) / current
+
+
+def input_impedance(core, passives):
+    return half_port(core, passives)[0]
 
 
 def gain(core, passives, gm_factor=1.0):
-    """v_mix / v_port, the specification's gain, as a complex ratio."""
-    base, _, output = response(core, passives, gm_factor=gm_factor)
-    return output * mixer_division(passives, core.frequency) / port_voltage(core, passives, 1.0, base)
+    """v_mix / v_port of one half circuit, the specification's gain for a symmetric pair, as a complex ratio."""
+    impedance, transfer = half_port(core, passives, gm_factor)
+    return transfer / impedance
 
 
 def gain_db(core, passives):
@@ -189,6 +193,18 @@ def gain_db(core, passives):
 def input_reflection_db(core, passives):
     z = input_impedance(core, passives)
     return 20 * math.log10(abs((z - passives.source_ohm) / (z + passives.source_ohm)))
+
+
+def differential(halves):
+    """Gain and input reflection at the 100 ohm port of two half circuits [(core, passives), ...]. The floating
+    source drives one current through both inputs in series, so the impedances and the transfers add."""
+    if len(halves) != 2:
+        raise ValueError(f"a differential pair has two halves, not {len(halves)}")
+    ports = [half_port(core, passives) for core, passives in halves]
+    impedance = sum(port[0] for port in ports)
+    transfer = sum(port[1] for port in ports)
+    source = sum(passives.source_ohm for _, passives in halves)
+    return 20 * math.log10(abs(transfer / impedance)), 20 * math.log10(abs((impedance - source) / (impedance + source)))
 
 
 # noise
@@ -248,11 +264,12 @@ def junction_compression(x, dc_resistance_gain, second_harmonic_gain=0j, points=
 
 
 def limiter_gain(ratio):
-    """Describing function of a hard limit on the output swing, for a drive of ratio times the limit."""
+    """Describing function of an output that clips on its downward swing only, for a drive of ratio times the room
+    below it. The tank lets the node rise above VDD, so the upper half of the swing stays whole."""
     if ratio <= 1:
         return 1.0
     inverse = 1 / ratio
-    return 2 / math.pi * (math.asin(inverse) + inverse * math.sqrt(1 - inverse ** 2))
+    return 0.5 + (math.asin(inverse) + inverse * math.sqrt(1 - inverse ** 2)) / math.pi
 
 
 def feedback_impedance(core, passives):

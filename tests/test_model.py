@@ -91,7 +91,9 @@ def test_small_drive_against_the_volterra_coefficient(k0, k2):
 
 def test_limiter():
     assert m.limiter_gain(0.5) == 1
-    assert m.limiter_gain(2) == pytest.approx(2 / math.pi * (math.pi / 6 + 0.5 * math.sqrt(0.75)), rel=1e-12)
+    # a one-sided clip at half the amplitude keeps half the sine and the symmetric clip's share of the other half
+    assert m.limiter_gain(2) == pytest.approx(0.5 + (math.pi / 6 + 0.5 * math.sqrt(0.75)) / math.pi, rel=1e-12)
+    assert m.limiter_gain(1e9) == pytest.approx(0.5, abs=1e-6)
     assert m.limiter_gain(4) < m.limiter_gain(2)
 
 
@@ -151,3 +153,18 @@ def test_garbled_admittance_fails():
         m.Bias(collector_a=2.5e-3, temperature_k=300, headroom_v=1, beta=300)
     with pytest.raises(ValueError):
         m.mode_errors_pct({"nominal": 1e4}, 0.8, 300, 2.5e-3, {"nominal": 2.5e-3, "low": 1.5e-3})
+
+
+def test_differential_pair_of_equal_and_unequal_halves():
+    core, passives, real = textbook()
+    gain, reflection = m.differential([(core, passives), (core, passives)])
+    assert gain == pytest.approx(m.gain_db(core, passives), abs=1e-9)
+    assert reflection < -80
+    # a half with twice the tank gives the mean transfer over the summed impedance, in either order
+    doubled, _, _ = textbook(tank_ohm=800)
+    one = m.differential([(core, passives), (doubled, passives)])
+    other = m.differential([(doubled, passives), (core, passives)])
+    assert one == pytest.approx(other)
+    assert one[0] == pytest.approx(m.gain_db(core, passives) + 20 * math.log10(1.5), abs=1e-6)
+    with pytest.raises(ValueError):
+        m.differential([(core, passives)])

@@ -1,0 +1,37 @@
+import pytest
+
+from sweeps import model_check as check
+
+RUNS = """model tt: final_code=14, p1db_dbm=-8.25, iip3_dbm=-2.78, bias_error_low_pct=-3.23, bias_error_nominal_pct=0.45, bias_error_high_pct=1.96
+modes tt: final_code=14, side_current_low_ma=1.4595, side_current_nominal_ma=2.5113, side_current_high_ma=3.5700
+model ff_cold: final_code=3, p1db_dbm=-9.0, iip3_dbm=-3.5, bias_error_low_pct=1.0, bias_error_nominal_pct=0.2, bias_error_high_pct=-1.0
+"""
+
+
+def test_summaries_and_comparisons():
+    model = check.summaries(RUNS, "model")
+    assert model["tt"]["p1db_dbm"] == -8.25
+    assert set(model) == {"tt", "ff_cold"}
+    rows = check.comparisons(model, check.summaries(RUNS, "modes"), {"tt": {"p1db_dbm": -5.0}}, {"tt": {"iip3_dbm": -2.0}})
+    by_figure = {row["figure"]: row for row in rows}
+    assert by_figure["p1db_dbm"]["difference"] == pytest.approx(-3.25)
+    assert by_figure["p1db_dbm"]["verdict"] == "outside the claim"
+    assert by_figure["iip3_dbm"]["verdict"] == "within the claim"
+    low = by_figure["bias_error_low_pct"]
+    assert low["transistors"] == pytest.approx(100 * (1.4595 / 1.5 - 1))
+    assert low["difference"] == pytest.approx(-3.23 - 100 * (1.4595 / 1.5 - 1))
+
+
+def test_a_sign_swap_is_outside_the_claim_in_both_orders():
+    assert check.compare("bias_error_pct", 2.0, -2.0, "tt")["verdict"] == "outside the claim"
+    assert check.compare("bias_error_pct", -2.0, 2.0, "tt")["verdict"] == "outside the claim"
+    assert check.compare("bias_error_pct", -2.0, -2.5, "tt")["verdict"] == "within the claim"
+
+
+def test_missing_or_garbled_figures_fail():
+    with pytest.raises(ValueError):
+        check.summaries("model tt: p1db_dbm=nope", "model")
+    with pytest.raises(ValueError):
+        check.comparisons(check.summaries(RUNS, "model"), {}, {"ss_cold": {"p1db_dbm": -8.0}}, {})
+    with pytest.raises(ValueError):
+        check.comparisons({}, {}, {}, {})

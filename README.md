@@ -104,7 +104,9 @@ The whole sign-off is `signoff run signoff/lna.toml` (every row of the specifica
 and `signoff run signoff/lna_core.toml` (DRC, LVS and extraction of the drawn core, with one row on the core alone),
 which `.ci/run` runs after building, testing and the project's own check of two layout rules (`make layout-check`).
 Longer records that CI does not run are make targets: `compression-sweep`, `trim-mismatch`, `sleep-gmin`,
-`crossings` and `comparator-mismatch`, each writing its result under doc/.
+`crossings`, `comparator-mismatch` and `model-check`, each writing its result under doc/. The reference manual of the
+IP is doc/datasheet.md; `make datasheet RUN=<run folder> RUN_NAME="<name>"` regenerates its tables and plots from a
+sign-off run.
 
 ## Layout of the project
 
@@ -113,6 +115,7 @@ Longer records that CI does not run are make targets: `compression-sweep`, `trim
 | netlist/ | One hand-written subcircuit a block, and the upper levels lna_analog and lna |
 | rtl/ | The trim logic (SystemVerilog) |
 | benches/ | ngspice decks and command benches of the sign-off configuration |
+| model/ | The half-circuit model of gain, match, noise, compression, IIP3 and each mode's bias, with tests in tests/ |
 | measure/ | Measurement code (noise figure, mixed-mode stability, figure reading), with tests in tests/ |
 | sizing/ | Scripts that extract the sizing tables from the PDK models, and their generated tables |
 | flow/ | The OpenROAD flow configuration of the trim logic |

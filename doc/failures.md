@@ -182,3 +182,17 @@ The rerun with 60 minutes allowed had not stored a compression point at either c
 ## Modes bench read the emitter inside the core
 
 The first clean-clone run of `.ci/run` on the drawn core failed the vce_max and input_saturation rows, because the modes bench read each side's emitter as v(xdut.xcore.emp). EMP is a port of lna_core, so its node is the parent's, v(xdut.emp), and ngspice refused the expression. The bench now takes the side's VCE from one shared expression, which the rf bench uses too, and the second run met both rows.
+
+## Model's compression and intercept against the transistors at tt
+
+The model's P1dB and IIP3 are pessimistic against the transistors. At tt the model gives P1dB of -7.6 dBm and an IIP3 of -2.8 dBm (bench model, development runs with the committed netlists). The transistors' power sweep (sweeps/compression.py) gave -0.75 dBm, and the two-tone run (sweeps/two_tone.py, tones 20 MHz apart, IM3 slope 3.01) gave +3.7 dBm. Both transistor runs were made at tt with those benches before they were committed, so the figures are not yet a record. The differences, 6.9 dB and 6.5 dB, are beyond what the model claims (2 dB and 3 dB in the model check).
+
+Two parts of the model are suspected, both as guesses, since neither has been reduced yet:
+- The output's clip. The model clips the tank node 0.4 V above the cascode's emitter and holds the port voltage at its small-signal value, while the gain is taken against the port's own voltage. If the input's impedance falls at high drive, the port's voltage falls with it and the ratio holds up in the transistors.
+- The junction's second-harmonic feedback. At -12 dBm the model compresses by 0.3 dB, and the transistors by 0.08 dB. The impedance that the junction's 2f current sees is taken with gm at zero and the cascode's emitter as ground.
+
+The P1dB row holds with either figure. The model's small-signal gain agrees with the transistors within 0.05 dB at tt.
+
+## Low mode follows the supply
+
+The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The specification sets no limit on the low and high modes. The cause is not found.

@@ -56,7 +56,7 @@ core with the other blocks as schematics. Records name their make target. The co
        19.50 against 19.33 dB at ss_cold and 19.34 against 19.38 dB at ff_cold. The rf bench prints the input
        capacitance, 602 fF at least (ff_hot). The model bench (p1db row) solves the junction at DC, f and 2f with
        the bias network's DC feedback, which it measures on the drawn core: its P1dB is -7.6 dBm at tt in a
-       development run on the commit that adds it, with the limit at -22 dBm. The transistors' power sweep at tt
+       development run of the model of commit e6fcce4, with the limit at -22 dBm. The transistors' power sweep at tt
        gave -0.75 dBm (see the failure note on the model's linearity); the record at ss_cold and ff_cold
        (make compression-sweep, make model-check) is listed as open.
    * - DR5

@@ -163,12 +163,6 @@ def response(core, passives, emf=1.0, injected=(0, 0, 0), gm_factor=1.0):
     return np.linalg.solve(node_matrix(core, passives, gm_factor), currents)
 
 
-def port_voltage(core, passives, emf, base_voltage):
-    """Voltage at the input pin: the emf less the drop on the source resistance."""
-    current = (emf - base_voltage) / source_branch(passives, core.frequency)
-    return emf - passives.source_ohm * current
-
-
 def half_port(core, passives, gm_factor=1.0):
     """The half circuit seen from its pin: impedance v_port / i and transfer v_mix / i."""
     base, _, output = response(core, passives, gm_factor=gm_factor)

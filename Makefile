@@ -60,13 +60,21 @@ SWEEPS := sweeps/lna_sweeps.toml
 CROSSINGS := crossings/lna_crossings.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
+# run folders of the compression and two-tone records, under build/signoff unless given (make RECORD_OUT=...)
+RECORD_OUT ?=
+record_out = $(if $(RECORD_OUT),--out $(RECORD_OUT)/$@)
 
-.PHONY: compression-sweep trim-mismatch sleep-gmin crossings
+.PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings
 
 compression-sweep: all
 	mkdir -p doc/records
-	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold --samples 0 -j 2 2>&1 \
+	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold,tt --samples 0 -j 3 $(record_out) 2>&1 \
 	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md
+
+two-tone: all
+	mkdir -p doc/records
+	signoff sim $(SWEEPS) two_tone --corner tt --samples 0 -j 1 $(record_out) 2>&1 \
+	  | $(RECORD) "Two-tone intercept of the transistors" $@ doc/records/two_tone.md
 
 trim-mismatch: all
 	mkdir -p doc/records

@@ -50,12 +50,12 @@ def header():
     return text
 
 
-def simulate(name, body, transient_op=False):
+def simulate(name, body, transient_op=False, max_points=MAX_POINTS):
     """Run one deck in the run folder; any ngspice failure stops the bench with a non-zero exit.
     An operating point that ngspice found only by its transient fallback is a failure unless transient_op is set."""
     folder = run_folder()
     deck = folder / f"{name}.sp"
-    bound = f".control\nstop after {MAX_POINTS}\n"
+    bound = f".control\nstop after {max_points}\n"
     body = body.replace(".control\n", bound, 1) if ".control\n" in body else body + "\n" + bound + ".endc"
     deck.write_text(f"* {name}\n{header()}{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -105,7 +105,7 @@ def logic_levels(code, sel=(1, 0), half=1, wake=False):
     return "\n".join(lines)
 
 
-def operating_point_run(name, build, guess, ramped=False):
+def operating_point_run(name, build, guess, ramped=False, max_points=MAX_POINTS):
     """Run a deck whose control section starts with 'op', first from the settled state and then from scratch.
     ngspice's own fallback, a transient operating point, is set to ramp the supplies over 1 us of a 2 us run. Its node
     voltages are the state that the circuit reaches, so a bench that reads only those may accept it (ramped); an .ac or
@@ -117,10 +117,10 @@ def operating_point_run(name, build, guess, ramped=False):
         return text.replace(".control\nop\n", ".control\noptran 1 1 1 1n 2u 1u\nop\n")
 
     try:
-        return simulate(name, deck(guess), transient_op=ramped)
+        return simulate(name, deck(guess), transient_op=ramped, max_points=max_points)
     except SystemExit:
         print(f"# {name}: no operating point from the settled state, so the deck is run again from scratch")
-    return simulate(f"{name}_plain", deck(()), transient_op=ramped)
+    return simulate(f"{name}_plain", deck(()), transient_op=ramped, max_points=max_points)
 
 
 def nodesets(terms):

@@ -1,0 +1,119 @@
+"""Input 1 dB compression of lna_analog at the code that the trim finds on transistors, from a 5.2 GHz tone
+stepped in available power from a 100 ohm source."""
+
+import argparse
+import math
+
+from benches import lnasim
+from measure import tones
+from measure.figures import read_values
+
+FREQUENCY = 5.2e9
+LEVELS_DBM = [-40, -30, -20, -18, -16, -14, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0]
+# After a step near 0 dBm the gain still drifts for some 50 ns while the rectified base current moves the bias
+# through RB. 40 ns a level, the last 10 ns measured, is within 0.1 dB of a longer dwell near the 1 dB point.
+DWELL = 40e-9
+WINDOW = 10e-9
+EDGE = 0.1e-9
+# A 64th of the period holds gear's own loss at 5.2 GHz to about 0.04 dB of the .ac gain (0.25 dB at a 32nd).
+# Near 0 dBm the steps fall to about 2.5 ps on their own, so the bound allows an even 1.5 ps.
+STEP_MAX = 1 / FREQUENCY / 64
+STEP_BOUND = 1 / FREQUENCY / 128
+
+
+def levels_pwl(emfs, dwell):
+    """pwl points of an emf held for dwell at each level, with short edges between levels."""
+    points = [(0.0, emfs[0])]
+    for index, emf in enumerate(emfs[1:], 1):
+        points += [(index * dwell, emfs[index - 1]), (index * dwell + EDGE, emf)]
+    points.append((len(emfs) * dwell, emfs[-1]))
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
+
+
+def tone_run(name, code, guess, emf_pwl, waveform, stop):
+    """One transient of lna_analog held at code, from its settled state, driven through 50 ohm a side by the
+    differential emf 'envelope(t) x waveform(t)'. Returns time, port voltage (inp - inn) and mixer voltage (mixp - mixn)."""
+    def circuit(start):
+        return "\n".join([
+            lnasim.analog_fixture(code, guess=start),
+            f"vemf emf 0 {emf_pwl}",
+            f"bsrcp srcp 0 v='0.5 * v(emf) * ({waveform})'",
+            f"bsrcn srcn 0 v='-0.5 * v(emf) * ({waveform})'",
+            "rsp srcp inp 50",
+            "rsn srcn inn 50",
+        ])
+
+    # the operating point is checked in a deck of its own, so that a failed transient is not retried from scratch
+    starts = []
+
+    def operating_point(start):
+        starts.append(start)
+        return circuit(start) + "\n.control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma\n.endc"
+
+    side_ma = read_values(lnasim.operating_point_run(f"{name}_op", operating_point, guess), ["side_ma"])["side_ma"]
+    print(f"side_current_ma = {side_ma:.4f}")
+    if abs(side_ma / 2.5 - 1) > 0.1:
+        raise SystemExit(f"the operating point carries {side_ma:.3f} mA a side, not the calibrated 2.5 mA")
+
+    lnasim.simulate(name, "\n".join([
+        circuit(starts[-1]),
+        ".save v(inp) v(inn) v(mixp) v(mixn)",
+        ".control",
+        f"tran 1p {stop:.6e} 0 {STEP_MAX:.6e}",
+        "let port = v(inp) - v(inn)",
+        "let mixer = v(mixp) - v(mixn)",
+        "set wr_vecnames",
+        "set numdgt = 12",
+        f"wrdata {name}_waves.txt port mixer",
+        ".endc",
+    ]), max_points=int(stop / STEP_BOUND) + 1000)
+    time, (port, mixer) = tones.read_waveforms(lnasim.run_folder() / f"{name}_waves.txt", ("port", "mixer"))
+    if time[-1] < stop * (1 - 1e-9):
+        raise SystemExit(f"the transient {name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    return time, port, mixer
+
+
+def settled_start():
+    code = lnasim.calibrate()
+    print(f"final_code = {code}")
+    return code, lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dwell-ns", type=float, default=DWELL * 1e9, help="time at each level")
+    parser.add_argument("--levels", type=lambda text: [float(word) for word in text.split(",")], default=LEVELS_DBM,
+                        help="available power levels, dBm, rising, comma-separated")
+    arguments = parser.parse_args()
+    dwell = arguments.dwell_ns * 1e-9
+    levels = arguments.levels
+
+    code, guess = settled_start()
+    emfs = [tones.emf_volts(level) for level in levels]
+    stop = len(emfs) * dwell
+    time, port, mixer = tone_run("compression", code, guess, levels_pwl(emfs, dwell),
+                                 f"sin({2 * math.pi * FREQUENCY:.10e} * time)", stop)
+
+    gains = []
+    for index, level in enumerate(levels):
+        end = (index + 1) * dwell
+        window = (end - WINDOW, end)
+        gain = tones.gain_db(tones.quadrature(time, port, FREQUENCY, *window), tones.quadrature(time, mixer, FREQUENCY, *window))
+        gains.append(gain)
+        print(f"compression_point: level_dbm {level:g} gain_db {gain:.4f}")
+    curve = lnasim.run_folder() / "compression.txt"
+    curve.write_text("# level_dbm gain_db, written by sweeps/compression.py\n"
+                     + "".join(f"{level:g} {gain:.4f}\n" for level, gain in zip(levels, gains)))
+
+    try:
+        small_signal, p1db = tones.compression_point(levels, gains)
+    except tones.NoCompression as missed:
+        print(f"small_signal_db = {missed.small_signal_db:.4f}")
+        print(f"compression_max_db = {missed.greatest_db:.4f}")
+        raise SystemExit(f"no 1 dB compression up to {max(levels)} dBm available: {missed}")
+    print(f"small_signal_db = {small_signal:.4f}")
+    print(f"p1db_dbm = {p1db:.3f}")
+
+
+if __name__ == "__main__":
+    main()

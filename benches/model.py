@@ -13,9 +13,10 @@ from measure.figures import read_values
 from model import lna_model
 
 FREQUENCY = 5.2e9
-# the cascode saturates below this collector-emitter voltage, the lower end of the kit model's fitted range and the
-# specification's saturation row
-CASCODE_SATURATION_V = 0.4
+# the two tones of the intercept lie one 20 MHz WLAN channel apart, as in the two-tone run of the transistors
+TONE_SPACING = 20e6
+# the output clips where the cascodes' DC collector current has fallen this far below its value at VDD
+KNEE_DB = 1.0
 MODE_TARGETS_A = {"low": 1.5e-3, "nominal": 2.5e-3, "high": 3.5e-3}
 STRINGS = {"n": "nominal", "l": "low", "h": "high"}
 SIDES = {"p": ("bp", "emp", "outp"), "n": ("bn", "emn", "outn")}
@@ -89,9 +90,10 @@ def transistors(code, guess):
 
 
 def core_block(state):
-    """The drawn core alone on ideal DC sources at the circuit's operating point: its six-port admittance at f and
-    2f, the coupling capacitor's, and the side current's response to a common DC voltage in series with the
-    emitters, which is the bias network's DC feedback seen from the junction."""
+    """The drawn core alone on ideal DC sources at the circuit's operating point: its six-port admittance at f, 2f
+    and the tone spacing, the coupling capacitor's, and the side current's response to a common DC voltage in series
+    with the emitters, which is the bias network's DC feedback seen from the junction. Returns the figures, the
+    three frequencies and the three 7 x 7 matrices."""
     ports = [node for side in ("p", "n") for node in SIDES[side]]
     lines = [
         lnasim.project_text("netlist/lna_emitter_paths.sp"),
@@ -132,6 +134,9 @@ def core_block(state):
         f"sp lin 3 {FREQUENCY:g} {2 * FREQUENCY:g}",
         *parts,
         f"wrdata core.txt {columns}",
+        f"sp lin 3 {TONE_SPACING:g} {2 * TONE_SPACING:g}",
+        *parts,
+        f"wrdata core_spacing.txt {columns}",
         "dc vtest -1m 1m 1m",
         "let dc_conductance_p = (i(lep)[0] - i(lep)[2]) / 2e-3",
         "let dc_conductance_n = (i(len)[0] - i(len)[2]) / 2e-3",
@@ -141,17 +146,57 @@ def core_block(state):
     log = lnasim.simulate("core_block", "\n".join(lines))
     values = read_values(log, ["block_side_p_ma", "block_side_n_ma", "block_base_ua", "block_replica_ma", "block_midp",
                                "dc_conductance_p", "dc_conductance_n"])
-    frequency, columns = rf.read_wrdata(lnasim.run_folder() / "core.txt")
-    if len(frequency) != 3 or len(columns) != 2 * len(names) or not np.allclose(frequency[[0, 2]], [FREQUENCY, 2 * FREQUENCY]):
-        raise SystemExit(f"core.txt holds {len(frequency)} frequencies and {len(columns)} columns")
-    admittance = np.array([columns[2 * index] + 1j * columns[2 * index + 1] for index in range(len(names))]).T.reshape(3, 7, 7)
-    return values, frequency[[0, 2]], admittance[[0, 2]]
+    matrices = {}
+    for name, low in (("core", FREQUENCY), ("core_spacing", TONE_SPACING)):
+        frequency, columns = rf.read_wrdata(lnasim.run_folder() / f"{name}.txt")
+        if len(frequency) != 3 or len(columns) != 2 * len(names) or not np.allclose(frequency[[0, 2]], [low, 2 * low]):
+            raise SystemExit(f"{name}.txt holds {len(frequency)} frequencies and {len(columns)} columns")
+        admittance = np.array([columns[2 * index] + 1j * columns[2 * index + 1] for index in range(len(names))]).T
+        matrices[name] = (frequency[[0, 2]], admittance.reshape(3, 7, 7)[[0, 2]])
+    (frequency, admittance), (spacing_frequency, spacing) = matrices["core"], matrices["core_spacing"]
+    return values, np.append(frequency, spacing_frequency[0]), np.concatenate([admittance, spacing[:1]])
 
 
-def half_circuit(y, side):
-    """Differential half circuit of one side: its own ports less the other side's, from the six-port."""
+def half_circuit(y, side, mode="differential"):
+    """Half circuit of one side from the six-port: its own ports less the other side's for the differential mode,
+    and plus them for the common mode, in which both sides move together."""
     own, other = ([0, 1, 2], [3, 4, 5]) if side == "p" else ([3, 4, 5], [0, 1, 2])
-    return y[np.ix_(own, own)] - y[np.ix_(own, other)]
+    sign = {"differential": -1, "common": 1}[mode]
+    return y[np.ix_(own, own)] + sign * y[np.ix_(own, other)]
+
+
+def output_knee(state, vdd):
+    """Tank-node voltage at which the cascodes' DC collector current has fallen KNEE_DB below its value at VDD: the
+    drawn core on ideal DC sources with VDD and both tank nodes on one swept source, so that the tank resistors
+    carry nothing, and the emitters on LE's and their wiring's resistance."""
+    lines = [
+        lnasim.project_text("netlist/lna_emitter_paths.sp"),
+        f"vout out 0 {vdd:.9g}",
+        f"vvbias vbias 0 {state['op_vbias']:.9g}",
+        f"vvcas vcas 0 {state['op_vcas']:.9g}",
+        f"vrepc repc 0 {state['op_repc']:.9g}",
+        "xcore out 0 out out bp bn emp emn vcas vbias repc repg lna_core",
+        "rwrep repg 0 {r_emitter_replica}",
+        "rep emp ep {r_emitter_side}", "rlep ep 0 1.56",
+        "ren emn en {r_emitter_side}", "rlen en 0 1.56",
+        ".control",
+        "op",
+        f"dc vout {vdd:.9g} 0 -0.005",
+        "let collector_ma = -i(vout) * 1e3",
+        "wrdata knee.txt collector_ma",
+        ".endc",
+    ]
+    lnasim.simulate("knee", "\n".join(lines))
+    voltage, (current,) = rf.read_wrdata(lnasim.run_folder() / "knee.txt")
+    side_sum = state["side_p_ma"] + state["side_n_ma"]
+    if abs(current[0] / side_sum - 1) > 0.02:
+        raise SystemExit(f"the cascodes carry {current[0]:.4f} mA at VDD in the knee run, the circuit {side_sum:.4f} mA")
+    falling = np.nonzero(current < current[0] * 10 ** (-KNEE_DB / 20))[0]
+    if falling.size == 0:
+        raise SystemExit(f"the cascodes' current never falls {KNEE_DB} dB down to 0 V")
+    index = falling[0]
+    target = current[0] * 10 ** (-KNEE_DB / 20)
+    return float(np.interp(target, [current[index], current[index - 1]], [voltage[index], voltage[index - 1]]))
 
 
 def string_resistances(vr):
@@ -184,6 +229,8 @@ def main():
     guess = lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
     state = transistors(code, guess)
     block, frequency, admittance = core_block(state)
+    knee = output_knee(state, vdd)
+    print(f"output_knee_v = {knee:.4f}")
 
     # the block must sit where the whole circuit does
     for side in ("p", "n"):
@@ -203,17 +250,19 @@ def main():
     for side in ("p", "n"):
         elements = passives(side, c_cc=y_cc.imag / w, r_cc=(1 / y_cc).real)
         core = lna_model.Core.from_admittance(frequency[0], half_circuit(admittance[0], side))
-        core_2f = lna_model.Core.from_admittance(frequency[1], half_circuit(admittance[1], side))
+        # the even-order products of a differential drive, at 2f and at the tone spacing, are common-mode
+        core_2f = lna_model.Core.from_admittance(frequency[1], half_circuit(admittance[1], side, "common"))
+        core_spacing = lna_model.Core.from_admittance(frequency[2], half_circuit(admittance[2], side, "common"))
         halves.append((core, elements))
         collector = 1e-3 * state[f"side_{side}_ma"] * beta / (beta + 1)
-        headroom = vdd - state[f"op_xcore_mid{side}"] - CASCODE_SATURATION_V
+        headroom = vdd - knee
         bias = lna_model.Bias(collector_a=collector, temperature_k=temperature_k,
                               dc_conductance=block[f"dc_conductance_{side}"], headroom_v=headroom, beta=beta)
         figures[side] = {
             "gain_db": lna_model.gain_db(core, elements),
             "s11_db": lna_model.input_reflection_db(core, elements),
             "nf_db": lna_model.noise_figure_db(core, elements, bias),
-            "iip3_dbm": lna_model.iip3_dbm(core, elements, bias, core_2f),
+            "iip3_dbm": lna_model.iip3_dbm(core, elements, bias, core_2f, core_spacing),
         }
         try:
             figures[side]["p1db_dbm"] = lna_model.p1db_dbm(core, elements, bias, core_2f)

@@ -63,7 +63,7 @@ class Core:
 
     @classmethod
     def from_admittance(cls, frequency, y):
-        """Elements from the core's differential half-circuit admittance y (3 x 3, ports base, emitter, output)."""
+        """Elements from a half circuit's admittance y (3 x 3, ports base, emitter, output), differential or common-mode."""
         y = np.asarray(y, dtype=complex)
         if y.shape != (3, 3) or not np.all(np.isfinite(y)):
             raise ValueError(f"the half-circuit admittance must be a finite 3 x 3 matrix, not {y.shape}")
@@ -77,8 +77,8 @@ class Core:
 @dataclass(frozen=True)
 class Bias:
     """The side's DC state: collector current, temperature, the DC conductance from a voltage in series with the
-    junction to the collector current (the bias network's feedback), the output's room to swing down before the
-    cascode saturates, and the current gain at DC."""
+    junction to the collector current (the bias network's feedback), the output's room to swing down from VDD
+    before the cascodes' collector current falls (their knee), and the current gain at DC."""
     collector_a: float
     temperature_k: float
     dc_conductance: float
@@ -237,8 +237,8 @@ def noise_figure_db(core, passives, bias):
 def junction_compression(x, dc_resistance_gain, second_harmonic_gain=0j, points=64):
     """Fundamental transconductance of the junction, driven at x VT, over its small-signal value, from a balance of
     its exponential current at DC, f and 2f. The bias network answers the rectified current through its DC series
-    resistance (k0 = g1 R_dc) and the second harmonic through the impedance that the junction's own current sees at
-    2f (k2 = g1 Z_fb(2f)); higher harmonics are left out."""
+    resistance (k0 = g1 R_dc) and the second harmonic through the return path at 2f (k2, with k2 / (1 + k2) = g1 H(2f),
+    see even_order_share); higher harmonics are left out."""
     if x < 1e-6:
         return 1.0 + 0j
     phase = 2 * np.pi * np.arange(points) / points
@@ -267,18 +267,36 @@ def limiter_gain(ratio):
 
 
 def feedback_impedance(core, passives):
-    """Junction voltage lost per unit of current injected through the junction, with gm held at zero."""
+    """Junction voltage lost per unit of current injected through the junction, with gm held at zero: the loop
+    that the junction's own fundamental current closes through the degeneration."""
     base, emitter, _ = response(core, passives, emf=0, injected=(0, 1, 0), gm_factor=0)
     return -(base - emitter)
+
+
+def junction_transimpedance(core, passives, beta):
+    """Junction voltage lost per unit of an even-order collector current of the junction (the second-order
+    Volterra kernel's return path). The current enters the emitter from the collector, its base share 1/beta
+    leaves the base, and the whole linear half circuit answers it, the junction's own gm included."""
+    base, emitter, _ = response(core, passives, emf=0, injected=(-1 / beta, 1 + 1 / beta, 0))
+    return emitter - base
+
+
+def even_order_share(core, passives, bias):
+    """g1 H, the part of the junction's even-order current that comes back as junction voltage; for a plain
+    impedance Z in the junction's loop it is k / (1 + k) with k = g1 Z. The core must be the common-mode half
+    circuit at the product's frequency, since the even-order products of a differential drive are common-mode."""
+    return bias.g1 * junction_transimpedance(core, passives, bias.beta)
 
 
 def large_signal_gain(core, passives, bias, available_w, core_2f=None):
     """Gain (v_mix / v_port, amplitude) at an available power from the 100 ohm source. The junction's drive x, from
     the network at the compressed gm, sets its compression, and the unclipped output swing against the headroom
-    sets the limiter's gain."""
+    sets the limiter's gain. core_2f is the common-mode half circuit at 2f; the DC return is the bias's."""
     emf = math.sqrt(200 * available_w)
     k0 = bias.g1 * bias.dc_resistance
-    k2 = bias.g1 * feedback_impedance(core_2f, passives) if core_2f is not None else 0j
+    # the 2f share g1 H is k2 / (1 + k2) of the junction's balance
+    share = even_order_share(core_2f, passives, bias) if core_2f is not None else 0j
+    k2 = share / (1 - share)
     factor = 1.0 + 0j
     for _ in range(500):
         base, emitter, output = response(core, passives, emf=emf, gm_factor=factor)
@@ -291,12 +309,6 @@ def large_signal_gain(core, passives, bias, available_w, core_2f=None):
         raise ValueError(f"the junction's drive did not settle at {10 * math.log10(available_w * 1e3):.1f} dBm")
     small = abs(gain(core, passives, gm_factor=factor))
     return small * limiter_gain(abs(output) / bias.headroom_v), x
-
-
-def second_harmonic_term(core_2f, passives, bias):
-    """k2 / (1 + k2), with k2 = g1 Z_fb(2f), the junction's second-order current fed back at twice the signal."""
-    k2 = bias.g1 * feedback_impedance(core_2f, passives)
-    return k2 / (1 + k2)
 
 
 def compression_curve(core, passives, bias, levels_dbm, core_2f=None):
@@ -324,13 +336,15 @@ def p1db_dbm(core, passives, bias, core_2f=None, low_dbm=-40.0, high_dbm=20.0):
     return float(0.5 * (below + above))
 
 
-def iip3_dbm(core, passives, bias, core_2f):
-    """Third-order intercept, available power per tone, for close tones. The junction's third-order coefficient
-    g3 = IC / 6 VT^3 is reduced by its own second-order current fed back at the tones' difference (the DC
-    resistance) and at their sum (2f); the third-order current it injects is then divided by the loop 1 + gm Z_fb(f)."""
+def iip3_dbm(core, passives, bias, core_2f, core_spacing):
+    """Third-order intercept, available power per tone, for two tones as far apart as core_spacing's frequency. The
+    junction's third-order coefficient g3 = IC / 6 VT^3 is reduced by its own second-order current returned at the
+    tones' difference and at their sum (2f), each through the common-mode half circuit at that frequency:
+    g3 (1 - 2 g1 H(f2 - f1) - g1 H(2f)). The third-order current it injects is then divided by the loop
+    1 + gm Z_fb(f)."""
     vt = bias.thermal_voltage
-    k0 = bias.g1 * bias.dc_resistance
-    g3 = bias.collector_a / (6 * vt ** 3) * (1 - 2 * k0 / (1 + k0) - second_harmonic_term(core_2f, passives, bias))
+    g3 = bias.collector_a / (6 * vt ** 3) * (1 - 2 * even_order_share(core_spacing, passives, bias)
+                                             - even_order_share(core_2f, passives, bias))
     loop = 1 + core.gm * feedback_impedance(core, passives)
     junction_ip2 = 4 / 3 * abs(bias.g1 * loop / g3)
     base, emitter, _ = response(core, passives)

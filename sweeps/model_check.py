@@ -8,7 +8,8 @@ import sys
 
 # what the model claims for each comparison, and why
 CLAIMS = {
-    # the junction's balance stops at 2f, the diffusion charge is linear and the output clips as a hard limit
+    # the junction's balance stops at 2f, the diffusion charge is linear, and the output clips as a hard limit at the
+    # cascodes' DC knee with their base bias held at its quiescent value
     "p1db_dbm": 2.0,
     # the third-order coefficient is a weakly nonlinear one from the junction alone, the cascode and the tank are linear
     "iip3_dbm": 3.0,

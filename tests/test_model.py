@@ -104,11 +104,52 @@ def test_intercept_of_a_bare_junction():
     bias = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=2.5e-3 / (m.BOLTZMANN * 300 / m.CHARGE) * (1 - 1e-12),
                   headroom_v=10, beta=1e9)
     core_2f = m.Core(2 * F, 1j * 2 * W * 600e-15, 0j, 0j, 0.1 + 0j, 1 + 0j, 0j, 1e-3 + 0j)
+    core_spacing = m.Core(20e6, 1j * 2 * math.pi * 20e6 * 600e-15, 0j, 0j, 0.1 + 0j, 1 + 0j, 0j, 1e-3 + 0j)
     base, emitter, _ = m.response(core, passives)
     per_emf = abs(base - emitter)
     vt = bias.thermal_voltage
     expected = 10 * math.log10((2 * math.sqrt(2) * vt / per_emf) ** 2 / 200 * 1e3)
-    assert m.iip3_dbm(core, passives, bias, core_2f) == pytest.approx(expected, abs=0.05)
+    assert m.iip3_dbm(core, passives, bias, core_2f, core_spacing) == pytest.approx(expected, abs=0.05)
+
+
+def resistive_stage(r_base, r_emitter, beta, frequency=1e3):
+    """A junction at low frequency with gm = IC / VT, its base conductance gm / beta, a base resistance as its
+    source and an emitter resistance, and no capacitance that matters."""
+    bias = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=0.01, headroom_v=1, beta=beta)
+    w = 2 * math.pi * frequency
+    core = m.Core(frequency, y_be=bias.g1 / beta + 1j * w * 1e-18, y_b0=0j, y_e0=0j, gm=bias.g1 + 0j, alpha=1 + 0j,
+                  y_mu=0j, y_out=1e-3 + 0j)
+    passives = m.Passives(lb=1e-18, r_lb=0, le=1e-18, r_le=r_emitter, c_cc=1e3, r_cc=0, lt=1e-9, r_lt=0,
+                          c_couple=1e-12, c_mixer=1e-15, r_mixer=1e3, source_ohm=r_base)
+    return core, passives, bias
+
+
+@pytest.mark.parametrize("r_base, r_emitter, beta", [(5e3, 2.0, 100), (500.0, 10.0, 400), (1e-6, 5.0, 1e6)])
+def test_even_order_share_of_a_resistive_stage(r_base, r_emitter, beta):
+    """The junction's own even-order current returns through RE (1 + 1 / beta) + RB / beta, as k / (1 + k)."""
+    core, passives, bias = resistive_stage(r_base, r_emitter, beta)
+    k = bias.g1 * (r_emitter * (1 + 1 / beta) + r_base / beta)
+    assert m.even_order_share(core, passives, bias) == pytest.approx(k / (1 + k), rel=1e-6)
+
+
+def test_intercept_takes_the_return_at_the_tone_spacing():
+    """Only the spacing's return differs between the two cases, so the intercepts differ by the factor
+    1 - 2 k / (1 + k) of g3: k = 0.5 gives 1/3 and 4.77 dB (a sign slip would give -2.2 dB, a lost 2 +1.8 dB)."""
+    core, passives, _ = textbook(le=1e-15)
+    passives = m.Passives(**{**passives.__dict__, "le": 1e-18, "source_ohm": 50.0})
+    bias = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=0.01, headroom_v=10, beta=1e9)
+    # nothing returns at 2f: the emitter is shorted to ground there
+    core_2f = m.Core(2 * F, 1j * 2 * W * 600e-15, 0j, 1e6 + 0j, 0.1 + 0j, 1 + 0j, 0j, 1e-3 + 0j)
+    passives = m.Passives(**{**passives.__dict__, "r_le": 0.5 / bias.g1})
+    w = 2 * math.pi * 20e6
+    degenerated = m.Core(20e6, bias.g1 / bias.beta + 1j * w * 1e-18, 0j, 0j, bias.g1 + 0j, 1 + 0j, 0j, 1e-3 + 0j)
+    # the same core with its emitter shorted to ground at the spacing, so that nothing returns
+    bare = m.Core(20e6, bias.g1 / bias.beta + 1j * w * 1e-18, 0j, 1e6 + 0j, bias.g1 + 0j, 1 + 0j, 0j, 1e-3 + 0j)
+    assert m.even_order_share(degenerated, passives, bias) == pytest.approx(1 / 3, rel=1e-6)
+    assert abs(m.even_order_share(bare, passives, bias)) < 1e-6
+    with_return = m.iip3_dbm(core, passives, bias, core_2f, degenerated)
+    without = m.iip3_dbm(core, passives, bias, core_2f, bare)
+    assert with_return - without == pytest.approx(10 * math.log10(3), abs=0.02)
 
 
 def test_p1db_falls_with_less_headroom():

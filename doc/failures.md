@@ -193,6 +193,18 @@ Two parts of the model are suspected, both as guesses, since neither has been re
 
 The P1dB row holds with either figure. The model's small-signal gain agrees with the transistors within 0.05 dB at tt.
 
+## Model bench: two-point S-parameter sweep
+
+The model bench's first core-block run asked ngspice for `sp lin 2` from 5.2 to 10.4 GHz, to get the core's admittance at f and 2f. This ngspice gave one point, so there was no 2f matrix. The bench now asks for three points (5.2, 7.8 and 10.4 GHz), keeps the first and the last, and stops if the file does not hold exactly those.
+
+## Model: the first compression loop did not settle
+
+The model's first large-signal loop, which fed the junction's compressed gm back into the network, did not settle near the 1 dB point, so the model bench gave no P1dB. It was replaced by a balance of the junction's exponential at DC, f and 2f (junction_compression) inside a damped loop on the network's gm factor (0.7 of the old value and 0.3 of the new). The model's tests check the balance against the Bessel limits and the small-drive Volterra coefficient.
+
+## Model fault: CEX at a quarter on both sides
+
+The first candidate for the model's planted fault set CEX to a quarter of its value on both sides. In the drawn core that left BP shorted to EMP, so LVS failed before the model ran: the fault was caught by the layout, not by a model row. CEX at a quarter on one side only moved the model's P1dB by 1.7 dB and stayed within every model row. The fault that stands is a slip in LE's value (tests/faults/emitter_inductor_decade.patch), which the model's input match row catches.
+
 ## Low mode follows the supply
 
 The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The specification sets no limit on the low and high modes. The cause is not found.

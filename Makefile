@@ -60,21 +60,23 @@ SWEEPS := sweeps/lna_sweeps.toml
 CROSSINGS := crossings/lna_crossings.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
-# run folders of the compression and two-tone records, under build/signoff unless given (make RECORD_OUT=...)
-RECORD_OUT ?=
-record_out = $(if $(RECORD_OUT),--out $(RECORD_OUT)/$@)
+# run folders of the compression and two-tone records
+SWEEP_RUNS ?= $(BUILD)/records
 
 .PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check
 
+# the record keeps what the runs printed, failures included, and each corner's log with its levels
 compression-sweep: all
 	mkdir -p doc/records
-	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold,tt --samples 0 -j 3 $(record_out) 2>&1 \
-	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md
+	rm -rf $(SWEEP_RUNS)/compression
+	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold,tt --samples 0 -j 3 --out $(SWEEP_RUNS)/compression 2>&1 \
+	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md --logs $(SWEEP_RUNS)/compression/spec/compression
 
 two-tone: all
 	mkdir -p doc/records
-	signoff sim $(SWEEPS) two_tone --corner tt --samples 0 -j 1 $(record_out) 2>&1 \
-	  | $(RECORD) "Two-tone intercept of the transistors" $@ doc/records/two_tone.md
+	rm -rf $(SWEEP_RUNS)/two_tone
+	signoff sim $(SWEEPS) two_tone --corner tt --samples 0 -j 1 --out $(SWEEP_RUNS)/two_tone 2>&1 \
+	  | $(RECORD) "Two-tone intercept of the transistors" $@ doc/records/two_tone.md --logs $(SWEEP_RUNS)/two_tone/spec/two_tone
 
 trim-mismatch: all
 	mkdir -p doc/records

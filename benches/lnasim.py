@@ -127,6 +127,23 @@ def nodesets(terms):
     return "\n".join(".nodeset " + " ".join(terms[start:start + 8]) for start in range(0, len(terms), 8))
 
 
+# Nodes inside the kit's device subcircuits: the HBT's own substrate and thermal nodes (npn13G2: s1, t), the
+# resistor's thermal node (rppd: dt) and the MIM's node behind its series resistance (cap_cmim: 1). With nodesets
+# on them the direct iteration of the whole circuit's operating point failed at tt and ngspice fell back to gmin
+# and source stepping (110 s); without them it converged in under a second to the same point.
+KIT_INTERNAL_NODES = ("s1", "t", "dt", "1")
+
+
+def nodeset_terms(state):
+    """Nodeset terms 'node=value' of a node state, less the simulator's branch entries and the nodes inside the
+    kit's device subcircuits."""
+    def kit_internal(node):
+        name = node[2:-1] if node.startswith("v(") and node.endswith(")") else node
+        return "." in name and name.rsplit(".", 1)[1].lower() in KIT_INTERNAL_NODES
+
+    return [f"{node}={value:.9g}" for node, value in state.items() if "#" not in node and not kit_internal(node)]
+
+
 def settled_state(name, fixture):
     """Nodeset terms from the end of a 1 us wake-up transient of a fixture built with logic_levels(wake=True).
     The active operating point of the whole circuit does not converge from scratch at every corner, and this one is the
@@ -136,7 +153,7 @@ def settled_state(name, fixture):
     state = run_folder() / f"{name}.ic"
     state.unlink(missing_ok=True)
     simulate(name, fixture + f"\n.save v(vdd)\n.control\ntran 1n 1u\nwrnodev {state.name}\n.endc")
-    terms = [f"{node}={value:.9g}" for node, value in read_node_state(state).items() if "#" not in node]
+    terms = nodeset_terms(read_node_state(state))
     if not terms:
         raise SystemExit(f"the wake-up transient {name} wrote no node voltages")
     return terms

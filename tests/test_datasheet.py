@@ -197,11 +197,138 @@ def test_record_origin(tmp_path):
 def test_model_compression(tmp_path):
     levels, gains = datasheet.read_model_compression(write(tmp_path, "a.txt", "level_dbm gain_db\n-40 19.6\n-30 19.5\n"))
     assert list(levels) == [-40, -30] and list(gains) == [19.6, 19.5]
-    for garbled in ("-40 19.6\n", "-40 19.6 1\n-30 19\n", "-30 19.6\n-40 19.5\n", "level gain\n-40 19\n-30 19\n"):
+    levels, gains = datasheet.read_model_compression(
+        write(tmp_path, "model.txt", "# level_dbm gain_db, model, side p\n-40.0 19.6433\n# clipped above\n-39.0 19.6432\n"))
+    assert list(levels) == [-40, -39] and list(gains) == [19.6433, 19.6432]
+    for garbled in ("-40 19.6\n", "-40 19.6 1\n-30 19\n", "-30 19.6\n-40 19.5\n", "level gain\n-40 19\n-30 19\n",
+                    "# level_dbm gain_db\n-40 19.6\n", "# level_dbm gain_db\n-40 19.6\n-30 x\n"):
         with pytest.raises(Error):
             datasheet.read_model_compression(write(tmp_path, "b.txt", garbled))
     with pytest.raises(Error, match="missing"):
         datasheet.read_model_compression(tmp_path / "c.txt")
+
+
+# model's mode errors
+
+MODEL_LOG = """final_code = 14
+# side p: c_be 658.6 fF, gm 88.59 mS
+model_p1db_dbm_p = -1.2461
+gain_error_db = {gain_error}
+p1db_dbm = {p1db}
+iip3_dbm = {iip3}
+bias_error_low_pct = {low}
+bias_error_nominal_pct = {nominal}
+bias_error_high_pct = {high}
+bias_error_worst_pct = 9.9
+# worst mode: low
+"""
+MODEL = {"tt": dict(gain_error=0.0392, p1db=-1.2461, iip3=4.6921, low=-3.2299, nominal=0.4509, high=1.9608),
+         "ss_cold": dict(gain_error=0.073, p1db=-2.9, iip3=3.1, low=-2.368, nominal=0.7343, high=1.8633),
+         "ss_hot": dict(gain_error=0.0733, p1db=-3.4, iip3=3.3, low=-4.3308, nominal=-0.0411, high=1.8707),
+         "ff_cold": dict(gain_error=0.0004, p1db=0.2, iip3=5.5, low=-3.5304, nominal=-0.4643, high=0.6522),
+         "ff_hot": dict(gain_error=0.0038, p1db=0.1, iip3=5.9, low=-4.9363, nominal=-0.6372, high=2.2863)}
+
+
+def model_logs(folder, corners=datasheet.CORNERS):
+    return {corner: write(folder, f"lna/spec/model/{corner}/command.log", MODEL_LOG.format(**MODEL[corner]))
+            for corner in corners}
+
+
+def test_mode_errors_known_answer(tmp_path):
+    forward = model_logs(tmp_path)
+    backward = dict(reversed(list(forward.items())))
+    for logs in (forward, backward):
+        errors = datasheet.mode_errors(logs)
+        assert errors["low"]["ss_hot"] == -4.3308 and errors["high"]["ff_cold"] == 0.6522
+        text = datasheet.markdown_mode_errors(errors, "test run")
+        assert "| 01 | low | 1.5 | -4.94 | -3.23 | -2.37 |" in text
+        assert "| 10 | nominal | 2.5 | -0.64 | +0.45 | +0.73 |" in text
+        assert "| 11 | high | 3.5 | +0.65 | +1.96 | +2.29 |" in text
+        assert "sign-off run test run" in text and "model/lna_model.py" in text
+
+
+def test_mode_errors_missing_or_garbled_log_fails(tmp_path):
+    logs = model_logs(tmp_path)
+    logs["ss_hot"].unlink()
+    with pytest.raises(Error, match="missing"):
+        datasheet.mode_errors(logs)
+    write(tmp_path, "lna/spec/model/ss_hot/command.log", MODEL_LOG.format(**MODEL["ss_hot"]).replace("high_pct = 1.8707", "high_pct = 1,87"))
+    with pytest.raises(Error, match="bias_error_high_pct"):
+        datasheet.mode_errors(logs)
+    write(tmp_path, "lna/spec/model/ss_hot/command.log", "bias_error_low_pct = -4.3\nbias_error_high_pct = 1.9\n")
+    with pytest.raises(Error, match="bias_error_nominal_pct"):
+        datasheet.mode_errors(logs)
+
+
+# records of the transistors and the linearity table
+
+def test_summaries_of_both_records():
+    compression = datasheet.read_summaries(CASES / "compression_record_logs.md", "compression", "p1db_dbm")
+    assert compression == {"ss_cold": -2.31, "ff_cold": 0.412, "tt": -0.745}
+    assert datasheet.read_summaries(CASES / "two_tone_record.md", "two_tone", "iip3_dbm") == {"tt": 2.915}
+    assert datasheet.read_summaries(CASES / "compression_record.md", "compression", "p1db_dbm") == {"ss_cold": -12.5, "ff_cold": -14.1}
+    assert datasheet.record_title(CASES / "two_tone_record.md") == "Two-tone intercept of the transistors"
+    assert datasheet.record_origin(CASES / "two_tone_record.md") == "commit 2222222"
+
+    # the plot's reader finds each corner's points in the corner's own section
+    levels, gains = datasheet.read_compression_record(CASES / "compression_record_logs.md")["ff_cold"]
+    assert list(levels) == [-30, -10, 0, 2] and gains[-1] == 18.62
+
+
+def test_summaries_read_only_the_printed_lines(tmp_path):
+    text = "# Record\n\n```\ntwo_tone tt: iip3_dbm=2.9\n```\n\n## ss_hot\n\n```\ntwo_tone ss_hot: iip3_dbm=x\n```\n"
+    assert datasheet.read_summaries(write(tmp_path, "record.md", text), "two_tone", "iip3_dbm") == {"tt": 2.9}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("compression tt: final_code=14, p1db_dbm -0.745", "name=number"),
+    ("compression tt: final_code=14, p1db_dbm=-0.7x", "not a number"),
+    ("compression tt: final_code=14, small_signal_db=19.58", "gives no p1db_dbm"),
+    ("compression tt: ngspice had not finished after 30 minutes (patience = 3 triples every time-out)", "name=number"),
+    ("compression tt:", "name=number"),
+    ("compression typical: p1db_dbm=-0.745", "names no corner"),
+    ("compression tt: p1db_dbm=-0.745\ncompression tt: p1db_dbm=-0.8", "repeats"),
+    ("compression_point: level_dbm -30 gain_db 19.58", "no summary line"),
+])
+def test_summaries_garbled_record_fails(tmp_path, line, message):
+    record = write(tmp_path, "record.md", f"# Compression of the transistors\n\n```\n{line}\nNot a sign-off.\n```\n")
+    with pytest.raises(Error, match=message):
+        datasheet.read_summaries(record, "compression", "p1db_dbm")
+
+
+def test_summaries_missing_record_or_block_fails(tmp_path):
+    with pytest.raises(Error, match="missing"):
+        datasheet.read_summaries(tmp_path / "two_tone.md", "two_tone", "iip3_dbm")
+    with pytest.raises(Error, match="no code block"):
+        datasheet.read_summaries(write(tmp_path, "record.md", "# Record\n\ntwo_tone tt: iip3_dbm=2.9\n"), "two_tone", "iip3_dbm")
+    with pytest.raises(Error, match="title line"):
+        datasheet.record_title(write(tmp_path, "untitled.md", "two_tone tt: iip3_dbm=2.9\n"))
+
+
+def test_linearity_known_answer(tmp_path):
+    compression = datasheet.read_summaries(CASES / "compression_record_logs.md", "compression", "p1db_dbm")
+    two_tone = datasheet.read_summaries(CASES / "two_tone_record.md", "two_tone", "iip3_dbm")
+    rows = datasheet.linearity(model_logs(tmp_path), compression, two_tone)
+    assert [row["corner"] for row in rows] == list(datasheet.CORNERS)
+    text = datasheet.markdown_linearity(rows, "test run", "Compression (commit 1111111)", "Two-tone (commit 2222222)")
+    assert "| tt | -1.246 | -0.745 | -0.50 | 4.692 | 2.915 | +1.78 | 0.0392 |" in text
+    assert "| ss_cold | -2.9 | -2.31 | -0.59 | 3.1 |  |  | 0.073 |" in text
+    assert "| ff_cold | 0.2 | 0.412 | -0.21 | 5.5 |  |  | 0.0004 |" in text
+    assert "| ss_hot | -3.4 |  |  | 3.3 |  |  | 0.0733 |" in text
+    assert "sign-off run test run" in text and "Compression (commit 1111111) and Two-tone (commit 2222222)" in text
+    assert "quiescent" in text
+
+
+def test_linearity_missing_or_garbled_log_fails(tmp_path):
+    logs = model_logs(tmp_path)
+    with pytest.raises(Error, match="no log at ff_hot"):
+        datasheet.linearity({corner: logs[corner] for corner in datasheet.CORNERS[:4]}, {}, {})
+    write(tmp_path, "lna/spec/model/tt/command.log", MODEL_LOG.format(**MODEL["tt"]).replace("iip3_dbm = 4.6921", "iip3_dbm = nan"))
+    with pytest.raises(Error, match="iip3_dbm"):
+        datasheet.linearity(logs, {}, {})
+    logs["tt"].unlink()
+    with pytest.raises(Error, match="missing"):
+        datasheet.linearity(logs, {}, {})
 
 
 # calibration transient and rf sweeps
@@ -288,3 +415,43 @@ def test_generator_fills_the_document(tmp_path):
     assert "from the sign-off run test run (schematic blocks with the extracted core)" in text
     assert "made on commit 0000000" in text
     assert text.count("](datasheet/") == len(datasheet.PLOTS) and text.endswith("end\n")
+
+
+def table_run(folder):
+    write(folder, "lna/netlists/lna_core.spice", "")
+    spec = folder / "lna" / "spec"
+    write(spec, "values.csv", HEADER + "gain,tt,19.2,dB,schematic\ngain,ss_hot,17.0,dB,schematic\n")
+    write(folder, "lna_core/spec/values.csv", HEADER + "core_gain,tt,19.7,dB,layout\n")
+    for corner in datasheet.CORNERS:
+        write(spec, f"modes/{corner}/command.log", "side_current_low_ma = 1.46\nside_current_nominal_ma = 2.51\n"
+                                                  "side_current_high_ma = 3.55\n")
+    model_logs(folder)
+    markers = [datasheet.TABLE_MARKERS, datasheet.MODES_MARKERS, datasheet.MODE_ERRORS_MARKERS, datasheet.LINEARITY_MARKERS]
+    return write(folder, "datasheet.md", "# sheet\n" + "".join(f"{start}\nstale block\n{end}\n" for start, end in markers))
+
+
+def table_arguments(folder, two_tone=CASES / "two_tone_record.md"):
+    return ["--run", str(folder), "--run-name", "test run", "--only", "table", "--doc", str(folder / "datasheet.md"),
+            "--record", str(CASES / "compression_record_logs.md"), "--two-tone-record", str(two_tone)]
+
+
+def test_generator_fills_both_model_blocks(tmp_path):
+    doc = table_run(tmp_path)
+    datasheet.main(table_arguments(tmp_path))
+    text = doc.read_text()
+    assert "stale block" not in text
+    assert "| 01 | low | 1.5 | -4.94 | -3.23 | -2.37 |" in text
+    assert "| tt | -1.246 | -0.745 | -0.50 | 4.692 | 2.915 | +1.78 | 0.0392 |" in text
+    assert ("the records Compression of the transistors (commit 1111111) and "
+            "Two-tone intercept of the transistors (commit 2222222)") in text
+
+
+@pytest.mark.parametrize("missing", ["lna/spec/model/ss_hot/command.log", "two_tone.md"])
+def test_generator_table_names_a_missing_input(tmp_path, missing):
+    doc = table_run(tmp_path)
+    before = doc.read_text()
+    if missing != "two_tone.md":
+        (tmp_path / missing).unlink()
+    with pytest.raises(Error, match=missing.split("/")[-1]):
+        datasheet.main(table_arguments(tmp_path, tmp_path / "two_tone.md"))
+    assert doc.read_text() == before

@@ -185,13 +185,19 @@ The first clean-clone run of `.ci/run` on the drawn core failed the vce_max and 
 
 ## Model's compression and intercept against the transistors at tt
 
-The model's P1dB and IIP3 are pessimistic against the transistors. At tt the model gives P1dB of -7.6 dBm and an IIP3 of -2.8 dBm (bench model, development runs with the committed netlists). The transistors' power sweep (sweeps/compression.py) gave -0.75 dBm, and the two-tone run (sweeps/two_tone.py, tones 20 MHz apart, IM3 slope 3.01) gave +3.7 dBm. Both transistor runs were made at tt with those benches before they were committed, so the figures are not yet a record. The differences, 6.9 dB and 6.5 dB, are beyond what the model claims (2 dB and 3 dB in the model check).
+The first model (commit e6fcce4) was pessimistic. At tt it gave a P1dB of -7.6 dBm and an IIP3 of -2.8 dBm (bench model). The transistors gave -0.75 dBm in a power sweep (sweeps/compression.py, 40 ns a level, a development run) and +3.69 dBm in the two-tone run (record Two-tone intercept of the transistors, commit 37532af, IM3 slope 3.01). The differences, 6.9 and 6.5 dB, were beyond the model's claims of 2 and 3 dB.
 
-Two parts of the model are suspected, both as guesses, since neither has been reduced yet:
-- The output's clip. The model clips the tank node 0.4 V above the cascode's emitter and holds the port voltage at its small-signal value, while the gain is taken against the port's own voltage. If the input's impedance falls at high drive, the port's voltage falls with it and the ratio holds up in the transistors.
-- The junction's second-harmonic feedback. At -12 dBm the model compresses by 0.3 dB, and the transistors by 0.08 dB. The impedance that the junction's 2f current sees is taken with gm at zero and the cascode's emitter as ground.
+The case was reduced at tt with decks built from the model bench's run folder, outside the project:
+- The whole circuit at fixed tones of -8, -2 and 0 dBm for 15 ns. VCAS fell from 1.588 V to 1.25 V at -2 dBm and 1.21 V at 0 dBm, and the tank node swung down to 0.40 V. The mean emitter current rose from 2.51 to 4.2 mA at -8 dBm and had not settled.
+- The drawn core with its passives on ideal VBIAS, VCAS and REPC sources. Its IIP3 was +3.8 dBm, as in the whole circuit, so the bias network plays no part in the intercept. Its gain fell 0.08 dB at -6 dBm, 0.77 dB at -4 dBm and 1.95 dB at -2 dBm (P1dB about -3.6 dBm), so the cascode bias's fall in the whole circuit is worth about 3 dB of P1dB.
+- A DC sweep of the tank nodes of the same core. The cascodes' collector current holds down to 0.8 V and falls 1 dB at 0.70 V, with VCAS at 1.59 V. The model had clipped at 1.19 V (0.4 V above the cascode's emitter).
+- The core's admittances at 2f. The coupling between the two sides is large there, and the second harmonic of a differential drive is common-mode, so the model had taken the 2f return from the wrong half circuit (26.7+10.8j ohm differential against 11.4+6.6j ohm common-mode). The intercept's return at the tone spacing had been taken at DC (11.9 ohm), where the base network is the bias resistor alone. At 20 MHz the coupling capacitor and the source shunt it.
 
-The P1dB row holds with either figure. The model's small-signal gain agrees with the transistors within 0.05 dB at tt.
+The model now returns every even-order product through the common-mode half circuit at its frequency, takes the intercept's low-frequency return at the 20 MHz tone spacing with the junction's base share, and clips at the cascodes' DC knee from a sweep of the drawn core (commit 4da3b76). At tt it gives a P1dB of -1.25 dBm and an IIP3 of +4.69 dBm on its worse side (bench model, development run of that code), 0.5 dB below and 1.0 dB above the transistors.
+
+Two findings limit that agreement:
+- Against the reduced core with a fixed VCAS, the model's P1dB is 2.4 dB optimistic. The model holds VCAS at its quiescent value, and in the whole circuit VCAS falls under drive, which lifts the transistors' P1dB by about as much.
+- A short at the tone spacing from each base to ground (1 nF and 200 nH) raised the reduced core's IIP3 by 1.7 dB, to +5.4 dBm at -30 dBm tones. The model predicts a fall of 3.8 dB for the same change. The intercept is a near cancellation of the junction's cubic against its returns at the spacing and at 2f, and the model gets the sign of this sensitivity wrong. The cause is not found. The base current's own law, the diffusion charge and the device's internal resistances, none of which the model's return path holds, are guesses.
 
 ## Model bench: two-point S-parameter sweep
 
@@ -204,6 +210,10 @@ The model's first large-signal loop, which fed the junction's compressed gm back
 ## Model fault: CEX at a quarter on both sides
 
 The first candidate for the model's planted fault set CEX to a quarter of its value on both sides. In the drawn core that left BP shorted to EMP, so LVS failed before the model ran: the fault was caught by the layout, not by a model row. CEX at a quarter on one side only moved the model's P1dB by 1.7 dB and stayed within every model row. The fault that stands is a slip in LE's value (tests/faults/emitter_inductor_decade.patch), which the model's input match row catches.
+
+## Whole-circuit operating points by source stepping
+
+The landed CI of the model bench took 3,564 s, against 1,829 s before it. In each command bench the whole circuit's operating point took about 110 s at tt: the direct iteration from the settled state failed, dynamic and true gmin stepping failed, and source stepping found the point, and each .ac or .noise analysis after it found its own point again. The nodesets from the wake-up transient held every node of the state, the nodes inside the kit's device subcircuits among them (the HBT's substrate and thermal nodes, the rppd's thermal node and the MIM's inner node). With those left out the direct iteration converged in 0.7 s to the same point, and the rf and model benches at tt took 144 and 146 s in all, with every figure the same within one unit of its last printed digit (development runs). Why those nodesets stop the direct iteration is not reduced; a node that the nodeset holds and then frees, with almost nothing else to tie it, is a guess.
 
 ## Low mode follows the supply
 

@@ -43,15 +43,21 @@ def read_waveforms(path, names):
     return time, [table[:, column] for column in range(1, table.shape[1], 2)]
 
 
+def paired(first, second, first_name, second_name):
+    """Two equal one-dimensional arrays of two or more finite values."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+        raise ValueError(f"{first_name} and {second_name} must be equal one-dimensional arrays of two or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(f"{first_name} or {second_name} holds a non-finite value")
+    return first, second
+
+
 def quadrature(time, signal, frequency_hz, start, stop):
     """Complex amplitude (peak) of the component of signal at frequency_hz over [start, stop], by the trapezoid rule
     over the time points, the window's edges interpolated. The window must hold a whole number of half periods."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("time or signal holds a non-finite value")
+    time, signal = paired(time, signal, "time", "signal")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time points do not rise")
     if not frequency_hz > 0 or not start < stop:
@@ -95,12 +101,7 @@ def emf_volts(level_dbm, source_ohm=100.0):
 def compression_point(levels_dbm, gains_db):
     """Small-signal gain (at the lowest level) and the level at which the gain first falls 1 dB below it, by
     linear interpolation between the two levels around that point. Raises NoCompression if it never does."""
-    levels = np.asarray(levels_dbm, dtype=float)
-    gains = np.asarray(gains_db, dtype=float)
-    if levels.ndim != 1 or levels.shape != gains.shape or levels.size < 2:
-        raise ValueError("levels and gains must be equal one-dimensional arrays of two or more")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
-        raise ValueError("levels or gains hold a non-finite value")
+    levels, gains = paired(levels_dbm, gains_db, "levels", "gains")
     order = np.argsort(levels)
     levels, gains = levels[order], gains[order]
     if np.any(np.diff(levels) == 0):

@@ -197,7 +197,7 @@ The model now returns every even-order product through the common-mode half circ
 
 Two findings limit that agreement:
 - Against the reduced core with a fixed VCAS, the model's P1dB is 2.4 dB optimistic. The model holds VCAS at its quiescent value, and in the whole circuit VCAS falls under drive, which lifts the transistors' P1dB by about as much.
-- A short at the tone spacing from each base to ground (1 nF and 200 nH) raised the reduced core's IIP3 by 1.7 dB, to +5.4 dBm at -30 dBm tones. The model predicts a fall of 3.8 dB for the same change. The intercept is a near cancellation of the junction's cubic against its returns at the spacing and at 2f, and the model gets the sign of this sensitivity wrong. The cause is not found. The base current's own law, the diffusion charge and the device's internal resistances, none of which the model's return path holds, are guesses.
+- A short at the tone spacing from each base to ground (1 nF and 200 nH) raised the reduced core's IIP3 by 1.7 dB, to +5.4 dBm at -30 dBm tones. The model predicts a fall of 3.8 dB for the same change. The intercept is a near cancellation of the junction's cubic against its returns at the spacing and at 2f, and the model gets the sign of this sensitivity wrong. The cause is not found. Self-heating is not it: with selft=0 on every HBT of the core, the reduced core's IIP3 moved by 0.1 dB. The base current's own law, the diffusion charge and the device's internal resistances, none of which the model's return path holds, are guesses.
 
 ## Model bench: two-point S-parameter sweep
 

@@ -168,7 +168,9 @@ With the previous DAC and the un-centred core, ff_cold needed about 67 units of 
 
 ## Crossing ff_hot_low: no operating point in the bias bench
 
-At the crossing ff_hot_low (ff, 85 C, 1.62 V) the bias network's DC bench (bias_dc) stopped with "Transient op failed, timestep too small", so it gave no figure there (make crossings). The whole circuit calibrated at the same crossing, and every other block's bench ran, so the cause is guessed to be the bench's start, not the block. It is not reduced yet and stands in the list of open items.
+At the crossing ff_hot_low (ff, 85 C, 1.62 V) the bias network's DC bench (bias_dc) stopped with "Transient op failed, timestep too small", so it gave no figure there (make crossings). The whole circuit calibrated at the same crossing, and every other block's bench ran.
+
+The bench alone at that crossing (a development run) logs "The temperature limiting function received NaN" before its first operating point, and every node but the supplies is then NaN, so gmin stepping, source stepping and the transient operating point all fail. Its nodesets are not the cause, because it fails without them too. With self-heating off (selft=0) in every HBT of the deck, the bench converges at the crossing and gives 2.345 mA a side at code 16, an LSB of 1.87% and a trim code of 19.4. With it off in the reference's HBT alone, the first operating point converges and the next one fails. So the kit model's thermal limiter at the bench's DC start is the cause, as with the core's tied-off dummies. Which devices start at no dissipation is not reduced further, and the bench is not mended, so the item stays in the list of open items.
 
 ## Trim at ff_hot: one mismatch sample without an operating point
 

@@ -174,7 +174,9 @@ The bench alone at that crossing (a development run) logs "The temperature limit
 
 ## Trim at ff_hot: one mismatch sample without an operating point
 
-In the 50-sample trim record at ff_hot (make trim-mismatch), sample 40 stopped with "Transient op failed, timestep too small" and gave no figure. The other 49 samples met the core current row (0.31 to 3.39%). The case is kept and stands in the list of open items; it is not reduced yet.
+In the 50-sample trim record at ff_hot (make trim-mismatch), sample 40 stopped with "Transient op failed, timestep too small" and gave no figure. The other 49 samples met the core current row (0.31 to 3.39%).
+
+The trim deck of that sample, run alone (seed 40, a development run), logs "The temperature limiting function received NaN" before its first operating point and then fails as in the record. With self-heating off (selft=0) in every HBT of the deck, the same sample calibrates to code 11 with 2.470 and 2.477 mA a side (1.2% from 2.5 mA). The cause is the kit HBT model's thermal limiter at the deck's DC start, as at the crossing ff_hot_low. The sample's own figure with self-heating on is still missing, so the case stays in the list of open items.
 
 ## Compression sweep past the bench's time limit
 

@@ -106,42 +106,59 @@ def logic_levels(code, sel=(1, 0), half=1, wake=False):
 
 
 def operating_point_run(name, build, guess, ramped=False, max_points=MAX_POINTS):
-    """Run a deck whose control section starts with 'op', first from the settled state and then from scratch.
-    ngspice's own fallback, a transient operating point, is set to ramp the supplies over 1 us of a 2 us run. Its node
-    voltages are the state that the circuit reaches, so a bench that reads only those may accept it (ramped); an .ac or
-    .noise after it gave results far from the transient's in this ngspice, so those benches never do."""
+    """Run a deck whose control section starts with 'op': from the settled state with the kit's thermal nodes left
+    free, then from the whole settled state, then from scratch. ngspice's own fallback, a transient operating point,
+    is set to ramp the supplies over 1 us of a 2 us run. Its node voltages are the state that the circuit reaches,
+    so a bench that reads only those may accept it (ramped) from the last two starts; an .ac or .noise after it gave
+    results far from the transient's in this ngspice, so those benches never do. The first start never accepts it,
+    because at ss_hot it reached a state with no gain."""
     def deck(start):
         text = build(start)
         if ".control\nop\n" not in text:
             raise SystemExit(f"the deck {name} does not start its control section with op")
         return text.replace(".control\nop\n", ".control\noptran 1 1 1 1n 2u 1u\nop\n")
 
-    try:
-        return simulate(name, deck(guess), transient_op=ramped, max_points=max_points)
-    except SystemExit:
-        print(f"# {name}: no operating point from the settled state, so the deck is run again from scratch")
-    return simulate(f"{name}_plain", deck(()), transient_op=ramped, max_points=max_points)
+    starts = [(name, without_thermal_nodes(guess), False, "the settled state with its thermal nodes free"),
+              (f"{name}_settled", list(guess), ramped, "the whole settled state"),
+              (f"{name}_plain", [], ramped, "scratch")]
+    # a failed first start costs about 100 s at ss_hot, so once it has failed the bench skips it
+    if FIRST_START_FAILED:
+        starts = starts[1:]
+    tried = []
+    for deck_name, start, transient_op, words in starts:
+        if (start, transient_op) in tried:
+            continue
+        tried.append((start, transient_op))
+        try:
+            return simulate(deck_name, deck(start), transient_op=transient_op, max_points=max_points)
+        except SystemExit:
+            print(f"# {deck_name}: no operating point from {words}")
+            if deck_name == name:
+                FIRST_START_FAILED.append(name)
+    raise SystemExit(f"the deck {name} found no operating point from any start")
+
+
+FIRST_START_FAILED = []
 
 
 def nodesets(terms):
     return "\n".join(".nodeset " + " ".join(terms[start:start + 8]) for start in range(0, len(terms), 8))
 
 
-# Nodes inside the kit's device subcircuits: the HBT's own substrate and thermal nodes (npn13G2: s1, t), the
-# resistor's thermal node (rppd: dt) and the MIM's node behind its series resistance (cap_cmim: 1). With nodesets
-# on them the direct iteration of the whole circuit's operating point failed at tt and ngspice fell back to gmin
-# and source stepping (110 s); without them it converged in under a second to the same point.
-KIT_INTERNAL_NODES = ("s1", "t", "dt", "1")
+# The kit's thermal nodes (npn13G2: t, rppd: dt). Held by nodesets, they made the direct iteration of the whole
+# circuit's operating point fail at tt, and ngspice fell back to gmin and source stepping (110 s); left free, it
+# converged in about a second to the same point. At ss_hot the direct iteration needs them.
+KIT_THERMAL_NODES = ("t", "dt")
 
 
-def nodeset_terms(state):
-    """Nodeset terms 'node=value' of a node state, less the simulator's branch entries and the nodes inside the
-    kit's device subcircuits."""
-    def kit_internal(node):
-        name = node[2:-1] if node.startswith("v(") and node.endswith(")") else node
-        return "." in name and name.rsplit(".", 1)[1].lower() in KIT_INTERNAL_NODES
+def without_thermal_nodes(terms):
+    """Nodeset terms 'v(node)=value' less those of the kit's thermal nodes."""
+    def thermal(term):
+        node = term.split("=", 1)[0]
+        node = node[2:-1] if node.startswith("v(") and node.endswith(")") else node
+        return "." in node and node.rsplit(".", 1)[1].lower() in KIT_THERMAL_NODES
 
-    return [f"{node}={value:.9g}" for node, value in state.items() if "#" not in node and not kit_internal(node)]
+    return [term for term in terms if not thermal(term)]
 
 
 def settled_state(name, fixture):
@@ -153,7 +170,7 @@ def settled_state(name, fixture):
     state = run_folder() / f"{name}.ic"
     state.unlink(missing_ok=True)
     simulate(name, fixture + f"\n.save v(vdd)\n.control\ntran 1n 1u\nwrnodev {state.name}\n.endc")
-    terms = nodeset_terms(read_node_state(state))
+    terms = [f"{node}={value:.9g}" for node, value in read_node_state(state).items() if "#" not in node]
     if not terms:
         raise SystemExit(f"the wake-up transient {name} wrote no node voltages")
     return terms

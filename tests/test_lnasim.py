@@ -1,7 +1,64 @@
+import pytest
+
 from benches import lnasim
 
 
-def test_nodesets_leave_out_the_kits_internal_nodes():
-    state = {"v(xdut.vbias)": 0.794, "v(xdut.xcore.x26.t)": 1.9, "v(xdut.xcore.x26.s1)": 1e-9, "v(xdut.xcore.x0.dt)": 0.0,
-             "v(xdut.xcore.x5.1)": 1.79, "v(outp)": 1.79, "v(l.xdut.lep#branch)": 2.5e-3, "v(xdut.xbias.t1)": 0.5}
-    assert lnasim.nodeset_terms(state) == ["v(xdut.vbias)=0.794", "v(outp)=1.79", "v(xdut.xbias.t1)=0.5"]
+def test_thermal_nodes_are_left_free():
+    terms = ["v(xdut.vbias)=0.794", "v(xdut.xcore.x26.t)=1.9", "v(xdut.xcore.x26.s1)=1e-09", "v(xdut.xcore.x0.dt)=0",
+             "v(outp)=1.79", "v(xdut.xbias.t1)=0.5"]
+    assert lnasim.without_thermal_nodes(terms) == ["v(xdut.vbias)=0.794", "v(xdut.xcore.x26.s1)=1e-09", "v(outp)=1.79",
+                                                   "v(xdut.xbias.t1)=0.5"]
+
+
+def starts_tried(monkeypatch, guess, ramped, converges):
+    """The decks that operating_point_run simulates, with a stand-in simulator that converges on the named decks."""
+    runs = []
+
+    def simulate(name, deck, transient_op=False, max_points=0):
+        runs.append((name, deck, transient_op))
+        if name not in converges:
+            raise SystemExit("no operating point")
+        return "log"
+
+    monkeypatch.setattr(lnasim, "simulate", simulate)
+    try:
+        lnasim.operating_point_run("deck", lambda start: ".control\nop\n" + " ".join(start), guess, ramped=ramped)
+    except SystemExit:
+        pass
+    return runs
+
+
+@pytest.fixture(autouse=True)
+def fresh_starts(monkeypatch):
+    monkeypatch.setattr(lnasim, "FIRST_START_FAILED", [])
+
+
+def test_starts_in_order_and_the_first_never_takes_a_transient_point(monkeypatch):
+    guess = ["v(a)=1", "v(x1.t)=2"]
+    runs = starts_tried(monkeypatch, guess, ramped=True, converges=set())
+    assert [name for name, _, _ in runs] == ["deck", "deck_settled", "deck_plain"]
+    assert [transient for _, _, transient in runs] == [False, True, True]
+    assert "v(x1.t)=2" not in runs[0][1] and "v(x1.t)=2" in runs[1][1]
+
+
+def test_a_start_that_converges_ends_the_search(monkeypatch):
+    runs = starts_tried(monkeypatch, ["v(a)=1", "v(x1.t)=2"], ramped=False, converges={"deck_settled"})
+    assert [name for name, _, _ in runs] == ["deck", "deck_settled"]
+
+
+def test_the_same_start_is_not_run_twice(monkeypatch):
+    runs = starts_tried(monkeypatch, ["v(a)=1"], ramped=False, converges=set())
+    assert [name for name, _, _ in runs] == ["deck", "deck_plain"]
+
+
+def test_no_start_converging_fails(monkeypatch):
+    monkeypatch.setattr(lnasim, "simulate", lambda *arguments, **keywords: (_ for _ in ()).throw(SystemExit("none")))
+    with pytest.raises(SystemExit, match="no operating point from any start"):
+        lnasim.operating_point_run("deck", lambda start: ".control\nop\n", ["v(a)=1"])
+
+
+def test_a_failed_first_start_is_skipped_afterwards(monkeypatch):
+    first = starts_tried(monkeypatch, ["v(a)=1", "v(x1.t)=2"], ramped=False, converges={"deck_settled"})
+    second = starts_tried(monkeypatch, ["v(a)=1", "v(x1.t)=2"], ramped=False, converges={"deck_settled"})
+    assert [name for name, _, _ in first] == ["deck", "deck_settled"]
+    assert [name for name, _, _ in second] == ["deck_settled"]

@@ -217,7 +217,7 @@ The first candidate for the model's planted fault set CEX to a quarter of its va
 
 ## Whole-circuit operating points by source stepping
 
-The landed CI of the model bench took 3,564 s, against 1,829 s before it. In each command bench the whole circuit's operating point took about 110 s at tt: the direct iteration from the settled state failed, dynamic and true gmin stepping failed, and source stepping found the point, and each .ac or .noise analysis after it found its own point again. The nodesets from the wake-up transient held every node of the state, the nodes inside the kit's device subcircuits among them (the HBT's substrate and thermal nodes, the rppd's thermal node and the MIM's inner node). With those left out the direct iteration converged in 0.7 s to the same point, and the rf and model benches at tt took 144 and 146 s in all, with every figure the same within one unit of its last printed digit (development runs). Why those nodesets stop the direct iteration is not reduced; a node that the nodeset holds and then frees, with almost nothing else to tie it, is a guess.
+The landed CI of the model bench took 3,564 s, against 1,829 s before it. In each command bench the whole circuit's operating point took about 110 s at tt: the direct iteration from the settled state failed, dynamic and true gmin stepping failed, and source stepping found the point, and each .ac or .noise analysis after it found its own point again. The nodesets from the wake-up transient held every node of the state, the kit's thermal nodes among them (the HBT's t and the rppd's dt). With those left free the direct iteration converged in 1.3 s to the same point at tt, and the rf and model benches at tt took 144 and 146 s in all, with every figure the same within one unit of its last printed digit (development runs). At ss_hot the same start logs "The temperature limiting function received NaN" and fails after about 100 s, ngspice's transient fallback then reaches a state with -44 dB of gain, and the whole settled state converges as before. The benches now try the settled state with its thermal nodes free first, never accept a transient operating point from it, then the whole settled state, then scratch, and skip the first start for the rest of a run once it has failed. Why held thermal nodes stop the direct iteration at tt is not reduced.
 
 ## Low mode follows the supply
 

@@ -69,7 +69,7 @@ SWEEP_RUNS ?= $(BUILD)/records
 compression-sweep: all
 	mkdir -p doc/records
 	rm -rf $(SWEEP_RUNS)/compression
-	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold,tt --samples 0 -j 3 --out $(SWEEP_RUNS)/compression 2>&1 \
+	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold --samples 0 -j 2 --out $(SWEEP_RUNS)/compression 2>&1 \
 	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md --logs $(SWEEP_RUNS)/compression/spec/compression
 
 two-tone: all

@@ -9,7 +9,8 @@ from measure import tones
 from measure.figures import read_values
 
 FREQUENCY = 5.2e9
-LEVELS_DBM = [-40, -30, -20, -18, -16, -14, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0]
+# at ff_cold the gain had fallen only 0.45 dB at 0 dBm, so the levels go on to +6 dBm
+LEVELS_DBM = [-40, -30, -20, -14, -10, -8, -6, -4, -3, -2, -1, 0, 1, 2, 4, 6]
 # After a step near 0 dBm the gain still drifts for some 50 ns while the rectified base current moves the bias
 # through RB. 40 ns a level, the last 10 ns measured, is within 0.1 dB of a longer dwell near the 1 dB point.
 DWELL = 40e-9

@@ -46,10 +46,11 @@ of the input stage carries the current that the bench's reference asks for. The 
 ## Results
 
 Every figure below was printed by `signoff run signoff/lna.toml` in the run of `.ci/run` in a clean clone of commit
-f2324fb (2026-12-24, 1,905 s on 8 cores, with the record runs beside it at low priority), which ended SIGNOFF OPEN, with the bench named in the table. The benches
-simulate the whole circuit in the nominal mode after trim, with the drawn core extracted (capacitance only, with the
-emitter paths' resistance and inductance from the layout script added) and every other block as its schematic with
-estimated wire loads. The model rows have no figure yet.
+8bf43c9 (2026-12-24, 3,163 s on 8 cores, with two runs of the power sweep beside it), which ended SIGNOFF PASS, with
+the bench named in the table. The benches simulate the whole circuit in the nominal mode after trim, with the drawn
+core extracted (capacitance only, with the emitter paths' resistance and inductance from the layout script added) and
+every other block as its schematic with estimated wire loads. The model rows come from the half-circuit model, whose
+parameters the model bench takes from block simulations of the drawn core at each corner.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -58,6 +59,10 @@ estimated wire loads. The model rows have no figure yet.
 | Input reflection, greatest in band | at most -10 dB | -18.5 dB | -13.1 dB (ff_cold) | rf |
 | Mixed-mode K, least from 1 to 20 GHz | above 1 | 12.4 | 3.57 (ff_cold) | rf |
 | Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.985 | 0.986 (ss_cold) | rf |
+| Input P1dB | at least -22 dBm | -1.25 dBm | -7.51 dBm (ss_hot) | model |
+| Input IIP3, tones 20 MHz apart | at least -10 dBm (stretch) | +4.69 dBm | +1.70 dBm (ss_hot) | model |
+| Model gain at 5.2 GHz against the transistors | at most 0.5 dB | 0.04 dB | 0.07 dB (ss_hot) | model |
+| Model input reflection at 5.2 GHz | at most -10 dB | -18.7 dB | -13.1 dB (ff_cold) | model |
 | Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.55 dB | 17.97 dB (ss_hot) | function |
 | Gain at -22 dBm in the same transient | reported | 19.62 dB | 18.16 dB (ss_hot) | function |
 | Core current error after trim, worse side | at most 5% | 0.45% | 0.73% (ss_cold) | trim |

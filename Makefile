@@ -107,9 +107,18 @@ datasheet: venv
 # the model against the power sweep, the two-tone run and the modes bench, from those records and its own runs
 FIVE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
+MODEL_CHECK_RUNS := $(BUILD)/model_check/printed.txt
+
+.PHONY: model-check-record
+
 model-check: all doc/records/compression.md doc/records/two_tone.md
 	mkdir -p $(BUILD)/model_check
-	signoff sim signoff/lna.toml model modes --corner $(FIVE_CORNERS) --samples 0 -j 6 --out $(BUILD)/model_check/runs \
-	  > $(BUILD)/model_check/printed.txt 2>&1 || echo "signoff sim ended with a failure; the record keeps its lines"
-	PYTHONPATH=. $(PYTHON) sweeps/model_check.py $(BUILD)/model_check/printed.txt doc/records/compression.md \
+	{ echo "# runs on commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim signoff/lna.toml model modes --corner $(FIVE_CORNERS) --samples 0 -j 6 --out $(BUILD)/model_check/runs 2>&1 \
+	  || echo "signoff sim ended with a failure; the record keeps its lines"; } > $(MODEL_CHECK_RUNS)
+	$(MAKE) model-check-record
+
+# the comparison alone, from the last runs of model-check, for a record that lands after them
+model-check-record:
+	PYTHONPATH=. $(PYTHON) sweeps/model_check.py $(MODEL_CHECK_RUNS) doc/records/compression.md \
 	  doc/records/two_tone.md doc/records/model_check.md

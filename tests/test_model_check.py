@@ -12,8 +12,10 @@ def test_summaries_and_comparisons():
     model = check.summaries(RUNS, "model")
     assert model["tt"]["p1db_dbm"] == -8.25
     assert set(model) == {"tt", "ff_cold"}
-    rows = check.comparisons(model, check.summaries(RUNS, "modes"), {"tt": {"p1db_dbm": -5.0}}, {"tt": {"iip3_dbm": -2.0}})
-    by_figure = {row["figure"]: row for row in rows}
+    model["ss_cold"] = dict(model["ff_cold"])
+    record = {"tt": {"p1db_dbm": -5.0}, "ss_cold": {"p1db_dbm": -9.5}, "ff_cold": {"p1db_dbm": -8.0}}
+    rows = check.comparisons(model, check.summaries(RUNS, "modes"), record, {"tt": {"iip3_dbm": -2.0}})
+    by_figure = {row["figure"]: row for row in rows if row["corner"] == "tt"}
     assert by_figure["p1db_dbm"]["difference"] == pytest.approx(-3.25)
     assert by_figure["p1db_dbm"]["verdict"] == "outside the claim"
     assert by_figure["iip3_dbm"]["verdict"] == "within the claim"
@@ -35,3 +37,13 @@ def test_missing_or_garbled_figures_fail():
         check.comparisons(check.summaries(RUNS, "model"), {}, {"ss_cold": {"p1db_dbm": -8.0}}, {})
     with pytest.raises(ValueError):
         check.comparisons({}, {}, {}, {})
+
+
+def test_a_corner_that_the_record_must_cover_and_does_not_is_a_miss():
+    model = check.summaries(RUNS + "model ss_cold: p1db_dbm=-2.0, iip3_dbm=4.0, bias_error_low_pct=1, "
+                            "bias_error_nominal_pct=0, bias_error_high_pct=1\n", "model")
+    rows = check.comparisons(model, {}, {"ss_cold": {"p1db_dbm": -2.5}}, {"tt": {"iip3_dbm": 3.7}})
+    by_corner = {(row["figure"], row["corner"]): row for row in rows}
+    assert by_corner[("p1db_dbm", "ss_cold")]["verdict"] == "within the claim"
+    assert by_corner[("p1db_dbm", "ff_cold")]["verdict"] == "no transistor figure in the record"
+    assert by_corner[("p1db_dbm", "ff_cold")]["transistors"] is None

@@ -54,11 +54,11 @@ core with the other blocks as schematics. Records name their make target. The co
      - CEX (cap_cmim, 377 fF, base to emitter) brings the input capacitance to 600 fF or more a side at every corner.
      - The function bench prints the transistors' gain at -22 dBm: 19.62 dB against 19.55 dB small signal at tt,
        19.50 against 19.33 dB at ss_cold and 19.34 against 19.38 dB at ff_cold. The rf bench prints the input
-       capacitance, 602 fF at least (ff_hot). The model bench (p1db row) solves the junction at DC, f and 2f with
-       the bias network's DC feedback, which it measures on the drawn core: its P1dB is -7.6 dBm at tt in a
-       development run of the model of commit e6fcce4, with the limit at -22 dBm. The transistors' power sweep at tt
-       gave -0.75 dBm (see the failure note on the model's linearity); the record at ss_cold and ff_cold
-       (make compression-sweep, make model-check) is listed as open.
+       capacitance, 602 fF at least (ff_hot). The model bench (p1db row) balances the junction at DC, f and 2f with
+       the bias network's DC feedback and the common-mode return at 2f, both taken from the drawn core, and clips
+       the output at the cascodes' DC knee. In CI of commit 8bf43c9 its P1dB is -1.25 dBm at tt and -7.51 dBm at
+       ss_hot, its worst corner, with the limit at -22 dBm. The transistors' power sweep gave -0.75 dBm at tt and
+       -2.68 dBm at ss_cold in development runs (see the failure note on the model's linearity).
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major

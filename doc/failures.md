@@ -222,3 +222,5 @@ The landed CI of the model bench took 3,564 s, against 1,829 s before it. In eac
 ## Low mode follows the supply
 
 The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The specification sets no limit on the low and high modes. The cause is not found.
+
+The model check (record The model against the transistors, runs on commit be6f70a) puts numbers on it. The low mode's error agrees within 0.61 points at tt, ss_cold and ss_hot, at 1.8 V and 1.62 V, and misses by 10.2 and 10.5 points at ff_cold and ff_hot, which run at 1.98 V (+6.67% and +5.56% in the transistors). So the model lacks the low mode's supply dependence. The high mode misses its 1-point claim at ss_hot by 0.23 points (model +1.87%, transistors +0.64%).

@@ -130,6 +130,11 @@ def read_specs(path):
     return specs
 
 
+def lna_specs(root=ROOT):
+    """The locked rows, then the project's own rows of the sign-off configuration."""
+    return read_specs(root / "signoff" / "lna.limits.toml") + read_limits(root / "signoff" / "lna.toml").get("spec", [])
+
+
 def corner_vddd(path, corner):
     for entry in read_limits(path).get("corner", []):
         if entry.get("name") == corner and "vddd" in entry.get("params", {}):
@@ -609,7 +614,7 @@ def main(arguments=None):
         raise DatasheetError(f"unknown corner {', '.join(unknown)}")
     run, run_name = pathlib.Path(options.run), options.run_name.strip()
     spec = run / "lna" / "spec"
-    limits = {entry["name"]: entry for entry in read_specs(ROOT / "signoff" / "lna.limits.toml")}
+    limits = {entry["name"]: entry for entry in lna_specs()}
     origin = {"extracted": "schematic blocks with the extracted core", "schematic": "schematic blocks"}[core_netlist(run)]
     plots = pathlib.Path(options.plots)
     doc = pathlib.Path(options.doc)
@@ -620,7 +625,7 @@ def main(arguments=None):
     # read every input before anything is written
     jobs = []
     if "table" in wanted:
-        configurations = [(read_specs(ROOT / "signoff" / "lna.limits.toml"), read_values_csv(spec / "values.csv")),
+        configurations = [(lna_specs(), read_values_csv(spec / "values.csv")),
                           (read_specs(ROOT / "signoff" / "lna_core.toml"), read_values_csv(run / "lna_core" / "spec" / "values.csv"))]
         table = table_rows(configurations, core_netlist(run))
         currents = mode_currents({corner: spec / "modes" / corner / "command.log" for corner in CORNERS})

@@ -57,8 +57,9 @@ core with the other blocks as schematics. Records name their make target. The co
        capacitance, 602 fF at least (ff_hot). The model bench (p1db row) balances the junction at DC, f and 2f with
        the bias network's DC feedback and the common-mode return at 2f, both taken from the drawn core, and clips
        the output at the cascodes' DC knee. In CI of commit 8bf43c9 its P1dB is -1.25 dBm at tt and -7.51 dBm at
-       ss_hot, its worst corner, with the limit at -22 dBm. The transistors' power sweep gave -0.75 dBm at tt and
-       -2.68 dBm at ss_cold in development runs (see the failure note on the model's linearity).
+       ss_hot, its worst corner, with the limit at -22 dBm. The transistors' power sweep (record Compression of the
+       transistors, commit 46fef26) gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold (see the failure notes on
+       the model's linearity).
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major

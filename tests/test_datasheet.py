@@ -455,3 +455,9 @@ def test_generator_table_names_a_missing_input(tmp_path, missing):
     with pytest.raises(Error, match=missing.split("/")[-1]):
         datasheet.main(table_arguments(tmp_path, tmp_path / "two_tone.md"))
     assert doc.read_text() == before
+
+
+def test_the_projects_own_rows_join_the_locked_ones():
+    names = [spec["name"] for spec in datasheet.lna_specs()]
+    assert "p1db" in names and "model_input_match" in names
+    assert names.index("model_input_match") > names.index("p1db")

@@ -181,7 +181,9 @@ The trim deck of that sample, run alone (seed 40, a development run), logs "The 
 ## Compression sweep past the bench's time limit
 
 The first run of `make compression-sweep` ran beside the sign-off and the other records, and both corners stopped at signoff's 30-minute limit for a deck before they finished (the record kept the time-out). The deck's ten levels of 15 ns of a 5.2 GHz tone after the calibration take about 15 minutes at tt on an idle core, so the sweep's own configuration now allows 60 minutes.
-The rerun with 60 minutes allowed had not stored a compression point at either corner after 32 minutes on an idle machine and was stopped, so the sweep has no figure yet and stands in the list of open items. The cause of its length is not found; the slow transients at ss corners are a guess.
+The rerun with 60 minutes allowed had not stored a compression point at either corner after 32 minutes on an idle machine and was stopped, so the sweep had no figure. The cause of its length is not found; the slow transients at ss corners are a guess.
+
+The sweep now runs as a Python bench with 40 ns a level and 120 minutes allowed. At ff_cold its first run's gain had fallen only 0.45 dB at 0 dBm, its highest level, so the levels now go on to +6 dBm. The record of commit 46fef26 gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold, with each run taking about 100 minutes beside the sign-off.
 
 ## Modes bench read the emitter inside the core
 
@@ -202,6 +204,10 @@ The model now returns every even-order product through the common-mode half circ
 Two findings limit that agreement:
 - Against the reduced core with a fixed VCAS, the model's P1dB is 2.4 dB optimistic. The model holds VCAS at its quiescent value, and in the whole circuit VCAS falls under drive, which lifts the transistors' P1dB by about as much.
 - A short at the tone spacing from each base to ground (1 nF and 200 nH) raised the reduced core's IIP3 by 1.7 dB, to +5.4 dBm at -30 dBm tones. The model predicts a fall of 3.8 dB for the same change. The intercept is a near cancellation of the junction's cubic against its returns at the spacing and at 2f, and the model gets the sign of this sensitivity wrong. The cause is not found. Self-heating is not it: with selft=0 on every HBT of the core, the reduced core's IIP3 moved by 0.1 dB. The base current's own law, the diffusion charge and the device's internal resistances, none of which the model's return path holds, are guesses.
+
+## Model's P1dB at ff_cold
+
+The record Compression of the transistors (commit 46fef26, levels to +6 dBm) gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold. The model of CI of commit 8bf43c9 gives -2.07 and -1.73 dBm, so it is 0.61 dB optimistic at ss_cold and 2.92 dB pessimistic at ff_cold, beyond its 2 dB claim there (record The model against the transistors). At ff_cold the transistors' gain rises by 0.20 dB up to -6 dBm before it falls, and the model's by 0.09 dB. The cascode bias's fall under drive, which the model leaves out, lifted the transistors' P1dB by about 3 dB in the reduced case at tt, and is a guess for ff_cold too; it is not reduced there.
 
 ## Model bench: two-point S-parameter sweep
 

@@ -183,7 +183,7 @@ The trim deck of that sample, run alone (seed 40, a development run), logs "The 
 The first run of `make compression-sweep` ran beside the sign-off and the other records, and both corners stopped at signoff's 30-minute limit for a deck before they finished (the record kept the time-out). The deck's ten levels of 15 ns of a 5.2 GHz tone after the calibration take about 15 minutes at tt on an idle core, so the sweep's own configuration now allows 60 minutes.
 The rerun with 60 minutes allowed had not stored a compression point at either corner after 32 minutes on an idle machine and was stopped, so the sweep had no figure. The cause of its length is not found; the slow transients at ss corners are a guess.
 
-The sweep now runs as a Python bench with 40 ns a level and 120 minutes allowed. At ff_cold its first run's gain had fallen only 0.45 dB at 0 dBm, its highest level, so the levels now go on to +6 dBm. The record of commit 46fef26 gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold, with each run taking about 100 minutes beside the sign-off.
+The sweep now runs as a Python bench with 40 ns a level and 120 minutes allowed. At ff_cold its first run's gain had fallen only 0.45 dB at 0 dBm, its highest level, so the levels now go on to +6 dBm. The record of commit 46fef26 gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold, with each corner taking 90 to 120 minutes beside the sign-off.
 
 ## Modes bench read the emitter inside the core
 

@@ -48,6 +48,14 @@ def number(text, what):
     return value
 
 
+def text_of(path):
+    """The text of a file that must exist."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    return path.read_text()
+
+
 def read_values_csv(path):
     """[(row, where, value, unit, netlist)] of signoff's values.csv, in file order."""
     path = pathlib.Path(path)
@@ -117,10 +125,7 @@ def limit_text(spec):
 
 
 def read_limits(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    return tomllib.loads(path.read_text())
+    return tomllib.loads(text_of(path))
 
 
 def read_specs(path):
@@ -243,11 +248,9 @@ def read_logs(logs, names):
     """{corner: {name: value}} of the lines 'name = number' in each corner's command.log."""
     found = {}
     for corner, path in logs.items():
-        path = pathlib.Path(path)
-        if not path.is_file():
-            raise DatasheetError(f"{path} is missing")
+        text = text_of(path)
         try:
-            found[corner] = read_values(path.read_text(), names)
+            found[corner] = read_values(text, names)
         except ValueError as error:
             raise DatasheetError(f"{path}: {error}") from None
     return found
@@ -300,11 +303,9 @@ def read_summaries(path, bench, name, corners=CORNERS):
     """{corner: value of name} from the summary lines 'BENCH CORNER: name=value, ...' that a record of
     sweeps/record.py holds in its printed lines; a corner without such a line is left out."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
 
     # only the first code block holds the printed lines, the corners' own logs follow in sections of their own
-    blocks = re.findall(r"^```\n(.*?)^```", path.read_text(), re.DOTALL | re.MULTILINE)
+    blocks = re.findall(r"^```\n(.*?)^```", text_of(path), re.DOTALL | re.MULTILINE)
     if not blocks:
         raise DatasheetError(f"{path} holds no code block of printed lines")
     summary = re.compile(rf"{bench}\s+(\S+):(.*)$")
@@ -333,10 +334,7 @@ def read_summaries(path, bench, name, corners=CORNERS):
 
 
 def record_title(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    lines = path.read_text().splitlines()
+    lines = text_of(path).splitlines()
     if not lines or not re.fullmatch(r"# \S.*", lines[0]):
         raise DatasheetError(f"{path} does not begin with a title line '# ...'")
     return lines[0][2:].strip()
@@ -389,12 +387,10 @@ def read_compression_record(path, corners=CORNERS, bench="compression"):
     """{corner: (levels in dBm, gains in dB)} from the lines 'compression_point: level_dbm X gain_db Y' that follow
     a line naming the corner's run ('compression ss_cold: ...', or the corner as a heading)."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
     corner_line = re.compile(rf"^\s*(?:#+\s*)?(?:{bench}\s+)?({'|'.join(corners)})\b")
     point = re.compile(r"compression_point:\s*level_dbm\s+(\S+)\s+gain_db\s+(\S+)\s*$")
     points, corner, named = {}, None, []
-    for number_line, line in enumerate(path.read_text().splitlines(), 1):
+    for number_line, line in enumerate(text_of(path).splitlines(), 1):
         if match := corner_line.match(line):
             corner = match[1]
             named.append(corner)
@@ -436,10 +432,8 @@ def read_model_compression(path):
     """(levels in dBm, gains in dB) of the model's curve, two columns with an optional header 'level_dbm gain_db'
     and comment lines starting with '#'."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
     rows = []
-    for number_line, line in enumerate(path.read_text().splitlines(), 1):
+    for number_line, line in enumerate(text_of(path).splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
@@ -459,9 +453,7 @@ def read_model_compression(path):
 def read_calibration(path):
     """{column: array} of the trim bench's calibration.txt (wrdata with one time column and named columns)."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [line for line in text_of(path).splitlines() if line.strip()]
     if not lines:
         raise DatasheetError(f"{path} is empty")
     header = lines[0].split()

@@ -24,6 +24,7 @@ $(VENV)/ready: requirements.txt
 
 GDS := $(BUILD)/gds/lna_core.gds
 QUIET := $(BUILD)/extracted/lna_core_quiet.spice
+WIRED := $(BUILD)/extracted/lna_core_wired.spice
 
 layout: $(GDS)
 
@@ -33,12 +34,16 @@ $(GDS): $(VENV)/ready netlist/lna_core.sp $(wildcard layout/*.py)
 layout-check: layout
 	$(PYTHON) -m layout.rule_check $(GDS) --top lna_core
 
-# the extracted dummies take the model's default self-heating, whose thermal limiter can meet NaN at zero dissipation
-extract: $(QUIET)
+# the extracted dummies take the model's default self-heating, whose thermal limiter can meet NaN at zero dissipation;
+# the capacitance-only extraction then gets the drawn base, middle and output paths that the layout script computes
+extract: $(WIRED)
 
 $(QUIET): $(GDS) signoff/lna_core.toml
-	signoff extract -D quiet_netlist= signoff/lna_core.toml lna_core
+	signoff extract -D extracted_netlist= signoff/lna_core.toml lna_core
 	$(PYTHON) -m layout.quiet_dummies $(BUILD)/extracted/lna_core.spice $@
+
+$(WIRED): $(QUIET) netlist/lna_emitter_paths.sp layout/wiring.py
+	$(PYTHON) -m layout.wiring $(QUIET) $@
 
 layout-png: layout
 	$(PYTHON) -m layout.picture
@@ -63,7 +68,7 @@ CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
 # run folders of the compression and two-tone records
 SWEEP_RUNS ?= $(BUILD)/records
 
-.PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check
+.PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check le-resistance
 
 # the record keeps what the runs printed, failures included, and each corner's log with its levels
 compression-sweep: all
@@ -87,6 +92,11 @@ sleep-gmin: all
 	mkdir -p doc/records
 	signoff sim $(SWEEPS) modes --corner ss_cold_gmin,ff_hot_gmin --samples 0 -j 2 2>&1 \
 	  | $(RECORD) "Sleep and supply-loss states with gmin 1e-15" $@ doc/records/sleep_gmin.md
+
+le-resistance: all
+	mkdir -p doc/records
+	signoff sim $(SWEEPS) le_resistance --corner tt,ff_cold --samples 0 -j 2 2>&1 \
+	  | $(RECORD) "Trimmed core current against LE's DC resistance" $@ doc/records/le_resistance.md
 
 crossings: all
 	mkdir -p doc/records

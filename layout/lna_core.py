@@ -7,6 +7,7 @@ import re
 import sys
 
 import gdstk
+import numpy as np
 
 from layout import passives
 
@@ -49,14 +50,23 @@ SIDE_UNITS, REPLICA_UNITS, DUMMIES = 60, 80, 64
 MISMATCH_OHM = 0.03
 
 TRACK_W = 0.36
+VIA_PITCH = 0.41
+# via pairs from each unit's base stripe to its track; the base track widens away from the column's centre
+BASE_VIA_PAIRS = 3
+BASE_TRACK_W = 0.8
+BASE_TRACK_SHIFT = (BASE_TRACK_W - TRACK_W) / 2
 BASE_OFFSET, COLLECTOR_OFFSET, EMITTER_OFFSET = 2.1, 1.45, 1.67
 EMITTER_TRACK_W, REPLICA_STRAP_W, VIA_TRACK_W = 1.68, 5.02, 1.9
 
 # distances out from the dummy ring, bottom (P side and replica) and top (N side)
-EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0, 25.0)
-BASE_BAND, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND, MIDDLE_BAND = (1.0, 1.6), (2.2, 2.8), (3.4, 4.6), (5.2, 6.4)
-BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 8.0, 20.0, 8.0
-BOTTOM_PASSIVES, TOP_PASSIVES = 32.0, 21.0
+# each side's base line is 4 um wide on Metal4 and Metal5, and everything beyond it moves out by the extra width
+BASE_WIDTH = 4.0
+WIDER = BASE_WIDTH - 0.6
+EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0 + WIDER, 25.0 + WIDER)
+BASE_BAND = (1.0, 1.0 + BASE_WIDTH)
+REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND, MIDDLE_BAND = (2.2 + WIDER, 2.8 + WIDER), (3.4 + WIDER, 4.6 + WIDER), (5.2 + WIDER, 6.4 + WIDER)
+BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 8.0 + WIDER, 20.0 + WIDER, 8.0 + WIDER
+BOTTOM_PASSIVES, TOP_PASSIVES = 32.0 + WIDER, 21.0 + WIDER
 BUS_END, REPLICA_BUS_END = 71.5, 60.0
 # the side's cascode rows start at the left, which leaves room for CVC at the top right; their emitter stubs
 # fall on the array's column boundaries, clear of the array's collector tracks
@@ -64,10 +74,14 @@ CASCODE_LEFT, LINE_LEFT, LINE_RIGHT = -70.35, -72.5, 30.0
 # space between the facing pins of two RER strips, which their shared pad spans
 RER_GAP = 2.4
 # tank passives: P side right of RER, N side left of CVC; each output drop lands on its first plate
-P_TANK_LEFT, P_OUTPUT_X, N_TANK_LEFT, N_OUTPUT_X, CVC_LEFT, CVC_NEAR = 12.0, 26.8, -25.0, -20.1, 31.0, 11.0
+P_TANK_LEFT, P_OUTPUT_X, N_TANK_LEFT, N_OUTPUT_X, CVC_LEFT, CVC_NEAR = 12.0, 26.8, -25.0, -20.1, 31.0, 11.0 + WIDER
 
 # x of the vertical runs beside the array
 GND_X, VBIAS_X, VCAS_X, BASE_DROP_X, REPB_DROP_X, EMITTER_DROP_X, VDD_X = 80.5, -78.0, -76.0, -73.5, -71.5, -69.5, 76.0
+STITCH_LEFT = -68.0
+# two base trunks from each side's line to its CEX, each between two of the replica cascodes' Metal5 emitter drops
+TRUNKS_X, TRUNK_W, TRUNK_STACK, TRUNK_SPREAD = (-40.2, -33.5), 4.0, 3.0, 14.0
+STACK_X = sum(TRUNKS_X) / len(TRUNKS_X)
 
 
 def snap(value):
@@ -104,7 +118,8 @@ class Drawing:
         if nx > 3 and ny > 3:
             nx, ny = count(width, wide_space), count(height, wide_space)
             space = wide_space
-        cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+        # the centre on the grid, so that every via of the array snaps by the same amount
+        cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
         for i in range(nx):
             for j in range(ny):
                 x = cx + (i - (nx - 1) / 2) * (size + space)
@@ -191,12 +206,18 @@ class Core:
         d.box("m1", x_left, origin_y - 3.33, x_right, origin_y - 2.45)
         d.box("m1", x_left, origin_y + 2.98, x_right, origin_y + 3.78)
 
-    def base_via(self, x, y, offset):
-        """Base stripe of the unit at (x, y) to an M3 track at x + offset."""
+    def base_via(self, x, y, offset, pairs=1):
+        """Base stripe of the unit at (x, y) to an M3 track at x + offset, through pairs of Via1 and Via2 stacked
+        toward the emitter."""
         d = self.draw
         left, right, bottom, top = BASE_STRIPE
         d.box("m1", x + min(left, offset - 0.2), y + bottom, x + max(right, offset + 0.2), y + top)
-        self._stripe_via(x + offset, y + (bottom + top) / 2)
+        centre = snap(y + (bottom + top) / 2)
+        for k in range(pairs):
+            self._stripe_via(x + offset, centre + k * VIA_PITCH)
+        if pairs > 1:
+            for metal, half in (("m1", 0.2), ("m2", 0.2), ("m3", TRACK_W / 2)):
+                d.box(metal, x + offset - half, centre - 0.2, x + offset + half, centre + (pairs - 1) * VIA_PITCH + 0.2)
 
     def collector_via(self, x, y, offset):
         d = self.draw
@@ -292,6 +313,9 @@ class Core:
 
     def build(self):
         self.tracks = {"P": [], "N": [], "REP": []}
+        self.lines = {}
+        self.trunks = {}
+        self.cascodes = []
         self.array()
         self.ring_ties()
         self.emitter_buses()
@@ -330,7 +354,7 @@ class Core:
                 counted[net] += 1
                 sign = outer if net in ("P", "REP") else -outer
                 y = self.array_y(row)
-                self.base_via(x, y, sign * BASE_OFFSET)
+                self.base_via(x, y, sign * BASE_OFFSET, BASE_VIA_PAIRS)
                 # a unit's collector track lies on the far side of the column from its own base track, so that
                 # in the columns where both sides' tracks run together each base track neighbours the other
                 # side's collector, whose signal is in phase with it, rather than its own
@@ -357,14 +381,17 @@ class Core:
         self.draw.box(metal, x0, self.out(side, d0), x1, self.out(side, d1))
         return self.out(side, (d0 + d1) / 2)
 
-    def m3_track(self, x, y_from, y_line, rows):
-        """An M3 track from a unit's via to a line, with Via3 at its end."""
+    def m3_track(self, x, y_from, y_line, rows, width=TRACK_W):
+        """An M3 track from a unit's via to a line, with Via3 at its end, in two columns on a wide track."""
         d = self.draw
         toward = 1 if y_line > y_from else -1
-        d.box("m3", x - TRACK_W / 2, y_from - toward * 0.2, x + TRACK_W / 2, y_line + toward * (0.2 + 0.205 * (rows - 1)))
+        d.box("m3", x - width / 2, y_from - toward * 0.2, x + width / 2, y_line + toward * (0.2 + 0.205 * (rows - 1)))
+        columns = 2 if width >= 2 * 0.19 + 0.22 + 0.1 else 1
+        x, y_line = snap(x), snap(y_line)
         for k in range(rows):
-            cy = y_line + (k - (rows - 1) / 2) * 0.41
-            d.square("via3", x, cy, 0.19)
+            cy = y_line + (k - (rows - 1) / 2) * VIA_PITCH
+            for j in range(columns):
+                d.square("via3", x + (j - (columns - 1) / 2) * VIA_PITCH, cy, 0.19)
 
     def unit_lines(self, net, side, base_band, collector_band):
         """M4 lines for one net group's bases and collectors, and the M3 tracks down or up to them."""
@@ -375,13 +402,20 @@ class Core:
         left, right = min(min(xs) - 3.0, LINE_LEFT), max(max(xs) + 3.0, 66.0)
         base_y = self.line("m4", side, base_band, left, right)
         collector_y = self.line("m4", side, collector_band, left, right)
-        base_rows = 2 if base_band[1] - base_band[0] >= 1.0 else 1
+        if net != "REP":
+            # Metal5 doubles the side's base line; it starts right of the CEX's emitter drop
+            self.line("m5", side, base_band, STITCH_LEFT, right)
+            self.draw.vias("via4", STITCH_LEFT, self.out(side, base_band[0]), right, self.out(side, base_band[1]))
+        base_rows = max(1, int((base_band[1] - base_band[0] - 0.4 + 0.22) // VIA_PITCH))
         collector_rows = 2 if collector_band[1] - collector_band[0] >= 1.0 else 1
         for (a, x, sign), ys in by_column.items():
             far = max(ys) if side < 0 else min(ys)
-            self.m3_track(x + sign * BASE_OFFSET, far + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2, base_y, base_rows)
+            self.m3_track(x + sign * (BASE_OFFSET + BASE_TRACK_SHIFT), far + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2,
+                          base_y, base_rows, BASE_TRACK_W)
             self.m3_track(x - sign * COLLECTOR_OFFSET, far + (COLLECTOR_STRIPE[2] + COLLECTOR_STRIPE[3]) / 2,
                           collector_y, collector_rows)
+        self.lines[net] = {"columns": by_column, "base": (base_y, base_band, base_rows),
+                           "collector": (collector_y, collector_band, collector_rows), "span": (left, right)}
         return base_y, collector_y
 
     def emitter_buses(self):
@@ -429,6 +463,8 @@ class Core:
             d.box("m1", -GND_X - 0.5, y - 0.4, x_left, y + 0.4)
             d.box("m1", x_right, y - 0.4, GND_X + 0.5, y + 0.4)
         emitter_y = origin + (EMITTER_PAD[2] + EMITTER_PAD[3]) / 2
+        row = {"xs": [], "origin": origin, "emitter_line": emitter_line, "collector_line": collector_line}
+        self.cascodes.append(row)
         for k in range(count):
             x = x_left + (k + 0.5) * PITCH_X
             self.unit(x, origin)
@@ -436,11 +472,12 @@ class Core:
             self.collector_via(x, origin, BASE_OFFSET)
             self.m3_track(x - BASE_OFFSET, origin + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2, base_line, 1)
             self.m3_track(x + BASE_OFFSET, origin + (COLLECTOR_STRIPE[2] + COLLECTOR_STRIPE[3]) / 2, collector_line, 2)
-            self.emitter_stack(x, origin, emitter_metal)
+            row["unit_ohms"] = self.emitter_stack(x, origin, emitter_metal)
             half = (EMITTER_PAD[1] - EMITTER_PAD[0]) / 2
             d.box(emitter_metal, x - half, emitter_y, x + half, emitter_line - side * 0.6)
             via = "via3" if emitter_metal == "m3" else "via4"
-            d.vias(via, x - half, emitter_line - 0.6, x + half, emitter_line + 0.6, 0.1)
+            row["emitter_vias"] = d.vias(via, x - half, emitter_line - 0.6, x + half, emitter_line + 0.6, 0.1)
+            row["xs"].append(x)
         return x_left
 
     # bias resistors
@@ -538,23 +575,39 @@ class Core:
         d.box("m5", bottom_plates[1][2] - 1, vdd_y_pin - 0.5, cx, vdd_y_pin + 0.5)
         return feeder
 
-    def cex(self, name, side, x_left, edge, base_end, emitter_bus_y):
-        """CEX: top plate to the base chain's end, bottom plate to the emitter drop."""
+    def cex(self, name, side, x_left, edge, line_y, emitter_bus_y):
+        """CEX: top plate to the base line by a Metal5 trunk, which is the base path's feed and carries the port
+        label on the plate, and bottom plate to the emitter drop. Returns the trunk's segments."""
         d = self.draw
         _, height = self.size(self.passive(name))
         y = edge - height if side < 0 else edge
         cell, origin = self.place(name, x_left, y)
         plate, bottom, mim = self.mim_plates(cell, origin)
         self.top_plate(cell, origin)
-        ex, ey = base_end
-        stack_x = mim[0] - 2.4
-        d.stack(stack_x, ey, 2.0, 2.0, "m4", "tm2")
-        d.box("tm2", stack_x, ey - 1.0, plate[0] + 1.0, ey + 1.0)
-        d.box("m4", ex, ey - 0.3, stack_x, ey + 0.3)
+        inner = max(bottom[1], bottom[3]) if side < 0 else min(bottom[1], bottom[3])
+        # the stack stays clear of the replica's TopMetal bus and straps, and spreads over both trunks for more
+        # TopVia1 and TopVia2
+        stack_y = inner - side * (2.0 + TRUNK_STACK / 2)
+        half, spread = TRUNK_STACK / 2, TRUNK_SPREAD / 2
+        for metal in ("m5", "tm1", "tm2"):
+            d.box(metal, STACK_X - spread, stack_y - half, STACK_X + spread, stack_y + half)
+        counts = {"topvia1": d.vias("topvia1", STACK_X - spread + 0.1, stack_y - half + 0.42,
+                                    STACK_X + spread - 0.1, stack_y + half - 0.42, 0.0),
+                  "topvia2": d.vias("topvia2", STACK_X - spread, stack_y - half, STACK_X + spread, stack_y + half, 0.5)}
+        plate_inner = plate[3] if side < 0 else plate[1]
+        d.box("tm2", STACK_X - spread, stack_y, STACK_X + spread, plate_inner + side * 1.0)
+        for x in TRUNKS_X:
+            d.box("m5", x - TRUNK_W / 2, line_y, x + TRUNK_W / 2, stack_y)
+        d.label("BP" if side < 0 else "BN", "tm2", (plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
         arm_y = (bottom[1] + 2.0) if side < 0 else (bottom[3] - 2.0)
         d.box("m5", EMITTER_DROP_X - 0.5, arm_y - 0.5, bottom[0] + 1.0, arm_y + 0.5)
         d.stack(EMITTER_DROP_X, emitter_bus_y, 2.0, 2.0, "m5", "tm2")
         d.box("m5", EMITTER_DROP_X - 0.5, emitter_bus_y, EMITTER_DROP_X + 0.5, arm_y)
+        units = SIDE_UNITS
+        stack = [wire("tm2", abs(plate_inner - stack_y), TRUNK_SPREAD, units),
+                 (VIA_OHM["topvia2"] / counts["topvia2"], 0.0, units), (VIA_OHM["topvia1"] / counts["topvia1"], 0.0, units)]
+        trunk_ohms = SHEET_OHM["m5"] * abs(stack_y - self.out(side, BASE_BAND[1])) / TRUNK_W
+        return stack, trunk_ohms
 
     # sides
 
@@ -565,7 +618,6 @@ class Core:
         repb_y, repm_y = self.unit_lines("REP", side, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND)
         d.box("m4", BASE_DROP_X - 0.5, bp_y - 0.3, -60.0, bp_y + 0.3)
         d.box("m4", REPB_DROP_X - 0.5, repb_y - 0.3, -60.0, repb_y + 0.3)
-        d.label("BP", "m4", BASE_DROP_X, bp_y)
 
         # cascodes of the P side, then the replica's
         vcas_p = self.out(side, BOTTOM_CASCODES + 8.3)
@@ -590,7 +642,7 @@ class Core:
         d.box("m2", VBIAS_X - 0.5, vbias_y - 0.3, rbp_start + 0.3, vbias_y + 0.3)
         self.drop(REPB_DROP_X, repb_y, rbr_end)
         self.drop(BASE_DROP_X, bp_y, rbp_end)
-        self.cex("xcexp", side, -44.6, edge, rbp_end, self.out(side, sum(EMITTER_BAND) / 2))
+        self.trunks["P"] = self.cex("xcexp", side, -44.6, edge, bp_y, self.out(side, sum(EMITTER_BAND) / 2))
         self.vdd_ends = [self.tank(side, P_TANK_LEFT, edge, outp, P_OUTPUT_X, "OUTP")]
         self.rer(edge)
 
@@ -599,7 +651,6 @@ class Core:
         side = 1
         bn_y, midn_y = self.unit_lines("N", side, BASE_BAND, MIDDLE_BAND)
         d.box("m4", BASE_DROP_X - 0.5, bn_y - 0.3, -60.0, bn_y + 0.3)
-        d.label("BN", "m4", BASE_DROP_X, bn_y)
         vcas_n = self.out(side, TOP_CASCODES + 8.3)
         outn = self.out(side, TOP_CASCODES + 9.8)
         self.cascode_row(15, side, TOP_CASCODES, midn_y, "m3", vcas_n, outn, CASCODE_LEFT)
@@ -613,7 +664,7 @@ class Core:
         self.vbias_ends.append(vbias_y)
         d.box("m2", VBIAS_X - 0.5, vbias_y - 0.3, rbn_start + 0.3, vbias_y + 0.3)
         self.drop(BASE_DROP_X, bn_y, rbn_end)
-        self.cex("xcexn", side, -44.6, edge, rbn_end, self.out(side, sum(EMITTER_BAND) / 2))
+        self.trunks["N"] = self.cex("xcexn", side, -44.6, edge, bn_y, self.out(side, sum(EMITTER_BAND) / 2))
         cvc_top = self.cvc(vcas_n)
         self.vdd_ends.append(self.tank(side, N_TANK_LEFT, edge, outn, N_OUTPUT_X, "OUTN", cvc_top + 2.0))
 
@@ -741,15 +792,62 @@ class Core:
             segments.append(wire("tm1", abs(y_near - bus_y), VIA_TRACK_W if net != "REP" else track_width, len(ys)))
             segments.append((VIA_OHM["topvia2"] / count, 0.0, len(ys)))
             injections.append((via_x, len(ys)))
-        tap = 0.0
-        for sign in (-1, 1):
-            side = sorted([(abs(x - tap), units) for x, units in injections if (x - tap) * sign > 0], reverse=True)
-            carried = 0
-            for k, (distance, units) in enumerate(side):
-                carried += units
-                nearer = side[k + 1][0] if k + 1 < len(side) else 0.0
-                segments.append(wire("tm2", distance - nearer, bus_width, carried))
-        return segments
+        return segments + gather(injections, 0.0, ("tm2",), bus_width)
+
+    def column_segments(self, columns, line, stripe, offset, pairs, sign_of, width=TRACK_W):
+        """Each unit's via pairs and each column's Metal3 track and Via3 to its line, and the line's injections."""
+        line_y, band, rows = line
+        segments, injections = [], []
+        for (a, x, sign), ys in columns.items():
+            stripes = sorted((y + (stripe[2] + stripe[3]) / 2 for y in ys), key=lambda value: abs(value - line_y), reverse=True)
+            segments += [((VIA_OHM["via1"] + VIA_OHM["via2"]) / pairs, 0.0, 1)] * len(ys)
+            for k in range(1, len(stripes)):
+                segments.append(wire("m3", abs(stripes[k] - stripes[k - 1]), width, k))
+            segments.append(wire("m3", abs(stripes[-1] - line_y), width, len(ys)))
+            segments.append((VIA_OHM["via3"] / (rows * (2 if width > TRACK_W else 1)), 0.0, len(ys)))
+            injections.append((x + sign_of(sign) * offset, len(ys)))
+        return segments, injections
+
+    def base_network(self, net):
+        """Segments of one side's base path, from the port on CEX's top plate through the trunk and the line to
+        every unit's base."""
+        info = self.lines[net]
+        line_y, band, _ = info["base"]
+        segments, injections = self.column_segments(info["columns"], info["base"], BASE_STRIPE,
+                                                    BASE_OFFSET + BASE_TRACK_SHIFT, BASE_VIA_PAIRS, lambda sign: sign,
+                                                    BASE_TRACK_W)
+        stack, trunk_ohms = self.trunks[net]
+        line = line_network(injections, [(x, trunk_ohms) for x in TRUNKS_X], ("m4", "m5"), band[1] - band[0])
+        return stack + segments + [line]
+
+    def middle_network(self, net, row):
+        """Segments of one side's middle net, from the input units' collectors along the line to the cascodes'
+        emitters, weighted by the side's whole current."""
+        info = self.lines[net]
+        line_y, band, _ = info["collector"]
+        segments, injections = self.column_segments(info["columns"], info["collector"], COLLECTOR_STRIPE,
+                                                    COLLECTOR_OFFSET, 1, lambda sign: -sign)
+        share = SIDE_UNITS / len(row["xs"])
+        emitter_y = row["origin"] + (EMITTER_PAD[2] + EMITTER_PAD[3]) / 2
+        half = (EMITTER_PAD[1] - EMITTER_PAD[0]) / 2
+        for x in row["xs"]:
+            segments.append((row["unit_ohms"], 0.0, share))
+            segments.append(wire("m3", abs(emitter_y - line_y), 2 * half, share))
+            segments.append((VIA_OHM["via3"] / row["emitter_vias"], 0.0, share))
+        sinks = [(x, -share) for x in row["xs"]]
+        return segments + through_line(injections + sinks, ("m4",), band[1] - band[0])
+
+    def collector_network(self, row, drop_x):
+        """Segments of one side's output net, from the cascodes' collectors along the output line to its drop."""
+        share = SIDE_UNITS / len(row["xs"])
+        line_y = row["collector_line"]
+        stripe_y = row["origin"] + (COLLECTOR_STRIPE[2] + COLLECTOR_STRIPE[3]) / 2
+        segments = []
+        for x in row["xs"]:
+            segments.append((VIA_OHM["via1"] + VIA_OHM["via2"], 0.0, share))
+            segments.append(wire("m3", abs(line_y - stripe_y), TRACK_W, share))
+            segments.append((VIA_OHM["via3"] / 2, 0.0, share))
+        return segments + gather([(x + BASE_OFFSET, share) for x in row["xs"]], drop_x, ("m4",), 1.2)
 
     def replica_tail(self, width):
         """The drop from the replica's bus to RER's planes, and RER's pads, vias and far plates."""
@@ -776,10 +874,83 @@ class Core:
         replica = (rest[0] + tail[0], rest[1] + tail[1])
         return {"side": side, "other": other, "replica": replica, "drop_width": width}
 
+    def wiring_paths(self):
+        """Base, middle and output paths of each side, each R_eff and L as the emitter paths are."""
+        rows = {"P": self.cascodes[0], "N": self.cascodes[2]}
+        drops = {"P": P_OUTPUT_X, "N": N_OUTPUT_X}
+        paths = {}
+        for net in ("P", "N"):
+            paths[f"base_{net.lower()}"] = effective(self.base_network(net), SIDE_UNITS)
+            paths[f"middle_{net.lower()}"] = effective(self.middle_network(net, rows[net]), SIDE_UNITS)
+            paths[f"output_{net.lower()}"] = effective(self.collector_network(rows[net], drops[net]), SIDE_UNITS)
+        return paths
+
+
+def sheet(metals):
+    return 1 / sum(1 / SHEET_OHM[metal] for metal in metals)
+
 
 def wire(metal, length, width, units):
     ohms = SHEET_OHM[metal] * length / width
     return ohms, partial_inductance(length, width, THICKNESS.get(metal, 0.5)), units
+
+
+def gather(injections, feed_x, metals, width):
+    """Segments of a straight line that collects (x, units) injections into one feed at feed_x."""
+    segments = []
+    for sign in (-1, 1):
+        side = sorted([(abs(x - feed_x), units) for x, units in injections if (x - feed_x) * sign > 0], reverse=True)
+        carried = 0
+        for k, (distance, units) in enumerate(side):
+            carried += units
+            nearer = side[k + 1][0] if k + 1 < len(side) else 0.0
+            ohms, henries, _ = wire(metals[0], distance - nearer, width, carried)
+            segments.append((sheet(metals) * (distance - nearer) / width, henries, carried))
+    return segments
+
+
+def line_network(injections, feeds, metals, width):
+    """A line that collects (x, units) injections into feeds, each (x, ohms) a resistor from the line to one
+    common node, as one segment (ohms, 0, units) whose ohms is the network's R_eff: the mean drop of the units,
+    each carrying one unit of current, over the whole current."""
+    xs = sorted({x for x, _ in injections} | {x for x, _ in feeds})
+    index = {x: k for k, x in enumerate(xs)}
+    size = len(xs) + 1
+    conductance = np.zeros((size, size))
+
+    def join(a, b, ohms):
+        conductance[a, a] += 1 / ohms
+        conductance[b, b] += 1 / ohms
+        conductance[a, b] -= 1 / ohms
+        conductance[b, a] -= 1 / ohms
+
+    for left, right in zip(xs, xs[1:]):
+        join(index[left], index[right], sheet(metals) * (right - left) / width)
+    common = len(xs)
+    for x, ohms in feeds:
+        join(index[x], common, ohms)
+    current = np.zeros(size)
+    for x, units in injections:
+        current[index[x]] += units
+    # the common node is the reference
+    drops = np.linalg.solve(conductance[:common, :common], current[:common])
+    total = sum(units for _, units in injections)
+    ohms = sum(units * drops[index[x]] for x, units in injections) / total ** 2
+    return ohms, 0.0, total
+
+
+def through_line(points, metals, width):
+    """Segments of a straight line between sources (positive units) and sinks (negative) that balance, as
+    (ohms, henries, units carried) with the current that crosses each stretch."""
+    if abs(sum(units for _, units in points)) > 1e-9:
+        raise ValueError("the sources and sinks on a line must balance")
+    points = sorted(points)
+    segments = []
+    carried = 0.0
+    for (x, units), (x_next, _) in zip(points, points[1:]):
+        carried += units
+        segments.append((sheet(metals) * (x_next - x) / width, 0.0, abs(carried)))
+    return segments
 
 
 def partial_inductance(length, width, thickness):
@@ -797,22 +968,27 @@ def effective(segments, units):
     return ohms, henries
 
 
-def write_paths(paths, path=PATHS):
+def write_paths(paths, wiring, path=PATHS):
     side_r, side_l = paths["side"]
     replica_r, _ = paths["replica"]
+    lines = ["* generated by layout/lna_core.py from the drawn emitter, base, middle and output paths of lna_core",
+             f"* side-referred mismatch of the replica path: {replica_r * REPLICA_UNITS / SIDE_UNITS - side_r:+.4f} ohm",
+             f".param r_emitter_side={side_r:.4f} l_emitter_side={side_l * 1e12:.1f}p r_emitter_replica={replica_r:.4f}"]
+    lines.append(".param " + " ".join(f"r_{name}={ohms:.4f}" for name, (ohms, _) in wiring.items()))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("* generated by layout/lna_core.py from the drawn emitter paths of lna_core\n"
-                    f"* side-referred mismatch of the replica path: {replica_r * REPLICA_UNITS / SIDE_UNITS - side_r:+.4f} ohm\n"
-                    f".param r_emitter_side={side_r:.4f} l_emitter_side={side_l * 1e12:.1f}p r_emitter_replica={replica_r:.4f}\n")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
     core = Core()
     library = core.build()
     paths = core.emitter_paths()
+    wiring = core.wiring_paths()
+    for name, (ohms, _) in wiring.items():
+        print(f"{name} path: R_eff {ohms:.4f} ohm")
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(GDS))
-    write_paths(paths)
+    write_paths(paths, wiring)
     (left, bottom), (right, top) = core.top.bounding_box()
     print(f"lna_core: {right - left:.1f} x {top - bottom:.1f} um, written to {GDS}")
     for name in ("side", "other", "replica"):

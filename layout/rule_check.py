@@ -78,8 +78,16 @@ def wide_line_faults(layout, cell, name, wider, run, space):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return db.EdgePairs()
-    return metal.separation_check(wide, round(space / layout.dbu), False, db.Metrics.Euclidian, None,
-                                  round(run / layout.dbu) + 1, None)
+    # every close pair on the layer, kept where one of its edges lies on a wide part; a separation check against
+    # the wide parts alone missed two wide lines side by side, because each also stands in the other layer
+    close = metal.space_check(round(space / layout.dbu), False, db.Metrics.Euclidian, None,
+                              round(run / layout.dbu) + 1, None)
+    wide_edges = wide.edges()
+    found = db.EdgePairs()
+    for pair in close.each():
+        if not (db.Edges([pair.first]) & wide_edges).is_empty() or not (db.Edges([pair.second]) & wide_edges).is_empty():
+            found.insert(pair)
+    return found
 
 
 def check(path, top=None):

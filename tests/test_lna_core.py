@@ -77,3 +77,50 @@ def test_emitter_paths_copy_says_where_it_comes_from():
     values = dict(re.findall(r"(\w+)=([\d.]+)p?", text))
     assert {"r_emitter_side", "l_emitter_side", "r_emitter_replica"} <= set(values)
     assert 0 < float(values["r_emitter_side"]) < 1
+
+
+# lines that gather units
+
+def test_a_line_fed_at_one_end_weighs_each_stretch_by_what_it_carries():
+    # two injections of one unit, 10 um and 20 um from the feed, on 1 um of Metal4: 0.88 ohm a stretch
+    segments = lna_core.gather([(10.0, 1), (20.0, 1)], 0.0, ("m4",), 1.0)
+    assert sorted((round(r, 4), n) for r, _, n in segments) == [(0.88, 1), (0.88, 2)]
+    assert lna_core.effective(segments, 2)[0] == pytest.approx(0.88 * (1 / 4 + 1))
+
+
+def test_two_metals_in_parallel_halve_the_sheet():
+    one = lna_core.gather([(10.0, 1)], 0.0, ("m4",), 1.0)[0][0]
+    two = lna_core.gather([(10.0, 1)], 0.0, ("m4", "m5"), 1.0)[0][0]
+    assert two == pytest.approx(one / 2)
+
+
+def test_line_network_with_one_feed_equals_the_gathered_sum():
+    injections = [(-30.0, 5), (-10.0, 5), (15.0, 5), (40.0, 5)]
+    gathered = lna_core.effective(lna_core.gather(injections, 0.0, ("m4",), 2.0), 20)[0]
+    solved, _, units = lna_core.line_network(injections, [(0.0, 1e-9)], ("m4",), 2.0)
+    assert units == 20
+    assert solved == pytest.approx(gathered, rel=1e-6)
+
+
+def test_line_network_trunk_counts_whole_and_two_trunks_share():
+    # one unit at each end of a 20 um line, a 1 ohm trunk at each end: each trunk carries one unit of two
+    ohms, _, _ = lna_core.line_network([(0.0, 1), (20.0, 1)], [(0.0, 1.0), (20.0, 1.0)], ("m4",), 1.0)
+    assert ohms == pytest.approx(0.5)
+    # the same two units behind one 1 ohm trunk at the left end carry 1 ohm plus the line's quarter weight
+    ohms, _, _ = lna_core.line_network([(0.0, 1), (20.0, 1)], [(0.0, 1.0)], ("m4",), 1.0)
+    assert ohms == pytest.approx(1.0 + 0.088 * 20 / 4)
+
+
+def test_through_line_carries_the_running_sum():
+    segments = lna_core.through_line([(0.0, 4), (10.0, -1), (20.0, -3)], ("m4",), 1.0)
+    assert [n for _, _, n in segments] == [4, 3]
+    with pytest.raises(ValueError):
+        lna_core.through_line([(0.0, 4), (10.0, -1)], ("m4",), 1.0)
+
+
+def test_wiring_paths_copy_has_every_base_middle_and_output_path():
+    text = (ROOT / "netlist/lna_emitter_paths.sp").read_text()
+    values = dict(re.findall(r"(r_\w+)=([\d.]+)", text))
+    for path in ("base", "middle", "output"):
+        for side in ("p", "n"):
+            assert 0 < float(values[f"r_{path}_{side}"]) < 10

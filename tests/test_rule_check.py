@@ -67,6 +67,13 @@ def test_space_beside_a_wide_line(tmp_path, layer, width, gap, run, faults):
     assert len(rules(write(tmp_path, pair(layer, width, gap, run)))) == faults
 
 
+@pytest.mark.parametrize("gap, faults", [(0.225, 1), (0.25, 0)])
+def test_two_wide_lines_side_by_side(tmp_path, gap, faults):
+    # a 4 um trunk beside a 1.85 um drop, both wide, as the base trunk and a replica cascode's drop lie
+    path = write(tmp_path, pair(rule_check.METALS["Metal5"], 4.0, gap, 20, other_width=1.85))
+    assert rules(path).count("Metal5 space 0.24 beside wider than 0.39") == faults
+
+
 @pytest.mark.parametrize("name", ["Metal1", "Metal2"])
 @pytest.mark.parametrize("gap, faults", [(0.5, 1), (0.65, 0)])
 def test_space_beside_a_very_wide_line(tmp_path, name, gap, faults):

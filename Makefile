@@ -3,15 +3,25 @@ RTL_SIM := $(BUILD)/rtl/lna_trim
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv test clean layout layout-check extract layout-png comparator-mismatch
+.PHONY: all rtl venv test clean layout layout-check extract layout-png comparator-mismatch logic-power
 
-all: rtl venv extract
+all: rtl venv extract logic-power
 
 rtl: $(RTL_SIM)
 
 $(RTL_SIM): rtl/lna_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the trim logic's power in each sleep state from the routed block, which the sleep bench reads from its
+# committed copy flow/lna_trim_sleep.txt
+LOGIC_POWER := $(BUILD)/flow/lna_trim_sleep.txt
+
+logic-power: $(LOGIC_POWER)
+
+$(LOGIC_POWER): rtl/lna_trim.sv benches/flow.sh measure/sleep.py $(wildcard flow/*.mk flow/*.sdc flow/*.sv flow/*.tcl)
+	rm -rf $(BUILD)/flow
+	bash benches/flow.sh
 
 # the system python may refuse pip (externally managed), so the project's packages live in a venv
 venv: $(VENV)/ready

@@ -231,3 +231,13 @@ core with the other blocks as schematics. Records name their make target. The co
      - Each collector track lies on the far side of its column from the unit's own base track, which keeps the base-
        collector wiring near 6 fF; BP carries 55 fF to ground.
      - The rf bench on the extracted core: S11 at most -13.1 dB (ff_cold), -18.5 dB at tt.
+   * - R23
+     - MODE = 00 with EN high keeps the code while CLK runs, but the sleep bench measured only EN low with CLK stopped,
+       and the co-simulated logic draws no supply current, so the clocked flip-flops (8.0 uA from VDDD at 10 MHz by
+       the flow's power report) were in no figure.
+     - major
+     - The search's clock passes the kit's clock-gating cell, which closes at DONE, and the clock tree is built below
+       the gate only. The flow script writes the logic's power in each sleep state at the slow library, from the
+       routed netlist's simulated activity, to a committed file that the sleep bench adds to its supply currents.
+     - The sleep bench prints both states and the larger as its figure at ss_hot and ff_hot; the logic bench checks
+       that the gated clock stays still after DONE; the flow bench routes with no violation.

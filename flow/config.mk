@@ -13,3 +13,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
+
+# the tree is built below the search's clock gate only, because a tree on CLK ahead of the gate
+# would keep toggling in sleep with EN high
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 -clk_nets search_clock

@@ -18,9 +18,14 @@ module lna_trim (
   logic [4:0] trial;
   logic [4:0] code;
   logic       done;
+  logic       search_clock;
+
+  // the search's clock stops after DONE, so that a sleeping IP with EN high and CLK running
+  // clocks no flip-flop (the code is held until EN falls, which clears it without a clock)
+  lna_clock_gate search_gate (.CLK(CLK), .GATE(!done), .GCLK(search_clock));
 
   // four periods of settling from the release of EN, then one bit a period from the MSB
-  always_ff @(posedge CLK or negedge EN) begin
+  always_ff @(posedge search_clock or negedge EN) begin
     if (!EN) begin
       settle <= '0;
       trial  <= '0;
@@ -51,5 +56,22 @@ module lna_trim (
   assign TRIM = code;
   assign DONE = done;
   assign SEL  = !EN ? 2'b00 : done ? MODE : NOMINAL;
+
+endmodule
+
+module lna_clock_gate (
+    input  logic CLK,
+    input  logic GATE,
+    output logic GCLK
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
+`else
+  // the kit cell's latch, open while CLK is low
+  logic open;
+  always_latch if (!CLK) open <= GATE;
+  assign GCLK = CLK & open;
+`endif
 
 endmodule

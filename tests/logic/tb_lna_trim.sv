@@ -15,6 +15,7 @@ module tb_lna_trim;
   int failures = 0;
   int unknown_outputs = 0;
   real target;
+  int search_edges = 0;
 
   lna_trim dut (
       .EN(en), .CLK(clk), .MODE(mode), .CMP(cmp),
@@ -22,6 +23,7 @@ module tb_lna_trim;
   );
 
   always #50 clk = ~clk;
+  always @(posedge dut.search_clock) search_edges++;
 
   // analog loop: current in LSB against the target, the comparator deciding after the reset phase
   assign cmp = (real'(trim) + (half ? 0.5 : 0.0)) > target;
@@ -80,8 +82,10 @@ module tb_lna_trim;
     // code held through sleep and mode changes, then cleared by EN
     calibrate(12.4, 2'b01);
     mode = 2'b00;
-    @(negedge clk);
+    search_edges = 0;
+    repeat (8) @(negedge clk);
     check(sel == 2'b00 && trim == 12 && done, "sleep keeps the code");
+    check(search_edges == 0, $sformatf("search clock stopped after DONE (%0d edges)", search_edges));
     mode = 2'b11;
     @(negedge clk);
     check(sel == 2'b11 && trim == 12 && half, "leaving sleep keeps the code");

@@ -230,3 +230,31 @@ The landed CI of the model bench took 3,564 s, against 1,829 s before it. In eac
 The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The specification sets no limit on the low and high modes. The cause is not found.
 
 The model check (record The model against the transistors, runs on commit be6f70a) puts numbers on it. The low mode's error agrees within 0.61 points at tt, ss_cold and ss_hot, at 1.8 V and 1.62 V, and misses by 10.2 and 10.5 points at ff_cold and ff_hot, which run at 1.98 V (+6.67% and +5.56% in the transistors). So the model lacks the low mode's supply dependence. The high mode misses its 1-point claim at ss_hot by 0.23 points (model +1.87%, transistors +0.64%).
+
+## Trim logic clocked in sleep with EN high
+
+With MODE at 00 and EN high the code is held, but CLK still ran the 13 flip-flops of the search and their clock tree. The flow's power report at sg13g2_stdcell_slow_1p08V_125C, with the activity of that state taken from a simulation of the routed netlist, gave 8.69 uW (8.0 uA from VDDD), 7.6 uW of it in the flip-flops' clock pins and the tree (flow bench run /work/runs/sleep/flow0, on commit 8361ef9). The search's clock now passes the kit's clock-gating cell sg13g2_lgcp_1, whose enable is DONE inverted, so no flip-flop is clocked after DONE. EN low still clears the code without a clock. The logic then takes 0.46 uW in that state, of which 0.21 uW charges the CLK net itself (flow run /work/runs/sleep/flow2).
+
+## Clock tree built ahead of the clock gate
+
+The first routed run with the clock gate (/work/runs/sleep/flow1) built a tree on CLK ahead of the gate as well, because CLK also feeds the CRST gate. Its nine buffers, six of them delay buffers that balance the gate's branch against the CRST gate, took 3.4 uW with the flip-flops stopped. The flow's clock tree synthesis is now limited to the gated clock (CTS_ARGS with -clk_nets search_clock), so CLK drives the gate and the CRST gate directly. The flow still routes with no violation, and the least slack at the slow and fast corners with the 5% derate is 0.161 ns (hold).
+
+## Power report blind to the closed clock gate
+
+OpenSTA propagates the clock's activity through the clock-gating cell whatever its enable, so the report charged the gated flip-flops at 10 MHz. An activity set on the gate's output pin was ignored, and set_disable_timing on the gate's arc changed nothing. set_case_analysis on the gate's output crashed OpenROAD (signal 11 in Power::findActivity). The flow script now simulates the routed netlist with the kit's cell models in Icarus through each sleep state and reads the dumps with read_vcd, which overrides the clock's activity on every net. With EN low CLK is stopped, and a clock of one second stands in for it, because read_vcd needs a clock and the real one would lend CLK its own activity.
+
+## VCAS still falling when the sleep with MODE at 00 was measured
+
+In the first version of the sleep bench (tt, /work/runs/sleep/sleep_tt1 and the longer /work/runs/sleep/probe_tt) the VDD current averaged 596 uA over the first 0.4 us after MODE fell to 00, 6.7 uA over the next 0.4 us, 0.14 uA over the next, and 0.080 to 0.087 uA from 1.2 us to 4 us after. VCAS was still falling by about 20 mV/us from 1.58 V toward its EN-low level of 1.03 V, a time constant of some 30 us that the bench cannot afford. The bench now averages from 1.2 to 1.7 us after MODE falls, and, because the analog blocks sleep alike in both states, the VDD current with MODE at 00 is taken as the larger of that average and the EN-low one (0.20 uA at tt against 0.08 uA).
+
+## Sleep current with MODE at 00 above 1 uA at ff_hot
+
+With the clock gate in place, the sleep bench gave these currents from both supplies, the logic's current from the flow's power file included (runs /work/runs/sleep/sleep_ss_hot and /work/runs/sleep/sleep_ff_hot, schematic blocks and extracted core):
+
+| State | ss_hot | ff_hot |
+|---|---|---|
+| EN low, CLK stopped | 0.289 uA | 0.557 uA |
+| MODE at 00, EN high, CLK at 10 MHz | 0.675 uA | 1.200 uA |
+| The logic alone with MODE at 00 | 0.427 uA | 0.496 uA |
+
+At ff_hot the state with MODE at 00 is made of 0.347 uA from VDD (the EN-low figure, see the note on VCAS), 0.358 uA from VDDD in the deck (mostly the kit's CLK pin buffer switching at 1.32 V) and 0.496 uA for the logic, of which about 0.24 uA charges the 18 fF CLK net and 0.12 uA is leakage at 125 C. The stretch row is missed there by 0.2 uA. Nothing is mended yet. A shorter CLK net in the block or a CLK that the system stops after DONE would each cut part of it.

@@ -1,6 +1,6 @@
 # Drawn core
 
-The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim and rppd. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 201 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
+The amplifier core, lna_core, is drawn by layout/lna_core.py with gdstk from the kit's fixed npn13G2 cell and from the kit's PCells for cap_cmim and rppd. Each passive takes its size from its instance in netlist/lna_core.sp, so that a changed value reaches the drawing without an edit to the script. `make layout` writes build/gds/lna_core.gds, which is 162 by 208 um. The configuration signoff/lna_core.toml judges it with the kit's DRC deck, LVS against netlist/lna_core.sp, and Magic's capacitance extraction.
 
 ![lna_core](lna_core_layout.png)
 
@@ -14,6 +14,8 @@ Inside a column, each side has its own Metal3 base track, Metal3 collector track
 
 RER is six rppd strips of 31.91 by 0.5 um stacked below the replica's bus, every second one mirrored, so that the facing pins of two strips share one pad. The near pads rise on Metal1 and Metal2 into planes from Metal3 to TopMetal2, which the replica's TopMetal2 drop reaches from above. The far plates stay on Metal1 and Metal2 and run left to a bar that carries the REPG label. The strips end 2 um short of the P side's tank plates, and the planes are 29.5 um wide, because a wider plane would need slits.
 
+Each side's bases gather on a base line 4 um wide on Metal4 and Metal5 below (P) or above (N) the array. Every unit reaches its column's Metal3 base track through three pairs of Via1 and Via2, and the track, 0.8 um wide and widened away from the column's centre, lands on the line through nine rows of two Via3. Two Metal5 trunks, 4 um wide and placed between the replica cascodes' Metal5 emitter drops at x = -40.2 and -33.5 um, run from the line to a TopVia stack beside CEX, whose TopMetal2 joins CEX's top plate. The port BP (BN) is on that plate, so CEX sits at the port and the whole base path lies between CEX and the bases. The RB chain reaches the line at its left end.
+
 Every unit's substrate ring carries contacts on its centre line, 0.37 um from TRANS, and a Metal1 mesh over the rings ties them to GND. The mesh also shorts the dummies, and every N+ area lies within a few um of a tie.
 
 ## Ports
@@ -25,7 +27,7 @@ Every port is labelled on metal in the top cell.
 | VDD | Metal5 | Spine on the right |
 | GND | Metal1 | Substrate mesh, left edge of the array |
 | OUTP, OUTN | Metal4 | Output lines below and above the cascode rows |
-| BP, BN | Metal4 | Base lines at the left end |
+| BP, BN | TopMetal2 | Top plate of each side's CEX, which the base trunks feed |
 | EMP, EMN | TopMetal2 | Centre of each side's emitter bus, which is the only tap of that path |
 | VCAS, VBIAS | Metal5 | Spines on the left |
 | REPC | Metal4 | Replica cascodes' collector line |
@@ -42,6 +44,18 @@ The extraction is capacitance only, so the script computes the resistance of eac
 | Replica, 80 units | REPG | 0.2454 | 9.2 |
 
 The replica's network of straps, vias and bus is n/m of a side's within 0.001 ohm, side-referred. RER's wiring then adds the drop, the planes and pads with their vias (0.035 ohm), and the far plates and the REPG bar (0.092 ohm), which no side path has. The replica path is therefore 0.168 ohm high, side-referred, against a tolerance of 0.03 ohm. This cannot be drawn away, because RER's pins are on Metal1 and the sides' taps are on TopMetal2, so RER is made smaller by n/m of that, 0.126 ohm. The script prints this figure, and RER's strip width is set from it.
+
+## Base, middle and output paths
+
+The extraction holds no resistance, so the script also computes, with the same weighting, the base path from the port to every unit's base, the middle path from the input units' collectors along the middle line to the cascodes' emitters, and the output path from the cascodes' collectors along the output line to the tank. Where two trunks feed one line, the script solves the line as a resistor network and takes R_eff as the mean drop of the units over the side's current. The figures go to the same generated file, and layout/wiring.py cuts each one into the extracted netlist as a resistor between the port net and the terminals of the devices that the path feeds. `make extract` writes the result, build/extracted/lna_core_wired.spice, which both sign-off configurations simulate. The paths' partial inductance (under 30 pH) is left out, because the sign-off takes only the kit's devices, resistors and capacitors in an extraction.
+
+| Path | P side (ohm) | N side (ohm) | Main parts |
+|---|---|---|---|
+| Base, port to bases | 1.217 | 1.121 | TopVia stack 0.21, trunks 0.30 (P) and 0.18 (N), line 0.21, tracks and vias 0.50 |
+| Middle, input collectors to cascode emitters | 2.065 | 2.043 | One Via1 and Via2 a unit, tracks, the 1.2 um middle line |
+| Output, cascode collectors to the tank | 3.700 | 2.209 | The 1.2 um output line to its drop; the P side's drop lies farther along |
+
+The N side's base path is lower because its passives lie closer to the array, so its trunks are shorter. The output path is in series with the cascodes' collectors, which are current sources, so it moves neither gain nor noise by a measurable step, and it is kept in the netlist only because it is above 0.5 ohm.
 
 ## Extracted capacitance
 

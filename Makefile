@@ -63,7 +63,7 @@ CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
 # run folders of the compression and two-tone records
 SWEEP_RUNS ?= $(BUILD)/records
 
-.PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check
+.PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check low-mode-supply
 
 # the record keeps what the runs printed, failures included, and each corner's log with its levels
 compression-sweep: all
@@ -92,6 +92,14 @@ crossings: all
 	mkdir -p doc/records
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j 4 2>&1 \
 	  | $(RECORD) "Crossings of the specification's ranges" $@ doc/records/crossings.md
+
+# the modes bench at both ends of VDD, for the low mode's side current and the start-up's margin; the runs' own
+# logs are kept because signoff sim shortens its lines
+low-mode-supply: all
+	mkdir -p doc/records
+	rm -rf $(SWEEP_RUNS)/low_mode_supply
+	signoff sim signoff/lna.toml modes --corner tt,ff_cold,ss_hot --at vdd=1.62,1.98 --samples 0 -j 2 --out $(SWEEP_RUNS)/low_mode_supply 2>&1 \
+	  | $(RECORD) "Modes at both ends of the supply" $@ doc/records/low_mode_supply.md --logs $(SWEEP_RUNS)/low_mode_supply/spec/modes
 
 # the datasheet's plots and tables from one sign-off run folder, which RUN_NAME names in every caption,
 # for example make datasheet RUN_NAME="CI of commit abc1234"

@@ -1,7 +1,8 @@
-"""Quiescent VCE of every HBT: the three active modes at the calibrated code, EN low, and VDDD absent."""
+"""Quiescent VCE of every HBT: the three active modes at the calibrated code, EN low, and VDDD absent.
+In each active mode also the side current and how far the start-up's kick stays below its threshold."""
 
 from benches import lnasim
-from measure.figures import collector_emitter, read_device_table, read_values
+from measure.figures import collector_emitter, read_device_table, read_values, startup_margin
 
 SHIFTED = ["t4h", "t3h", "t2h", "t1h", "t0h", "halfh", "sel1h", "sel0h", "crsth"]
 
@@ -15,6 +16,8 @@ STATES = {
     "en_low": dict(sel=(0, 0), half=0, code=0),
 }
 ACTIVE = ("low", "nominal", "high")
+# the start-up's kick PMOS in lna_bias, whose gate is the sense node run
+KICK = "@n.xdut.xbias.xmpu.nsg13_hv_pmos"
 
 
 def fixture(code, sel, half, guess=(), wake=False):
@@ -28,7 +31,10 @@ def operating_point(name, code, sel, half, guess=()):
                            ".control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma",
                            f"let input_p_vce = {lnasim.SIDE_VCE['p']}",
                            f"let input_n_vce = {lnasim.SIDE_VCE['n']}",
-                           "print input_p_vce input_n_vce\nshow q : vbe vbc\n.endc"])
+                           "print input_p_vce input_n_vce",
+                           "let startup_vdd_v = v(vdd)\nlet startup_run_v = v(xdut.xbias.run)",
+                           f"let startup_vth_v = {KICK}[vth]",
+                           "print startup_vdd_v startup_run_v startup_vth_v\nshow q : vbe vbc\n.endc"])
 
     log = lnasim.operating_point_run(f"op_{name}", body, guess, ramped=True)
     if name in MODE_CURRENT:
@@ -36,6 +42,8 @@ def operating_point(name, code, sel, half, guess=()):
         print(f"side_current_{name}_ma = {side_ma:.4f}")
         if abs(side_ma / MODE_CURRENT[name] - 1) > 0.15:
             raise SystemExit(f"the operating point of mode {name} carries {side_ma:.3f} mA a side")
+        found = read_values(log, ["startup_vdd_v", "startup_run_v", "startup_vth_v"])
+        print(f"startup_margin_{name}_v = {startup_margin(found['startup_vdd_v'], found['startup_run_v'], found['startup_vth_v']):.4f}")
     inputs = read_values(log, ["input_p_vce", "input_n_vce"])
     return collector_emitter(read_device_table(log, ["vbe", "vbc"])), min(inputs.values())
 

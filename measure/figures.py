@@ -70,6 +70,16 @@ def read_device_table(text, quantities):
     return devices
 
 
+def startup_margin(vdd, run, threshold):
+    """How far the kick PMOS's source-gate voltage (VDD less its gate, run) stays below its threshold, in V.
+    Negative when the kick conducts."""
+    if not all(math.isfinite(value) for value in (vdd, run, threshold)):
+        raise ValueError(f"can't read a start-up margin from VDD {vdd}, run {run} and threshold {threshold}")
+    if vdd <= 0 or threshold <= 0:
+        raise ValueError(f"VDD {vdd} and the kick's threshold {threshold} must be positive magnitudes")
+    return threshold - (vdd - run)
+
+
 def collector_emitter(devices):
     """VCE of each bipolar from its junction voltages (vbe - vbc)."""
     return {name: found["vbe"] - found["vbc"] for name, found in devices.items()}

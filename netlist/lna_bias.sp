@@ -42,7 +42,7 @@ xmp2 vr PREF VDD VDD sg13_hv_pmos w=9u l=1u ng=3 as=1.53p ad=1.53p ps=12.7u pd=1
 xmpf IDAC PREF VDD VDD sg13_hv_pmos w=198u l=1u ng=66 as=33.7p ad=33.7p ps=265u pd=265u $ 66 units, fixed share of the diode current
 
 * vbe reference and feedback
-xq1 c1 vr GND GND npn13G2 Nx=1
+xq1 c1 vr GND GND npn13G2 Nx=1 selft=0 $ at about 15 uW its self-heating moves VBE by 0.1 mV, and its thermal limiter met NaN at the ss_hot operating point
 xmn1 PREF c1 GND GND sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ strong inversion keeps its gm low
 xrz c1 c1z GND rppd w=0.5u l=3u b=0 $ zero near the crossover
 xcc c1z GND cap_cmim w=82u l=82u $ dominant pole of the loop
@@ -92,9 +92,13 @@ xrh8 rh7 rhigh GND rppd w=1u l=6u b=0
 xmsh rhigh high GND GND sg13_hv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
 
 * start-up
-xmps run PREF VDD VDD sg13_hv_pmos w=4.5u l=1u ng=1 as=0.77p ad=0.77p ps=11.3u pd=11.3u $ 1.5 units, so that run sits at VDD once the reference runs and the kick is off at ff_cold
-xmpk run active GND GND sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak sink, well below one unit
-xmpu c1 run VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ kick that lifts c1 past the threshold of mn1 within 50 ns
+* q2 senses vr as q1 does, so the kick stops within about 50 mV of the final VBE in every mode, corner and supply,
+* and once the loop runs the sense holds run at VDD against the sink with several times its current
+xq2 snd vr GND GND npn13G2 Nx=1 selft=0 $ q1's size and current; no self-heating, since it dissipates nothing in sleep
+xmpd snd snd VDD VDD sg13_hv_pmos w=9u l=1u ng=3 as=1.53p ad=1.53p ps=12.7u pd=12.7u $ 3 units like xmp1, for the same current, keeps q2's VCE above 0.5 V
+xmps run snd VDD VDD sg13_hv_pmos w=18u l=1u ng=6 as=3.06p ad=3.06p ps=25.4u pd=25.4u $ twice q2's current, 3 times the sink at ff_cold and 1.98 V in the low mode
+xmpk run active GND GND sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak sink that opens the kick within 20 ns of wake-up
+xmpu c1z run VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ into cc directly, because into c1 its step across rz at turn-off set off a relaxation in the low mode
 xmpr run active VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sleep cut

@@ -2,7 +2,8 @@ import pathlib
 
 import pytest
 
-from measure.figures import collector_emitter, error_pct, read_device_table, read_node_state, read_values, worst_error_pct
+from measure.figures import (collector_emitter, error_pct, read_device_table, read_node_state, read_values, startup_margin,
+                             worst_error_pct)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -99,3 +100,15 @@ def test_garbled_or_missing_node_state_raises():
         read_node_state(CASES / "no_such.txt")
     with pytest.raises(ValueError):
         read_node_state(CASES / "noise_wrdata.txt")
+
+
+def test_startup_margin_is_threshold_less_source_gate():
+    assert startup_margin(1.98, 1.95, 0.61) == pytest.approx(0.58)
+    assert startup_margin(1.98, 0.918, 0.626) == pytest.approx(-0.436)
+    assert startup_margin(1.62, 1.60, 0.60) > startup_margin(1.98, 1.60, 0.60)
+
+
+@pytest.mark.parametrize("vdd, run, threshold", [(1.8, 1.7, -0.6), (0.0, 0.0, 0.6), (1.8, float("nan"), 0.6), (1.8, 1.7, float("inf"))])
+def test_startup_margin_rejects_garbled_input(vdd, run, threshold):
+    with pytest.raises(ValueError):
+        startup_margin(vdd, run, threshold)

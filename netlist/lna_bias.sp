@@ -94,8 +94,10 @@ xmsh rhigh high GND GND sg13_hv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=13.4u 
 * start-up
 * q2 senses vr as q1 does, so the kick stops within about 50 mV of the final VBE in every mode, corner and supply,
 * and once the loop runs the sense holds run at VDD against the sink with several times its current
-xq2 snd vr GND GND npn13G2 Nx=1 selft=0 $ q1's size and current; no self-heating, since it dissipates nothing in sleep
-xmpd snd snd VDD VDD sg13_hv_pmos w=9u l=1u ng=3 as=1.53p ad=1.53p ps=12.7u pd=12.7u $ 3 units like xmp1, for the same current, keeps q2's VCE above 0.5 V
+xq2 q2c vr GND GND npn13G2 Nx=1 selft=0 $ q1's size and current; no self-heating, since it dissipates nothing in sleep
+xmq2 snd active q2c GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds q2's VCE near VDD less a VGS, and cuts it off in sleep
+xmclq q2c sleep_int GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ q2's collector to ground in sleep, where it sat at VDD (1.77 V of VCE at 1.98 V)
+xmpd snd snd VDD VDD sg13_hv_pmos w=9u l=1u ng=3 as=1.53p ad=1.53p ps=12.7u pd=12.7u $ 3 units like xmp1, for the same current, keeps q2's VCE above 0.5 V at 1.62 V
 xmps run snd VDD VDD sg13_hv_pmos w=18u l=1u ng=6 as=3.06p ad=3.06p ps=25.4u pd=25.4u $ twice q2's current, 3 times the sink at ff_cold and 1.98 V in the low mode
 xmpk run active GND GND sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak sink that opens the kick within 20 ns of wake-up
 xmpu c1z run VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ into cc directly, because into c1 its step across rz at turn-off set off a relaxation in the low mode

@@ -62,6 +62,8 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
 # run folders of the compression and two-tone records
 SWEEP_RUNS ?= $(BUILD)/records
+# ngspice runs at once in the long records
+RECORD_JOBS ?= 2
 
 .PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check
 
@@ -69,7 +71,7 @@ SWEEP_RUNS ?= $(BUILD)/records
 compression-sweep: all
 	mkdir -p doc/records
 	rm -rf $(SWEEP_RUNS)/compression
-	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold --samples 0 -j 2 --out $(SWEEP_RUNS)/compression 2>&1 \
+	signoff sim $(SWEEPS) compression --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j $(RECORD_JOBS) --out $(SWEEP_RUNS)/compression 2>&1 \
 	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md --logs $(SWEEP_RUNS)/compression/spec/compression
 
 two-tone: all

@@ -1,5 +1,6 @@
 """Input 1 dB compression of lna_analog at the code that the trim finds on transistors, from a 5.2 GHz tone
-stepped in available power from a 100 ohm source."""
+stepped in available power from a 100 ohm source. The gain is the transducer gain, the mixer voltage over half the
+source emf; the gain over the port voltage is printed beside it, named as port-referred."""
 
 import argparse
 import math
@@ -9,11 +10,10 @@ from measure import tones
 from measure.figures import read_values
 
 FREQUENCY = 5.2e9
-# at ff_cold the gain had fallen only 0.45 dB at 0 dBm, so the levels go on to +6 dBm
-LEVELS_DBM = [-40, -30, -20, -14, -10, -8, -6, -4, -3, -2, -1, 0, 1, 2, 4, 6]
-# After a step near 0 dBm the gain still drifts for some 50 ns while the rectified base current moves the bias
-# through RB. 40 ns a level, the last 10 ns measured, is within 0.1 dB of a longer dwell near the 1 dB point.
-DWELL = 40e-9
+LEVELS_DBM = [-40, -20, -14, -10, -8, -6, -4, -2, 0, 2]
+# After a step the gain drifts while the rectified base current moves the bias through RB, for some 50 ns near
+# 0 dBm and less below. 30 ns a level, the last 10 ns measured, is used down to the transducer gain's 1 dB point.
+DWELL = 30e-9
 WINDOW = 10e-9
 EDGE = 0.1e-9
 # A 64th of the period holds gear's own loss at 5.2 GHz to about 0.04 dB of the .ac gain (0.25 dB at a 32nd).
@@ -33,7 +33,8 @@ def levels_pwl(emfs, dwell):
 
 def tone_run(name, code, guess, emf_pwl, waveform, stop):
     """One transient of lna_analog held at code, from its settled state, driven through 50 ohm a side by the
-    differential emf 'envelope(t) x waveform(t)'. Returns time, port voltage (inp - inn) and mixer voltage (mixp - mixn)."""
+    differential emf 'envelope(t) x waveform(t)'. Returns time, port voltage (inp - inn), mixer voltage (mixp - mixn)
+    and the emf (srcp - srcn)."""
     def circuit(start):
         return "\n".join([
             lnasim.analog_fixture(code, guess=start),
@@ -58,20 +59,28 @@ def tone_run(name, code, guess, emf_pwl, waveform, stop):
 
     lnasim.simulate(name, "\n".join([
         circuit(starts[-1]),
-        ".save v(inp) v(inn) v(mixp) v(mixn)",
+        ".save v(inp) v(inn) v(mixp) v(mixn) v(srcp) v(srcn)",
         ".control",
         f"tran 1p {stop:.6e} 0 {STEP_MAX:.6e}",
         "let port = v(inp) - v(inn)",
         "let mixer = v(mixp) - v(mixn)",
+        "let emf = v(srcp) - v(srcn)",
         "set wr_vecnames",
         "set numdgt = 12",
-        f"wrdata {name}_waves.txt port mixer",
+        f"wrdata {name}_waves.txt port mixer emf",
         ".endc",
     ]), max_points=int(stop / STEP_BOUND) + 1000)
-    time, (port, mixer) = tones.read_waveforms(lnasim.run_folder() / f"{name}_waves.txt", ("port", "mixer"))
+    time, (port, mixer, emf) = tones.read_waveforms(lnasim.run_folder() / f"{name}_waves.txt", ("port", "mixer", "emf"))
     if time[-1] < stop * (1 - 1e-9):
         raise SystemExit(f"the transient {name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    return time, port, mixer
+    return time, port, mixer, emf
+
+
+def level_gains(time, port, mixer, emf, frequency, window):
+    """Transducer gain (mixer over half the emf) and port-referred gain (mixer over port), dB, over one window."""
+    output = tones.quadrature(time, mixer, frequency, *window)
+    transducer = tones.gain_db(0.5 * tones.quadrature(time, emf, frequency, *window), output)
+    return transducer, tones.gain_db(tones.quadrature(time, port, frequency, *window), output)
 
 
 def settled_start():
@@ -92,19 +101,21 @@ def main():
     code, guess = settled_start()
     emfs = [tones.emf_volts(level) for level in levels]
     stop = len(emfs) * dwell
-    time, port, mixer = tone_run("compression", code, guess, levels_pwl(emfs, dwell),
-                                 f"sin({2 * math.pi * FREQUENCY:.10e} * time)", stop)
+    time, port, mixer, emf = tone_run("compression", code, guess, levels_pwl(emfs, dwell),
+                                      f"sin({2 * math.pi * FREQUENCY:.10e} * time)", stop)
 
-    gains = []
+    gains, port_gains = [], []
     for index, level in enumerate(levels):
         end = (index + 1) * dwell
-        window = (end - WINDOW, end)
-        gain = tones.gain_db(tones.quadrature(time, port, FREQUENCY, *window), tones.quadrature(time, mixer, FREQUENCY, *window))
+        gain, port_gain = level_gains(time, port, mixer, emf, FREQUENCY, (end - WINDOW, end))
         gains.append(gain)
-        print(f"compression_point: level_dbm {level:g} gain_db {gain:.4f}")
+        port_gains.append(port_gain)
+        print(f"compression_point: level_dbm {level:g} transducer_gain_db {gain:.4f} port_gain_db {port_gain:.4f}")
     curve = lnasim.run_folder() / "compression.txt"
-    curve.write_text("# level_dbm gain_db, written by sweeps/compression.py\n"
-                     + "".join(f"{level:g} {gain:.4f}\n" for level, gain in zip(levels, gains)))
+    curve.write_text("# level_dbm transducer_gain_db port_gain_db, written by sweeps/compression.py\n"
+                     + "".join(f"{level:g} {gain:.4f} {port_gain:.4f}\n"
+                               for level, gain, port_gain in zip(levels, gains, port_gains)))
+    print(f"port_gain_fall_db = {port_gains[0] - port_gains[-1]:.4f}")
 
     try:
         small_signal, p1db = tones.compression_point(levels, gains)

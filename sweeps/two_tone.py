@@ -19,7 +19,7 @@ def main():
     emfs = [tones.emf_volts(level) for level in TONE_DBM]
     dwell = SETTLE + WINDOW
     waveform = f"sin({2 * math.pi * F1:.10e} * time) + sin({2 * math.pi * F2:.10e} * time)"
-    time, port, mixer = tone_run("two_tone", code, guess, levels_pwl(emfs, dwell), waveform, len(emfs) * dwell)
+    time, port, mixer, _ = tone_run("two_tone", code, guess, levels_pwl(emfs, dwell), waveform, len(emfs) * dwell)
 
     fundamental_db, product_db, intercepts = [], [], []
     for index, level in enumerate(TONE_DBM):

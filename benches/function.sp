@@ -14,7 +14,7 @@ rsp srcp inp 50
 rsn srcn inn 50
 
 .tran 0.5n 1.03u
-.save v(done) v(inp) v(inn) v(mixp) v(mixn)
+.save v(done) v(inp) v(inn) v(mixp) v(mixn) v(srcp) v(srcn)
 
 * quadrature components over 52 periods (10 ns), the tone settled for 5 ns
 .meas tran in_cos_small integ par('(v(inp)-v(inn))*cos(6.283185307*freq*time)') from=1.004u to=1.014u
@@ -23,10 +23,19 @@ rsn srcn inn 50
 .meas tran out_sin_small integ par('(v(mixp)-v(mixn))*sin(6.283185307*freq*time)') from=1.004u to=1.014u
 .meas tran gain_db param='10*log10((out_cos_small^2+out_sin_small^2)/(in_cos_small^2+in_sin_small^2))'
 
+* transducer gain, the mixer over half the source emf, at both levels
+.meas tran emf_cos_small integ par('(v(srcp)-v(srcn))*cos(6.283185307*freq*time)') from=1.004u to=1.014u
+.meas tran emf_sin_small integ par('(v(srcp)-v(srcn))*sin(6.283185307*freq*time)') from=1.004u to=1.014u
+.meas tran transducer_gain_db param='10*log10(4*(out_cos_small^2+out_sin_small^2)/(emf_cos_small^2+emf_sin_small^2))'
+
 .meas tran in_cos_large integ par('(v(inp)-v(inn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
 .meas tran in_sin_large integ par('(v(inp)-v(inn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
 .meas tran out_cos_large integ par('(v(mixp)-v(mixn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
 .meas tran out_sin_large integ par('(v(mixp)-v(mixn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
-.meas tran gain_m22dbm_db param='10*log10((out_cos_large^2+out_sin_large^2)/(in_cos_large^2+in_sin_large^2))'
+.meas tran port_gain_m22dbm_db param='10*log10((out_cos_large^2+out_sin_large^2)/(in_cos_large^2+in_sin_large^2))'
+.meas tran emf_cos_large integ par('(v(srcp)-v(srcn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
+.meas tran emf_sin_large integ par('(v(srcp)-v(srcn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
+.meas tran transducer_gain_m22dbm_db param='10*log10(4*(out_cos_large^2+out_sin_large^2)/(emf_cos_large^2+emf_sin_large^2))'
+.meas tran compression_m22dbm_db param='transducer_gain_db-transducer_gain_m22dbm_db'
 .meas tran t_done when v(done)={0.5*vddd} rise=1
 .end

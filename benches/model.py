@@ -1,5 +1,6 @@
-"""The model at this corner: its parameters from block simulations of the drawn core, the bias strings and the
-coupling capacitor at the calibrated operating point, its figures, and the transistors' own gain at 5.2 GHz."""
+"""The model at this corner: its parameters from block simulations of the drawn core, the bias strings, the trim
+chain and the coupling capacitor at the calibrated operating point, its figures, the transistors' own gain at
+5.2 GHz, and at tt the transistors' compression at one drive level."""
 
 import math
 import os
@@ -8,9 +9,10 @@ import re
 import numpy as np
 
 from benches import lnasim
-from measure import rf
+from measure import rf, tones
 from measure.figures import read_values
 from model import lna_model
+from sweeps import compression
 
 FREQUENCY = 5.2e9
 # the two tones of the intercept lie one 20 MHz WLAN channel apart, as in the two-tone run of the transistors
@@ -21,6 +23,18 @@ MODE_TARGETS_A = {"low": 1.5e-3, "nominal": 2.5e-3, "high": 3.5e-3}
 STRINGS = {"n": "nominal", "l": "low", "h": "high"}
 SIDES = {"p": ("bp", "emp", "outp"), "n": ("bn", "emn", "outn")}
 OP_NODES = ["vbias", "vcas", "repc", "xbias.vr", "xcore.midp", "xcore.midn"]
+# input units over replica units, and the reference that the bench feeds
+UNIT_RATIO = 60 / 80
+IREF_A = 50e-6
+# The transistors' compression is run where its row is judged, to keep CI's time. -10 dBm is where they compress
+# by about 0.5 dB at tt, and -30 dBm is the small-signal reference of the same transient.
+COMPRESSION_CORNERS = ("tt",)
+DRIVE_DBM = -10.0
+SMALL_DBM = -30.0
+SMALL_DWELL = 10e-9
+DRIVE_DWELL = 30e-9
+WINDOW = 10e-9
+SMALL_WINDOW = 5e-9
 
 
 def netlist_value(text, pattern, name):
@@ -222,6 +236,95 @@ def string_resistances(vr):
     return {mode: values[f"r_{mode}"] for mode in strings}
 
 
+def corner_vddd():
+    header = open(os.environ["SIGNOFF_HEADER"]).read() if os.environ.get("SIGNOFF_HEADER") else ""
+    found = re.search(r"(?im)^\.param\s+vddd\s*=\s*(\S+)", header)
+    if not found:
+        raise SystemExit("the corner's header sets no vddd")
+    return float(found[1])
+
+
+def trim_law(guess, vddd):
+    """Side and replica emitter currents of the whole analog circuit with its logic ports held at code 0, at the top
+    code, and at the top code with HALF on: the DAC's law as the replica sees it."""
+    r_replica = spice_number(netlist_value((lnasim.ROOT / "netlist" / "lna_emitter_paths.sp").read_text(),
+                                           r"r_emitter_replica=(\S+)", "r_emitter_replica"))
+    settings = [("zero", 0, 0), ("top", 31, 0), ("half", 31, 1)]
+
+    def reads(name):
+        return [f"let law_{name}_replica_ma = v(xdut.repg) / {r_replica:.6g} * 1e3",
+                f"let law_{name}_side_p_ma = i(l.xdut.lep) * 1e3",
+                f"let law_{name}_side_n_ma = i(l.xdut.len) * 1e3",
+                f"print law_{name}_replica_ma law_{name}_side_p_ma law_{name}_side_n_ma"]
+
+    def body(start):
+        lines = [lnasim.analog_fixture(0, half=0, guess=start), ".control", "op", *reads("zero")]
+        for name, code, half in settings[1:]:
+            lines += [f"alter vlogic_t{index} = {vddd if (code >> index) & 1 else 0:g}" for index in range(5)]
+            lines += [f"alter vlogic_half = {vddd if half else 0:g}", "op", *reads(name)]
+        return "\n".join(lines + [".endc"])
+
+    names = [f"law_{name}_{part}" for name, _, _ in settings for part in ("replica_ma", "side_p_ma", "side_n_ma")]
+    return read_values(lnasim.operating_point_run("trim_law", body, guess), names)
+
+
+def comparator_trip(state):
+    """Replica collector current at which lna_comparator alone decides, from a DC sweep of a current sunk through a
+    replica cascode of 20 units on the circuit's VCAS, with CRST low. Returns it and the trip that the mirror's
+    finger count and the bench's reference set."""
+    comparator = (lnasim.ROOT / "netlist" / "lna_comparator.sp").read_text()
+    fingers = (10 * len(re.findall(r"(?m)^xmp1\w+ pdrain_in pgate VDD mirror_ten$", comparator)),
+               len(re.findall(r"(?m)^xmp2\w+ pdrain_out pgate VDD mirror_finger", comparator)))
+    if min(fingers) == 0:
+        raise SystemExit("lna_comparator.sp no longer has the replica mirror's fingers that the trip is set from")
+    designed = IREF_A * fingers[0] / fingers[1]
+    lines = [
+        "vvdd vdd 0 {vdd}",
+        "vvref vref 0 {vdd}",
+        f"iref vref iref_pin {IREF_A:g}",
+        f"vvcas vcas 0 {state['op_vcas']:.9g}",
+        "xcomparator vdd 0 repc iref_pin 0 0 cmp lna_comparator",
+        "vsense repc_cascode repc 0",
+        *[f"xq{index} repc_cascode vcas e 0 npn13G2 Nx=1" for index in range(1, 21)],
+        f"irep e 0 dc {designed:.6g}",
+        ".control",
+        f"dc irep {0.97 * designed:.6g} {1.03 * designed:.6g} {0.0005 * designed:.6g}",
+        "let repc_ma = -i(vsense) * 1e3",
+        "let cmp_v = v(cmp)",
+        "wrdata trip.txt repc_ma cmp_v",
+        ".endc",
+    ]
+    lnasim.simulate("comparator_trip", "\n".join(lines))
+    _, (repc_ma, cmp_v) = rf.read_wrdata(lnasim.run_folder() / "trip.txt")
+    _, vdd = corner_conditions()
+    high = cmp_v > 0.5 * vdd
+    crossings = np.nonzero(high[1:] != high[:-1])[0]
+    if crossings.size != 1 or high[0] == high[-1]:
+        raise SystemExit(f"the comparator's output crosses half VDD {crossings.size} times in its DC sweep, not once")
+    index = crossings[0]
+    trip = np.interp(0.5 * vdd, sorted(cmp_v[index:index + 2]),
+                     repc_ma[index:index + 2] if cmp_v[index] < cmp_v[index + 1] else repc_ma[index:index + 2][::-1])
+    return 1e-3 * float(trip), designed
+
+
+def transistor_compression(code, guess):
+    """Transducer gain of the whole circuit at SMALL_DBM, then at DRIVE_DBM, in one transient from the calibrated
+    state, and its fall between them."""
+    emfs = [tones.emf_volts(SMALL_DBM), tones.emf_volts(DRIVE_DBM)]
+    edge = compression.EDGE
+    stop = SMALL_DWELL + DRIVE_DWELL
+    pwl = (f"pwl(0 {emfs[0]:.6e} {SMALL_DWELL:.6e} {emfs[0]:.6e} {SMALL_DWELL + edge:.6e} {emfs[1]:.6e} "
+           f"{stop:.6e} {emfs[1]:.6e})")
+    time, port, mixer, emf = compression.tone_run("drive", code, guess, pwl,
+                                                  f"sin({2 * math.pi * FREQUENCY:.10e} * time)", stop)
+    small, small_port = compression.level_gains(time, port, mixer, emf, FREQUENCY, (SMALL_DWELL - SMALL_WINDOW, SMALL_DWELL))
+    large, large_port = compression.level_gains(time, port, mixer, emf, FREQUENCY, (stop - WINDOW, stop))
+    print(f"transistor_transducer_gain_small_db = {small:.4f}")
+    print(f"transistor_transducer_gain_drive_db = {large:.4f}")
+    print(f"transistor_port_gain_fall_db = {small_port - large_port:.4f}")
+    return small - large
+
+
 def main():
     temperature_k, vdd = corner_conditions()
     code = lnasim.calibrate()
@@ -247,6 +350,7 @@ def main():
 
     figures = {}
     halves = []
+    large_signal = {}
     for side in ("p", "n"):
         elements = passives(side, c_cc=y_cc.imag / w, r_cc=(1 / y_cc).real)
         core = lna_model.Core.from_admittance(frequency[0], half_circuit(admittance[0], side))
@@ -258,6 +362,7 @@ def main():
         headroom = vdd - knee
         bias = lna_model.Bias(collector_a=collector, temperature_k=temperature_k,
                               dc_conductance=block[f"dc_conductance_{side}"], headroom_v=headroom, beta=beta)
+        large_signal[side] = (core, elements, bias, core_2f)
         figures[side] = {
             "gain_db": lna_model.gain_db(core, elements),
             "s11_db": lna_model.input_reflection_db(core, elements),
@@ -279,7 +384,7 @@ def main():
             levels = np.arange(-40, 11, 1.0)
             curve = lna_model.compression_curve(core, elements, bias, levels, core_2f)
             table = "\n".join(f"{level:.1f} {value:.4f}" for level, value in zip(levels, curve))
-            (lnasim.run_folder() / "compression.txt").write_text("# level_dbm gain_db, model, side p\n" + table + "\n")
+            (lnasim.run_folder() / "compression.txt").write_text("# level_dbm transducer_gain_db, model, side p\n" + table + "\n")
 
     # gain and match of the pair at its port; noise, compression and intercept are the worse side's
     model_gain, model_s11 = lna_model.differential(halves)
@@ -294,9 +399,44 @@ def main():
     print(f"p1db_dbm = {min(compressing):.4f}")
     print(f"iip3_dbm = {min(figures[side]['iip3_dbm'] for side in figures):.4f}")
 
+    # the worse side's compression at the drive level against the transistors', as an error of input level
+    if os.environ.get("SIGNOFF_CORNER") in COMPRESSION_CORNERS:
+        measured = transistor_compression(code, guess)
+        print(f"transistor_compression_db = {measured:.4f}")
+        model_compression = {side: lna_model.compression_db(*large_signal[side][:3], DRIVE_DBM, large_signal[side][3], SMALL_DBM)
+                             for side in large_signal}
+        worse = max(model_compression, key=model_compression.get)
+        print(f"model_compression_db = {model_compression[worse]:.4f}")
+        if not measured > 0:
+            raise SystemExit(f"the transistors' gain did not fall from {SMALL_DBM} to {DRIVE_DBM} dBm ({measured:.4f} dB)")
+        core, elements, bias, core_2f = large_signal[worse]
+        reference = lna_model.compression_curve(core, elements, bias, [SMALL_DBM], core_2f)[0]
+        level = lna_model.level_at_compression(
+            lambda at: reference - lna_model.compression_curve(core, elements, bias, [at], core_2f)[0], measured, SMALL_DBM)
+        print(f"model_level_at_that_compression_dbm = {level:.4f}")
+        print(f"compression_error_db = {abs(level - DRIVE_DBM):.4f}")
+
+    # the nominal trim from its own chain: the DAC's law, the comparator's trip and the replica's tracking
+    law = trim_law(guess, corner_vddd())
+    trip, designed_trip = comparator_trip(state)
+    step = (law["law_top_replica_ma"] - law["law_zero_replica_ma"]) * 1e-3 / 31
+    chain = lna_model.TrimChain(
+        zero_a=1e-3 * law["law_zero_replica_ma"], step_a=step,
+        half_lsb=(law["law_half_replica_ma"] - law["law_top_replica_ma"]) * 1e-3 / step,
+        trip_a=trip, designed_trip_a=designed_trip, beta=beta, ratio=UNIT_RATIO, target_a=MODE_TARGETS_A["nominal"],
+        tracking={side: block[f"block_side_{side}_ma"] / (block["block_replica_ma"] * UNIT_RATIO) for side in ("p", "n")})
+    print(f"# trim law: replica {law['law_zero_replica_ma']:.4f} mA at code 0, step {step * 1e6:.2f} uA "
+          f"({100 * step / trip:.3f}% of the trip), half cell {chain.half_lsb:.3f} step")
+    terms = lna_model.trim_errors_pct(chain)
+    print(f"model_code = {terms.pop('code')}")
+    for name, value in terms.items():
+        print(f"trim_{name} = {value:.4f}")
+    side, nominal_error = lna_model.worse_side_pct(terms)
+    print(f"# worse side of the model's trim: {side}")
+
     # each mode after the nominal trim
     resistances = string_resistances(state["op_xbias_vr"])
-    nominal_side = 1e-3 * 0.5 * (state["side_p_ma"] + state["side_n_ma"])
+    nominal_side = MODE_TARGETS_A["nominal"] * (1 + nominal_error / 100)
     errors = lna_model.mode_errors_pct(resistances, state["op_xbias_vr"], temperature_k, nominal_side, MODE_TARGETS_A)
     for mode, error in errors.items():
         print(f"bias_error_{mode}_pct = {error:.4f}")

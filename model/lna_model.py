@@ -288,11 +288,26 @@ def even_order_share(core, passives, bias):
     return bias.g1 * junction_transimpedance(core, passives, bias.beta)
 
 
+def side_emf(available_w, source_ohm=100.0):
+    """Peak emf of one side's share (half the differential emf) of a floating source with this available power."""
+    if not available_w > 0 or not source_ohm > 0:
+        raise ValueError("available power and source resistance must be positive")
+    return math.sqrt(2 * source_ohm * available_w)
+
+
+def transducer_gain(core, passives, gm_factor=1.0):
+    """v_mix over half the source emf, the gain against the available power, as a complex ratio. For a symmetric
+    pair the differential emf is twice a side's and the mixer voltage twice a side's, so the ratio is 2 v_mix / e."""
+    _, _, output = response(core, passives, emf=1.0, gm_factor=gm_factor)
+    return 2 * output * mixer_division(passives, core.frequency)
+
+
 def large_signal_gain(core, passives, bias, available_w, core_2f=None):
-    """Gain (v_mix / v_port, amplitude) at an available power from the 100 ohm source. The junction's drive x, from
-    the network at the compressed gm, sets its compression, and the unclipped output swing against the headroom
-    sets the limiter's gain. core_2f is the common-mode half circuit at 2f; the DC return is the bias's."""
-    emf = math.sqrt(200 * available_w)
+    """Transducer gain (v_mix over half the emf, amplitude) at an available power from the 100 ohm source. The
+    junction's drive x, from the network at the compressed gm, sets its compression, and the unclipped output swing
+    against the headroom sets the limiter's gain. core_2f is the common-mode half circuit at 2f; the DC return is the
+    bias's."""
+    emf = side_emf(available_w, 2 * passives.source_ohm)
     k0 = bias.g1 * bias.dc_resistance
     # the 2f share g1 H is k2 / (1 + k2) of the junction's balance
     share = even_order_share(core_2f, passives, bias) if core_2f is not None else 0j
@@ -307,33 +322,50 @@ def large_signal_gain(core, passives, bias, available_w, core_2f=None):
         factor = 0.7 * factor + 0.3 * target
     else:
         raise ValueError(f"the junction's drive did not settle at {10 * math.log10(available_w * 1e3):.1f} dBm")
-    small = abs(gain(core, passives, gm_factor=factor))
+    small = abs(transducer_gain(core, passives, gm_factor=factor))
     return small * limiter_gain(abs(output) / bias.headroom_v), x
 
 
 def compression_curve(core, passives, bias, levels_dbm, core_2f=None):
+    """Transducer gain in dB at each available power level."""
     return [20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (level / 10), core_2f)[0])
             for level in levels_dbm]
 
 
-def p1db_dbm(core, passives, bias, core_2f=None, low_dbm=-40.0, high_dbm=20.0):
-    """Available input power at which the gain is 1 dB below its small-signal value: a 1 dB scan up from low_dbm to
-    the first level past the point, then bisection to 0.01 dB."""
-    def compression_db(level):
-        return reference - 20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (level / 10), core_2f)[0])
+def compression_db(core, passives, bias, level_dbm, core_2f=None, small_dbm=-40.0):
+    """Fall of the transducer gain at level_dbm below its value at small_dbm."""
+    gains = compression_curve(core, passives, bias, [small_dbm, level_dbm], core_2f)
+    return gains[0] - gains[1]
 
-    reference = 20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (low_dbm / 10), core_2f)[0])
+
+def level_at_compression(compression_at, target_db, low_dbm=-40.0, high_dbm=20.0):
+    """Least level, dBm, at which compression_at(level) reaches target_db: a 1 dB scan up from low_dbm to the first
+    level past it, then bisection to 0.01 dB."""
+    if not target_db > 0:
+        raise ValueError(f"the compression to find must be positive, not {target_db}")
     below = low_dbm
+    if compression_at(below) >= target_db:
+        raise ValueError(f"the gain has already fallen {target_db} dB at {low_dbm} dBm")
     for above in np.arange(low_dbm + 1, high_dbm + 0.5, 1.0):
-        if compression_db(above) >= 1:
+        if compression_at(above) >= target_db:
             break
         below = above
     else:
-        raise ValueError(f"the gain does not fall 1 dB by {high_dbm} dBm")
+        raise ValueError(f"the gain does not fall {target_db} dB by {high_dbm} dBm")
     while above - below > 0.01:
         middle = 0.5 * (below + above)
-        below, above = (middle, above) if compression_db(middle) < 1 else (below, middle)
+        below, above = (middle, above) if compression_at(middle) < target_db else (below, middle)
     return float(0.5 * (below + above))
+
+
+def p1db_dbm(core, passives, bias, core_2f=None, low_dbm=-40.0, high_dbm=20.0):
+    """Available input power at which the transducer gain is 1 dB below its value at low_dbm."""
+    reference = compression_curve(core, passives, bias, [low_dbm], core_2f)[0]
+
+    def compression_at(level):
+        return reference - compression_curve(core, passives, bias, [level], core_2f)[0]
+
+    return level_at_compression(compression_at, 1.0, low_dbm, high_dbm)
 
 
 def iip3_dbm(core, passives, bias, core_2f, core_spacing):
@@ -385,3 +417,81 @@ def worst(errors):
         raise ValueError("no mode errors")
     mode = max(errors, key=lambda name: abs(errors[name]))
     return mode, abs(errors[mode])
+
+
+# residual error of the nominal trim
+
+@dataclass(frozen=True)
+class TrimChain:
+    """The nominal mode's trim at one corner, from block simulations: the replica's emitter current against the code
+    with HALF off (zero_a at code 0, step_a a step), the half-LSB cell's share of a step, the replica collector current
+    at which the comparator trips and the one it was designed to trip at, the current gain of the replica and its
+    cascode, and each side's emitter current over n/m of the replica's (the tracking of RER against LE and the drawn
+    emitter wiring)."""
+    zero_a: float
+    step_a: float
+    half_lsb: float
+    trip_a: float
+    designed_trip_a: float
+    beta: float
+    tracking: dict
+    ratio: float = 0.75
+    target_a: float = 2.5e-3
+    bits: int = 5
+
+    def __post_init__(self):
+        values = [self.zero_a, self.step_a, self.half_lsb, self.trip_a, self.designed_trip_a, self.beta, self.ratio,
+                  self.target_a, *self.tracking.values()]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ValueError(f"the trim chain has a missing or non-finite value: {self!r}")
+        if min(self.step_a, self.trip_a, self.designed_trip_a, self.beta, self.ratio, self.target_a) <= 0:
+            raise ValueError("the step, trip currents, current gain, ratio and target must be positive")
+        if not 0 < self.half_lsb < 1 or not self.tracking or min(self.tracking.values()) <= 0:
+            raise ValueError("the half cell must lie between 0 and 1 step, and every side needs a positive tracking")
+
+    def replica_a(self, code, half=False):
+        return self.zero_a + self.step_a * (code + (self.half_lsb if half else 0))
+
+    @property
+    def trip_emitter_a(self):
+        """The replica's emitter current at the trip: the cascode and the replica each lose a base current."""
+        return self.trip_a * (1 + 1 / self.beta) ** 2
+
+
+def search_code(chain):
+    """The successive approximation from the MSB: a trial bit stays on while the replica carries no more than the
+    trip asks for, so the search ends on the highest code below the trip (0 or the top code at the range's ends)."""
+    code = 0
+    for bit in reversed(range(chain.bits)):
+        trial = code | (1 << bit)
+        if chain.replica_a(trial) <= chain.trip_emitter_a:
+            code = trial
+    return code
+
+
+def trim_errors_pct(chain):
+    """The terms of the side current's error after trim, in %: the comparator's offset from its designed trip, the
+    base currents of the replica and its cascode, the quantization (the code found, with HALF on), each side's
+    tracking, and each side's total against the target."""
+    code = search_code(chain)
+    final = chain.replica_a(code, half=True)
+    terms = {
+        "code": code,
+        "comparator_offset_pct": 100 * (chain.trip_a / chain.designed_trip_a - 1),
+        "base_share_pct": 100 * ((1 + 1 / chain.beta) ** 2 - 1),
+        "quantization_pct": 100 * (final / chain.trip_emitter_a - 1),
+    }
+    for side, tracking in chain.tracking.items():
+        terms[f"tracking_{side}_pct"] = 100 * (tracking - 1)
+        terms[f"side_{side}_pct"] = 100 * (final * chain.ratio * tracking / chain.target_a - 1)
+    return terms
+
+
+def worse_side_pct(terms):
+    """The side error of larger magnitude, signed, with its side."""
+    sides = {name[len("side_"):-len("_pct")]: value for name, value in terms.items()
+             if name.startswith("side_") and name.endswith("_pct")}
+    if not sides:
+        raise ValueError("no side errors")
+    side = max(sides, key=lambda name: abs(sides[name]))
+    return side, sides[side]

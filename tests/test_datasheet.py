@@ -175,13 +175,17 @@ def test_compression_record():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("compression_point: level_dbm -40 gain_db 19.5\n", "before any line"),
+    ("compression_point: level_dbm -40 transducer_gain_db 19.5\n", "before any line"),
     ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain 19.5\n", "is not"),
-    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain_db x\n", "not a number"),
-    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain_db 19.5\ncompression_point: level_dbm -40 gain_db 19\n", "repeats"),
+    # a record of the port-referred gain is refused
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain_db 19.5\n", "is not"),
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 transducer_gain_db x\n", "not a number"),
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 transducer_gain_db 19.5\n"
+     "compression_point: level_dbm -40 transducer_gain_db 19\n", "repeats"),
     ("compression ss_cold: timed out\n", "no compression_point"),
-    ("compression ss_cold: ok\ncompression_point: level_dbm -40 gain_db 19.5\ncompression_point: level_dbm -20 gain_db 19\n"
-     "compression ff_cold: ngspice had not finished\n", "no compression point for it"),
+    ("compression ss_cold: ok\ncompression_point: level_dbm -40 transducer_gain_db 19.5\n"
+     "compression_point: level_dbm -20 transducer_gain_db 19\ncompression ff_cold: ngspice had not finished\n",
+     "no compression point for it"),
 ])
 def test_compression_record_garbled_fails(tmp_path, text, message):
     with pytest.raises(Error, match=message):
@@ -195,13 +199,17 @@ def test_record_origin(tmp_path):
 
 
 def test_model_compression(tmp_path):
-    levels, gains = datasheet.read_model_compression(write(tmp_path, "a.txt", "level_dbm gain_db\n-40 19.6\n-30 19.5\n"))
-    assert list(levels) == [-40, -30] and list(gains) == [19.6, 19.5]
     levels, gains = datasheet.read_model_compression(
-        write(tmp_path, "model.txt", "# level_dbm gain_db, model, side p\n-40.0 19.6433\n# clipped above\n-39.0 19.6432\n"))
+        write(tmp_path, "a.txt", "level_dbm transducer_gain_db\n-40 19.6\n-30 19.5\n"))
+    assert list(levels) == [-40, -30] and list(gains) == [19.6, 19.5]
+    levels, gains = datasheet.read_model_compression(write(
+        tmp_path, "model.txt", "# level_dbm transducer_gain_db, model, side p\n-40.0 19.6433\n# clipped above\n-39.0 19.6432\n"))
     assert list(levels) == [-40, -39] and list(gains) == [19.6433, 19.6432]
-    for garbled in ("-40 19.6\n", "-40 19.6 1\n-30 19\n", "-30 19.6\n-40 19.5\n", "level gain\n-40 19\n-30 19\n",
-                    "# level_dbm gain_db\n-40 19.6\n", "# level_dbm gain_db\n-40 19.6\n-30 x\n"):
+    head = "# level_dbm transducer_gain_db\n"
+    # the port-referred curve of earlier model runs names gain_db and is refused
+    for garbled in ("-40 19.6\n-30 19.5\n", "# level_dbm gain_db, model, side p\n-40 19.6\n-30 19.5\n",
+                    head + "-40 19.6 1\n-30 19\n", head + "-30 19.6\n-40 19.5\n", "level gain\n-40 19\n-30 19\n",
+                    head + "-40 19.6\n", head + "-40 19.6\n-30 x\n", ""):
         with pytest.raises(Error):
             datasheet.read_model_compression(write(tmp_path, "b.txt", garbled))
     with pytest.raises(Error, match="missing"):
@@ -375,7 +383,7 @@ def synthetic_run(folder):
     write(folder, "lna/spec/trim/tt/calibration.txt", CALIBRATION_HEADER + "0 0 0 0 0 0 0 0.7 0.0025 0.0024\n"
                                                                           "1e-6 1.2 0 1.2 1.2 1.2 0 0.7 0.0025 0.0025\n")
     for corner in ("ss_cold", "ff_cold"):
-        write(folder, f"lna/spec/model/{corner}/compression.txt", "level_dbm gain_db\n-40 19.5\n-20 19.3\n0 15\n")
+        write(folder, f"lna/spec/model/{corner}/compression.txt", "level_dbm transducer_gain_db\n-40 19.5\n-20 19.3\n0 15\n")
 
 
 def test_generator_writes_every_plot(tmp_path):

@@ -209,3 +209,111 @@ def test_differential_pair_of_equal_and_unequal_halves():
     assert one[0] == pytest.approx(m.gain_db(core, passives) + 20 * math.log10(1.5), abs=1e-6)
     with pytest.raises(ValueError):
         m.differential([(core, passives)])
+
+
+def test_side_emf_of_a_100_ohm_source():
+    # a floating 100 ohm source of 2 V peak emf has 2^2 / (8 x 100) = 5 mW available, and each side carries 1 V
+    assert m.side_emf(5e-3, 100.0) == pytest.approx(1.0, rel=1e-12)
+    assert m.side_emf(5e-3 / 4, 100.0) == pytest.approx(0.5, rel=1e-12)
+    with pytest.raises(ValueError):
+        m.side_emf(0.0)
+    with pytest.raises(ValueError):
+        m.side_emf(float("nan"))
+
+
+def test_transducer_gain_against_the_port_gain():
+    core, passives, real = textbook()
+    # matched, the port sits at half the emf, so both gains agree
+    assert 20 * math.log10(abs(m.transducer_gain(core, passives))) == pytest.approx(m.gain_db(core, passives), abs=1e-9)
+    # from a source of 3 x Zin the port carries 2 Zin / (Zin + 3 Zin) = half of what a matched source puts there
+    mismatched = m.Passives(**{**passives.__dict__, "source_ohm": 3 * real})
+    ratio = abs(m.transducer_gain(core, mismatched)) / abs(m.gain(core, mismatched))
+    assert ratio == pytest.approx(2 * real / (real + 3 * real), rel=1e-6)
+
+
+def cubic_compression(k):
+    """Compression in dB of a1 x + a3 x^3 with a1 = 1 and a3 = -k, driven by a sine of amplitude A = 10^(level/20)."""
+    def compression_at(level):
+        amplitude_squared = 10 ** (level / 10)
+        return -20 * math.log10(1 - 0.75 * k * amplitude_squared)
+    return compression_at
+
+
+@pytest.mark.parametrize("k", [1.0, 4.0])
+def test_level_at_compression_of_a_cubic(k):
+    # 1 - 3/4 k A^2 = 10^(-1/20) gives A^2 = 0.14500 / k
+    expected = 10 * math.log10((1 - 10 ** (-1 / 20)) * 4 / (3 * k))
+    assert expected == pytest.approx(10 * math.log10(0.14500 / k), abs=1e-3)
+    assert m.level_at_compression(cubic_compression(k), 1.0, -40, 5) == pytest.approx(expected, abs=0.01)
+    # half a dB lies 2.9 dB lower for a cubic
+    half = m.level_at_compression(cubic_compression(k), 0.5, -40, 5)
+    assert expected - half == pytest.approx(10 * math.log10((1 - 10 ** (-1 / 20)) / (1 - 10 ** (-0.5 / 20))), abs=0.02)
+
+
+def test_level_at_compression_fails_when_out_of_reach():
+    with pytest.raises(ValueError):
+        m.level_at_compression(lambda level: 0.0, 1.0)
+    with pytest.raises(ValueError):
+        m.level_at_compression(cubic_compression(1.0), -1.0)
+    with pytest.raises(ValueError):
+        m.level_at_compression(lambda level: 2.0, 1.0)
+
+
+def test_small_drive_gain_is_the_transducer_gain():
+    core, passives, _ = textbook()
+    passives = m.Passives(**{**passives.__dict__, "source_ohm": 50.0})
+    bias = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=0.04, headroom_v=1.0, beta=300)
+    gain, _ = m.large_signal_gain(core, passives, bias, 1e-10)
+    assert gain == pytest.approx(abs(m.transducer_gain(core, passives)), rel=1e-6)
+    assert m.compression_db(core, passives, bias, -10) > m.compression_db(core, passives, bias, -20) > 0
+
+
+def chain(trip_code=10.3, tracking=None, **changes):
+    step = 20e-6
+    values = dict(zero_a=3.3e-3 - trip_code * step, step_a=step, half_lsb=0.5, trip_a=3.3e-3, designed_trip_a=3.3e-3,
+                  beta=1e12, tracking={"p": 1.0, "n": 1.0} if tracking is None else tracking, ratio=0.75, target_a=2.475e-3)
+    return m.TrimChain(**(values | changes))
+
+
+def test_search_ends_below_the_trip_and_half_rounds_it():
+    terms = m.trim_errors_pct(chain(10.3))
+    assert terms["code"] == 10
+    # code 10 and half a step against a trip at 10.3 steps: +0.2 steps of 20 uA over 3.3 mA
+    assert terms["quantization_pct"] == pytest.approx(100 * 0.2 * 20e-6 / 3.3e-3, rel=1e-6)
+    assert m.trim_errors_pct(chain(10.9))["quantization_pct"] == pytest.approx(-100 * 0.4 * 20e-6 / 3.3e-3, rel=1e-6)
+    assert m.trim_errors_pct(chain(40.0))["code"] == 31
+    assert m.trim_errors_pct(chain(-2.0))["code"] == 0
+
+
+def test_quantization_stays_within_half_a_step():
+    bound = 100 * 0.5 * 20e-6 / 3.3e-3
+    for trip_code in np.linspace(0.01, 30.99, 311):
+        terms = m.trim_errors_pct(chain(trip_code))
+        assert abs(terms["quantization_pct"]) <= bound * (1 + 1e-9)
+        assert terms["code"] == math.floor(trip_code)
+
+
+def test_trim_terms_add_up_and_worse_side_in_both_orders():
+    terms = m.trim_errors_pct(chain(10.5, tracking={"p": 1.01, "n": 0.97}, trip_a=3.3e-3 * 1.002, beta=400))
+    assert terms["comparator_offset_pct"] == pytest.approx(0.2, rel=1e-9)
+    assert terms["base_share_pct"] == pytest.approx(100 * ((1 + 1 / 400) ** 2 - 1), rel=1e-9)
+    expected = (1.002 * (1 + 1 / 400) ** 2 * (1 + terms["quantization_pct"] / 100) * 0.97 - 1) * 100
+    assert terms["side_n_pct"] == pytest.approx(expected, rel=1e-9)
+    assert m.worse_side_pct(terms)[0] == "n"
+    swapped = m.trim_errors_pct(chain(10.5, tracking={"n": 1.01, "p": 0.97}, trip_a=3.3e-3 * 1.002, beta=400))
+    assert m.worse_side_pct(swapped)[0] == "p"
+    assert m.worse_side_pct({"side_p_pct": 2.0, "side_n_pct": -3.0}) == ("n", -3.0)
+    assert m.worse_side_pct({"side_n_pct": -3.0, "side_p_pct": 2.0}) == ("n", -3.0)
+
+
+def test_garbled_trim_chain_fails():
+    with pytest.raises(ValueError):
+        chain(step_a=float("nan"))
+    with pytest.raises(ValueError):
+        chain(tracking={})
+    with pytest.raises(ValueError):
+        chain(half_lsb=1.5)
+    with pytest.raises(ValueError):
+        chain(trip_a=None)
+    with pytest.raises(ValueError):
+        m.worse_side_pct({"code": 3})

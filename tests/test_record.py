@@ -22,14 +22,14 @@ def test_a_folder_without_logs_fails(tmp_path):
 
 def test_record_holds_the_printed_lines_and_each_log(tmp_path):
     (tmp_path / "runs" / "tt").mkdir(parents=True)
-    (tmp_path / "runs" / "tt" / "command.log").write_text("compression_point: level_dbm -40 gain_db 19.6\n")
+    (tmp_path / "runs" / "tt" / "command.log").write_text("compression_point: level_dbm -40 transducer_gain_db 19.6\n")
     output = tmp_path / "record.md"
     done = subprocess.run([sys.executable, "sweeps/record.py", "Title", "target", str(output), "--logs", str(tmp_path / "runs")],
                           input="compression tt: p1db_dbm=-0.7\n", capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr
     text = output.read_text()
     assert "compression tt: p1db_dbm=-0.7" in text
-    assert "## tt" in text and "compression_point: level_dbm -40 gain_db 19.6" in text
+    assert "## tt" in text and "compression_point: level_dbm -40 transducer_gain_db 19.6" in text
 
 
 def test_nothing_printed_fails(tmp_path):

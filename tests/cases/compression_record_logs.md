@@ -16,10 +16,10 @@ The log of the bench's command at ff_cold, as the run wrote it.
 ```
 side_current_ma = 2.5172
 final_code = 4
-compression_point: level_dbm -30 gain_db 19.8800
-compression_point: level_dbm -10 gain_db 19.7100
-compression_point: level_dbm 0 gain_db 19.1500
-compression_point: level_dbm 2 gain_db 18.6200
+compression_point: level_dbm -30 transducer_gain_db 19.8800 port_gain_db 19.8700
+compression_point: level_dbm -10 transducer_gain_db 19.7100
+compression_point: level_dbm 0 transducer_gain_db 19.1500
+compression_point: level_dbm 2 transducer_gain_db 18.6200
 small_signal_db = 19.8800
 p1db_dbm = 0.412
 ```
@@ -31,9 +31,9 @@ The log of the bench's command at ss_cold, as the run wrote it.
 ```
 side_current_ma = 2.4981
 final_code = 22
-compression_point: level_dbm -30 gain_db 18.4012
-compression_point: level_dbm -10 gain_db 18.2300
-compression_point: level_dbm 0 gain_db 16.9000
+compression_point: level_dbm -30 transducer_gain_db 18.4012
+compression_point: level_dbm -10 transducer_gain_db 18.2300
+compression_point: level_dbm 0 transducer_gain_db 16.9000
 small_signal_db = 18.4012
 p1db_dbm = -2.310
 ```
@@ -45,9 +45,9 @@ The log of the bench's command at tt, as the run wrote it.
 ```
 side_current_ma = 2.5113
 final_code = 14
-compression_point: level_dbm -30 gain_db 19.5801
-compression_point: level_dbm -10 gain_db 19.4400
-compression_point: level_dbm 0 gain_db 18.3000
+compression_point: level_dbm -30 transducer_gain_db 19.5801
+compression_point: level_dbm -10 transducer_gain_db 19.4400
+compression_point: level_dbm 0 transducer_gain_db 18.3000
 small_signal_db = 19.5801
 p1db_dbm = -0.745
 ```

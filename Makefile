@@ -106,7 +106,7 @@ DATASHEET_PARTS ?= table,gain_s11,noise_figure,calibration,compression
 datasheet: venv
 	$(PYTHON) doc/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --only $(DATASHEET_PARTS)
 
-# the model against the power sweep, the two-tone run and the modes bench, from those records and its own runs
+# the model against the power sweep, the two-tone run, the trim bench and the modes bench, from those records and its own runs
 FIVE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 MODEL_CHECK_RUNS := $(BUILD)/model_check/printed.txt
@@ -116,7 +116,7 @@ MODEL_CHECK_RUNS := $(BUILD)/model_check/printed.txt
 model-check: all doc/records/compression.md doc/records/two_tone.md
 	mkdir -p $(BUILD)/model_check
 	{ echo "# runs on commit $$(git rev-parse --short HEAD)"; \
-	  signoff sim signoff/lna.toml model modes --corner $(FIVE_CORNERS) --samples 0 -j 6 --out $(BUILD)/model_check/runs 2>&1 \
+	  signoff sim signoff/lna.toml model modes trim --corner $(FIVE_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(BUILD)/model_check/runs 2>&1 \
 	  || echo "signoff sim ended with a failure; the record keeps its lines"; } > $(MODEL_CHECK_RUNS)
 	$(MAKE) model-check-record
 

@@ -33,8 +33,9 @@ DRIVE_DBM = -10.0
 SMALL_DBM = -30.0
 SMALL_DWELL = 10e-9
 DRIVE_DWELL = 30e-9
-WINDOW = 10e-9
 SMALL_WINDOW = 5e-9
+# 39 periods of 5.2 GHz
+DRIVE_WINDOW = 7.5e-9
 
 
 def netlist_value(text, pattern, name):
@@ -309,7 +310,7 @@ def comparator_trip(state):
 
 def transistor_compression(code, guess):
     """Transducer gain of the whole circuit at SMALL_DBM, then at DRIVE_DBM, in one transient from the calibrated
-    state, and its fall between them."""
+    state, and its settled fall between them."""
     emfs = [tones.emf_volts(SMALL_DBM), tones.emf_volts(DRIVE_DBM)]
     edge = compression.EDGE
     stop = SMALL_DWELL + DRIVE_DWELL
@@ -317,12 +318,19 @@ def transistor_compression(code, guess):
            f"{stop:.6e} {emfs[1]:.6e})")
     time, port, mixer, emf = compression.tone_run("drive", code, guess, pwl,
                                                   f"sin({2 * math.pi * FREQUENCY:.10e} * time)", stop)
-    small, small_port = compression.level_gains(time, port, mixer, emf, FREQUENCY, (SMALL_DWELL - SMALL_WINDOW, SMALL_DWELL))
-    large, large_port = compression.level_gains(time, port, mixer, emf, FREQUENCY, (stop - WINDOW, stop))
+    small, _ = compression.level_gains(time, port, mixer, emf, FREQUENCY, (SMALL_DWELL - SMALL_WINDOW, SMALL_DWELL))
     print(f"transistor_transducer_gain_small_db = {small:.4f}")
-    print(f"transistor_transducer_gain_drive_db = {large:.4f}")
-    print(f"transistor_port_gain_fall_db = {small_port - large_port:.4f}")
-    return small - large
+
+    # After the step the rectified base current moves the input bias through RB on the base node's capacitance,
+    # some 20 ns at tt, so the gain is still falling at the end. The settled gain comes from its last three windows.
+    starts = [stop - (3 - index) * DRIVE_WINDOW for index in range(3)]
+    gains = [compression.level_gains(time, port, mixer, emf, FREQUENCY, (start, start + DRIVE_WINDOW))[0] for start in starts]
+    settled, time_constant = tones.settled_gain_db(gains, DRIVE_WINDOW)
+    print(f"# drive windows from {starts[0] * 1e9:.1f} ns: " + " ".join(f"{gain:.4f}" for gain in gains) + " dB")
+    print(f"transistor_drift_time_constant_ns = {time_constant * 1e9:.2f}")
+    print(f"transistor_compression_last_window_db = {small - gains[-1]:.4f}")
+    print(f"transistor_transducer_gain_drive_db = {settled:.4f}")
+    return small - settled
 
 
 def main():

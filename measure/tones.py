@@ -138,3 +138,22 @@ def product_slope(fundamental_db, product_db):
     if rise == 0:
         raise ValueError("the fundamental is equal at both levels")
     return (product_db[1] - product_db[0]) / rise
+
+
+def settled_gain_db(gains_db, window_s, still_db=1e-3):
+    """Gain that a drifting gain approaches, from its values over three consecutive windows of window_s each, for a
+    drift that decays as one exponential: G3 - d2^2 / (d2 - d1), with d1 = G2 - G1 and d2 = G3 - G2 (Aitken's
+    extrapolation). Returns the settled gain and the drift's time constant (0 when the drift is under still_db).
+    A drift that does not shrink from window to window, or changes sign, fails."""
+    if len(gains_db) != 3:
+        raise ValueError("three windows are needed")
+    first, second, third = (float(gain) for gain in gains_db)
+    if not all(math.isfinite(gain) for gain in (first, second, third)) or not window_s > 0:
+        raise ValueError("the gains must be finite and the window positive")
+    earlier, later = second - first, third - second
+    if abs(earlier) < still_db and abs(later) < still_db:
+        return third, 0.0
+    ratio = later / earlier if earlier != 0 else math.inf
+    if not 0 < ratio < 0.95:
+        raise ValueError(f"the gain drifts by {earlier:+.4f} and then {later:+.4f} dB, not as one decaying exponential")
+    return third - later ** 2 / (later - earlier), -window_s / math.log(ratio)

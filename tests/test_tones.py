@@ -200,3 +200,29 @@ def test_window_may_end_on_the_last_point_as_written():
     time = np.append(time, 10e-9)
     signal = np.cos(2 * math.pi * 5.2e9 * time)
     assert abs(tones.quadrature(time, signal, 5.2e9, 5 * 1e-9, 5 * 2.0000000000000002e-09)) == pytest.approx(1.0, rel=1e-3)
+
+
+def window_means(settled, step, tau, window, starts):
+    # the mean of settled + step e^(-t / tau) over [t0, t0 + window]
+    return [settled + step * tau / window * (math.exp(-start / tau) - math.exp(-(start + window) / tau)) for start in starts]
+
+
+@pytest.mark.parametrize("step", [0.8, -0.8])
+def test_settled_gain_of_an_exponential_drift(step):
+    gains = window_means(18.1, step, 20e-9, 7.5e-9, [7.5e-9, 15e-9, 22.5e-9])
+    settled, tau = tones.settled_gain_db(gains, 7.5e-9)
+    assert settled == pytest.approx(18.1, abs=1e-9)
+    assert tau == pytest.approx(20e-9, rel=1e-9)
+    # the last window alone would be off by more than a tenth of the step
+    assert abs(gains[-1] - 18.1) > 0.1 * abs(step)
+
+
+def test_settled_gain_of_a_still_gain():
+    assert tones.settled_gain_db([18.2, 18.2004, 18.2001], 7.5e-9) == (18.2001, 0.0)
+
+
+@pytest.mark.parametrize("gains", [[18.0, 17.9, 17.8], [18.0, 17.9, 17.95], [18.0, 17.9, 17.7], [18.0, float("nan"), 17.8],
+                                   [18.0, 17.9]])
+def test_settled_gain_refuses_other_drifts(gains):
+    with pytest.raises(ValueError):
+        tones.settled_gain_db(gains, 7.5e-9)

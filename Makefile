@@ -62,17 +62,22 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
 # run folders of the compression and two-tone records
 SWEEP_RUNS ?= $(BUILD)/records
-# ngspice runs at once in the long records
+# ngspice runs at once in the model check
 RECORD_JOBS ?= 2
 
 .PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check
 
-# the record keeps what the runs printed, failures included, and each corner's log with its levels
+# The record keeps what the runs printed, failures included, and each corner's log with its levels. Each corner is
+# its own run, so that a corner that cannot finish (stopped, or past the bench's time) leaves the others recorded.
+COMPRESSION_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+
 compression-sweep: all
 	mkdir -p doc/records
 	rm -rf $(SWEEP_RUNS)/compression
-	signoff sim $(SWEEPS) compression --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j $(RECORD_JOBS) --out $(SWEEP_RUNS)/compression 2>&1 \
-	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md --logs $(SWEEP_RUNS)/compression/spec/compression
+	{ for corner in $(COMPRESSION_CORNERS); do \
+	    signoff sim $(SWEEPS) compression --corner $$corner --samples 0 -j 1 --out $(SWEEP_RUNS)/compression/$$corner 2>&1; \
+	  done; } | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md \
+	  --logs $(foreach corner,$(COMPRESSION_CORNERS),$(SWEEP_RUNS)/compression/$(corner)/spec/compression)
 
 two-tone: all
 	mkdir -p doc/records

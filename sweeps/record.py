@@ -1,5 +1,5 @@
 """Writes a record of one or more signoff sim runs as a Markdown page: their printed lines, read from stdin, and with
---logs the log of each run's command (each corner's command.log under the folder given), which holds the lines
+--logs the log of each run's command (each corner's command.log under the folders given), which holds the lines
 that signoff sim does not repeat, such as each level of a power sweep."""
 
 import argparse
@@ -17,17 +17,24 @@ def run_logs(folder):
     return [(log.parent.name, log.read_text()) for log in logs]
 
 
+def run_logs_or_none(folder):
+    """run_logs of a folder that may be missing or empty, as for a corner that was stopped before its run began."""
+    return sorted((log.parent.name, log.read_text()) for log in pathlib.Path(folder).glob("*/command.log"))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("title")
     parser.add_argument("target")
     parser.add_argument("output")
-    parser.add_argument("--logs", help="a bench's folder of runs, e.g. build/signoff/NAME/spec/BENCH")
+    parser.add_argument("--logs", nargs="+", help="a bench's folders of runs, e.g. build/signoff/NAME/spec/BENCH")
     arguments = parser.parse_args()
     printed = sys.stdin.read()
     if not printed.strip():
         raise SystemExit("nothing was printed by the runs, so there is nothing to record")
-    logs = run_logs(arguments.logs) if arguments.logs else []
+    logs = [log for folder in arguments.logs for log in run_logs_or_none(folder)] if arguments.logs else []
+    if arguments.logs and not logs:
+        raise SystemExit(f"none of {', '.join(arguments.logs)} holds a CORNER/command.log, so the runs' own lines cannot be recorded")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")

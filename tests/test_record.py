@@ -36,3 +36,19 @@ def test_nothing_printed_fails(tmp_path):
     done = subprocess.run([sys.executable, "sweeps/record.py", "Title", "target", str(tmp_path / "r.md")],
                           input="", capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0 and "nothing was printed" in done.stderr
+
+
+def test_record_of_corners_run_one_by_one_keeps_those_that_ran(tmp_path):
+    (tmp_path / "tt" / "spec" / "tt").mkdir(parents=True)
+    (tmp_path / "tt" / "spec" / "tt" / "command.log").write_text("p1db_dbm = -5.3\n")
+    (tmp_path / "ss_hot" / "spec").mkdir(parents=True)
+    output = tmp_path / "record.md"
+    folders = [str(tmp_path / corner / "spec") for corner in ("tt", "ss_hot", "ff_cold")]
+    done = subprocess.run([sys.executable, "sweeps/record.py", "Title", "target", str(output), "--logs", *folders],
+                          input="compression tt: p1db_dbm=-5.3\n", capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    text = output.read_text()
+    assert "## tt" in text and "## ss_hot" not in text and "## ff_cold" not in text
+    done = subprocess.run([sys.executable, "sweeps/record.py", "Title", "target", str(output), "--logs", *folders[1:]],
+                          input="compression ss_hot: timed out\n", capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0 and "holds a CORNER/command.log" in done.stderr

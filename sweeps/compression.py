@@ -11,10 +11,11 @@ from measure.figures import read_values
 
 FREQUENCY = 5.2e9
 LEVELS_DBM = [-40, -20, -14, -10, -8, -6, -4, -2, 0, 2]
-# After a step the gain drifts while the rectified base current moves the bias through RB, for some 50 ns near
-# 0 dBm and less below. 30 ns a level, the last 10 ns measured, is used down to the transducer gain's 1 dB point.
+# After a step the gain drifts as the rectified base current moves the input bias through RB on the base node's
+# capacitance (about 20 ns at tt), so each level's settled gain is extrapolated from its last three windows.
 DWELL = 30e-9
-WINDOW = 10e-9
+# 39 periods of 5.2 GHz
+WINDOW = 7.5e-9
 EDGE = 0.1e-9
 # A 64th of the period holds gear's own loss at 5.2 GHz to about 0.04 dB of the .ac gain (0.25 dB at a 32nd).
 # Near 0 dBm the steps fall to about 2.5 ps on their own, so the bound allows an even 1.5 ps.
@@ -83,6 +84,30 @@ def level_gains(time, port, mixer, emf, frequency, window):
     return transducer, tones.gain_db(tones.quadrature(time, port, frequency, *window), output)
 
 
+def level_table(time, port, mixer, emf, levels, dwell):
+    """Each level's settled transducer gain, its last window's, and its port-referred gain, printed as found, and the
+    levels whose drift was not one decaying exponential (their last window stands)."""
+    gains, lasts, port_gains, unsettled = [], [], [], []
+    for index, level in enumerate(levels):
+        end = (index + 1) * dwell
+        windows = [level_gains(time, port, mixer, emf, FREQUENCY, (end - (3 - step) * WINDOW, end - (2 - step) * WINDOW))
+                   for step in range(3)]
+        last, port_gain = windows[-1]
+        try:
+            gain, time_constant = tones.settled_gain_db([window[0] for window in windows], WINDOW)
+        except ValueError as drift:
+            print(f"# level {level:g} dBm: {drift}, so its last window stands")
+            gain, time_constant = last, math.nan
+            unsettled.append(level)
+        gains.append(gain)
+        lasts.append(last)
+        port_gains.append(port_gain)
+        print(f"compression_point: level_dbm {level:g} transducer_gain_db {gain:.4f} port_gain_db {port_gain:.4f}")
+        print(f"level_windows: level_dbm {level:g} last_window_transducer_gain_db {last:.4f} "
+              f"drift_time_constant_ns {time_constant * 1e9:.2f}")
+    return gains, lasts, port_gains, unsettled
+
+
 def settled_start():
     code = lnasim.calibrate()
     print(f"final_code = {code}")
@@ -104,18 +129,13 @@ def main():
     time, port, mixer, emf = tone_run("compression", code, guess, levels_pwl(emfs, dwell),
                                       f"sin({2 * math.pi * FREQUENCY:.10e} * time)", stop)
 
-    gains, port_gains = [], []
-    for index, level in enumerate(levels):
-        end = (index + 1) * dwell
-        gain, port_gain = level_gains(time, port, mixer, emf, FREQUENCY, (end - WINDOW, end))
-        gains.append(gain)
-        port_gains.append(port_gain)
-        print(f"compression_point: level_dbm {level:g} transducer_gain_db {gain:.4f} port_gain_db {port_gain:.4f}")
+    gains, lasts, port_gains, unsettled = level_table(time, port, mixer, emf, levels, dwell)
     curve = lnasim.run_folder() / "compression.txt"
     curve.write_text("# level_dbm transducer_gain_db port_gain_db, written by sweeps/compression.py\n"
                      + "".join(f"{level:g} {gain:.4f} {port_gain:.4f}\n"
                                for level, gain, port_gain in zip(levels, gains, port_gains)))
     print(f"port_gain_fall_db = {port_gains[0] - port_gains[-1]:.4f}")
+    print(f"levels_not_extrapolated = {len(unsettled)}")
 
     try:
         small_signal, p1db = tones.compression_point(levels, gains)
@@ -124,6 +144,10 @@ def main():
         print(f"compression_max_db = {missed.greatest_db:.4f}")
         raise SystemExit(f"no 1 dB compression up to {max(levels)} dBm available: {missed}")
     print(f"small_signal_db = {small_signal:.4f}")
+    try:
+        print(f"p1db_last_window_dbm = {tones.compression_point(levels, lasts)[1]:.3f}")
+    except tones.NoCompression:
+        print("# the last windows alone do not fall 1 dB")
     print(f"p1db_dbm = {p1db:.3f}")
 
 

@@ -436,6 +436,8 @@ def main():
     print(f"# trim law: replica {law['law_zero_replica_ma']:.4f} mA at code 0, step {step * 1e6:.2f} uA "
           f"({100 * step / trip:.3f}% of the trip), half cell {chain.half_lsb:.3f} step")
     terms = lna_model.trim_errors_pct(chain)
+    # a trip close to a code edge is decided by the comparator's own resolution on transistors, not by this chain
+    print(f"model_trip_code = {lna_model.trip_code(chain):.3f}")
     print(f"model_code = {terms.pop('code')}")
     for name, value in terms.items():
         print(f"trim_{name} = {value:.4f}")

@@ -458,6 +458,11 @@ class TrimChain:
         return self.trip_a * (1 + 1 / self.beta) ** 2
 
 
+def trip_code(chain):
+    """The code, fractional, at which the replica's law meets the trip; the search ends on its whole part."""
+    return (chain.trip_emitter_a - chain.zero_a) / chain.step_a
+
+
 def search_code(chain):
     """The successive approximation from the MSB: a trial bit stays on while the replica carries no more than the
     trip asks for, so the search ends on the highest code below the trip (0 or the top code at the range's ends)."""

@@ -317,3 +317,9 @@ def test_garbled_trim_chain_fails():
         chain(trip_a=None)
     with pytest.raises(ValueError):
         m.worse_side_pct({"code": 3})
+
+
+def test_trip_code_in_both_directions():
+    assert m.trip_code(chain(10.3)) == pytest.approx(10.3, abs=1e-6)
+    assert m.trip_code(chain(29.07)) == pytest.approx(29.07, abs=1e-6)
+    assert m.trip_code(chain(10.3, trip_a=3.3e-3 * 1.01)) > m.trip_code(chain(10.3)) > m.trip_code(chain(10.3, trip_a=3.3e-3 * 0.99))

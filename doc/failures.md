@@ -230,3 +230,13 @@ The landed CI of the model bench took 3,564 s, against 1,829 s before it. In eac
 The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The specification sets no limit on the low and high modes. The cause is not found.
 
 The model check (record The model against the transistors, runs on commit be6f70a) puts numbers on it. The low mode's error agrees within 0.61 points at tt, ss_cold and ss_hot, at 1.8 V and 1.62 V, and misses by 10.2 and 10.5 points at ff_cold and ff_hot, which run at 1.98 V (+6.67% and +5.56% in the transistors). So the model lacks the low mode's supply dependence. The high mode misses its 1-point claim at ss_hot by 0.23 points (model +1.87%, transistors +0.64%).
+
+## Compression read on the port-referred gain
+
+The power sweep, the model's P1dB and the function bench's gain at -22 dBm all divided the mixer voltage by the port voltage. At resonance that ratio is about the loaded tank over omega LE and hardly depends on gm, so when the input junction compresses the input only moves off its match, which the ratio does not see. The model's P1dB was -1.25 dBm at tt on that ratio (CI of commit 8bf43c9). Every compression figure is now the transducer gain, the mixer voltage over half the source emf, so the gain against the available power. On that basis the model bench gives a P1dB of -8.79 dBm at tt (run folder /work/runs/model/model_tt, a development run).
+
+## Compression transients read before the input bias settled
+
+After a step in drive the transistors' transducer gain keeps falling for about 100 ns. The rectified base current moves the input bias through RB (7.3 kohm) on the base node's capacitance, mostly the 3 pF coupling capacitor, with a time constant of 19.6 ns at tt. In the model bench's transient at tt (-30 dBm for 10 ns, then -10 dBm) the gain at -10 dBm falls from 18.84 dB just after the step to 18.34 dB in the window from 32.5 to 40 ns, and it settles at 18.105 dB in a 150 ns run of the same deck (/work/runs/model/settle_tt, a development run). Against 18.754 dB at -30 dBm, the last 10 ns of a 30 ns level gave 0.40 dB of compression where the settled value is 0.65 dB. A power sweep with 30 ns a level read the same way therefore puts P1dB too high.
+
+The model bench and the power sweep now take each level's settled gain from its last three windows of 7.5 ns, assuming one decaying exponential (Aitken's extrapolation). Where the drift does not decay that way, the model bench stops and the sweep keeps that level's last window with a printed note. From the first 40 ns the extrapolation gives 18.100 dB at tt, 0.005 dB from the 150 ns run.

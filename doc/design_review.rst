@@ -52,14 +52,17 @@ core with the other blocks as schematics. Records name their make target. The co
        -21.6 dBm at tt and -24.6 dBm at ff_cold.
      - major
      - CEX (cap_cmim, 377 fF, base to emitter) brings the input capacitance to 600 fF or more a side at every corner.
-     - The function bench prints the transistors' gain at -22 dBm: 19.62 dB against 19.55 dB small signal at tt,
-       19.50 against 19.33 dB at ss_cold and 19.34 against 19.38 dB at ff_cold. The rf bench prints the input
-       capacitance, 602 fF at least (ff_hot). The model bench (p1db row) balances the junction at DC, f and 2f with
-       the bias network's DC feedback and the common-mode return at 2f, both taken from the drawn core, and clips
-       the output at the cascodes' DC knee. In CI of commit 8bf43c9 its P1dB is -1.25 dBm at tt and -7.51 dBm at
-       ss_hot, its worst corner, with the limit at -22 dBm. The transistors' power sweep (record Compression of the
-       transistors, commit 46fef26) gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold (see the failure notes on
-       the model's linearity).
+     - Compression is read on the transducer gain, the mixer voltage over half the source emf, in every bench and
+       record. The model bench (p1db row) balances the junction at DC, f and 2f with the bias network's DC feedback
+       and the common-mode return at 2f, both taken from the drawn core, and clips the output at the cascodes' DC
+       knee. Its P1dB is -8.79 dBm at tt and -10.93 dBm at ss_hot against the -22 dBm limit (development runs of
+       the model bench on this basis, /work/runs/model/model_tt_final and model_ss_hot). Its model_compression row
+       holds the model against a transistor transient at -10 dBm at tt, whose settled compression is 0.65 dB. The
+       power sweep reads each level's settled gain (record Compression of the transistors). The function bench
+       prints the transducer gain at -40 and -22 dBm, 18.71 and 18.76 dB at tt, whose difference is not settled in
+       its 10 ns windows. The rf bench prints the input capacitance, 602 fF at least (ff_hot). On the earlier,
+       port-referred basis the model gave -1.25 dBm at tt and -7.51 dBm at ss_hot (CI of commit 8bf43c9), which
+       hid the junction's compression.
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major

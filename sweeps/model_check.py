@@ -22,7 +22,8 @@ CLAIMS = {
 MODE_TARGETS_MA = {"low": 1.5, "nominal": 2.5, "high": 3.5}
 FIVE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # the corners that each transistor record and the trim comparison must cover
-RECORD_CORNERS = {"p1db_dbm": FIVE_CORNERS, "iip3_dbm": ("tt",), "trim_error_pct": FIVE_CORNERS}
+RECORD_CORNERS = {"p1db_dbm": FIVE_CORNERS, "iip3_dbm": ("tt",), "trim_error_pct": FIVE_CORNERS,
+                  "bias_error_pct": FIVE_CORNERS}
 SUMMARY = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
 
 
@@ -96,9 +97,12 @@ def comparisons(model, modes, compression, two_tone, trim=None):
             else:
                 rows.append(compare("trim_error_pct", figure(model, "model", corner, "bias_error_nominal_pct"),
                                     side_error_pct(trim[corner], corner), corner))
-    for corner in sorted(modes):
+    for corner in sorted(set(modes) | set(RECORD_CORNERS["bias_error_pct"])):
         if corner not in model:
             rows.append(missing("bias_error_pct", None, corner, "no model run at this corner"))
+            continue
+        if corner not in modes:
+            rows.append(missing("bias_error_pct", None, corner, "no modes run at this corner"))
             continue
         for mode, target in MODE_TARGETS_MA.items():
             measured = 100 * (figure(modes, "modes", corner, f"side_current_{mode}_ma") / target - 1)

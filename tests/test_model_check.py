@@ -86,3 +86,10 @@ def test_no_trim_runs_at_all_are_misses_not_a_pass():
     trim_rows = [row for row in rows if row["figure"] == "trim_error_pct"]
     assert len(trim_rows) == 5
     assert {row["verdict"] for row in trim_rows if row["corner"] in ("tt", "ff_cold")} == {"no trim run at this corner"}
+
+
+def test_no_modes_runs_are_misses():
+    rows = check.comparisons(check.summaries(RUNS, "model"), {}, {}, {"tt": {"iip3_dbm": -2.5}})
+    verdicts = {row["corner"]: row["verdict"] for row in rows if row["figure"] == "bias_error_pct"}
+    assert verdicts["tt"] == "no modes run at this corner"
+    assert verdicts["ss_hot"] == "no model run at this corner"

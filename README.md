@@ -76,6 +76,12 @@ parameters the model bench takes from block simulations of the drawn core at eac
 | Least input HBT VCE in an active mode | at least 0.4 V | 0.76 V | 0.53 V (ss_cold) | modes |
 | Sleep current at 85 C | under 1 uA (stretch) | | 0.44 uA (ff_hot) | sleep |
 
+The P1dB row and the gain at -22 dBm above are on the earlier basis, the mixer voltage over the port voltage, which at
+resonance hardly sees the input junction. Every compression figure is now the transducer gain, the mixer voltage over
+half the source emf. On that basis the model bench gives a P1dB of -8.79 dBm at tt and -10.93 dBm at ss_hot
+(development runs, not CI), and a new project row (model_compression, at tt) holds the model's compression at -10 dBm
+against a short transistor transient in the same bench. The next CI run replaces the two rows.
+
 The trim logic's own rows (its self-checking bench, its reset test, and the OpenROAD flow with no violation and
 0.167 ns of least slack) are met. `signoff run signoff/lna_core.toml` passes in the same run: zero DRC errors, an LVS
 match, and the drawn core alone, biased by the project's own bias, DAC and cascode-bias netlists at code 16, gives

@@ -240,3 +240,7 @@ The power sweep, the model's P1dB and the function bench's gain at -22 dBm all d
 After a step in drive the transistors' transducer gain keeps falling for about 100 ns. The rectified base current moves the input bias through RB (7.3 kohm) on the base node's capacitance, mostly the 3 pF coupling capacitor, with a time constant of 19.6 ns at tt. In the model bench's transient at tt (-30 dBm for 10 ns, then -10 dBm) the gain at -10 dBm falls from 18.84 dB just after the step to 18.34 dB in the window from 32.5 to 40 ns, and it settles at 18.105 dB in a 150 ns run of the same deck (/work/runs/model/settle_tt, a development run). Against 18.754 dB at -30 dBm, the last 10 ns of a 30 ns level gave 0.40 dB of compression where the settled value is 0.65 dB. A power sweep with 30 ns a level read the same way therefore puts P1dB too high.
 
 The model bench and the power sweep now take each level's settled gain from its last three windows of 7.5 ns, assuming one decaying exponential (Aitken's extrapolation). Where the drift does not decay that way, the model bench stops and the sweep keeps that level's last window with a printed note. From the first 40 ns the extrapolation gives 18.100 dB at tt, 0.005 dB from the 150 ns run.
+
+## Model's trim one code above the transistors' at ss_hot
+
+The model's residual bias error now comes from its own chain: the DAC's law as the replica sees it (the whole analog circuit held at codes 0 and 31, and 31 with HALF), the comparator's DC trip (lna_comparator alone on a replica cascode of 20 units), the base currents of the replica and its cascode, and each side's tracking of the replica from the drawn core block. At ss_hot (model bench, commit f869e09, a development run) the chain puts the trip at code 29.07, so its search ends on code 29 and its worse side is +1.39% off. The transistors' calibration ends on code 28, and at that code the whole circuit carries 2.4990 mA a side (-0.04%), which the chain's law and tracking reproduce within 0.01%. The trip lies 0.07 of a step (0.10% of the current) above the edge between codes 28 and 29, far below the 0.65% step that the comparator bench shows it resolves. The transistors' decision at that edge is therefore set by the comparator's dynamic resolution and the settling of each trial code, which the DC chain does not hold (a guess, not reduced). The difference of 1.43 points is outside the model's 0.5-point claim for the nominal trim. The model bench prints the fractional trip code (model_trip_code) so that a trip this close to an edge can be seen.

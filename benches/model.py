@@ -319,7 +319,7 @@ def transistor_compression(code, guess):
     time, port, mixer, emf = compression.tone_run("drive", code, guess, pwl,
                                                   f"sin({2 * math.pi * FREQUENCY:.10e} * time)", stop)
     small, _ = compression.level_gains(time, port, mixer, emf, FREQUENCY, (SMALL_DWELL - SMALL_WINDOW, SMALL_DWELL))
-    print(f"transistor_transducer_gain_small_db = {small:.4f}")
+    print(f"# transistors' transducer gain at {SMALL_DBM:g} dBm: {small:.4f} dB")
 
     # After the step the rectified base current moves the input bias through RB on the base node's capacitance,
     # some 20 ns at tt, so the gain is still falling at the end. The settled gain comes from its last three windows.
@@ -327,9 +327,8 @@ def transistor_compression(code, guess):
     gains = [compression.level_gains(time, port, mixer, emf, FREQUENCY, (start, start + DRIVE_WINDOW))[0] for start in starts]
     settled, time_constant = tones.settled_gain_db(gains, DRIVE_WINDOW)
     print(f"# drive windows from {starts[0] * 1e9:.1f} ns: " + " ".join(f"{gain:.4f}" for gain in gains) + " dB")
-    print(f"transistor_drift_time_constant_ns = {time_constant * 1e9:.2f}")
+    print(f"# drift time constant {time_constant * 1e9:.2f} ns, settled gain {settled:.4f} dB")
     print(f"transistor_compression_last_window_db = {small - gains[-1]:.4f}")
-    print(f"transistor_transducer_gain_drive_db = {settled:.4f}")
     return small - settled
 
 
@@ -386,8 +385,8 @@ def main():
               f"alpha {abs(core.alpha):.4f} at {math.degrees(np.angle(core.alpha)):.1f} deg, "
               f"c_mu {core.y_mu.imag / w * 1e15:.1f} fF, output {1 / core.y_out.real:.0f} ohm with {core.y_out.imag / w * 1e15:.1f} fF, "
               f"dc series {bias.dc_resistance:.2f} ohm, headroom {headroom:.3f} V")
-        for name, value in figures[side].items():
-            print(f"model_{name}_{side} = {value:.4f}")
+        # one line a side, so that signoff's summary keeps the figures below
+        print(f"# side {side}: " + ", ".join(f"{name} {value:.4f}" for name, value in figures[side].items()))
         if side == "p":
             levels = np.arange(-40, 11, 1.0)
             curve = lna_model.compression_curve(core, elements, bias, levels, core_2f)
@@ -421,7 +420,7 @@ def main():
         reference = lna_model.compression_curve(core, elements, bias, [SMALL_DBM], core_2f)[0]
         level = lna_model.level_at_compression(
             lambda at: reference - lna_model.compression_curve(core, elements, bias, [at], core_2f)[0], measured, SMALL_DBM)
-        print(f"model_level_at_that_compression_dbm = {level:.4f}")
+        print(f"# the model compresses that far at {level:.4f} dBm")
         print(f"compression_error_db = {abs(level - DRIVE_DBM):.4f}")
 
     # the nominal trim from its own chain: the DAC's law, the comparator's trip and the replica's tracking
@@ -439,8 +438,7 @@ def main():
     # a trip close to a code edge is decided by the comparator's own resolution on transistors, not by this chain
     print(f"model_trip_code = {lna_model.trip_code(chain):.3f}")
     print(f"model_code = {terms.pop('code')}")
-    for name, value in terms.items():
-        print(f"trim_{name} = {value:.4f}")
+    print("# trim terms: " + ", ".join(f"{name} {value:.4f}" for name, value in terms.items()))
     side, nominal_error = lna_model.worse_side_pct(terms)
     print(f"# worse side of the model's trim: {side}")
 

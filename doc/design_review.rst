@@ -56,11 +56,13 @@ core with the other blocks as schematics. Records name their make target. The co
        record. The model bench (p1db row) balances the junction at DC, f and 2f with the bias network's DC feedback
        and the common-mode return at 2f, both taken from the drawn core, and clips the output at the cascodes' DC
        knee. Its P1dB is -8.79 dBm at tt and -10.93 dBm at ss_hot against the -22 dBm limit (development runs of
-       the model bench on this basis, /work/runs/model/model_tt_final and model_ss_hot). Its model_compression row
-       holds the model against a transistor transient at -10 dBm at tt, whose settled compression is 0.65 dB. The
-       power sweep reads each level's settled gain (record Compression of the transistors). The function bench
-       prints the transducer gain at -40 and -22 dBm, 18.71 and 18.76 dB at tt, whose difference is not settled in
-       its 10 ns windows. The rf bench prints the input capacitance, 602 fF at least (ff_hot). On the earlier,
+       the model bench on commits c3e8500 and f869e09). Its model_compression row holds the model against a
+       transistor transient at -10 dBm at tt, whose settled compression is 0.65 dB: the model reaches it 1.61 dB
+       lower, within its 2 dB claim. The power sweep reads each level's settled gain and gives -5.87 dBm at tt
+       (record Compression of the transistors), so the model's P1dB is 2.9 dB pessimistic there, outside its claim
+       (see the failure notes). The function bench
+       prints the transducer gain at -40 and -22 dBm, 18.71 and 18.76 dB at tt and 16.58 and 16.72 dB at ss_hot
+       (development runs on commit c3e8500), whose difference is not settled in its 10 ns windows. The rf bench prints the input capacitance, 602 fF at least (ff_hot). On the earlier,
        port-referred basis the model gave -1.25 dBm at tt and -7.51 dBm at ss_hot (CI of commit 8bf43c9), which
        hid the junction's compression.
    * - DR5

@@ -35,7 +35,8 @@ def summaries(text, bench):
         if not match or match[1] != bench:
             continue
         values = {}
-        for pair in match[3].split(", "):
+        # signoff ends a long summary with ' and N more', leaving the rest to the run's own log
+        for pair in re.sub(r" and \d+ more$", "", match[3]).split(", "):
             name, _, value = pair.partition("=")
             try:
                 values[name.strip()] = float(value)

@@ -19,21 +19,22 @@ def main():
     emfs = [tones.emf_volts(level) for level in TONE_DBM]
     dwell = SETTLE + WINDOW
     waveform = f"sin({2 * math.pi * F1:.10e} * time) + sin({2 * math.pi * F2:.10e} * time)"
-    time, port, mixer, _ = tone_run("two_tone", code, guess, levels_pwl(emfs, dwell), waveform, len(emfs) * dwell)
+    time, _, mixer, emf = tone_run("two_tone", code, guess, levels_pwl(emfs, dwell), waveform, len(emfs) * dwell)
 
     fundamental_db, product_db, intercepts = [], [], []
     for index, level in enumerate(TONE_DBM):
         window = ((index + 1) * dwell - WINDOW, (index + 1) * dwell)
-        inputs = [abs(tones.quadrature(time, port, frequency, *window)) for frequency in (F1, F2)]
+        # transducer gain, the mixer over half the emf
+        inputs = [0.5 * abs(tones.quadrature(time, emf, frequency, *window)) for frequency in (F1, F2)]
         outputs = [abs(tones.quadrature(time, mixer, frequency, *window)) for frequency in (F1, F2)]
         products = [abs(tones.quadrature(time, mixer, frequency, *window)) for frequency in (LOWER, UPPER)]
-        gains = [tones.gain_db(port_amplitude, output) for port_amplitude, output in zip(inputs, outputs)]
+        gains = [tones.gain_db(half_emf, output) for half_emf, output in zip(inputs, outputs)]
         below = [tones.gain_db(product, output) for output, product in zip(outputs, products)]
         intercept = tones.intercept_dbm(level, outputs, products)
         fundamental_db.append(sum(20 * math.log10(output) for output in outputs) / 2)
         product_db.append(sum(20 * math.log10(product) for product in products) / 2)
         intercepts.append(intercept)
-        print(f"two_tone: tone_dbm {level} gain_f1_db {gains[0]:.4f} gain_f2_db {gains[1]:.4f} "
+        print(f"two_tone: tone_dbm {level} transducer_gain_f1_db {gains[0]:.4f} transducer_gain_f2_db {gains[1]:.4f} "
               f"im3_lower_dbc {-below[0]:.3f} im3_upper_dbc {-below[1]:.3f} iip3_dbm {intercept:.3f}")
 
     slope = tones.product_slope(fundamental_db, product_db)

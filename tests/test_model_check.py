@@ -93,3 +93,10 @@ def test_no_modes_runs_are_misses():
     verdicts = {row["corner"]: row["verdict"] for row in rows if row["figure"] == "bias_error_pct"}
     assert verdicts["tt"] == "no modes run at this corner"
     assert verdicts["ss_hot"] == "no model run at this corner"
+
+
+def test_a_cut_summary_keeps_its_figures_and_misses_the_rest():
+    found = check.summaries("trim tt: side_p_ma=2.5113, side_n_ma=2.49, current_error_pct=0.4507 and 2 more\n", "trim")
+    assert found["tt"] == {"side_p_ma": 2.5113, "side_n_ma": 2.49, "current_error_pct": 0.4507}
+    with pytest.raises(ValueError):
+        check.figure(found, "trim", "tt", "untrimmed_error_pct")

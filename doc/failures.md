@@ -185,6 +185,8 @@ The rerun with 60 minutes allowed had not stored a compression point at either c
 
 The sweep now runs as a Python bench with 40 ns a level and 120 minutes allowed. At ff_cold its first run's gain had fallen only 0.45 dB at 0 dBm, its highest level, so the levels now go on to +6 dBm. The record of commit 46fef26 gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold, with each corner taking 90 to 120 minutes beside the sign-off.
 
+On the transducer gain the sweep runs ten levels from -40 to +2 dBm at 30 ns a level, each corner as its own run. Its first record (commit 311b98f, sweep code of commit f869e09) holds tt alone: the transient took about 38 minutes there beside three other workers' runs. The ss_hot run was stopped six minutes into its transient to free the machine for the model and function benches, and ss_cold, ff_cold and ff_hot were not run, so those four corners are misses of the record.
+
 ## Modes bench read the emitter inside the core
 
 The first clean-clone run of `.ci/run` on the drawn core failed the vce_max and input_saturation rows, because the modes bench read each side's emitter as v(xdut.xcore.emp). EMP is a port of lna_core, so its node is the parent's, v(xdut.emp), and ngspice refused the expression. The bench now takes the side's VCE from one shared expression, which the rf bench uses too, and the second run met both rows.
@@ -208,6 +210,8 @@ Two findings limit that agreement:
 ## Model's P1dB at ff_cold
 
 The record Compression of the transistors (commit 46fef26, levels to +6 dBm) gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold. The model of CI of commit 8bf43c9 gives -2.07 and -1.73 dBm, so it is 0.61 dB optimistic at ss_cold and 2.92 dB pessimistic at ff_cold, beyond its 2 dB claim there (record The model against the transistors). At ff_cold the transistors' gain rises by 0.20 dB up to -6 dBm before it falls, and the model's by 0.09 dB. The cascode bias's fall under drive, which the model leaves out, lifted the transistors' P1dB by about 3 dB in the reduced case at tt, and is a guess for ff_cold too; it is not reduced there.
+
+Both figures of this note are on the port-referred gain, which hardly sees the input junction (see the note on compression read on the port-referred gain). On the transducer gain the record covers tt alone so far, so ff_cold has not been compared again.
 
 ## Model bench: two-point S-parameter sweep
 
@@ -233,14 +237,20 @@ The model check (record The model against the transistors, runs on commit be6f70
 
 ## Compression read on the port-referred gain
 
-The power sweep, the model's P1dB and the function bench's gain at -22 dBm all divided the mixer voltage by the port voltage. At resonance that ratio is about the loaded tank over omega LE and hardly depends on gm, so when the input junction compresses the input only moves off its match, which the ratio does not see. The model's P1dB was -1.25 dBm at tt on that ratio (CI of commit 8bf43c9). Every compression figure is now the transducer gain, the mixer voltage over half the source emf, so the gain against the available power. On that basis the model bench gives a P1dB of -8.79 dBm at tt (run folder /work/runs/model/model_tt, a development run).
+The power sweep, the model's P1dB and the function bench's gain at -22 dBm all divided the mixer voltage by the port voltage. At resonance that ratio is about the loaded tank over omega LE and hardly depends on gm, so when the input junction compresses the input only moves off its match, which the ratio does not see. The model's P1dB was -1.25 dBm at tt on that ratio (CI of commit 8bf43c9). Every compression figure is now the transducer gain, the mixer voltage over half the source emf, so the gain against the available power. On that basis the model bench gives a P1dB of -8.79 dBm at tt (a development run on commit c3e8500).
 
 ## Compression transients read before the input bias settled
 
-After a step in drive the transistors' transducer gain keeps falling for about 100 ns. The rectified base current moves the input bias through RB (7.3 kohm) on the base node's capacitance, mostly the 3 pF coupling capacitor, with a time constant of 19.6 ns at tt. In the model bench's transient at tt (-30 dBm for 10 ns, then -10 dBm) the gain at -10 dBm falls from 18.84 dB just after the step to 18.34 dB in the window from 32.5 to 40 ns, and it settles at 18.105 dB in a 150 ns run of the same deck (/work/runs/model/settle_tt, a development run). Against 18.754 dB at -30 dBm, the last 10 ns of a 30 ns level gave 0.40 dB of compression where the settled value is 0.65 dB. A power sweep with 30 ns a level read the same way therefore puts P1dB too high.
+After a step in drive the transistors' transducer gain keeps falling for about 100 ns. The rectified base current moves the input bias through RB (7.3 kohm) on the base node's capacitance, mostly the 3 pF coupling capacitor, with a time constant of 19.6 ns at tt. In the model bench's transient at tt (-30 dBm for 10 ns, then -10 dBm) the gain at -10 dBm falls from 18.84 dB just after the step to 18.34 dB in the window from 32.5 to 40 ns, and it settles at 18.105 dB in a 150 ns run of the same deck (the model bench's deck at tt run for 150 ns outside the project, a development run). Against 18.754 dB at -30 dBm, the last 10 ns of a 30 ns level gave 0.40 dB of compression where the settled value is 0.65 dB. A power sweep with 30 ns a level read the same way therefore puts P1dB too high.
 
 The model bench and the power sweep now take each level's settled gain from its last three windows of 7.5 ns, assuming one decaying exponential (Aitken's extrapolation). Where the drift does not decay that way, the model bench stops and the sweep keeps that level's last window with a printed note. From the first 40 ns the extrapolation gives 18.100 dB at tt, 0.005 dB from the 150 ns run.
 
 ## Model's trim one code above the transistors' at ss_hot
 
 The model's residual bias error now comes from its own chain: the DAC's law as the replica sees it (the whole analog circuit held at codes 0 and 31, and 31 with HALF), the comparator's DC trip (lna_comparator alone on a replica cascode of 20 units), the base currents of the replica and its cascode, and each side's tracking of the replica from the drawn core block. At ss_hot (model bench, commit f869e09, a development run) the chain puts the trip at code 29.07, so its search ends on code 29 and its worse side is +1.39% off. The transistors' calibration ends on code 28, and at that code the whole circuit carries 2.4990 mA a side (-0.04%), which the chain's law and tracking reproduce within 0.01%. The trip lies 0.07 of a step (0.10% of the current) above the edge between codes 28 and 29, far below the 0.65% step that the comparator bench shows it resolves. The transistors' decision at that edge is therefore set by the comparator's dynamic resolution and the settling of each trial code, which the DC chain does not hold (a guess, not reduced). The difference of 1.43 points is outside the model's 0.5-point claim for the nominal trim. The model bench prints the fractional trip code (model_trip_code) so that a trip this close to an edge can be seen.
+
+## Model's P1dB at tt on the transducer gain
+
+On the transducer gain the power sweep at tt (record Compression of the transistors, each level's settled gain) gives a P1dB of -5.87 dBm, and -5.32 dBm from each level's last window alone. The model bench gives -8.79 dBm (side p), so the model is 2.9 dB pessimistic, outside its 2 dB claim. At -10 dBm the two agree better: the transistors compress by 0.654 dB there (the sweep and the model bench's own transient agree within 0.001 dB), and the model reaches that compression at -11.61 dBm, 1.61 dB below (row model_compression, limit 2 dB). The shapes differ: the model compresses by 0.84 dB at -10 dBm, 1.20 dB at -7 dBm and 1.47 dB at -4 dBm, the transistors by 0.65, 0.82 (-8 dBm), 0.98 (-6 dBm) and 1.30 dB (-4 dBm), so the model's fall is steeper at first and flatter later.
+
+The model's compression rests on its DC feedback. It takes the bias network's whole DC series resistance (11.9 ohm at tt, 9.2 ohm of it RB over beta) as acting on the settled junction, and with only LE's and the wiring's 1.72 ohm it expands by 0.32 dB at -10 dBm instead. So the model's P1dB moves by more than its claim with the part of that feedback that it gets wrong. Its junction balance stops at 2f, it holds VCAS at its quiescent value, and it keeps beta and the base current's law fixed under drive; which of these sets the 2.9 dB is not reduced. A reduced case like the one in the note on the model's compression and intercept at tt (the drawn core on ideal VBIAS and VCAS, now on the transducer gain) is the next step.

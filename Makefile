@@ -77,15 +77,22 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := core_rf bias_dc bias_loop comparator level trim
 # run folders of the compression and two-tone records
 SWEEP_RUNS ?= $(BUILD)/records
+# ngspice runs at once in the model check
+RECORD_JOBS ?= 2
 
 .PHONY: compression-sweep two-tone trim-mismatch sleep-gmin crossings model-check le-resistance low-mode-supply
 
-# the record keeps what the runs printed, failures included, and each corner's log with its levels
+# The record keeps what the runs printed, failures included, and each corner's log with its levels. Each corner is
+# its own run, so that a corner that cannot finish (stopped, or past the bench's time) leaves the others recorded.
+COMPRESSION_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+
 compression-sweep: all
 	mkdir -p doc/records
 	rm -rf $(SWEEP_RUNS)/compression
-	signoff sim $(SWEEPS) compression --corner ss_cold,ff_cold --samples 0 -j 2 --out $(SWEEP_RUNS)/compression 2>&1 \
-	  | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md --logs $(SWEEP_RUNS)/compression/spec/compression
+	{ for corner in $(COMPRESSION_CORNERS); do \
+	    signoff sim $(SWEEPS) compression --corner $$corner --samples 0 -j 1 --out $(SWEEP_RUNS)/compression/$$corner 2>&1; \
+	  done; } | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md \
+	  --logs $(foreach corner,$(COMPRESSION_CORNERS),$(SWEEP_RUNS)/compression/$(corner)/spec/compression)
 
 two-tone: all
 	mkdir -p doc/records
@@ -132,7 +139,7 @@ DATASHEET_PARTS ?= table,gain_s11,noise_figure,calibration,compression
 datasheet: venv
 	$(PYTHON) doc/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --only $(DATASHEET_PARTS)
 
-# the model against the power sweep, the two-tone run and the modes bench, from those records and its own runs
+# the model against the power sweep, the two-tone run, the trim bench and the modes bench, from those records and its own runs
 FIVE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 MODEL_CHECK_RUNS := $(BUILD)/model_check/printed.txt
@@ -142,7 +149,7 @@ MODEL_CHECK_RUNS := $(BUILD)/model_check/printed.txt
 model-check: all doc/records/compression.md doc/records/two_tone.md
 	mkdir -p $(BUILD)/model_check
 	{ echo "# runs on commit $$(git rev-parse --short HEAD)"; \
-	  signoff sim signoff/lna.toml model modes --corner $(FIVE_CORNERS) --samples 0 -j 6 --out $(BUILD)/model_check/runs 2>&1 \
+	  signoff sim signoff/lna.toml model modes trim --corner $(FIVE_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(BUILD)/model_check/runs 2>&1 \
 	  || echo "signoff sim ended with a failure; the record keeps its lines"; } > $(MODEL_CHECK_RUNS)
 	$(MAKE) model-check-record
 

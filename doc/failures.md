@@ -231,9 +231,25 @@ The landed CI of the model bench took 3,564 s, against 1,829 s before it. In eac
 
 ## Low mode follows the supply
 
-The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The specification sets no limit on the low and high modes. The cause is not found.
+The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The model check (record The model against the transistors, runs on commit be6f70a) agrees within 0.61 points in the low mode at 1.8 V and 1.62 V and misses by 10.2 and 10.5 points at ff_cold and ff_hot, which run at 1.98 V.
 
-The model check (record The model against the transistors, runs on commit be6f70a) puts numbers on it. The low mode's error agrees within 0.61 points at tt, ss_cold and ss_hot, at 1.8 V and 1.62 V, and misses by 10.2 and 10.5 points at ff_cold and ff_hot, which run at 1.98 V (+6.67% and +5.56% in the transistors). So the model lacks the low mode's supply dependence. The high mode misses its 1-point claim at ss_hot by 0.23 points (model +1.87%, transistors +0.64%).
+The cause was the start-up. Its sense PMOS carried 1.5 units of the mode's reference against a sink NMOS whose gate sits at VDD, so the sink grows about 1.9 times from 1.62 to 1.98 V while the reference stays put, and the low mode has the smallest reference. In a wake-up transient of lna_bias with the trim DAC (development runs in /work/runs/bias/wake_orig_all), the sink carried 4.4 uA at tt and 1.98 V against about 4.0 uA that the sense could give in the low mode, so the sense node fell to 0.92 V, the kick fed 60 uA into c1 and lifted vr from 0.720 to 0.780 V. The kick conducted in the low mode at 1.98 V at all five corners (up to 218 uA at ff_cold), and had 0.40 to 0.56 V of margin in the nominal and high modes.
+
+A larger sense ratio alone (3 to 6 units against a sink of half the strength) held the kick off everywhere, but it stopped the kick at a third of the final current or less, and the loop then slewed cc with xmp1's current alone: the reference took 0.42 us at ss_hot and 1.62 V in the nominal mode (against 0.32 us before), over the 0.4 us row.
+
+The start-up now senses vr through a second HBT, q2, of q1's size. Its collector current is mirrored twice over onto the sense node against the same sink. Because q2's current rises exponentially with vr, the kick stops within about 50 mV of the final VBE in every mode, corner and supply, and in steady state the sense carries at least three times the sink's current (low mode, ff_cold, 1.98 V). The kick feeds cc directly at c1z. Into c1, its 400 uA dropped about 0.6 V across rz, and the step when it stopped set off a relaxation oscillation in the low mode at tt and 1.98 V and at ff_cold (development runs in /work/runs/bias/wake_z). q2 carries selft = 0, since it dissipates nothing in sleep, and sits behind an NMOS cascode whose gate is active (see Start-up sense HBT at VDD in sleep). In the wake-up transients at the five corners and at 1.62 and 1.98 V (/work/runs/bias/wake_z2_all) the kick's source-gate voltage stays 0.47 to 0.72 V below its threshold in every mode, and vr stays within 2% of its final value from 0.19 us after the mode bits rise at the latest (low mode, ss_hot, 1.62 V), with an overshoot of 7 to 31% before it.
+
+On commit cee4ae5 the trim bench gives bias_settle_us = 0.060, 0.101 and 0.036 us at tt, ss_hot and ff_cold, where CI of commit 8bf43c9 gave 0.24 and 0.32 us at tt and ss_hot. The core current error after trim is 0.55, 0.25 and 0.45%, the calibration takes 0.853 us and the power at tt is 16.56 mW (/work/runs/bias/trim_new). The bias loop's phase margin is 71.9, 89.0, 57.6, 62.1 and 79.3 degrees at tt, ss_hot, ff_cold, ss_cold and ff_hot (/work/runs/bias/bias_loop_new). LOW_MODE_RESULT
+
+## First operating-point start at ss_hot after the reference HBT's fix
+
+With selft = 0 on lna_bias's reference HBT xq1, the rf bench at ss_hot on commit cee4ae5 took 423 s of wall time on one core (user time 422 s), against 797 s (771 s) on commit 8361ef9 (/work/runs/bias/rf_ss_hot_after and rf_ss_hot_before, each signoff sim -j 1 on a shared machine). The start from the whole settled state now converges by the direct iteration: its first analysis took 8 s and the S-parameter deck 5 s, against 202 s and 158 s. The figures moved by at most 0.05 dB (gain 16.976 against 16.964 dB, NF 3.269 against 3.274 dB).
+
+The first start, from the settled state with the thermal nodes free, still fails there. Its operating point converges directly, but to a state with 2.25 mA a side and 0.11 V across the input units, and the operating point that the .noise analysis solves again fails every stepping and falls back to a transient one, so the bench rejects it after 200 to 290 s, as it did before the fix. The log still reports the thermal limiter's NaN, and its singular-matrix warnings name the extracted core's units (q.xdut.xcore.x289 and its neighbours). Which device now gives the NaN is not reduced. The start order in benches/lnasim.py is unchanged: the whole settled state is about 110 s slower at tt (Whole-circuit operating points by source stepping), so a change needs runs at every corner.
+
+## Start-up sense HBT at VDD in sleep
+
+The first version of the vr-sensing start-up (commit cee4ae5) put q2's collector straight on its PMOS diode. In sleep and with VDDD absent q2 carries nothing, so its collector rose to VDD, and the modes bench at tt and 1.98 V gave 1.77 V of VCE on q2 in both states, over the 1.5 V row (record run of make low-mode-supply, stopped and rerun). An NMOS cascode with its gate on active now limits q2's collector to VDD less a VGS, and a small NMOS grounds the collector in sleep, when the cascode is off. The wake-up transients at tt and ss_cold and at 1.62 and 1.98 V did not change (/work/runs/bias/wake_z3).
 
 ## Trim logic clocked in sleep with EN high
 

@@ -239,7 +239,9 @@ A larger sense ratio alone (3 to 6 units against a sink of half the strength) he
 
 The start-up now senses vr through a second HBT, q2, of q1's size. Its collector current is mirrored twice over onto the sense node against the same sink. Because q2's current rises exponentially with vr, the kick stops within about 50 mV of the final VBE in every mode, corner and supply, and in steady state the sense carries at least three times the sink's current (low mode, ff_cold, 1.98 V). The kick feeds cc directly at c1z. Into c1, its 400 uA dropped about 0.6 V across rz, and the step when it stopped set off a relaxation oscillation in the low mode at tt and 1.98 V and at ff_cold (development runs in /work/runs/bias/wake_z). q2 carries selft = 0, since it dissipates nothing in sleep, and sits behind an NMOS cascode whose gate is active (see Start-up sense HBT at VDD in sleep). In the wake-up transients at the five corners and at 1.62 and 1.98 V (/work/runs/bias/wake_z2_all) the kick's source-gate voltage stays 0.47 to 0.72 V below its threshold in every mode, and vr stays within 2% of its final value from 0.19 us after the mode bits rise at the latest (low mode, ss_hot, 1.62 V), with an overshoot of 7 to 31% before it.
 
-On commit cee4ae5 the trim bench gives bias_settle_us = 0.060, 0.101 and 0.036 us at tt, ss_hot and ff_cold, where CI of commit 8bf43c9 gave 0.24 and 0.32 us at tt and ss_hot. The core current error after trim is 0.55, 0.25 and 0.45%, the calibration takes 0.853 us and the power at tt is 16.56 mW (/work/runs/bias/trim_new). The bias loop's phase margin is 71.9, 89.0, 57.6, 62.1 and 79.3 degrees at tt, ss_hot, ff_cold, ss_cold and ff_hot (/work/runs/bias/bias_loop_new). LOW_MODE_RESULT
+On commit cee4ae5 the trim bench gives bias_settle_us = 0.060, 0.101 and 0.036 us at tt, ss_hot and ff_cold, where CI of commit 8bf43c9 gave 0.24 and 0.32 us at tt and ss_hot. The core current error after trim is 0.55, 0.25 and 0.45%, the calibration takes 0.853 us and the power at tt is 16.56 mW (/work/runs/bias/trim_new). The bias loop's phase margin is 71.9, 89.0, 57.6, 62.1 and 79.3 degrees at tt, ss_hot, ff_cold, ss_cold and ff_hot (/work/runs/bias/bias_loop_new).
+
+The record Modes at both ends of the supply (make low-mode-supply, commit e4f6cc7) gives the low mode's side current at 1.62 and 1.98 V as 1.4586 and 1.4664 mA at tt, 1.4487 and 1.4564 mA at ss_hot and 1.4555 and 1.4640 mA at ff_cold. It moves by 0.52, 0.51 and 0.57% of the 1.5 mA target, and the kick stays at least 0.568 V below its threshold in every mode of those runs. The run at ff_cold and 1.62 V passed the bench's 20 minutes on a loaded machine after its low mode, so its other modes are not in the record.
 
 ## First operating-point start at ss_hot after the reference HBT's fix
 

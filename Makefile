@@ -84,14 +84,17 @@ RECORD_JOBS ?= 2
 
 # The record keeps what the runs printed, failures included, and each corner's log with its levels. Each corner is
 # its own run, so that a corner that cannot finish (stopped, or past the bench's time) leaves the others recorded.
+# The corners run at once, one ngspice thread each, and their lines are recorded in corner order.
 COMPRESSION_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
 
 compression-sweep: all
-	mkdir -p doc/records
-	rm -rf $(SWEEP_RUNS)/compression
-	{ for corner in $(COMPRESSION_CORNERS); do \
-	    signoff sim $(SWEEPS) compression --corner $$corner --samples 0 -j 1 --out $(SWEEP_RUNS)/compression/$$corner 2>&1; \
-	  done; } | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md \
+	mkdir -p doc/records $(SWEEP_RUNS)/compression
+	rm -rf $(SWEEP_RUNS)/compression/*
+	for corner in $(COMPRESSION_CORNERS); do \
+	  signoff sim $(SWEEPS) compression --corner $$corner --samples 0 -j 1 --out $(SWEEP_RUNS)/compression/$$corner \
+	    > $(SWEEP_RUNS)/compression/$$corner.printed 2>&1 & \
+	done; wait
+	cat $(foreach corner,$(COMPRESSION_CORNERS),$(SWEEP_RUNS)/compression/$(corner).printed) | $(RECORD) "Compression of the transistors" $@ doc/records/compression.md \
 	  --logs $(foreach corner,$(COMPRESSION_CORNERS),$(SWEEP_RUNS)/compression/$(corner)/spec/compression)
 
 two-tone: all

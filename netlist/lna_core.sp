@@ -88,9 +88,10 @@ xrbr1 VBIAS rbr1 GND rppd w=0.5u l=3.5u b=0
 xrbr2 rbr1 rbr2 GND rppd w=0.5u l=3.5u b=0
 xrbr3 rbr2 REPB GND rppd w=0.5u l=3.5u b=0
 
-* cex, 377 fF with the units' own 307 fF keeps the input above 600 fF at the bcs cap corner
-xcexp BP EMP cap_cmim w=15.8u l=15.8u
-xcexn BN EMN cap_cmim w=15.8u l=15.8u
+* cex, 150 fF: the drawn base lines add their own capacitance at the input, and at 377 fF the noise optimum fell
+* to about 10 ohm against the 50 ohm source; 13 um wide so that both base trunks still land on the plate
+xcexp BP EMP cap_cmim w=13u l=7.6u
+xcexn BN EMN cap_cmim w=13u l=7.6u
 
 * tank, ct split in two for a later switched bank
 xctp1 OUTP VDD cap_cmim w=15.5u l=15.5u
@@ -98,9 +99,10 @@ xctp2 OUTP VDD cap_cmim w=15.5u l=15.5u
 xctn1 OUTN VDD cap_cmim w=15.5u l=15.5u
 xctn2 OUTN VDD cap_cmim w=15.5u l=15.5u
 
-* tank load, 320 ohm sets about 20 dB at tt with a loaded q near 4.6, so that cmim spread costs under 1 dB
-xrtp OUTP VDD GND rppd w=4u l=4.7u b=0
-xrtn OUTN VDD GND rppd w=4u l=4.7u b=0
+* tank load, 238 ohm holds the gain near 19.5 dB at tt with the smaller cex, and the loaded q stays low enough
+* that cmim spread costs under 1 dB
+xrtp OUTP VDD GND rppd w=4u l=3.4u b=0
+xrtn OUTN VDD GND rppd w=4u l=3.4u b=0
 
 * cascode base decoupling
 xcvc VCAS GND cap_cmim w=36u l=36u

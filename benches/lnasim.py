@@ -13,9 +13,9 @@ LOGIC_VECTOR = ["T4", "T3", "T2", "T1", "T0", "HALF", "SEL1", "SEL0", "CRST"]
 # hanging, because ngspice reads itl5 but never applies it. An operating point is bounded by itl1 and its gmin and
 # source steps, but the transient that optran runs for it is not counted. The calibration keeps about 5000 points.
 MAX_POINTS = 100000
-# collector minus emitter of a side's input units, whose collectors share one net and whose emitters are the core's
-# port, in the schematic and in the extracted core
-SIDE_VCE = {side: f"v(xdut.xcore.mid{side}) - v(xdut.em{side})" for side in ("p", "n")}
+# The input units' emitters are the core's port. Their collectors are the middle net in the schematic, and the far
+# end of the middle path that layout/wiring.py cuts into the extracted core, 5 mV below the net at 2.5 mA.
+WIRED_COLLECTOR = "mid{side}_middle_{side}_w"
 FAILURES = ["error", "timestep too small", "aborted", "interrupted"]
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
@@ -48,6 +48,16 @@ def header():
     if gmin:
         text += f".options gmin={gmin} rshunt={1 / float(gmin):g}\n"
     return text
+
+
+def side_vce():
+    """{side: collector minus emitter of that side's input units}, as an ngspice expression for the netlist in use."""
+    netlist_file = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist_file:
+        raise SystemExit("SIGNOFF_NETLIST must be set; run this bench through signoff")
+    wired = WIRED_COLLECTOR.format(side="p") in pathlib.Path(netlist_file).read_text().lower()
+    collector = {side: WIRED_COLLECTOR.format(side=side) if wired else f"mid{side}" for side in ("p", "n")}
+    return {side: f"v(xdut.xcore.{collector[side]}) - v(xdut.em{side})" for side in ("p", "n")}
 
 
 def simulate(name, body, transient_op=False, max_points=MAX_POINTS):

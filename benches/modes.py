@@ -29,8 +29,8 @@ def operating_point(name, code, sel, half, guess=()):
     def body(start):
         return "\n".join([fixture(code, sel, half, guess=start),
                            ".control\nop\nlet side_ma = i(l.xdut.lep) * 1e3\nprint side_ma",
-                           f"let input_p_vce = {lnasim.SIDE_VCE['p']}",
-                           f"let input_n_vce = {lnasim.SIDE_VCE['n']}",
+                           f"let input_p_vce = {lnasim.side_vce()['p']}",
+                           f"let input_n_vce = {lnasim.side_vce()['n']}",
                            "print input_p_vce input_n_vce",
                            "let startup_vdd_v = v(vdd)\nlet startup_run_v = v(xdut.xbias.run)",
                            f"let startup_vth_v = {KICK}[vth]",

@@ -32,7 +32,7 @@ def gain_match_noise(code, guess):
             ".control",
             "op",
             "let side_ma = i(l.xdut.lep) * 1e3",
-            f"let side_vce = {lnasim.SIDE_VCE['p']}",
+            f"let side_vce = {lnasim.side_vce()['p']}",
             "print side_ma side_vce",
             "ac lin 251 4.0e9 6.5e9",
             "let gain_db = db(v(mixp, mixn) / v(inp, inn))",

@@ -62,3 +62,25 @@ def test_a_failed_first_start_is_skipped_afterwards(monkeypatch):
     second = starts_tried(monkeypatch, ["v(a)=1", "v(x1.t)=2"], ramped=False, converges={"deck_settled"})
     assert [name for name, _, _ in first] == ["deck", "deck_settled"]
     assert [name for name, _, _ in second] == ["deck_settled"]
+
+
+def test_side_vce_reads_the_wired_collector_in_the_extracted_core(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_core\nX1 midp_middle_p_w bp_base_p_w EMP GND npn13g2 nx=1\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    found = lnasim.side_vce()
+    assert found["p"] == "v(xdut.xcore.midp_middle_p_w) - v(xdut.emp)"
+    assert found["n"] == "v(xdut.xcore.midn_middle_n_w) - v(xdut.emn)"
+
+
+def test_side_vce_reads_the_middle_net_in_the_schematic(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_core\nxq1 midp bp emp gnd npn13G2 Nx=1\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert lnasim.side_vce()["n"] == "v(xdut.xcore.midn) - v(xdut.emn)"
+
+
+def test_side_vce_without_a_netlist_stops(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit):
+        lnasim.side_vce()

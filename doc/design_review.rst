@@ -236,6 +236,35 @@ core with the other blocks as schematics. Records name their make target. The co
      - Each collector track lies on the far side of its column from the unit's own base track, which keeps the base-
        collector wiring near 6 fF; BP carries 55 fF to ground.
      - The rf bench on the extracted core: S11 at most -13.1 dB (ff_cold), -18.5 dB at tt.
+   * - R20
+     - The extracted core carried no base wiring resistance. Each side's 60 bases hung on a 0.6 um Metal4 line fed
+       from one end, about 9 ohm a side, which took the noise figure at ss_hot from 3.27 to 3.79 dB.
+     - blocking
+     - Each base line is a 4 um band on Metal4 and Metal5 fed near its centre by two Metal5 trunks from CEX's top
+       plate. The layout script solves the base, middle and output lines with each unit's share of the current and
+       writes the paths beside the emitter paths, and layout/wiring.py cuts them into the extracted core after CEX.
+       The base paths are 1.22 and 1.12 ohm, the middle paths 2.06 and 2.04 ohm, the output paths 3.70 and 2.21
+       ohm. The wider lines' capacitance and CEX's 377 fF put the noise optimum at 10 ohm, so CEX is now 150 fF with
+       LB at 1.9 nH and RT at 238 ohm.
+     - The rf bench at every corner runs on the wired extracted core. Development runs on commit 94a98e5 gave NF
+       2.07, 2.97 and 1.34 dB and S11 -14.6, -12.5 and -12.6 dB at tt, ss_hot and ff_cold.
+   * - R21
+     - Compression was read on the mixer voltage over the port voltage, which hardly moves when the input junction
+       compresses.
+     - major
+     - The power sweep, the model's P1dB and the function bench read the transducer gain, the mixer voltage over
+       half the source emf. Each level's settled gain is extrapolated from its last three windows.
+     - R21_RUN
+   * - R22
+     - The start-up's sense device lost to its fixed sink in the low mode at 1.98 V, so the kick stayed on and the
+       low mode's side current rose 9.4% from 1.8 to 1.98 V.
+     - major
+     - A second reference HBT senses vr and its current, mirrored twice over, holds the sense node at VDD against the
+       sink in every mode, corner and supply. The kick feeds the compensation capacitor directly.
+     - The modes bench prints the kick's margin below its threshold in every active mode. Record Modes at both ends
+       of the supply (make low-mode-supply, commit e4f6cc7): from 1.62 to 1.98 V the low mode moves
+       by 0.52, 0.57 and 0.51% of its target at tt, ff_cold and ss_hot, and the kick stays at least 0.568 V below
+       its threshold.
    * - R23
      - MODE = 00 with EN high keeps the code while CLK runs, but the sleep bench measured only EN low with CLK stopped,
        and the co-simulated logic draws no supply current, so the clocked flip-flops (8.0 uA from VDDD at 10 MHz by
@@ -246,3 +275,26 @@ core with the other blocks as schematics. Records name their make target. The co
        routed netlist's simulated activity, to a committed file that the sleep bench adds to its supply currents.
      - The sleep bench prints both states and the larger as its figure at ss_hot and ff_hot; the logic bench checks
        that the gated clock stays still after DONE; the flow bench routes with no violation.
+   * - R24
+     - The model's nominal bias error was copied from the transistors, and its agreement row compared small-signal
+       gain, which hardly depends on gm, so neither could fail.
+     - major
+     - The model's trim comes from its own chain (the DAC law as the replica sees it, the half-LSB cell, the
+       comparator's DC trip, the base currents and each side's tracking of the replica). The project row
+       model_compression compares the model's compression at -10 dBm with a transistor transient in the same bench
+       at tt.
+     - R24_RUN
+   * - R25
+     - LE's series resistance stands at DC, and the trim copies it through RER, so the trimmed current rests on a
+       DC resistance that only the lumped model fixes.
+     - major
+     - The datasheet states the 1.56 ohm that the trim assumes and the current's sensitivity to it.
+     - Record Trimmed core current against LE's DC resistance (make le-resistance, commit db7fa03): -4.73%/ohm at
+       tt and -8.79%/ohm at ff_cold, so 0.5 ohm would run the core 5.5% and 8.8% high; the code does not move.
+   * - R26
+     - CI took 2,299 s on 8 cores, with about 100 s lost at ss_hot in each command bench to a first operating-point
+       start that failed.
+     - minor
+     - lna_bias's reference HBT runs without self-heating, whose thermal limiter met NaN at the ss_hot start. The
+       model's planted fault aims at the function bench at tt. The compression record runs its corners at once.
+     - R26_RUN

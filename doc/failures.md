@@ -229,6 +229,30 @@ The first candidate for the model's planted fault set CEX to a quarter of its va
 
 The landed CI of the model bench took 3,564 s, against 1,829 s before it. In each command bench the whole circuit's operating point took about 110 s at tt: the direct iteration from the settled state failed, dynamic and true gmin stepping failed, and source stepping found the point, and each .ac or .noise analysis after it found its own point again. The nodesets from the wake-up transient held every node of the state, the kit's thermal nodes among them (the HBT's t and the rppd's dt). With those left free the direct iteration converged in 1.3 s to the same point at tt, and the rf and model benches at tt took 144 and 146 s in all, with every figure the same within one unit of its last printed digit (development runs). At ss_hot the same start logs "The temperature limiting function received NaN" and fails after about 100 s, ngspice's transient fallback then reaches a state with -44 dB of gain, and the whole settled state converges as before. The benches now try the settled state with its thermal nodes free first, never accept a transient operating point from it, then the whole settled state, then scratch, and skip the first start for the rest of a run once it has failed. Why held thermal nodes stop the direct iteration at tt is not reduced.
 
+## Drawn core: base lines without their resistance
+
+The extraction is capacitance only, and up to commit 8361ef9 only the emitter paths got their resistance back. Each side's 60 bases hung on a 0.6 um Metal4 line fed from its left end with one Via3 per column, about 9 ohm a side when weighted as the emitter paths are, and CEX reached the line through a drop, a 0.6 um Metal4 track and two-via stacks. With 9 ohm put between BP and the bases of a copy of the extracted netlist, the rf bench gave 2.69 dB at tt and 3.79 dB at ss_hot, over the 3.5 dB row, against 2.23 and 3.27 dB without it (review of commit 8361ef9).
+
+Each base line is now a 4 um band on Metal4 and Metal5 stitched by Via4, each column reaches it through three via pairs and a two-column Via3 array, and two 4 um Metal5 trunks feed the band near its centre from a stack on CEX's top plate. The layout script solves each line as a resistor network with every unit's share of the current (the weighting of the emitter paths) and writes the base, middle and output paths beside the emitter paths (netlist/lna_emitter_paths.sp, a generated file that the sign-off rebuilds and compares). layout/wiring.py cuts them into the extracted core between the port net and the devices, so the base path lies after CEX, where the drawing puts it. As drawn on commit b415fbb the base paths are 1.22 ohm (P) and 1.12 ohm (N), the middle paths 2.06 and 2.04 ohm and the output paths 3.70 and 2.21 ohm. The wider lines added capacitance, and the rf bench with the paths in place gave 2.54 dB at tt and 3.64 dB at ss_hot (see Noise figure at ss_hot on the drawn core).
+
+## Rule check blind to two wide lines side by side
+
+The project's check of the spacing beside wide metal compared each layer against its own wide parts. Two wide lines side by side both stand in the wide set, so the pair was never measured. The base trunks made that case likely, since a 4 um trunk runs beside the replica cascodes' 1.85 um Metal5 drops. The check now takes every close pair on the layer and keeps those with an edge on a wide part, and tests/test_rule_check.py draws that case.
+
+## Noise figure at ss_hot on the drawn core
+
+With its base, middle and output paths in place the drawn core missed the 3.5 dB row at ss_hot. The rf bench gave these figures (development runs, signoff sim rf at one corner on each commit or its variant):
+
+| Variant | NF tt | NF ss_hot | S11 tt | S11 ss_hot |
+|---|---|---|---|---|
+| One base trunk, CEX 377 fF, LB 1.56 nH | 2.54 dB | 3.63 dB | -14.9 dB | -12.2 dB |
+| Two base trunks (commit b415fbb) | 2.54 dB | 3.64 dB | -14.6 dB | -12.0 dB |
+| Two trunks, LB 1.44 nH | 2.52 dB | 3.59 dB | -14.4 dB | -12.7 dB |
+| Two trunks, paths set to zero | 2.44 dB | | | |
+| CEX 150 fF, LB 1.9 nH, RT 238 ohm (commit 94a98e5) | 2.07 dB | 2.97 dB | -14.6 dB | -12.5 dB |
+
+A third drawing with 0.36 um tracks and one via pair a column was worked out in the layout script and not run, because it traded 20 fF of the base line's capacitance for 0.7 ohm of path, about even in noise. The noise parameters showed the cause. At tt the optimum source resistance was 10.3 ohm against the 50 ohm source, with 683 fF at the input, because CEX (377 fF) and the wider base lines loaded the base. The paths' resistance cost only about 0.1 dB. CEX is now 150 fF and LB 1.9 nH (6.21 ohm at Q 10) re-centres the match, and RT is 238 ohm so that the gain at tt stays near 19.5 dB. The optimum moves to 23.6 ohm and the input capacitance to 456 fF at tt (402 fF at ff_cold). At ff_cold the same bench gives 1.34 dB, S11 -12.6 dB and 19.96 dB of gain. The input capacitance is now below the 600 fF that DR4 once asked for; the transistors' compression against available power at five corners is in the record Compression of the transistors.
+
 ## Low mode follows the supply
 
 The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The model check (record The model against the transistors, runs on commit be6f70a) agrees within 0.61 points in the low mode at 1.8 V and 1.62 V and misses by 10.2 and 10.5 points at ff_cold and ff_hot, which run at 1.98 V.

@@ -59,20 +59,20 @@ The N side's base path is lower because its passives lie closer to the array, so
 
 ## Extracted capacitance
 
-Capacitance from build/extracted/lna_core.spice, in fF. The total includes the coupling to every other net.
+Capacitance from build/extracted/lna_core.spice of commit 94a98e5, summed over its capacitor cards, in fF. The total includes the coupling to every other net. The devices' own capacitance, CEX's included, is not in it.
 
 | Net | To GND | Total | Largest couplings |
 |---|---|---|---|
-| BP | 54.0 | 167.0 | MIDN 56.8, EMP 20.7, REPB 14.2 |
-| BN | 54.5 | 159.5 | MIDP 61.4, EMN 22.7, MIDN 8.4 |
-| EMP | 64.8 | 257.6 | REPE 69.0, EMN 47.9, MIDP 29.2 |
-| EMN | 75.7 | 231.5 | EMP 47.9, REPE 40.5, MIDN 28.5 |
-| OUTP | 18.9 | 55.3 | VCAS 12.1, REPM 7.6, REPE 6.0 |
-| OUTN | 17.9 | 40.1 | VCAS 12.1, VDD 5.3, MIDN 2.3 |
-| MIDP | 53.7 | 205.5 | BN 61.4, EMP 29.2, REPM 24.0 |
-| MIDN | 57.5 | 175.6 | BP 56.8, EMN 28.5, EMP 10.4 |
+| BP | 82.7 | 276.7 | MIDN 57.9, EMP 43.1, REPM 24.4 |
+| BN | 84.3 | 233.3 | MIDP 61.8, EMN 47.4, MIDN 16.2 |
+| EMP | 59.6 | 264.7 | REPE 64.5, EMN 47.8, BP 43.1 |
+| EMN | 66.4 | 242.7 | EMP 47.8, BN 47.4, REPE 40.2 |
+| OUTP | 18.9 | 56.2 | VCAS 12.1, REPM 7.5, REPE 5.7 |
+| OUTN | 18.5 | 41.9 | VCAS 12.1, VDD 5.4, BN 2.9 |
+| MIDP | 54.1 | 211.7 | BN 61.8, EMP 26.9, REPM 23.7 |
+| MIDN | 59.0 | 182.9 | BP 57.9, EMN 25.4, BN 16.2 |
 
-The P side carries more capacitance than the N side on EMP (by 26 fF) and on OUTP (by 15 fF), because the replica's bus and cascodes lie on the P side.
+The P side carries more capacitance than the N side on BP (by 43 fF), on EMP (by 22 fF) and on OUTP (by 14 fF), because the replica's bus, middle line and cascodes lie on the P side. The 4 um base lines carry about 30 fF more to ground each than the 0.6 um lines they replaced. Each base line's coupling to the other side's middle net (58 and 62 fF) is the largest single load on the input.
 
 ## Extracted dummies
 
@@ -84,7 +84,7 @@ Magic's netlist gives every npn13G2 the model's default self-heating, including 
 |---|---|
 | layout | build/gds/lna_core.gds, the passives' GDS under build/passives, and build/layout/lna_emitter_paths.sp |
 | layout-check | LU.b and the space beside wide lines, measured by layout/rule_check.py |
-| extract | build/extracted/lna_core.spice and lna_core_quiet.spice |
+| extract | build/extracted/lna_core.spice, lna_core_quiet.spice and lna_core_wired.spice |
 | layout-png | doc/lna_core_layout.png |
 
 The planted layout fault tests/faults/replica_emitters_on_side_bus.patch draws the replica's emitter bus in the P side's band, and LVS refuses it.

@@ -118,15 +118,18 @@ def logic_levels(code, sel=(1, 0), half=1, wake=False):
 def operating_point_run(name, build, guess, ramped=False, max_points=MAX_POINTS):
     """Run a deck whose control section starts with 'op': from the settled state with the kit's thermal nodes left
     free, then from the whole settled state, then from scratch. ngspice's own fallback, a transient operating point,
-    is set to ramp the supplies over 1 us of a 2 us run. Its node voltages are the state that the circuit reaches,
+    is set to ramp the supplies over 1 us of a 2 us run where a start may accept it, and is off elsewhere. Its node voltages are the state that the circuit reaches,
     so a bench that reads only those may accept it (ramped) from the last two starts; an .ac or .noise after it gave
     results far from the transient's in this ngspice, so those benches never do. The first start never accepts it,
     because at ss_hot it reached a state with no gain."""
-    def deck(start):
+    def deck(start, transient_op):
         text = build(start)
         if ".control\nop\n" not in text:
             raise SystemExit(f"the deck {name} does not start its control section with op")
-        return text.replace(".control\nop\n", ".control\noptran 1 1 1 1n 2u 1u\nop\n")
+        # a start that may not accept the transient fallback runs without it, because its 2 us run of the whole
+        # circuit took about 200 s at ss_hot before the bench threw the result away
+        fallback = "optran 1 1 1 1n 2u 1u" if transient_op else "optran 1 1 1 0 2u 0"
+        return stop_on_failure(text.replace(".control\nop\n", f".control\n{fallback}\nop\n"))
 
     starts = [(name, without_thermal_nodes(guess), False, "the settled state with its thermal nodes free"),
               (f"{name}_settled", list(guess), ramped, "the whole settled state"),
@@ -140,7 +143,7 @@ def operating_point_run(name, build, guess, ramped=False, max_points=MAX_POINTS)
             continue
         tried.append((start, transient_op))
         try:
-            return simulate(deck_name, deck(start), transient_op=transient_op, max_points=max_points)
+            return simulate(deck_name, deck(start, transient_op), transient_op=transient_op, max_points=max_points)
         except SystemExit:
             print(f"# {deck_name}: no operating point from {words}")
             if deck_name == name:
@@ -149,6 +152,19 @@ def operating_point_run(name, build, guess, ramped=False, max_points=MAX_POINTS)
 
 
 FIRST_START_FAILED = []
+ANALYSES = ("op", "ac", "noise", "sp", "tran", "dc")
+
+
+def stop_on_failure(text):
+    """The deck with ngspice told to quit as soon as an analysis of its control section fails. Each later analysis
+    would solve the failed operating point again through every stepping, about 90 s apiece at ss_hot."""
+    head, control = text.split(".control\n", 1)
+    lines = []
+    for line in control.split("\n"):
+        lines.append(line)
+        if line.split()[:1] and line.split()[0].lower() in ANALYSES:
+            lines += ["if $sim_status ne 0", "quit 1", "end"]
+    return head + ".control\n" + "\n".join(lines)
 
 
 def nodesets(terms):

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from benches import lnasim
@@ -39,6 +41,14 @@ def test_starts_in_order_and_the_first_never_takes_a_transient_point(monkeypatch
     assert [name for name, _, _ in runs] == ["deck", "deck_settled", "deck_plain"]
     assert [transient for _, _, transient in runs] == [False, True, True]
     assert "v(x1.t)=2" not in runs[0][1] and "v(x1.t)=2" in runs[1][1]
+
+
+def test_the_transient_fallback_is_on_only_where_a_start_may_take_it(monkeypatch):
+    runs = starts_tried(monkeypatch, ["v(a)=1", "v(x1.t)=2"], ramped=True, converges=set())
+    fallbacks = [deck.split("\n")[1] for _, deck, _ in runs]
+    assert fallbacks == ["optran 1 1 1 0 2u 0", "optran 1 1 1 1n 2u 1u", "optran 1 1 1 1n 2u 1u"]
+    runs = starts_tried(monkeypatch, ["v(a)=1"], ramped=False, converges=set())
+    assert all(deck.split("\n")[1] == "optran 1 1 1 0 2u 0" for _, deck, _ in runs)
 
 
 def test_a_start_that_converges_ends_the_search(monkeypatch):
@@ -84,3 +94,20 @@ def test_side_vce_without_a_netlist_stops(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SystemExit):
         lnasim.side_vce()
+
+
+def test_a_failed_analysis_ends_the_run():
+    deck = lnasim.stop_on_failure("* d\nv1 a 0 1\n.control\nop\nlet x = v(a)\nnoise v(a) v1 lin 2 1 2\nsetplot noise1\n.endc\n")
+    control = deck.split(".control\n")[1].split("\n")
+    assert control[:5] == ["op", "if $sim_status ne 0", "quit 1", "end", "let x = v(a)"]
+    assert control[5:9] == ["noise v(a) v1 lin 2 1 2", "if $sim_status ne 0", "quit 1", "end"]
+    assert "optran" not in deck
+
+
+def test_ngspice_quits_on_a_failed_operating_point(tmp_path):
+    # a current source into a capacitor has no operating point
+    deck = tmp_path / "failing.sp"
+    deck.write_text(lnasim.stop_on_failure("* failing\ni1 0 b 1m\nc1 b 0 1p\n.control\noptran 1 1 1 0 2u 0\nop\n"
+                                           "echo reached\n.endc\n.end\n"))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0 and "reached" not in done.stdout

@@ -36,6 +36,9 @@ DRIVE_DWELL = 30e-9
 SMALL_WINDOW = 5e-9
 # 39 periods of 5.2 GHz
 DRIVE_WINDOW = 7.5e-9
+# the junction law's sweep of the base-emitter voltage (start, stop, step), which holds the drive at tt up to
+# about 10 dBm
+LAW_VOLTS = (0.25, 1.05, 0.001)
 
 
 def netlist_value(text, pattern, name):
@@ -144,7 +147,9 @@ def core_block(state):
         "let block_base_ua = -i(vvbias) * 1e6",
         "let block_replica_ma = i(vrep) * 1e3",
         "let block_midp = v(xcore.midp)",
-        "print block_side_p_ma block_side_n_ma block_base_ua block_replica_ma block_midp",
+        "let block_bp = v(bp)",
+        "let block_bn = v(bn)",
+        "print block_side_p_ma block_side_n_ma block_base_ua block_replica_ma block_midp block_bp block_bn",
         # lin 2 gives one point in this ngspice, so the run keeps f and 2f of three
         f"sp lin 3 {FREQUENCY:g} {2 * FREQUENCY:g}",
         *parts,
@@ -160,6 +165,7 @@ def core_block(state):
     ]
     log = lnasim.simulate("core_block", "\n".join(lines))
     values = read_values(log, ["block_side_p_ma", "block_side_n_ma", "block_base_ua", "block_replica_ma", "block_midp",
+                               "block_bp", "block_bn",
                                "dc_conductance_p", "dc_conductance_n"])
     matrices = {}
     for name, low in (("core", FREQUENCY), ("core_spacing", TONE_SPACING)):
@@ -170,6 +176,71 @@ def core_block(state):
         matrices[name] = (frequency[[0, 2]], admittance.reshape(3, 7, 7)[[0, 2]])
     (frequency, admittance), (spacing_frequency, spacing) = matrices["core"], matrices["core_spacing"]
     return values, np.append(frequency, spacing_frequency[0]), np.concatenate([admittance, spacing[:1]])
+
+
+def cold_core(netlist):
+    """The netlist's lna_core as lna_core_cold, with self-heating off in every HBT that has it on, nested
+    subcircuits included."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+lna_core\s", line)]
+    if len(starts) != 1:
+        raise SystemExit(f"the netlist defines lna_core {len(starts)} times, not once")
+    depth, block = 0, []
+    for line in lines[starts[0]:]:
+        if re.match(r"(?i)^\.subckt\s", line):
+            depth += 1
+        elif re.match(r"(?i)^\.ends\b", line):
+            depth -= 1
+        block.append(line)
+        if depth == 0:
+            break
+    else:
+        raise SystemExit("lna_core has no closing .ends in the netlist")
+    block[0] = re.sub(r"(?i)^\.subckt\s+lna_core\s", ".subckt lna_core_cold ", block[0])
+    block[-1] = ".ends lna_core_cold"
+    changed = 0
+    for index, line in enumerate(block):
+        if re.search(r"(?i)\snpn13g2\s", line + " ") and not re.search(r"(?i)\bselft\s*=", line):
+            block[index] = line + " selft=0"
+            changed += 1
+    if changed == 0:
+        raise SystemExit("lna_core has no npn13G2 with self-heating to turn off")
+    return "\n".join(block)
+
+
+def junction_laws(state):
+    """Each side's input units' emitter and base DC currents against the base-emitter voltage: the drawn core with
+    self-heating off, its emitters grounded, and both bases and VBIAS on one swept source so that RB carries
+    nothing; VCAS and REPC sit at the circuit's operating point. Returns the voltages and, by side, the emitter and
+    base currents."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise SystemExit("SIGNOFF_NETLIST must be set; run this bench through signoff")
+    lines = [
+        lnasim.project_text("netlist/lna_emitter_paths.sp"),
+        cold_core(open(netlist).read()),
+        "vvdd vdd 0 {vdd}",
+        f"vbase base 0 {state['op_vbias']:.9g}",
+        "evbias vbias 0 base 0 1",
+        "vbp base bp 0", "vbn base bn 0",
+        "vemp emp 0 0", "vemn emn 0 0",
+        f"vvcas vcas 0 {state['op_vcas']:.9g}",
+        f"vrepc repc 0 {state['op_repc']:.9g}",
+        "rwrep repg 0 {r_emitter_replica}",
+        "xcore vdd 0 vdd vdd bp bn emp emn vcas vbias repc repg lna_core_cold",
+        ".control",
+        f"dc vbase {LAW_VOLTS[0]:g} {LAW_VOLTS[1]:g} {LAW_VOLTS[2]:g}",
+        "let emitter_p = i(vemp)", "let emitter_n = i(vemn)", "let base_p = i(vbp)", "let base_n = i(vbn)",
+        "set numdgt = 12",
+        "wrdata law.txt emitter_p emitter_n base_p base_n",
+        ".endc",
+    ]
+    lnasim.simulate("junction_law", "\n".join(lines))
+    volts, columns = rf.read_wrdata(lnasim.run_folder() / "law.txt")
+    if len(columns) != 4 or not np.allclose(volts[[0, -1]], LAW_VOLTS[:2]):
+        raise SystemExit(f"law.txt holds {len(columns)} currents from {volts[0]:.3f} to {volts[-1]:.3f} V")
+    emitter_p, emitter_n, base_p, base_n = columns
+    return volts, {"p": (emitter_p, base_p), "n": (emitter_n, base_n)}
 
 
 def half_circuit(y, side, mode="differential"):
@@ -354,6 +425,7 @@ def main():
     emitter_total = 1e-3 * (block["block_side_p_ma"] + block["block_side_n_ma"] + block["block_replica_ma"])
     beta = emitter_total / (1e-6 * block["block_base_ua"]) - 1
     print(f"beta = {beta:.1f}")
+    law_volts, law_currents = junction_laws(state)
 
     figures = {}
     halves = []
@@ -369,7 +441,17 @@ def main():
         headroom = vdd - knee
         bias = lna_model.Bias(collector_a=collector, temperature_k=temperature_k,
                               dc_conductance=block[f"dc_conductance_{side}"], headroom_v=headroom, beta=beta)
-        large_signal[side] = (core, elements, bias, core_2f)
+        # the side's junction law, centred on its operating current; RB from the block's drop across it
+        emitter_law, base_law = law_currents[side]
+        centred = lna_model.JunctionLaw(volts=tuple(law_volts), emitter_a=tuple(emitter_law), base_a=tuple(base_law),
+                                        operating_a=1e-3 * state[f"side_{side}_ma"], base_ohm=0, emitter_ohm=0)
+        base_ohm = (state["op_vbias"] - block[f"block_b{side}"]) / float(centred.base(centred.centre_v))
+        law = lna_model.JunctionLaw(volts=tuple(law_volts), emitter_a=tuple(emitter_law), base_a=tuple(base_law),
+                                    operating_a=1e-3 * state[f"side_{side}_ma"], base_ohm=base_ohm,
+                                    emitter_ohm=elements.r_le)
+        print(f"# side {side} junction law: centre {law.centre_v:.4f} V, gm {law.collector_slope() * 1e3:.2f} mS "
+              f"({law.collector_slope() / bias.g1:.4f} of IC / VT), RB {base_ohm:.0f} ohm, RE {law.emitter_ohm:.3f} ohm")
+        large_signal[side] = (core, elements, bias, core_2f, law)
         figures[side] = {
             "gain_db": lna_model.gain_db(core, elements),
             "s11_db": lna_model.input_reflection_db(core, elements),
@@ -377,7 +459,7 @@ def main():
             "iip3_dbm": lna_model.iip3_dbm(core, elements, bias, core_2f, core_spacing),
         }
         try:
-            figures[side]["p1db_dbm"] = lna_model.p1db_dbm(core, elements, bias, core_2f)
+            figures[side]["p1db_dbm"] = lna_model.p1db_dbm(core, elements, bias, core_2f, law=law)
         except ValueError as error:
             print(f"# side {side} has no 1 dB point: {error}")
         print(f"# side {side}: c_be {core.y_be.imag / w * 1e15:.1f} fF, c_b0 {core.y_b0.imag / w * 1e15:.1f} fF, "
@@ -388,9 +470,14 @@ def main():
         # one line a side, so that signoff's summary keeps the figures below
         print(f"# side {side}: " + ", ".join(f"{name} {value:.4f}" for name, value in figures[side].items()))
         if side == "p":
-            levels = np.arange(-40, 11, 1.0)
-            curve = lna_model.compression_curve(core, elements, bias, levels, core_2f)
-            table = "\n".join(f"{level:.1f} {value:.4f}" for level, value in zip(levels, curve))
+            curve = []
+            for level in np.arange(-40, 11, 1.0):
+                try:
+                    curve.append((level, lna_model.compression_curve(core, elements, bias, [level], core_2f, law)[0]))
+                except ValueError as error:
+                    print(f"# the model's curve stops below {level:g} dBm: {error}")
+                    break
+            table = "\n".join(f"{level:.1f} {value:.4f}" for level, value in curve)
             (lnasim.run_folder() / "compression.txt").write_text("# level_dbm transducer_gain_db, model, side p\n" + table + "\n")
 
     # gain and match of the pair at its port; noise, compression and intercept are the worse side's
@@ -410,16 +497,18 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") in COMPRESSION_CORNERS:
         measured = transistor_compression(code, guess)
         print(f"transistor_compression_db = {measured:.4f}")
-        model_compression = {side: lna_model.compression_db(*large_signal[side][:3], DRIVE_DBM, large_signal[side][3], SMALL_DBM)
+        model_compression = {side: lna_model.compression_db(*large_signal[side][:3], DRIVE_DBM, large_signal[side][3], SMALL_DBM,
+                                                            law=large_signal[side][4])
                              for side in large_signal}
         worse = max(model_compression, key=model_compression.get)
         print(f"model_compression_db = {model_compression[worse]:.4f}")
         if not measured > 0:
             raise SystemExit(f"the transistors' gain did not fall from {SMALL_DBM} to {DRIVE_DBM} dBm ({measured:.4f} dB)")
-        core, elements, bias, core_2f = large_signal[worse]
-        reference = lna_model.compression_curve(core, elements, bias, [SMALL_DBM], core_2f)[0]
+        core, elements, bias, core_2f, junction = large_signal[worse]
+        reference = lna_model.compression_curve(core, elements, bias, [SMALL_DBM], core_2f, junction)[0]
         level = lna_model.level_at_compression(
-            lambda at: reference - lna_model.compression_curve(core, elements, bias, [at], core_2f)[0], measured, SMALL_DBM)
+            lambda at: reference - lna_model.compression_curve(core, elements, bias, [at], core_2f, junction)[0], measured,
+            SMALL_DBM)
         print(f"# the model compresses that far at {level:.4f} dBm")
         print(f"compression_error_db = {abs(level - DRIVE_DBM):.4f}")
 

@@ -302,21 +302,125 @@ def transducer_gain(core, passives, gm_factor=1.0):
     return 2 * output * mixer_division(passives, core.frequency)
 
 
-def large_signal_gain(core, passives, bias, available_w, core_2f=None):
+@dataclass(frozen=True)
+class JunctionLaw:
+    """One side's input units as the drive sees them: their emitter and base DC currents against the base-emitter
+    voltage at the core's ports (volts rising), from a DC sweep of the drawn core with the emitters grounded and the
+    HBTs' self-heating off, the side's emitter current at the operating point, and the DC resistances in series with
+    the junction, the base resistor RB and the emitter's path to ground (LE's and the wiring's). The law holds the
+    kit model's ideality, emitter and base resistances and high injection, which an exponential of IC / VT leaves
+    out. Self-heating is off because the kit's thermal time constant (rth cth, about 5 ns a unit) holds each unit's
+    temperature through a 5.2 GHz cycle; the law is then centred where it carries the operating current."""
+    volts: tuple
+    emitter_a: tuple
+    base_a: tuple
+    operating_a: float
+    base_ohm: float
+    emitter_ohm: float
+
+    def __post_init__(self):
+        volts, emitter, base = (np.asarray(values, dtype=float) for values in (self.volts, self.emitter_a, self.base_a))
+        if volts.ndim != 1 or volts.size < 3 or emitter.shape != volts.shape or base.shape != volts.shape:
+            raise ValueError("the junction law needs three or more points of voltage, emitter and base current")
+        if not all(np.all(np.isfinite(values)) for values in (volts, emitter, base)):
+            raise ValueError("the junction law holds a value that is not finite")
+        if np.any(np.diff(volts) <= 0) or np.any(emitter <= 0) or np.any(np.diff(emitter) <= 0):
+            raise ValueError("the junction law needs rising voltages and positive, rising emitter currents")
+        if not emitter[0] < self.operating_a < emitter[-1]:
+            raise ValueError(f"the operating current {self.operating_a!r} A lies outside the junction law")
+        if not (math.isfinite(self.base_ohm) and math.isfinite(self.emitter_ohm)) or min(self.base_ohm, self.emitter_ohm) < 0:
+            raise ValueError("the base and emitter DC resistances must be finite and not negative")
+
+    @property
+    def centre_v(self):
+        """Base-emitter voltage at which the law carries the operating current."""
+        return float(np.interp(math.log(self.operating_a), np.log(self.emitter_a), self.volts))
+
+    def _within(self, volts):
+        volts = np.asarray(volts, dtype=float)
+        if volts.min() < self.volts[0] or volts.max() > self.volts[-1]:
+            raise ValueError(f"the junction's drive ({volts.min():.3f} to {volts.max():.3f} V) leaves its law "
+                             f"({self.volts[0]:.3f} to {self.volts[-1]:.3f} V)")
+        return volts
+
+    def emitter(self, volts):
+        """Emitter current, interpolated on its logarithm."""
+        return np.exp(np.interp(self._within(volts), self.volts, np.log(self.emitter_a)))
+
+    def base(self, volts):
+        """Base current, interpolated linearly: at low voltage the collector junction's leakage makes it negative."""
+        return np.interp(self._within(volts), self.volts, self.base_a)
+
+    def collector(self, volts):
+        return self.emitter(volts) - self.base(volts)
+
+    def collector_slope(self, step=1e-4):
+        """dIC/dV at the centre: the law's own transconductance."""
+        centre = self.centre_v
+        return float((self.collector(centre + step) - self.collector(centre - step)) / (2 * step))
+
+
+def law_compression(law, amplitude_v, return_2f_ohm=0j, points=64):
+    """Fundamental transconductance of the junction law driven with amplitude_v at the core's ports, over its
+    small-signal value, from a balance at DC and 2f. At DC the mean base and emitter currents' rise through RB and
+    the emitter's DC path moves the junction: shift = -(RB dIB + RE dIE). At 2f the collector current's second
+    harmonic comes back through return_2f_ohm, the common-mode network seen by the junction without its own gm."""
+    if amplitude_v < 1e-9:
+        return 1.0 + 0j
+    phase = 2 * np.pi * np.arange(points) / points
+    centre = law.centre_v
+    emitter_0, base_0 = float(law.emitter(centre)), float(law.base(centre))
+    slope = law.collector_slope()
+    shift, second = 0.0, 0j
+    for _ in range(500):
+        volts = centre + shift + amplitude_v * np.cos(phase) + (second * np.exp(2j * phase)).real
+        emitter, base = law.emitter(volts), law.base(volts)
+        collector = emitter - base
+        # each constraint's slope is about the mean conductance, which gives a Newton-like step
+        mean_slope = float(np.mean(law.emitter(volts + 1e-5) - emitter) / 1e-5)
+        shift_error = shift + law.base_ohm * (base.mean() - base_0) + law.emitter_ohm * (emitter.mean() - emitter_0)
+        shift_step = shift_error / (1 + mean_slope * (law.emitter_ohm + law.base_ohm * base_0 / emitter_0))
+        second_error = second + return_2f_ohm * 2 * (collector * np.exp(-2j * phase)).mean()
+        second_step = second_error / (1 + return_2f_ohm * mean_slope)
+        if abs(shift_step) < 1e-13 and abs(second_step) < 1e-13:
+            return 2 * (collector * np.exp(-1j * phase)).mean() / (amplitude_v * slope)
+        shift -= shift_step
+        second -= second_step
+    raise ValueError(f"the junction law's balance did not settle at {amplitude_v * 1e3:.2f} mV")
+
+
+def law_return_2f(core_2f, passives, bias, law):
+    """Impedance through which the junction's 2f collector current comes back as junction voltage, without the
+    junction's own gm: H / (1 - g H), with H the common-mode half circuit's return (junction_transimpedance) and g
+    the law's transconductance."""
+    if core_2f is None:
+        return 0j
+    transimpedance = junction_transimpedance(core_2f, passives, bias.beta)
+    return transimpedance / (1 - law.collector_slope() * transimpedance)
+
+
+def large_signal_gain(core, passives, bias, available_w, core_2f=None, law=None):
     """Transducer gain (v_mix over half the emf, amplitude) at an available power from the 100 ohm source. The
-    junction's drive x, from the network at the compressed gm, sets its compression, and the unclipped output swing
-    against the headroom sets the limiter's gain. core_2f is the common-mode half circuit at 2f; the DC return is the
-    bias's."""
+    junction's drive, from the network at the compressed gm, sets its compression, and the unclipped output swing
+    against the headroom sets the limiter's gain. core_2f is the common-mode half circuit at 2f. With a junction law
+    the junction is the drawn core's own (law_compression); without one it is an exponential of IC / VT whose DC
+    return is the bias's series resistance (junction_compression). Returns the gain and the drive over VT."""
     emf = side_emf(available_w, 2 * passives.source_ohm)
-    k0 = bias.g1 * bias.dc_resistance
-    # the 2f share g1 H is k2 / (1 + k2) of the junction's balance
-    share = even_order_share(core_2f, passives, bias) if core_2f is not None else 0j
-    k2 = share / (1 - share)
+    if law is None:
+        k0 = bias.g1 * bias.dc_resistance
+        # the 2f share g1 H is k2 / (1 + k2) of the junction's balance
+        share = even_order_share(core_2f, passives, bias) if core_2f is not None else 0j
+        k2 = share / (1 - share)
+    else:
+        return_2f = law_return_2f(core_2f, passives, bias, law)
     factor = 1.0 + 0j
     for _ in range(500):
         base, emitter, output = response(core, passives, emf=emf, gm_factor=factor)
         x = abs(base - emitter) / bias.thermal_voltage
-        target = junction_compression(x, k0, k2)
+        if law is None:
+            target = junction_compression(x, k0, k2)
+        else:
+            target = law_compression(law, abs(base - emitter), return_2f)
         if abs(target - factor) < 1e-9:
             break
         factor = 0.7 * factor + 0.3 * target
@@ -326,15 +430,15 @@ def large_signal_gain(core, passives, bias, available_w, core_2f=None):
     return small * limiter_gain(abs(output) / bias.headroom_v), x
 
 
-def compression_curve(core, passives, bias, levels_dbm, core_2f=None):
+def compression_curve(core, passives, bias, levels_dbm, core_2f=None, law=None):
     """Transducer gain in dB at each available power level."""
-    return [20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (level / 10), core_2f)[0])
+    return [20 * math.log10(large_signal_gain(core, passives, bias, 1e-3 * 10 ** (level / 10), core_2f, law)[0])
             for level in levels_dbm]
 
 
-def compression_db(core, passives, bias, level_dbm, core_2f=None, small_dbm=-40.0):
+def compression_db(core, passives, bias, level_dbm, core_2f=None, small_dbm=-40.0, law=None):
     """Fall of the transducer gain at level_dbm below its value at small_dbm."""
-    gains = compression_curve(core, passives, bias, [small_dbm, level_dbm], core_2f)
+    gains = compression_curve(core, passives, bias, [small_dbm, level_dbm], core_2f, law)
     return gains[0] - gains[1]
 
 
@@ -358,12 +462,12 @@ def level_at_compression(compression_at, target_db, low_dbm=-40.0, high_dbm=20.0
     return float(0.5 * (below + above))
 
 
-def p1db_dbm(core, passives, bias, core_2f=None, low_dbm=-40.0, high_dbm=20.0):
+def p1db_dbm(core, passives, bias, core_2f=None, low_dbm=-40.0, high_dbm=20.0, law=None):
     """Available input power at which the transducer gain is 1 dB below its value at low_dbm."""
-    reference = compression_curve(core, passives, bias, [low_dbm], core_2f)[0]
+    reference = compression_curve(core, passives, bias, [low_dbm], core_2f, law)[0]
 
     def compression_at(level):
-        return reference - compression_curve(core, passives, bias, [level], core_2f)[0]
+        return reference - compression_curve(core, passives, bias, [level], core_2f, law)[0]
 
     return level_at_compression(compression_at, 1.0, low_dbm, high_dbm)
 

@@ -323,3 +323,67 @@ def test_trip_code_in_both_directions():
     assert m.trip_code(chain(10.3)) == pytest.approx(10.3, abs=1e-6)
     assert m.trip_code(chain(29.07)) == pytest.approx(29.07, abs=1e-6)
     assert m.trip_code(chain(10.3, trip_a=3.3e-3 * 1.01)) > m.trip_code(chain(10.3)) > m.trip_code(chain(10.3, trip_a=3.3e-3 * 0.99))
+
+
+def exponential_law(collector_a=2.5e-3, temperature_k=300, beta=1e9, internal_ohm=0.0, base_ohm=0.0, emitter_ohm=0.0):
+    """The law of an ideal junction whose emitter current is IC (1 + 1/beta), optionally behind an internal emitter
+    resistance, tabulated against the voltage at its terminals as the model bench tabulates the drawn core's."""
+    vt = m.BOLTZMANN * temperature_k / m.CHARGE
+    junction = np.linspace(-0.4, 0.4, 8001)
+    collector = collector_a * np.exp(junction / vt)
+    emitter = collector * (1 + 1 / beta)
+    return m.JunctionLaw(volts=tuple(junction + internal_ohm * emitter), emitter_a=tuple(emitter),
+                         base_a=tuple(collector / beta), operating_a=collector_a * (1 + 1 / beta), base_ohm=base_ohm,
+                         emitter_ohm=emitter_ohm), vt
+
+
+def test_law_of_an_exponential_against_the_bessel_limits():
+    # on a fixed voltage the fundamental grows as 2 I1(x) / x; with the mean current held it falls as 2 I1 / (x I0)
+    law, vt = exponential_law()
+    held, _ = exponential_law(emitter_ohm=1e6)
+    for x in (0.5, 1.0, 3.0):
+        assert law.collector_slope() == pytest.approx(2.5e-3 / vt, rel=1e-5)
+        assert m.law_compression(law, x * vt).real == pytest.approx(2 * iv(1, x) / x, rel=1e-5)
+        assert m.law_compression(held, x * vt).real == pytest.approx(2 * iv(1, x) / (x * iv(0, x)), rel=1e-4)
+
+
+def test_law_balance_takes_the_base_current_through_rb():
+    # RB times the base current's rise moves the junction as RB / beta on the emitter current would, and solves
+    # r = I0(x) exp(-k (r - 1)) with k = IC RB / (beta VT)
+    beta, rb, x = 100.0, 3000.0, 2.0
+    law, vt = exponential_law(beta=beta, base_ohm=rb)
+    k = 2.5e-3 * rb / (beta * vt)
+    ratio = brentq(lambda r: math.log(r) - math.log(iv(0, x)) + k * (r - 1), 0.5, 10)
+    assert m.law_compression(law, x * vt).real == pytest.approx(ratio * 2 * iv(1, x) / (x * iv(0, x)), rel=1e-4)
+
+
+def test_law_with_an_internal_emitter_resistance():
+    # the terminals see gm / (1 + gm r), and the same terminal drive compresses less than the bare junction's
+    law, vt = exponential_law(internal_ohm=4.0)
+    bare, _ = exponential_law()
+    gm = 2.5e-3 / vt
+    assert law.collector_slope() == pytest.approx(gm / (1 + gm * 4.0), rel=1e-4)
+    assert abs(m.law_compression(law, 2 * vt)) < abs(m.law_compression(bare, 2 * vt))
+    assert abs(1 - m.law_compression(law, 3 * vt)) < abs(1 - m.law_compression(bare, 3 * vt))
+
+
+def test_law_path_matches_the_exponential_path_for_an_exponential_law():
+    core, passives, _ = textbook()
+    passives = m.Passives(**{**passives.__dict__, "source_ohm": 50.0})
+    bias = m.Bias(collector_a=2.5e-3, temperature_k=300, dc_conductance=0.04, headroom_v=1.0, beta=1e9)
+    law, _ = exponential_law(emitter_ohm=bias.dc_resistance)
+    for level in (-20, -10, -5):
+        assert m.compression_db(core, passives, bias, level, law=law) == pytest.approx(
+            m.compression_db(core, passives, bias, level), abs=2e-4)
+
+
+def test_law_refuses_a_drive_outside_it_and_garbled_tables():
+    law, vt = exponential_law()
+    with pytest.raises(ValueError):
+        m.law_compression(law, 0.5)
+    with pytest.raises(ValueError):
+        m.JunctionLaw(volts=(0.1, 0.2, 0.15), emitter_a=(1e-3, 2e-3, 3e-3), base_a=(1e-6,) * 3, operating_a=2e-3,
+                      base_ohm=0, emitter_ohm=0)
+    with pytest.raises(ValueError):
+        m.JunctionLaw(volts=(0.1, 0.2, 0.3), emitter_a=(1e-3, 2e-3, 3e-3), base_a=(1e-6,) * 3, operating_a=5e-3,
+                      base_ohm=0, emitter_ohm=0)

@@ -53,14 +53,16 @@ core with the other blocks as schematics. Records name their make target. The co
      - major
      - CEX (cap_cmim, 377 fF, base to emitter) brings the input capacitance to 600 fF or more a side at every corner.
      - Compression is read on the transducer gain, the mixer voltage over half the source emf, in every bench and
-       record. The model bench (p1db row) balances the junction at DC, f and 2f with the bias network's DC feedback
-       and the common-mode return at 2f, both taken from the drawn core, and clips the output at the cascodes' DC
-       knee. Its P1dB is -8.79 dBm at tt and -10.93 dBm at ss_hot against the -22 dBm limit (development runs of
-       the model bench on commits c3e8500 and f869e09). Its model_compression row holds the model against a
-       transistor transient at -10 dBm at tt, whose settled compression is 0.65 dB: the model reaches it 1.61 dB
-       lower, within its 2 dB claim. The power sweep reads each level's settled gain and gives -5.87 dBm at tt
-       (record Compression of the transistors), so the model's P1dB is 2.9 dB pessimistic there, outside its claim
-       (see the failure notes). The function bench
+       record. The model bench (p1db row) balances the drawn core's own junction law (its emitter and base DC
+       currents against the port voltage, swept with self-heating off) at DC through RB and the emitter's DC path,
+       at f, and at 2f through the common-mode return from the drawn core, and clips the output at the cascodes' DC
+       knee. Its P1dB is -8.25 dBm at tt and -9.79 dBm at ss_hot against the -22 dBm limit (development runs
+       model_tt and model_ss_hot of the model bench on commit 192c80d). Its model_compression row holds the model
+       against a transistor transient at -10 dBm at tt, whose settled compression is 0.714 dB: the model reaches it
+       0.39 dB lower, within its 2 dB claim. The power sweep reads each level's settled gain and gives -7.30 dBm at
+       tt on commit e4f6cc7 (development run sweep_tt), so the model's P1dB is 0.95 dB pessimistic there; against
+       the record Compression of the transistors (-5.87 dBm, taken before the drawn base, middle and output paths)
+       it is 2.38 dB off (see the failure notes). The function bench
        prints the transducer gain at -40 and -22 dBm, 18.71 and 18.76 dB at tt and 16.58 and 16.72 dB at ss_hot
        (development runs on commit c3e8500), whose difference is not settled in its 10 ns windows. The rf bench prints the input capacitance, 602 fF at least (ff_hot). On the earlier,
        port-referred basis the model gave -1.25 dBm at tt and -7.51 dBm at ss_hot (CI of commit 8bf43c9), which

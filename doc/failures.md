@@ -295,6 +295,19 @@ The model's residual bias error now comes from its own chain: the DAC's law as t
 
 ## Model's P1dB at tt on the transducer gain
 
-On the transducer gain the power sweep at tt (record Compression of the transistors, each level's settled gain) gives a P1dB of -5.87 dBm, and -5.32 dBm from each level's last window alone. The model bench gives -8.79 dBm (side p), so the model is 2.9 dB pessimistic, outside its 2 dB claim. At -10 dBm the two agree better: the transistors compress by 0.654 dB there (the sweep and the model bench's own transient agree within 0.001 dB), and the model reaches that compression at -11.61 dBm, 1.61 dB below (row model_compression, limit 2 dB). The shapes differ: the model compresses by 0.84 dB at -10 dBm, 1.20 dB at -7 dBm and 1.47 dB at -4 dBm, the transistors by 0.65, 0.82 (-8 dBm), 0.98 (-6 dBm) and 1.30 dB (-4 dBm), so the model's fall is steeper at first and flatter later.
+On the transducer gain the power sweep at tt (record Compression of the transistors, each level's settled gain) gave a P1dB of -5.87 dBm, and the model bench -8.79 dBm (side p), 2.9 dB pessimistic, outside the model's 2 dB claim. That record predates the drawn base, middle and output paths in the extracted core (commit b415fbb), which took the small-signal transducer gain from 18.76 to 18.06 dB. On commit e4f6cc7 the model bench gave -9.85 dBm, its model_compression row 0.965 dB at -10 dBm against 0.714 dB of the transistors, 1.83 dB apart in level (development run model_tt_before).
 
-The model's compression rests on its DC feedback. It takes the bias network's whole DC series resistance (11.9 ohm at tt, 9.2 ohm of it RB over beta) as acting on the settled junction, and with only LE's and the wiring's 1.72 ohm it expands by 0.32 dB at -10 dBm instead. So the model's P1dB moves by more than its claim with the part of that feedback that it gets wrong. Its junction balance stops at 2f, it holds VCAS at its quiescent value, and it keeps beta and the base current's law fixed under drive; which of these sets the 2.9 dB is not reduced. A reduced case like the one in the note on the model's compression and intercept at tt (the drawn core on ideal VBIAS and VCAS, now on the transducer gain) is the next step.
+The case was reduced at tt with decks built from that run's header and extracted core, outside the project: the drawn core with lna_analog's passives, the bench's mixer load and a 100 ohm source, VBIAS, VCAS and REPC on ideal sources at the circuit's operating point, a staircase of 5.2 GHz tones (-30 dBm for 10 ns, then 40 ns a level), each level's settled gain from its last three 7.5 ns windows as in the sweep. One thing was varied at a time:
+- VCAS held (development run r1_held): the gain falls 0.090, 0.337, 0.696, 0.905, 1.101, 1.585 and 2.648 dB at -20, -14, -10, -8, -6, -4 and -2 dBm, so P1dB is -7.03 dBm. At -10 dBm the whole circuit compresses 0.714 dB, so the bias network adds little there.
+- VCAS from lna_cascode_bias (development run r2_free): the same within 0.006 dB up to -6 dBm, where VCAS has fallen 10 mV; at -4 and -2 dBm VCAS falls 80 and 234 mV and the gain falls 1.387 and 1.787 dB. Holding VCAS does not set P1dB at tt.
+- The junction in those runs at -10 dBm (side p): 46.87 mV of drive at the core's ports, the mean emitter current up from 2.524 to 3.271 mA, the mean port VBE down 7.26 mV and 0.451 VT at 2f. The model gave 47.57 mV, 3.308 mA, -9.49 mV and 0.461 VT, so its DC and 2f balances were close. With the transistors' own drive, mean current and 2f, an exponential of IC / VT needs a shift of -9.30 mV and keeps 0.820 of its small-signal transconductance; the transistors keep about 0.856. The law of the junction, not its feedback, is what differs.
+- The drawn core's DC law, emitters grounded and bases on one swept source (development runs dc_law and dc_law_cold): at the operating point the emitter current's logarithmic slope is 0.93 of 1/VT (0.92 with self-heating off), 0.84 at 0.80 V (8.3 mA a side) and 0.74 at 0.82 V. The kit's npn13G2 model gives the causes: nf = 1.018, re = 28.5 ohm a unit (0.475 ohm a side of 60 units) and ikf = 2.25 mA a unit (sg13g2_hbt_mod.lib).
+- The core's junctions alone, driven by an ideal 5.2 GHz voltage on a fixed DC base (development run jdrive): at 47 mV the emitter admittance's real part rises by 1.2656 times and the mean emitter current reaches 4.290 mA. The quasi-static law with self-heating off gives 1.2687 times and 4.292 mA, with self-heating on 1.289 times and 4.372 mA. The kit's thermal time constant, rth cth = 11.4 kK/W times 0.43 pF, or 4.9 ns a unit, holds the temperature through a cycle.
+
+With the model's network at tt and this law (offline runs of the model's equations on model_tt_before's inputs), the compression at -10 dBm is 0.965 dB with the exponential, 0.800 dB with the self-heated law and 0.770 dB with the law at the operating temperature. The base current's own law through RB, rather than RB over beta on the emitter current, moves it by 0.012 dB.
+
+The model now takes each side's junction from its law (JunctionLaw and law_compression in model/lna_model.py). The model bench sweeps the drawn core's emitter and base currents from 0.25 to 1.05 V at the ports with every HBT's self-heating off, centres the law where it carries the side's operating current, and balances it at DC through RB (the block's drop across it over the law's base current) and the emitter's DC path (LE's and the wiring's resistance), and at 2f through the common-mode return without the junction's own transconductance. On commit 192c80d the model bench gives a P1dB of -8.25 dBm at tt (side p; side n -7.05 dBm), and its model_compression row 0.762 dB at -10 dBm against 0.714 dB of the transistors, 0.39 dB apart in level (development run model_tt). At ss_hot it gives -9.79 dBm (side n -9.35 dBm), where the exponential gives -11.11 dBm on that run's inputs (development run model_ss_hot, the exponential offline). The power sweep of the whole circuit at tt on commit e4f6cc7, whose extracted core is the one of these runs, gives -7.30 dBm, and -5.90 dBm from each level's last window alone (development run sweep_tt, sweeps/compression.py of that commit). Its gain falls 0.094, 0.342, 0.716, 0.932, 1.128 and 1.408 dB at -20, -14, -10, -8, -6 and -4 dBm, and the model's (side p, from -30 dBm) 0.092, 0.360, 0.762, 1.025, 1.292 and 1.527 dB. The model is now 0.95 dB pessimistic at tt, within its claim. Against the record's -5.87 dBm, taken on the core before the drawn paths, it is 2.38 dB off. The record is not made again here, so the other corners have no transistor figure to compare.
+
+What the model still leaves out:
+- The junction's charges under drive. A quasi-static describing function of the core's small-signal base and emitter admittances at 5.2 GHz against the DC base voltage (development run cv_law) matches the fixed-bias drive within 0.16 mS up to 47 mV, and with it the model falls 0.696 dB at -10 dBm, as the transistors do. But at -6 and -4 dBm it falls only 0.88 and 0.80 dB, and from -30 to -6 dBm the imaginary part of its input impedance rises by 0.1 ohm, where the reduced case's rises by 3.25 ohm and the model's without the charges by 4.3 ohm, so it is not in the model. Why the charges that match at a fixed bias overshoot in the network is not found.
+- The fall of VCAS, which matters at tt from -4 dBm up.

@@ -200,7 +200,8 @@ def cold_core(netlist):
     block[-1] = ".ends lna_core_cold"
     changed = 0
     for index, line in enumerate(block):
-        if re.search(r"(?i)\snpn13g2\s", line + " ") and not re.search(r"(?i)\bselft\s*=", line):
+        if (not line.lstrip().startswith("*") and re.search(r"(?i)\snpn13g2\s", line + " ")
+                and not re.search(r"(?i)\bselft\s*=", line)):
             block[index] = line + " selft=0"
             changed += 1
     if changed == 0:

@@ -159,7 +159,7 @@ The drawn core, lna_core, is 162 by 208 um. Its 120 input units and 80 replica u
 
 ![lna_core](lna_core_layout.png)
 
-Layout of lna_core, drawn by `make layout-png` at commit faa83c4. The drawn core is unchanged up to commit 8bf43c9.
+Layout of lna_core, drawn by `make layout-png` from the layout of commit 978c57a, with CEX at 150 fF and the base lines fed by their trunks.
 
 ## Plots
 

@@ -273,6 +273,8 @@ With selft = 0 on lna_bias's reference HBT xq1, the rf bench at ss_hot on commit
 
 The first start, from the settled state with the thermal nodes free, still fails there. Its operating point converges directly, but to a state with 2.25 mA a side and 0.11 V across the input units, and the operating point that the .noise analysis solves again fails every stepping and falls back to a transient one, so the bench rejects it after 200 to 290 s, as it did before the fix. The log still reports the thermal limiter's NaN, and its singular-matrix warnings name the extracted core's units (q.xdut.xcore.x289 and its neighbours). Which device now gives the NaN is not reduced. The start order in benches/lnasim.py is unchanged: the whole settled state is about 110 s slower at tt (Whole-circuit operating points by source stepping), so a change needs runs at every corner.
 
+At ss_hot that failed first start still cost every command bench about 260 s on one core (rf bench, development run on commit 94a98e5: 264 s from the wake-up run to the second start, of a 488 s bench on a loaded machine). Its log shows where. The first op failed every stepping (its singular-matrix warnings name the input units' internal collector and base nodes) and the control section went on, so the .ac and the .noise each solved the failed operating point again through every stepping. The transient fallback, which the first start may not accept, was armed as well. A start that may not accept the transient operating point now runs with that fallback off (optran with a step of 0), and ngspice quits at the first failed analysis ($sim_status after each analysis). The same bench at ss_hot then took 258 s, of which the failed first start took 81 s, and printed the same figures (development run on the change that became commit cf0962b). A start that succeeds runs exactly as before.
+
 ## Start-up sense HBT at VDD in sleep
 
 The first version of the vr-sensing start-up (commit cee4ae5) put q2's collector straight on its PMOS diode. In sleep and with VDDD absent q2 carries nothing, so its collector rose to VDD, and the modes bench at tt and 1.98 V gave 1.77 V of VCE on q2 in both states, over the 1.5 V row (record run of make low-mode-supply, stopped and rerun). An NMOS cascode with its gate on active now limits q2's collector to VDD less a VGS, and a small NMOS grounds the collector in sleep, when the cascode is off. The wake-up transients at tt and ss_cold and at 1.62 and 1.98 V did not change (/work/runs/bias/wake_z3).

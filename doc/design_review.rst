@@ -51,22 +51,19 @@ core with the other blocks as schematics. Records name their make target. The co
      - At -22 dBm the input junction, not the output swing, compresses, and with 330 fF at the input P1dB is about
        -21.6 dBm at tt and -24.6 dBm at ff_cold.
      - major
-     - CEX (cap_cmim, 377 fF, base to emitter) brings the input capacitance to 600 fF or more a side at every corner.
-     - Compression is read on the transducer gain, the mixer voltage over half the source emf, in every bench and
-       record. The model bench (p1db row) balances the drawn core's own junction law (its emitter and base DC
-       currents against the port voltage, swept with self-heating off) at DC through RB and the emitter's DC path,
-       at f, and at 2f through the common-mode return from the drawn core, and clips the output at the cascodes' DC
-       knee. Its P1dB is -8.25 dBm at tt and -9.79 dBm at ss_hot against the -22 dBm limit (development runs
-       model_tt and model_ss_hot of the model bench on commit 192c80d). Its model_compression row holds the model
-       against a transistor transient at -10 dBm at tt, whose settled compression is 0.714 dB: the model reaches it
-       0.39 dB lower, within its 2 dB claim. The power sweep reads each level's settled gain and gives -7.30 dBm at
-       tt on commit e4f6cc7 (development run sweep_tt), so the model's P1dB is 0.95 dB pessimistic there; against
-       the record Compression of the transistors (-5.87 dBm, taken before the drawn base, middle and output paths)
-       it is 2.38 dB off (see the failure notes). The function bench
-       prints the transducer gain at -40 and -22 dBm, 18.71 and 18.76 dB at tt and 16.58 and 16.72 dB at ss_hot
-       (development runs on commit c3e8500), whose difference is not settled in its 10 ns windows. The rf bench prints the input capacitance, 602 fF at least (ff_hot). On the earlier,
-       port-referred basis the model gave -1.25 dBm at tt and -7.51 dBm at ss_hot (CI of commit 8bf43c9), which
-       hid the junction's compression.
+     - CEX (cap_cmim, base to emitter) was 377 fF, to bring the input to 600 fF. On the drawn core the wide base
+       lines load the input as well, and the noise figure needed the optimum source resistance back (see R20), so
+       CEX is now 150 fF and the input 402 to 513 fF a side at ff_cold and ss_hot (rf bench). Compression is read
+       on the transducer gain, the mixer voltage over half the source emf, in every bench and record. The model
+       bench balances the drawn core's own junction law (its emitter and base DC currents against the port
+       voltage, swept with self-heating off) at DC through RB and the emitter's DC path, at f, and at 2f through
+       the common-mode return, and clips the output at the cascodes' DC knee.
+     - Record Compression of the transistors (make compression-sweep, commit 94a98e5): P1dB against available
+       power is -9.85 dBm at tt, -11.78 at ss_hot, -11.96 at ss_cold, -2.19 at ff_cold and -1.76 dBm at ff_hot,
+       at least 10 dB above the -22 dBm limit. Record The model against the transistors (make model-check, commit
+       978c57a): the model's P1dB is within 1.01 dB of the sweep at every corner, and its model_compression row
+       gave 0.07 dB at tt. On the earlier, port-referred basis the model gave -1.25 dBm at tt (CI of commit
+       8bf43c9), which hid the junction's compression.
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major
@@ -256,7 +253,9 @@ core with the other blocks as schematics. Records name their make target. The co
      - major
      - The power sweep, the model's P1dB and the function bench read the transducer gain, the mixer voltage over
        half the source emf. Each level's settled gain is extrapolated from its last three windows.
-     - R21_RUN
+     - Record Compression of the transistors (make compression-sweep, commit 94a98e5) at five corners, from -40
+       to +2 dBm, each level's gain settled: P1dB from -11.96 dBm (ss_cold) to -1.76 dBm (ff_hot). The function
+       bench prints the transducer gain at -40 and -22 dBm.
    * - R22
      - The start-up's sense device lost to its fixed sink in the low mode at 1.98 V, so the kick stayed on and the
        low mode's side current rose 9.4% from 1.8 to 1.98 V.
@@ -285,7 +284,10 @@ core with the other blocks as schematics. Records name their make target. The co
        comparator's DC trip, the base currents and each side's tracking of the replica). The project row
        model_compression compares the model's compression at -10 dBm with a transistor transient in the same bench
        at tt.
-     - R24_RUN
+     - Record The model against the transistors (make model-check, commit 978c57a): the model's nominal trim is
+       within 0.07 points of the trim bench at five corners (0.5 claimed). Its low mode at ff_cold and high mode at
+       ss_hot miss the 1-point claim by 0.20 and 0.27 points, which stand as open items. model_compression gave
+       0.07 dB at tt in that run.
    * - R25
      - LE's series resistance stands at DC, and the trim copies it through RER, so the trimmed current rests on a
        DC resistance that only the lumped model fixes.

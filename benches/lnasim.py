@@ -118,16 +118,15 @@ def logic_levels(code, sel=(1, 0), half=1, wake=False):
 def operating_point_run(name, build, guess, ramped=False, max_points=MAX_POINTS):
     """Run a deck whose control section starts with 'op': from the settled state with the kit's thermal nodes left
     free, then from the whole settled state, then from scratch. ngspice's own fallback, a transient operating point,
-    is set to ramp the supplies over 1 us of a 2 us run where a start may accept it, and is off elsewhere. Its node voltages are the state that the circuit reaches,
-    so a bench that reads only those may accept it (ramped) from the last two starts; an .ac or .noise after it gave
-    results far from the transient's in this ngspice, so those benches never do. The first start never accepts it,
-    because at ss_hot it reached a state with no gain."""
+    is set to ramp the supplies over 1 us of a 2 us run where a start may accept it, and is off elsewhere. Its node
+    voltages are the state that the circuit reaches, so a bench that reads only those may accept it (ramped) from the
+    last two starts; an .ac or .noise after it gave results far from the transient's in this ngspice, so those
+    benches never do. The first start never accepts it, because at ss_hot it reached a state with no gain."""
     def deck(start, transient_op):
         text = build(start)
         if ".control\nop\n" not in text:
             raise SystemExit(f"the deck {name} does not start its control section with op")
-        # a start that may not accept the transient fallback runs without it, because its 2 us run of the whole
-        # circuit took about 200 s at ss_hot before the bench threw the result away
+        # a start that may not accept the transient fallback runs without it, so that it fails at its steppings alone
         fallback = "optran 1 1 1 1n 2u 1u" if transient_op else "optran 1 1 1 0 2u 0"
         return stop_on_failure(text.replace(".control\nop\n", f".control\n{fallback}\nop\n"))
 

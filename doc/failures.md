@@ -211,7 +211,7 @@ Two findings limit that agreement:
 
 The record Compression of the transistors (commit 46fef26, levels to +6 dBm) gives -2.68 dBm at ss_cold and +1.19 dBm at ff_cold. The model of CI of commit 8bf43c9 gives -2.07 and -1.73 dBm, so it is 0.61 dB optimistic at ss_cold and 2.92 dB pessimistic at ff_cold, beyond its 2 dB claim there (record The model against the transistors). At ff_cold the transistors' gain rises by 0.20 dB up to -6 dBm before it falls, and the model's by 0.09 dB. The cascode bias's fall under drive, which the model leaves out, lifted the transistors' P1dB by about 3 dB in the reduced case at tt, and is a guess for ff_cold too; it is not reduced there.
 
-Both figures of this note are on the port-referred gain, which hardly sees the input junction (see the note on compression read on the port-referred gain). On the transducer gain the record covers tt alone so far, so ff_cold has not been compared again.
+Both figures of this note are on the port-referred gain, which hardly sees the input junction (see the note on compression read on the port-referred gain). On the transducer gain, with CEX at 150 fF and the model on the drawn core's junction law, the record Compression of the transistors (commit 94a98e5) gives -2.19 dBm at ff_cold and the model -2.85 dBm, 0.66 dB apart (record The model against the transistors, commit 978c57a).
 
 ## Model bench: two-point S-parameter sweep
 
@@ -275,6 +275,10 @@ The first start, from the settled state with the thermal nodes free, still fails
 
 At ss_hot that failed first start still cost every command bench about 260 s on one core (rf bench, development run on commit 94a98e5: 264 s from the wake-up run to the second start, of a 488 s bench on a loaded machine). Its log shows where. The first op failed every stepping (its singular-matrix warnings name the input units' internal collector and base nodes) and the control section went on, so the .ac and the .noise each solved the failed operating point again through every stepping. The transient fallback, which the first start may not accept, was armed as well. A start that may not accept the transient operating point now runs with that fallback off (optran with a step of 0), and ngspice quits at the first failed analysis ($sim_status after each analysis). The same bench at ss_hot then took 258 s, of which the failed first start took 81 s, and printed the same figures (development run on the change that became commit cf0962b). A start that succeeds runs exactly as before.
 
+## Function bench at ss_cold past its 30 minutes
+
+In the clean-clone CI run of commit 81a7d6c the function bench at ss_cold had not finished after 30 minutes, where the other corners took 301 to 372 s and the trim bench, whose circuit and calibration are the same, took 158 s at ss_cold. The only difference between the two decks is the function bench's source, a behavioural voltage that was zero until v(done) rose and 1.0 us had passed. Copies of the CI deck, run to 0.999 us before any tone (development runs outside the project), took 115 s with the source replaced by 0 V, 106 s with the source gated on time alone, and more than 9 minutes unfinished with the v(done) gate. Why the gate slows the time step at ss_cold alone is not reduced (a guess: its hard step on a node voltage that the logic drives). The source is now two SIN sources a side whose steps fall at zeros of the tone, the same waveform, and a calibration that has not finished by 1.0 us fails the gain rows through t_done. The whole deck at ss_cold then took 345 s and gave 19.81 dB.
+
 ## Start-up sense HBT at VDD in sleep
 
 The first version of the vr-sensing start-up (commit cee4ae5) put q2's collector straight on its PMOS diode. In sleep and with VDDD absent q2 carries nothing, so its collector rose to VDD, and the modes bench at tt and 1.98 V gave 1.77 V of VCE on q2 in both states, over the 1.5 V row (record run of make low-mode-supply, stopped and rerun). An NMOS cascode with its gate on active now limits q2's collector to VDD less a VGS, and a small NMOS grounds the collector in sleep, when the cascode is off. The wake-up transients at tt and ss_cold and at 1.62 and 1.98 V did not change (/work/runs/bias/wake_z3).
@@ -321,6 +325,8 @@ The model bench and the power sweep now take each level's settled gain from its 
 
 The model's residual bias error now comes from its own chain: the DAC's law as the replica sees it (the whole analog circuit held at codes 0 and 31, and 31 with HALF), the comparator's DC trip (lna_comparator alone on a replica cascode of 20 units), the base currents of the replica and its cascode, and each side's tracking of the replica from the drawn core block. At ss_hot (model bench, commit f869e09, a development run) the chain puts the trip at code 29.07, so its search ends on code 29 and its worse side is +1.39% off. The transistors' calibration ends on code 28, and at that code the whole circuit carries 2.4990 mA a side (-0.04%), which the chain's law and tracking reproduce within 0.01%. The trip lies 0.07 of a step (0.10% of the current) above the edge between codes 28 and 29, far below the 0.65% step that the comparator bench shows it resolves. The transistors' decision at that edge is therefore set by the comparator's dynamic resolution and the settling of each trial code, which the DC chain does not hold (a guess, not reduced). The difference of 1.43 points is outside the model's 0.5-point claim for the nominal trim. The model bench prints the fractional trip code (model_trip_code) so that a trip this close to an edge can be seen.
 
+In the model check on commit 978c57a (record The model against the transistors) the transistors end on code 28 at ss_hot and the model's trim is within 0.00 points of theirs, and within 0.07 points at every corner. The trip's distance from a code edge still decides where the two can part.
+
 ## Model's P1dB at tt on the transducer gain
 
 On the transducer gain the power sweep at tt (record Compression of the transistors, each level's settled gain) gave a P1dB of -5.87 dBm, and the model bench -8.79 dBm (side p), 2.9 dB pessimistic, outside the model's 2 dB claim. That record predates the drawn base, middle and output paths in the extracted core (commit b415fbb), which took the small-signal transducer gain from 18.76 to 18.06 dB. On commit e4f6cc7 the model bench gave -9.85 dBm, its model_compression row 0.965 dB at -10 dBm against 0.714 dB of the transistors, 1.83 dB apart in level (development run model_tt_before).
@@ -335,6 +341,8 @@ The case was reduced at tt with decks built from that run's header and extracted
 With the model's network at tt and this law (offline runs of the model's equations on model_tt_before's inputs), the compression at -10 dBm is 0.965 dB with the exponential, 0.800 dB with the self-heated law and 0.770 dB with the law at the operating temperature. The base current's own law through RB, rather than RB over beta on the emitter current, moves it by 0.012 dB.
 
 The model now takes each side's junction from its law (JunctionLaw and law_compression in model/lna_model.py). The model bench sweeps the drawn core's emitter and base currents from 0.25 to 1.05 V at the ports with every HBT's self-heating off, centres the law where it carries the side's operating current, and balances it at DC through RB (the block's drop across it over the law's base current) and the emitter's DC path (LE's and the wiring's resistance), and at 2f through the common-mode return without the junction's own transconductance. On commit 192c80d the model bench gives a P1dB of -8.25 dBm at tt (side p; side n -7.05 dBm), and its model_compression row 0.762 dB at -10 dBm against 0.714 dB of the transistors, 0.39 dB apart in level (development run model_tt). At ss_hot it gives -9.79 dBm (side n -9.35 dBm), where the exponential gives -11.11 dBm on that run's inputs (development run model_ss_hot, the exponential offline). The power sweep of the whole circuit at tt on commit e4f6cc7, whose extracted core is the one of these runs, gives -7.30 dBm, and -5.90 dBm from each level's last window alone (development run sweep_tt, sweeps/compression.py of that commit). Its gain falls 0.094, 0.342, 0.716, 0.932, 1.128 and 1.408 dB at -20, -14, -10, -8, -6 and -4 dBm, and the model's (side p, from -30 dBm) 0.092, 0.360, 0.762, 1.025, 1.292 and 1.527 dB. The model is now 0.95 dB pessimistic at tt, within its claim. Against the record's -5.87 dBm, taken on the core before the drawn paths, it is 2.38 dB off. The record is not made again here, so the other corners have no transistor figure to compare.
+
+With CEX at 150 fF (commit 978c57a) the model check gives the model's P1dB within 1.01 dB of the record Compression of the transistors at all five corners, -10.01 against -9.85 dBm at tt and -2.77 against -1.76 dBm at ff_hot, where the difference is largest (record The model against the transistors).
 
 What the model still leaves out:
 - The junction's charges under drive. A quasi-static describing function of the core's small-signal base and emitter admittances at 5.2 GHz against the DC base voltage (development run cv_law) matches the fixed-bias drive within 0.16 mS up to 47 mV, and with it the model falls 0.696 dB at -10 dBm, as the transistors do. But at -6 and -4 dBm it falls only 0.88 and 0.80 dB, and from -30 to -6 dBm the imaginary part of its input impedance rises by 0.1 ohm, where the reduced case's rises by 3.25 ohm and the model's without the charges by 4.3 ohm, so it is not in the model. Why the charges that match at a fixed bias overshoot in the network is not found.

@@ -5,8 +5,7 @@ lna function: enable, calibrate on transistors, then amplify a 5.2 GHz tone
 .include $ROOT/benches/lna_fixture.sp
 
 * 100 ohm differential source, -40 dBm available from 1.0 us and -22 dBm from 1.015 us, each step at a zero of the
-* tone. A source gated on v(done) slowed the transient at ss_cold more than fivefold, so the tone runs by time and a
-* calibration that has not finished by 1.0 us fails the gain rows instead.
+* tone; DONE rises near 0.85 us, and a calibration that has not finished by 1.0 us fails the gain rows
 .param freq=5.2g
 .param emf_small=8.944m
 .param emf_large=71.03m
@@ -17,30 +16,50 @@ vtonen tonen 0 sin(0 {-0.5*(emf_large-emf_small)} {freq} 1.015u)
 rsp srcp inp 50
 rsn srcn inn 50
 
-.tran 0.5n 1.03u
-.save v(done) v(inp) v(inn) v(mixp) v(mixn) v(srcp) v(srcn)
+.save v(vddd) v(done) v(inp) v(inn) v(mixp) v(mixn) v(srcp) v(srcn)
 
-.meas tran t_done when v(done)={0.5*vddd} rise=1
+* The quadrature sums are taken from the stored waveforms after the run. As .meas par() expressions they ran as
+* behavioural sources at 5.2 GHz through the whole calibration, and held it past 30 minutes at ss_cold or ff_cold.
+.control
+tran 0.5n 1.03u
+let vddd_half = 0.5 * v(vddd)[0]
+meas tran t_done when v(done)=$&vddd_half rise=1
 
-* quadrature components over 52 periods (10 ns), the tone settled for 5 ns
-.meas tran in_cos_small integ par('(v(inp)-v(inn))*cos(6.283185307*freq*time)') from=1.004u to=1.014u
-.meas tran in_sin_small integ par('(v(inp)-v(inn))*sin(6.283185307*freq*time)') from=1.004u to=1.014u
-.meas tran out_cos_small integ par('(v(mixp)-v(mixn))*cos(6.283185307*freq*time)') from=1.004u to=1.014u
-.meas tran out_sin_small integ par('(v(mixp)-v(mixn))*sin(6.283185307*freq*time)') from=1.004u to=1.014u
-.meas tran gain_db param='t_done < 1.0e-6 ? 10*log10((out_cos_small^2+out_sin_small^2)/(in_cos_small^2+in_sin_small^2)) : -100'
+let phase = 2 * pi * 5.2e9 * time
+let port = v(inp) - v(inn)
+let mixer = v(mixp) - v(mixn)
+let emf = v(srcp) - v(srcn)
+let port_cos = port * cos(phase)
+let port_sin = port * sin(phase)
+let mixer_cos = mixer * cos(phase)
+let mixer_sin = mixer * sin(phase)
+let emf_cos = emf * cos(phase)
+let emf_sin = emf * sin(phase)
 
-* transducer gain, the mixer over half the source emf, at both levels
-.meas tran emf_cos_small integ par('(v(srcp)-v(srcn))*cos(6.283185307*freq*time)') from=1.004u to=1.014u
-.meas tran emf_sin_small integ par('(v(srcp)-v(srcn))*sin(6.283185307*freq*time)') from=1.004u to=1.014u
-.meas tran transducer_gain_db param='t_done < 1.0e-6 ? 10*log10(4*(out_cos_small^2+out_sin_small^2)/(emf_cos_small^2+emf_sin_small^2)) : -100'
+* over 52 periods (10 ns) of each level, the tone settled for 4 ns
+meas tran in_cos_small integ port_cos from=1.004u to=1.014u
+meas tran in_sin_small integ port_sin from=1.004u to=1.014u
+meas tran out_cos_small integ mixer_cos from=1.004u to=1.014u
+meas tran out_sin_small integ mixer_sin from=1.004u to=1.014u
+meas tran emf_cos_small integ emf_cos from=1.004u to=1.014u
+meas tran emf_sin_small integ emf_sin from=1.004u to=1.014u
+meas tran in_cos_large integ port_cos from=1.019u to=1.029u
+meas tran in_sin_large integ port_sin from=1.019u to=1.029u
+meas tran out_cos_large integ mixer_cos from=1.019u to=1.029u
+meas tran out_sin_large integ mixer_sin from=1.019u to=1.029u
+meas tran emf_cos_large integ emf_cos from=1.019u to=1.029u
+meas tran emf_sin_large integ emf_sin from=1.019u to=1.029u
 
-.meas tran in_cos_large integ par('(v(inp)-v(inn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
-.meas tran in_sin_large integ par('(v(inp)-v(inn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
-.meas tran out_cos_large integ par('(v(mixp)-v(mixn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
-.meas tran out_sin_large integ par('(v(mixp)-v(mixn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
-.meas tran port_gain_m22dbm_db param='10*log10((out_cos_large^2+out_sin_large^2)/(in_cos_large^2+in_sin_large^2))'
-.meas tran emf_cos_large integ par('(v(srcp)-v(srcn))*cos(6.283185307*freq*time)') from=1.019u to=1.029u
-.meas tran emf_sin_large integ par('(v(srcp)-v(srcn))*sin(6.283185307*freq*time)') from=1.019u to=1.029u
-.meas tran transducer_gain_m22dbm_db param='10*log10(4*(out_cos_large^2+out_sin_large^2)/(emf_cos_large^2+emf_sin_large^2))'
-.meas tran compression_m22dbm_db param='transducer_gain_db-transducer_gain_m22dbm_db'
+* port gain, and transducer gain (the mixer over half the source emf), at both levels
+let gain_db = 10 * log10((out_cos_small^2 + out_sin_small^2) / (in_cos_small^2 + in_sin_small^2))
+let transducer_gain_db = 10 * log10(4 * (out_cos_small^2 + out_sin_small^2) / (emf_cos_small^2 + emf_sin_small^2))
+let port_gain_m22dbm_db = 10 * log10((out_cos_large^2 + out_sin_large^2) / (in_cos_large^2 + in_sin_large^2))
+let transducer_gain_m22dbm_db = 10 * log10(4 * (out_cos_large^2 + out_sin_large^2) / (emf_cos_large^2 + emf_sin_large^2))
+let compression_m22dbm_db = transducer_gain_db - transducer_gain_m22dbm_db
+if t_done > 1.0e-6
+let gain_db = -100
+let transducer_gain_db = -100
+end
+print gain_db transducer_gain_db port_gain_m22dbm_db transducer_gain_m22dbm_db compression_m22dbm_db
+.endc
 .end

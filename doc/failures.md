@@ -275,9 +275,11 @@ The first start, from the settled state with the thermal nodes free, still fails
 
 At ss_hot that failed first start still cost every command bench about 260 s on one core (rf bench, development run on commit 94a98e5: 264 s from the wake-up run to the second start, of a 488 s bench on a loaded machine). Its log shows where. The first op failed every stepping (its singular-matrix warnings name the input units' internal collector and base nodes) and the control section went on, so the .ac and the .noise each solved the failed operating point again through every stepping. The transient fallback, which the first start may not accept, was armed as well. A start that may not accept the transient operating point now runs with that fallback off (optran with a step of 0), and ngspice quits at the first failed analysis ($sim_status after each analysis). The same bench at ss_hot then took 258 s, of which the failed first start took 81 s, and printed the same figures (development run on the change that became commit cf0962b). A start that succeeds runs exactly as before.
 
-## Function bench at ss_cold past its 30 minutes
+## Function bench past its 30 minutes at a cold corner
 
-In the clean-clone CI run of commit 81a7d6c the function bench at ss_cold had not finished after 30 minutes, where the other corners took 301 to 372 s and the trim bench, whose circuit and calibration are the same, took 158 s at ss_cold. The only difference between the two decks is the function bench's source, a behavioural voltage that was zero until v(done) rose and 1.0 us had passed. Copies of the CI deck, run to 0.999 us before any tone (development runs outside the project), took 115 s with the source replaced by 0 V, 106 s with the source gated on time alone, and more than 9 minutes unfinished with the v(done) gate. Why the gate slows the time step at ss_cold alone is not reduced (a guess: its hard step on a node voltage that the logic drives). The source is now two SIN sources a side whose steps fall at zeros of the tone, the same waveform, and a calibration that has not finished by 1.0 us fails the gain rows through t_done. The whole deck at ss_cold then took 345 s and gave 19.81 dB.
+In the clean-clone CI run of commit 81a7d6c the function bench at ss_cold had not finished after 30 minutes, where the other corners took 301 to 372 s and the trim bench, whose circuit and calibration are the same, took 158 s at ss_cold. Copies of the CI deck run to 0.999 us, before any tone (development runs outside the project), took 115 s with the source at 0 V and more than 9 minutes with the source gated on v(done), so the source was changed to SIN sources by time (commit 43200d7). In the next clean-clone CI run the same bench then ran past 30 minutes at ff_cold instead, where it had taken 329 s before. Copies of that deck at ff_cold took more than 7 minutes with the sources at 0 V, and 117 s once its .meas lines were taken out. ngspice runs each par() expression of a .meas line as a behavioural source through the whole transient. The bench had 12 of them, products of the port, mixer and source voltages with a 5.2 GHz cosine or sine of time, six of them added for the transducer gain, and which corner they slowed seems to depend on small differences in the time steps (a guess, not reduced). The quadrature sums are now taken in the control section from the stored waveforms after the run, with the same windows, and a calibration that has not finished by 1.0 us sets the gain figures to -100 dB, which fails the gain rows. The SIN sources give the same waveform as before, each level stepping at a zero of the tone.
+
+With the sums after the run the bench took 348 s at ff_cold and 385 s at tt, but at ss_cold it ran past 9 minutes of its own (development runs signoff sim function, one corner each, on the change after commit 43200d7). So the slow corner moves with details of the deck that change no figure, and the cause is not found. A guess is an analog node that sits at the threshold of a bridge into the co-simulated logic, so that tiny numerical differences toggle events and hold the time step short. The function bench's time-out is now 60 minutes, so that a slow corner still gives its figure; a run that cannot finish still fails.
 
 ## Start-up sense HBT at VDD in sleep
 

@@ -299,6 +299,15 @@ core with the other blocks as schematics. Records name their make target. The co
      - CI took 2,299 s on 8 cores, with about 100 s lost at ss_hot in each command bench to a first operating-point
        start that failed.
      - minor
-     - lna_bias's reference HBT runs without self-heating, whose thermal limiter met NaN at the ss_hot start. The
-       model's planted fault aims at the function bench at tt. The compression record runs its corners at once.
-     - R26_RUN
+     - lna_bias's reference HBT runs without self-heating, whose thermal limiter met NaN at the ss_hot start. A
+       start that may not take the transient operating point runs without it, and ngspice quits at the first failed
+       analysis, so a failed start costs about 80 s instead of about 260 s. The model's planted fault aims at the
+       function bench at tt. The compression record runs its corners at once.
+     - Not met. In the clean-clone CI run of commit 81a7d6c the spec phase of lna was CPU-bound on 8 cores and its
+       benches other than the function bench at ss_cold ended 1,556 s after it began; the faults took 346 s and
+       lna_core about 2 minutes. ff_hot costs most: rf 840 s, model 907 s and modes 624 and 633 s there, against
+       147, 447, 204 and 234 s at tt, because every analysis of its settled start solves the operating point by
+       source stepping. The function bench's transient ran past 30 minutes at one cold corner (see Design failures),
+       so that run ended at 3,431 s with the spec check in error. On commit 849f403 the same bench ran for more
+       than 25 minutes at ss_cold in a development run, so CI is not yet within 30 minutes.
+

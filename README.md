@@ -78,9 +78,11 @@ parameters the model bench takes from block simulations of the drawn core at eac
 
 The P1dB row and the gain at -22 dBm above are on the earlier basis, the mixer voltage over the port voltage, which at
 resonance hardly sees the input junction. Every compression figure is now the transducer gain, the mixer voltage over
-half the source emf. On that basis the model bench gives a P1dB of -8.79 dBm at tt and -10.93 dBm at ss_hot
-(development runs, not CI), and a new project row (model_compression, at tt) holds the model's compression at -10 dBm
+half the source emf. On that basis the model bench gives a P1dB of -10.01 dBm at tt and -11.64 dBm at ss_cold
+(record The model against the transistors, commit 978c57a), and a new project row (model_compression, at tt) holds the model's compression at -10 dBm
 against a short transistor transient in the same bench. The next CI run replaces the two rows.
+
+Since that run the drawn core carries its base, middle and output paths, CEX is 150 fF, LB 1.9 nH and RT 238 ohm. The rf bench then gives NF 2.07 dB at tt and 2.97 dB at ss_hot, S11 -14.6 and -12.5 dB and at least 17.16 dB of gain (development runs on commit 94a98e5, extracted core). The transistors' P1dB against available power is -9.85 dBm at tt and -11.96 dBm at ss_cold, the worst corner (record Compression of the transistors), and the model is within 1.01 dB of it at every corner (record The model against the transistors). The clean-clone CI run of commit 81a7d6c met every row but the function bench at ss_cold, whose transient ran past its time-out (Design failures); the table is made again from the next clean CI run.
 
 The trim logic's own rows (its self-checking bench, its reset test, and the OpenROAD flow with no violation and
 0.167 ns of least slack) are met. `signoff run signoff/lna_core.toml` passes in the same run: zero DRC errors, an LVS

@@ -4,22 +4,24 @@ lna function: enable, calibrate on transistors, then amplify a 5.2 GHz tone
 .param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u
 .include $ROOT/benches/lna_fixture.sp
 
-* 100 ohm differential source, -40 dBm available from 1.0 us and -22 dBm from 1.015 us, each step at a zero of the
-* tone; DONE rises near 0.85 us, and a calibration that has not finished by 1.0 us fails the gain rows
+* 100 ohm differential source as its Norton equivalent, 50 ohm a side to ground and a current source, so that the
+* matrix is the trim bench's and the calibration runs as it does there; -40 dBm available from 1.0 us and -22 dBm
+* from 1.015 us, each step at a zero of the tone. DONE rises near 0.85 us, and a calibration that has not finished by
+* 1.0 us fails the gain rows.
 .param freq=5.2g
 .param emf_small=8.944m
 .param emf_large=71.03m
-vsrcp srcp tonep sin(0 {0.5*emf_small} {freq} 1.0u)
-vtonep tonep 0 sin(0 {0.5*(emf_large-emf_small)} {freq} 1.015u)
-vsrcn srcn tonen sin(0 {-0.5*emf_small} {freq} 1.0u)
-vtonen tonen 0 sin(0 {-0.5*(emf_large-emf_small)} {freq} 1.015u)
-rsp srcp inp 50
-rsn srcn inn 50
+rsp inp 0 50
+rsn inn 0 50
+isp 0 inp sin(0 {0.5*emf_small/50} {freq} 1.0u)
+isq 0 inp sin(0 {0.5*(emf_large-emf_small)/50} {freq} 1.015u)
+isn 0 inn sin(0 {-0.5*emf_small/50} {freq} 1.0u)
+iso 0 inn sin(0 {-0.5*(emf_large-emf_small)/50} {freq} 1.015u)
 
-.save v(vddd) v(done) v(inp) v(inn) v(mixp) v(mixn) v(srcp) v(srcn)
+.save v(vddd) v(done) v(inp) v(inn) v(mixp) v(mixn)
 
 * The quadrature sums are taken from the stored waveforms after the run. As .meas par() expressions they ran as
-* behavioural sources at 5.2 GHz through the whole calibration, and held it past 30 minutes at ss_cold or ff_cold.
+* behavioural sources through the whole calibration. The source's emf is the Norton currents' times 100 ohm.
 .control
 tran 0.5n 1.03u
 let vddd_half = 0.5 * v(vddd)[0]
@@ -28,7 +30,7 @@ meas tran t_done when v(done)=$&vddd_half rise=1
 let phase = 2 * pi * 5.2e9 * time
 let port = v(inp) - v(inn)
 let mixer = v(mixp) - v(mixn)
-let emf = v(srcp) - v(srcn)
+let emf = ((time gt 1.0e-6) * (time lt 1.015e-6) * 8.944e-3 + (time ge 1.015e-6) * 71.03e-3) * sin(phase)
 let port_cos = port * cos(phase)
 let port_sin = port * sin(phase)
 let mixer_cos = mixer * cos(phase)

@@ -308,6 +308,8 @@ core with the other blocks as schematics. Records name their make target. The co
        lna_core about 2 minutes. ff_hot costs most: rf 840 s, model 907 s and modes 624 and 633 s there, against
        147, 447, 204 and 234 s at tt, because every analysis of its settled start solves the operating point by
        source stepping. The function bench's transient ran past 30 minutes at one cold corner (see Design failures),
-       so that run ended at 3,431 s with the spec check in error. On commit 849f403 the same bench ran for more
-       than 25 minutes at ss_cold in a development run, so CI is not yet within 30 minutes.
+       so that run ended at 3,431 s with the spec check in error. The bench's source is now a Norton equivalent
+       that leaves the trim bench's matrix, and it took 7.5 minutes at ss_cold and ff_cold beside a CI run on
+       commit ed7d182. The clean-clone CI run of commit ed7d182 ended SIGNOFF PASS on lna and lna_core in 2,009 s
+       (spec 1,520 s, faults 273 s), over the 1,800 s asked.
 

@@ -20,8 +20,9 @@ iso 0 inn sin(0 {-0.5*(emf_large-emf_small)/50} {freq} 1.015u)
 
 .save v(vddd) v(done) v(inp) v(inn) v(mixp) v(mixn)
 
-* The quadrature sums are taken from the stored waveforms after the run. As .meas par() expressions they ran as
-* behavioural sources through the whole calibration. The source's emf is the Norton currents' times 100 ohm.
+* The quadrature sums are taken from the stored waveforms after the run, because .meas par() expressions run as
+* behavioural sources through the whole calibration. The control section cannot read .param values, so the tone's
+* frequency and the emf's levels (the Norton currents times 100 ohm) are written again below.
 .control
 tran 0.5n 1.03u
 let vddd_half = 0.5 * v(vddd)[0]

@@ -279,7 +279,7 @@ At ss_hot that failed first start still cost every command bench about 260 s on 
 
 In the clean-clone CI run of commit 81a7d6c the function bench at ss_cold had not finished after 30 minutes, where the other corners took 301 to 372 s and the trim bench, whose circuit and calibration are the same, took 158 s at ss_cold. Copies of the CI deck run to 0.999 us, before any tone (development runs outside the project), took 115 s with the source at 0 V and more than 9 minutes with the source gated on v(done), so the source was changed to SIN sources by time (commit 43200d7). In the next clean-clone CI run the same bench then ran past 30 minutes at ff_cold instead, where it had taken 329 s before. Copies of that deck at ff_cold took more than 7 minutes with the sources at 0 V, and 117 s once its .meas lines were taken out. ngspice runs each par() expression of a .meas line as a behavioural source through the whole transient. The bench had 12 of them, products of the port, mixer and source voltages with a 5.2 GHz cosine or sine of time, six of them added for the transducer gain, and which corner they slowed seems to depend on small differences in the time steps (a guess, not reduced). The quadrature sums are now taken in the control section from the stored waveforms after the run, with the same windows, and a calibration that has not finished by 1.0 us sets the gain figures to -100 dB, which fails the gain rows. The SIN sources give the same waveform as before, each level stepping at a zero of the tone.
 
-With the sums after the run the bench took 348 s at ff_cold and 385 s at tt, but at ss_cold it ran past 9 minutes of its own (development runs signoff sim function, one corner each, on the change after commit 43200d7). So the slow corner moves with details of the deck that change no figure, and the cause is not found. A guess is an analog node that sits at the threshold of a bridge into the co-simulated logic, so that tiny numerical differences toggle events and hold the time step short. Printing the transient's progress showed where. At ss_cold the deck with the SIN sources reached 97 ns in 160 s, while the trim deck passed 487 ns in 70 s. The same deck with the two 50 ohm resistors to ground and no sources ran as fast as the trim deck, and with the sources held at 0 V DC it was as slow as with the tone. So the slow step comes from the matrix that the source's extra nodes make, not from any signal, and the trajectory is sensitive to the matrix's structure (a guess at the mechanism: pivoting that changes the round-off of an ill-conditioned node during wake-up, not reduced). The source is now the Norton equivalent of the 100 ohm source: 50 ohm a side to ground, as in the trim bench, and SIN current sources, which add no matrix entry. Up to 1.0 us the bench therefore solves the trim bench's matrix. The emf for the transducer gain is the known source waveform. The function bench's time-out is 60 minutes, so that a slow corner still gives its figure; a run that cannot finish still fails.
+With the sums after the run the bench took 348 s at ff_cold and 385 s at tt, but at ss_cold it ran past 25 minutes of its own (development runs signoff sim function, one corner each, on the change after commit 43200d7). So the slow corner moved with details of the deck that change no figure. Printing the transient's progress showed where. At ss_cold the deck with the SIN sources reached 97 ns in 160 s, while the trim deck passed 487 ns in 70 s. The same deck with the two 50 ohm resistors to ground and no sources ran as fast as the trim deck, and with the sources held at 0 V DC it was as slow as with the tone. So the slow step comes from the matrix that the source's extra nodes make, not from any signal, and the trajectory is sensitive to the matrix's structure (a guess at the mechanism: pivoting that changes the round-off of an ill-conditioned node during wake-up, not reduced). The source is now the Norton equivalent of the 100 ohm source: 50 ohm a side to ground, as in the trim bench, and SIN current sources, which add no matrix entry. Up to 1.0 us the bench therefore solves the trim bench's matrix. The emf for the transducer gain is the known source waveform. In the clean-clone CI run of commit ed7d182 the bench took 270 to 304 s at every corner. A time-out of 60 minutes that commit 849f403 gave the bench as a guard was taken back to signoff's 30 minutes once this was seen.
 
 ## Start-up sense HBT at VDD in sleep
 

@@ -116,33 +116,46 @@ def logic_levels(code, sel=(1, 0), half=1, wake=False):
 
 
 def operating_point_run(name, build, guess, ramped=False, max_points=MAX_POINTS):
-    """Run a deck whose control section starts with 'op': from the settled state with the kit's thermal nodes left
-    free, then from the whole settled state, then from scratch. ngspice's own fallback, a transient operating point,
-    is set to ramp the supplies over 1 us of a 2 us run where a start may accept it, and is off elsewhere. Its node
-    voltages are the state that the circuit reaches, so a bench that reads only those may accept it (ramped) from the
-    last two starts; an .ac or .noise after it gave results far from the transient's in this ngspice, so those
-    benches never do. The first start never accepts it, because at ss_hot it reached a state with no gain."""
-    def deck(start, transient_op):
+    """Run a deck whose control section starts with 'op', trying starts in turn until one converges.
+
+    ngspice solves an operating point by direct iteration, then gmin stepping, then source stepping, then a transient
+    (optran's first three entries switch the first three on or off). At ff_hot the whole settled state converges only
+    by source stepping, after a direct iteration (about 16 s) and a gmin stepping that fails on the HBT thermal
+    limiter's NaN (about 75 s), and ngspice solves that operating point again for every analysis of the deck. So the
+    starts run first without gmin stepping, then with it:
+      1. the settled state with the kit's thermal nodes left free, direct iteration only (tt: about 2 s);
+      2. the whole settled state, direct iteration then source stepping (ss_hot: direct, 4 s; ff_hot: 34 s, not 110 s);
+      3. and 4. the same two starts with every stepping, as the sleep state needs (its source stepping fails at tt);
+      5. scratch.
+    ngspice's own last fallback, a transient operating point, ramps the supplies over 1 us of a 2 us run where a start
+    may accept it, and is off elsewhere. Its node voltages are the state that the circuit reaches, so a bench that
+    reads only those may accept it (ramped) from the last two starts; an .ac or .noise after it gave results far from
+    the transient's in this ngspice, so those benches never do. The first starts never accept it, because at ss_hot it
+    reached a state with no gain."""
+    def deck(start, steppings, transient_op):
         text = build(start)
         if ".control\nop\n" not in text:
             raise SystemExit(f"the deck {name} does not start its control section with op")
         # a start that may not accept the transient fallback runs without it, so that it fails at its steppings alone
-        fallback = "optran 1 1 1 1n 2u 1u" if transient_op else "optran 1 1 1 0 2u 0"
+        fallback = f"optran {steppings} 1n 2u 1u" if transient_op else f"optran {steppings} 0 2u 0"
         return stop_on_failure(text.replace(".control\nop\n", f".control\n{fallback}\nop\n"))
 
-    starts = [(name, without_thermal_nodes(guess), False, "the settled state with its thermal nodes free"),
-              (f"{name}_settled", list(guess), ramped, "the whole settled state"),
-              (f"{name}_plain", [], ramped, "scratch")]
-    # a failed first start costs about 100 s at ss_hot, so once it has failed the bench skips it
+    free, whole = without_thermal_nodes(guess), list(guess)
+    starts = [(name, free, "1 0 0", False, "the settled state with its thermal nodes free, by direct iteration"),
+              (f"{name}_settled", whole, "1 0 1", False, "the whole settled state, by direct iteration and source stepping"),
+              (f"{name}_stepped", free, "1 1 1", False, "the settled state with its thermal nodes free, by every stepping"),
+              (f"{name}_settled_stepped", whole, "1 1 1", ramped, "the whole settled state, by every stepping"),
+              (f"{name}_plain", [], "1 1 1", ramped, "scratch")]
+    # a failed first start costs about 16 s at ff_hot, so once it has failed the bench skips it
     if FIRST_START_FAILED:
         starts = starts[1:]
     tried = []
-    for deck_name, start, transient_op, words in starts:
-        if (start, transient_op) in tried:
+    for deck_name, start, steppings, transient_op, words in starts:
+        if (start, steppings, transient_op) in tried:
             continue
-        tried.append((start, transient_op))
+        tried.append((start, steppings, transient_op))
         try:
-            return simulate(deck_name, deck(start, transient_op), transient_op=transient_op, max_points=max_points)
+            return simulate(deck_name, deck(start, steppings, transient_op), transient_op=transient_op, max_points=max_points)
         except SystemExit:
             print(f"# {deck_name}: no operating point from {words}")
             if deck_name == name:

@@ -38,17 +38,19 @@ def fresh_starts(monkeypatch):
 def test_starts_in_order_and_the_first_never_takes_a_transient_point(monkeypatch):
     guess = ["v(a)=1", "v(x1.t)=2"]
     runs = starts_tried(monkeypatch, guess, ramped=True, converges=set())
-    assert [name for name, _, _ in runs] == ["deck", "deck_settled", "deck_plain"]
-    assert [transient for _, _, transient in runs] == [False, True, True]
+    assert [name for name, _, _ in runs] == ["deck", "deck_settled", "deck_stepped", "deck_settled_stepped", "deck_plain"]
+    assert [transient for _, _, transient in runs] == [False, False, False, True, True]
     assert "v(x1.t)=2" not in runs[0][1] and "v(x1.t)=2" in runs[1][1]
+    assert "v(x1.t)=2" not in runs[2][1] and "v(x1.t)=2" in runs[3][1]
 
 
-def test_the_transient_fallback_is_on_only_where_a_start_may_take_it(monkeypatch):
+def test_gmin_stepping_comes_after_the_starts_without_it(monkeypatch):
     runs = starts_tried(monkeypatch, ["v(a)=1", "v(x1.t)=2"], ramped=True, converges=set())
     fallbacks = [deck.split("\n")[1] for _, deck, _ in runs]
-    assert fallbacks == ["optran 1 1 1 0 2u 0", "optran 1 1 1 1n 2u 1u", "optran 1 1 1 1n 2u 1u"]
+    assert fallbacks == ["optran 1 0 0 0 2u 0", "optran 1 0 1 0 2u 0", "optran 1 1 1 0 2u 0", "optran 1 1 1 1n 2u 1u",
+                         "optran 1 1 1 1n 2u 1u"]
     runs = starts_tried(monkeypatch, ["v(a)=1"], ramped=False, converges=set())
-    assert all(deck.split("\n")[1] == "optran 1 1 1 0 2u 0" for _, deck, _ in runs)
+    assert all(deck.split("\n")[1].endswith(" 0 2u 0") for _, deck, _ in runs)
 
 
 def test_a_start_that_converges_ends_the_search(monkeypatch):
@@ -58,7 +60,7 @@ def test_a_start_that_converges_ends_the_search(monkeypatch):
 
 def test_the_same_start_is_not_run_twice(monkeypatch):
     runs = starts_tried(monkeypatch, ["v(a)=1"], ramped=False, converges=set())
-    assert [name for name, _, _ in runs] == ["deck", "deck_plain"]
+    assert [name for name, _, _ in runs] == ["deck", "deck_settled", "deck_stepped", "deck_plain"]
 
 
 def test_no_start_converging_fails(monkeypatch):

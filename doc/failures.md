@@ -275,6 +275,10 @@ The first start, from the settled state with the thermal nodes free, still fails
 
 At ss_hot that failed first start still cost every command bench about 260 s on one core (rf bench, development run on commit 94a98e5: 264 s from the wake-up run to the second start, of a 488 s bench on a loaded machine). Its log shows where. The first op failed every stepping (its singular-matrix warnings name the input units' internal collector and base nodes) and the control section went on, so the .ac and the .noise each solved the failed operating point again through every stepping. The transient fallback, which the first start may not accept, was armed as well. A start that may not accept the transient operating point now runs with that fallback off (optran with a step of 0), and ngspice quits at the first failed analysis ($sim_status after each analysis). The same bench at ss_hot then took 258 s, of which the failed first start took 81 s, and printed the same figures (development run on the change that became commit cf0962b). A start that succeeds runs exactly as before.
 
+## Operating points at ff_hot through a failing gmin stepping
+
+In the clean-clone CI run of commit ed7d182 the rf, model and modes benches took 840, 907 and about 630 s at ff_hot against 147, 447 and about 220 s at tt. At ff_hot the whole settled state's operating point failed its direct iteration (about 16 s), then dynamic and true gmin stepping, which met the thermal limiter's NaN (about 75 s), and source stepping found it in about 18 s; each .ac, .noise and .sp analysis solved it again the same way. The op alone of the rf bench's deck took 110 s as it was, 34 s with gmin stepping off, 255 s with 1000 direct iterations, and failed with fixed source steps (srcsteps = 10), in single runs of the deck from that CI run on an idle machine. The sleep state needs gmin stepping, since its source stepping fails at tt. The benches now try the settled state with the thermal nodes free by direct iteration alone, then the whole settled state by direct iteration and source stepping, then both with every stepping, then scratch (optran's first three entries). On commit 90c33ab with this change, rf, model and modes took 284, 305 and 519 s at ff_hot (modes for both supplies), each signoff sim -j 1 beside three others, and every figure of rf and modes at ff_hot printed the same to its last digit as in the CI run of commit ed7d182.
+
 ## Function bench past its 30 minutes at a cold corner
 
 In the clean-clone CI run of commit 81a7d6c the function bench at ss_cold had not finished after 30 minutes, where the other corners took 301 to 372 s and the trim bench, whose circuit and calibration are the same, took 158 s at ss_cold. Copies of the CI deck run to 0.999 us, before any tone (development runs outside the project), took 115 s with the source at 0 V and more than 9 minutes with the source gated on v(done), so the source was changed to SIN sources by time (commit 43200d7). In the next clean-clone CI run the same bench then ran past 30 minutes at ff_cold instead, where it had taken 329 s before. Copies of that deck at ff_cold took more than 7 minutes with the sources at 0 V, and 117 s once its .meas lines were taken out. ngspice runs each par() expression of a .meas line as a behavioural source through the whole transient. The bench had 12 of them, products of the port, mixer and source voltages with a 5.2 GHz cosine or sine of time, six of them added for the transducer gain, and which corner they slowed seems to depend on small differences in the time steps (a guess, not reduced). The quadrature sums are now taken in the control section from the stored waveforms after the run, with the same windows, and a calibration that has not finished by 1.0 us sets the gain figures to -100 dB, which fails the gain rows. The SIN sources give the same waveform as before, each level stepping at a zero of the tone.

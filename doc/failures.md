@@ -277,7 +277,7 @@ At ss_hot that failed first start still cost every command bench about 260 s on 
 
 ## Operating points at ff_hot through a failing gmin stepping
 
-In the clean-clone CI run of commit ed7d182 the rf, model and modes benches took 840, 907 and about 630 s at ff_hot against 147, 447 and about 220 s at tt. At ff_hot the whole settled state's operating point failed its direct iteration (about 16 s), then dynamic and true gmin stepping, which met the thermal limiter's NaN (about 75 s), and source stepping found it in about 18 s; each .ac, .noise and .sp analysis solved it again the same way. The op alone of the rf bench's deck took 110 s as it was, 34 s with gmin stepping off, 255 s with 1000 direct iterations, and failed with fixed source steps (srcsteps = 10), in single runs of the deck from that CI run on an idle machine. The sleep state needs gmin stepping, since its source stepping fails at tt. The benches now try the settled state with the thermal nodes free by direct iteration alone, then the whole settled state by direct iteration and source stepping, then both with every stepping, then scratch (optran's first three entries). On commit 90c33ab with this change, rf, model and modes took 284, 305 and 519 s at ff_hot (modes for both supplies), each signoff sim -j 1 beside three others, and every figure of rf and modes at ff_hot printed the same to its last digit as in the CI run of commit ed7d182.
+In the clean-clone CI run of commit ed7d182 the rf, model and modes benches took 840, 907 and about 630 s at ff_hot against 147, 447 and about 220 s at tt. At ff_hot the whole settled state's operating point failed its direct iteration (about 16 s), then dynamic and true gmin stepping, which met the thermal limiter's NaN (about 75 s), and source stepping found it in about 18 s; each .ac, .noise and .sp analysis solved it again the same way. The op alone of the rf bench's deck took 110 s as it was, 34 s with gmin stepping off, 255 s with 1000 direct iterations, and failed with fixed source steps (srcsteps = 10), in single runs of the deck from that CI run on an idle machine. The sleep state needs gmin stepping, since its source stepping fails at tt. The benches now try the settled state with the thermal nodes free by direct iteration alone, then the whole settled state by direct iteration and source stepping, then both with every stepping, then scratch (optran's first three entries). On commit 90c33ab with this change, rf, model and modes took 284, 305 and 519 s at ff_hot (modes for both supplies), each signoff sim -j 1 beside three others, and every figure of rf, model and modes at ff_hot printed the same to its last digit as in the CI run of commit ed7d182.
 
 ## Function bench past its 30 minutes at a cold corner
 

@@ -160,3 +160,32 @@ model-check: all doc/records/compression.md doc/records/two_tone.md
 model-check-record:
 	PYTHONPATH=. $(PYTHON) sweeps/model_check.py $(MODEL_CHECK_RUNS) doc/records/compression.md \
 	  doc/records/two_tone.md doc/records/model_check.md
+
+# Touchstone files of lna_analog at the calibrated code from the rf bench's .sp analysis, under build/touchstone.
+# With no RUN given the rf bench runs at each corner, at most TOUCHSTONE_JOBS at once; with RUN=<folder> the files
+# come from that earlier run's spec/rf/<corner>, and RUN_NAME names it in the files.
+TOUCHSTONE := $(BUILD)/touchstone
+TOUCHSTONE_CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
+TOUCHSTONE_JOBS ?= 2
+TOUCHSTONE_WRITE = $(PYTHON) -m measure.touchstone --out $(TOUCHSTONE) --corners $(subst $(space),$(comma),$(strip $(TOUCHSTONE_CORNERS)))
+
+.PHONY: touchstone
+
+# a corner whose run fails leaves the others written, and the target fails at the end
+ifeq ($(origin RUN),file)
+touchstone: rtl venv extract
+	rm -rf $(TOUCHSTONE)
+	mkdir -p $(TOUCHSTONE)
+	status=0; \
+	printf '%s\n' $(TOUCHSTONE_CORNERS) | xargs -P $(TOUCHSTONE_JOBS) -I @ sh -c \
+	  'signoff sim signoff/lna.toml rf --corner @ -j 1 --out $(TOUCHSTONE)/run_@ > $(TOUCHSTONE)/run_@.printed 2>&1 \
+	   || { echo "the rf run at @ failed, see $(TOUCHSTONE)/run_@.printed"; exit 1; }' || status=1; \
+	$(TOUCHSTONE_WRITE) --run '$(TOUCHSTONE)/run_{corner}' \
+	  --run-name "signoff sim rf on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
+	  || status=1; \
+	exit $$status
+else
+touchstone: venv
+	rm -f $(TOUCHSTONE)/lna_*
+	$(TOUCHSTONE_WRITE) --run $(RUN) --run-name "$(or $(RUN_NAME),the run in $(RUN))"
+endif

@@ -120,7 +120,8 @@ Longer records that CI does not run are make targets: `compression-sweep`, `two-
 `crossings`, `comparator-mismatch`, `le-resistance`, `low-mode-supply` and `model-check`, each writing its result
 under doc/. The reference manual of the
 IP is doc/datasheet.md; `make datasheet RUN=<run folder> RUN_NAME="<name>"` regenerates its tables and plots from a
-sign-off run.
+sign-off run. `make touchstone` writes the amplifier's S-parameters at the five corners as Touchstone files under
+build/touchstone, from new rf runs or, with `RUN=<run folder>`, from those of an earlier sign-off run.
 
 ## Layout of the project
 

@@ -103,7 +103,8 @@ def noise_match(side_ma, side_vce):
 
 
 def stability(code, guess):
-    """Single-ended S-parameters at the input pins and the mixer inputs, 1 to 20 GHz."""
+    """Least K, greatest |Delta| and the least real part of the differential input impedance, from single-ended
+    S-parameters at the input pins and the mixer inputs, 1 to 20 GHz."""
     sources = [f"vport{index} {node} 0 dc 0 ac 1 portnum {index} z0 50" for index, node in enumerate(PORTS, 1)]
     names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
     parts = [f"let {name.lower()}_re = real({name})\nlet {name.lower()}_im = imag({name})" for name in names]
@@ -115,10 +116,13 @@ def stability(code, guess):
     lnasim.operating_point_run("sp", body, guess)
     frequency, values = rf.read_wrdata(lnasim.run_folder() / "sp.txt")
     s = np.array([values[2 * index] + 1j * values[2 * index + 1] for index in range(16)]).T.reshape(-1, 4, 4)
-    return rf.mixed_mode_stability(s, frequency)
+    k_min, delta_max = rf.mixed_mode_stability(s, frequency)
+    input_re_min = float(np.min(rf.differential_input_ohm(s, frequency).real))
+    return k_min, delta_max, input_re_min
 
 
-def main():
+def main(noise_parameters=True, with_stability=True):
+    """The bench; the records leave out the noise-parameter deck, or the .sp run too, and print the rest alike."""
     code = lnasim.calibrate()
     print(f"final_code = {code}")
     guess = lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
@@ -127,17 +131,20 @@ def main():
     print(f"gain_5g2_db = {gain_center:.4f}")
     print(f"s11_max_db = {s11_max:.4f}")
     print(f"nf_db = {nf:.4f}")
-    bare, loaded, input_ff = noise_match(side_ma, side_vce)
-    print(f"ropt_bare_ohm = {bare[1].real:.3f}")
-    print(f"xopt_bare_ohm = {bare[1].imag:.3f}")
-    print(f"zopt_re_ohm = {loaded[1].real:.3f}")
-    print(f"zopt_im_ohm = {loaded[1].imag:.3f}")
-    print(f"nfmin_db = {loaded[0]:.4f}")
-    print(f"rn_ohm = {loaded[2]:.3f}")
-    print(f"input_cap_ff = {input_ff:.1f}")
-    k_min, delta_max = stability(code, guess)
-    print(f"k_min = {k_min:.4f}")
-    print(f"delta_max = {delta_max:.4f}")
+    if noise_parameters:
+        bare, loaded, input_ff = noise_match(side_ma, side_vce)
+        print(f"ropt_bare_ohm = {bare[1].real:.3f}")
+        print(f"xopt_bare_ohm = {bare[1].imag:.3f}")
+        print(f"zopt_re_ohm = {loaded[1].real:.3f}")
+        print(f"zopt_im_ohm = {loaded[1].imag:.3f}")
+        print(f"nfmin_db = {loaded[0]:.4f}")
+        print(f"rn_ohm = {loaded[2]:.3f}")
+        print(f"input_cap_ff = {input_ff:.1f}")
+    if with_stability:
+        k_min, delta_max, input_re_min = stability(code, guess)
+        print(f"k_min = {k_min:.4f}")
+        print(f"delta_max = {delta_max:.4f}")
+        print(f"input_re_min_ohm = {input_re_min:.3f}")
 
 
 if __name__ == "__main__":

@@ -90,6 +90,21 @@ def mixed_mode_stability(s_single, frequency_hz, z0=50.0):
     return float(np.min(k)), float(np.max(delta))
 
 
+def input_impedance(s11, reference_ohm):
+    """Impedance (ohm) of a port from its reflection against reference_ohm."""
+    s = _finite(np.asarray(s11, dtype=complex), "S11")
+    if not reference_ohm > 0:
+        raise ValueError("the reference impedance must be positive")
+    if np.any(np.abs(1 - s) < 1e-12):
+        raise ValueError("S11 is 1, the port is open")
+    return reference_ohm * (1 + s) / (1 - s)
+
+
+def differential_input_ohm(s_single, frequency_hz, z0=50.0):
+    """Differential input impedance (ohm) from Sdd11 of the mixed-mode two-port, whose reference is 2 z0."""
+    return input_impedance(mixed_mode(s_single, frequency_hz, z0)[:, 0, 0], 2 * z0)
+
+
 def _band(frequency_hz, values, low_hz, high_hz):
     frequency = _finite(frequency_hz, "frequency")
     data = _finite(values, "values")

@@ -68,6 +68,28 @@ def test_stability_picks_least_k_and_greatest_delta_in_both_orders():
         assert delta_max == pytest.approx(0.25)
 
 
+def test_input_impedance_from_reflection():
+    z = np.array([30 - 20j, 100, 250 + 40j, -8 + 3j])
+    assert rf.input_impedance((z - 100) / (z + 100), 100) == pytest.approx(z)
+    assert rf.input_impedance(0, 50) == pytest.approx(50)
+
+
+def test_differential_input_of_two_shunt_resistors_is_their_sum():
+    # 25 ohm from each input pin to ground, with a differential path to the output so that the four-port is whole
+    single = differential_amplifier(0.0, 5.0, 0.01, 0.0)
+    single[0, 0] = single[1, 1] = (25 - 50) / (25 + 50)
+    single[0, 1] = single[1, 0] = 0
+    z = rf.differential_input_ohm(np.array([single, single]), [1e9, 2e9])
+    assert z == pytest.approx([50, 50])
+
+
+def test_differential_input_follows_sdd11():
+    z = 12.5 - 40j
+    sdd11 = (z - 100) / (z + 100)
+    single = differential_amplifier(sdd11, 5.0, 0.01, 0.2)
+    assert rf.differential_input_ohm(single, [5.2e9])[0] == pytest.approx(z)
+
+
 def test_gain_min_in_both_orders_and_band_edges():
     frequency = np.array([5.0e9, 5.15e9, 5.25e9, 5.35e9, 5.5e9])
     assert rf.gain_min_db(frequency, [1.0, 19.0, 20.0, 18.0, 2.0]) == 18.0
@@ -92,6 +114,9 @@ def test_s11_max_in_both_orders():
     lambda: rf.gain_min_db([1e9, 2e9], [10.0, 12.0]),
     lambda: rf.gain_min_db([5.2e9], [float("inf")]),
     lambda: rf.s11_max_db([5.2e9, 5.3e9], [-12.0]),
+    lambda: rf.input_impedance(1.0, 100),
+    lambda: rf.input_impedance(0.5, 0),
+    lambda: rf.input_impedance([float("nan")], 100),
 ])
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):

@@ -131,6 +131,33 @@ low-mode-supply: all
 	signoff sim signoff/lna.toml modes --corner tt,ff_cold,ss_hot --at vdd=1.62,1.98 --samples 0 -j 2 --out $(SWEEP_RUNS)/low_mode_supply 2>&1 \
 	  | $(RECORD) "Modes at both ends of the supply" $@ doc/records/low_mode_supply.md --logs $(SWEEP_RUNS)/low_mode_supply/spec/modes
 
+# The wired extracted core less one group of its capacitors at a time, both sides together, at tt and ss_hot, and
+# the variant without the base lines' capacitance to ground at every corner. The variants run one after another,
+# each with its corners at once.
+PARASITIC_RUNS = $(SWEEP_RUNS)/parasitics
+PARASITIC_NETLISTS := $(BUILD)/parasitics
+PARASITIC_VARIANTS := none base_ground base_cross_middle base_emitter base_replica emitter_ground middle_ground all
+PARASITIC_CORNERS := tt,ss_hot
+
+.PHONY: parasitic-record parasitic-record-only
+
+parasitic-record: all
+	mkdir -p doc/records
+	rm -rf $(PARASITIC_RUNS) $(PARASITIC_NETLISTS)
+	mkdir -p $(PARASITIC_RUNS)
+	PYTHONPATH=. $(PYTHON) -m sweeps.parasitics variants $(WIRED) $(PARASITIC_NETLISTS) > $(PARASITIC_RUNS)/printed.txt
+	for variant in $(PARASITIC_VARIANTS); do \
+	  corners=$(PARASITIC_CORNERS); [ $$variant = base_ground ] && corners=$(FIVE_CORNERS); \
+	  command="signoff sim $(SWEEPS) parasitics -D extracted_netlist=$(PARASITIC_NETLISTS)/$$variant.spice --corner $$corners --samples 0 -j $(RECORD_JOBS) --out $(PARASITIC_RUNS)/$$variant"; \
+	  echo "variant $$variant on commit $$(git rev-parse --short HEAD): $$command"; \
+	  $$command 2>&1 || echo "signoff sim ended with a failure on $$variant; the record keeps its lines"; \
+	done >> $(PARASITIC_RUNS)/printed.txt
+	$(MAKE) parasitic-record-only
+
+# the record alone, from the last runs of parasitic-record
+parasitic-record-only:
+	PYTHONPATH=. $(PYTHON) -m sweeps.parasitics record $(PARASITIC_RUNS) $(PARASITIC_RUNS)/printed.txt doc/records/parasitics.md
+
 # the datasheet's plots and tables from one sign-off run folder, which RUN_NAME names in every caption,
 # for example make datasheet RUN_NAME="CI of commit abc1234"
 RUN ?= $(BUILD)/signoff

@@ -139,7 +139,7 @@ PARASITIC_NETLISTS := $(BUILD)/parasitics
 PARASITIC_VARIANTS := none base_ground base_cross_middle base_emitter base_replica emitter_ground middle_ground all
 PARASITIC_CORNERS := tt,ss_hot
 
-.PHONY: parasitic-record parasitic-record-only
+.PHONY: parasitic-record parasitic-record-only noise-views noise-views-record
 
 parasitic-record: all
 	mkdir -p doc/records
@@ -157,6 +157,30 @@ parasitic-record: all
 # the record alone, from the last runs of parasitic-record
 parasitic-record-only:
 	PYTHONPATH=. $(PYTHON) -m sweeps.parasitics record $(PARASITIC_RUNS) $(PARASITIC_RUNS)/printed.txt doc/records/parasitics.md
+
+# NF at five corners in three views of the core: the schematic, the extracted netlist with capacitance only, and the
+# signed one with the drawn paths
+NOISE_RUNS = $(SWEEP_RUNS)/noise_views
+NOISE_VIEWS := schematic quiet wired
+NOISE_VIEW_schematic := --schematic
+NOISE_VIEW_quiet := -D extracted_netlist=$(QUIET)
+NOISE_VIEW_wired := -D extracted_netlist=$(WIRED)
+
+noise-views: all
+	mkdir -p doc/records
+	rm -rf $(NOISE_RUNS)
+	mkdir -p $(NOISE_RUNS)
+	for view in $(NOISE_VIEWS); do \
+	  case $$view in schematic) flags="$(NOISE_VIEW_schematic)";; quiet) flags="$(NOISE_VIEW_quiet)";; *) flags="$(NOISE_VIEW_wired)";; esac; \
+	  command="signoff sim $(SWEEPS) noise_views $$flags --corner $(FIVE_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(NOISE_RUNS)/$$view"; \
+	  echo "view $$view on commit $$(git rev-parse --short HEAD): $$command"; \
+	  $$command 2>&1 || echo "signoff sim ended with a failure on the $$view view; the record keeps its lines"; \
+	done > $(NOISE_RUNS)/printed.txt
+	$(MAKE) noise-views-record
+
+# the record alone, from the last runs of noise-views
+noise-views-record:
+	PYTHONPATH=. $(PYTHON) -m sweeps.noise_views record $(NOISE_RUNS) doc/records/noise_views.md
 
 # the datasheet's plots and tables from one sign-off run folder, which RUN_NAME names in every caption,
 # for example make datasheet RUN_NAME="CI of commit abc1234"

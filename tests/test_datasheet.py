@@ -371,6 +371,64 @@ def test_sweep_must_span_the_plot(tmp_path):
         datasheet.read_sweep(write(tmp_path, "ac2.txt", wide), 4.0e9, 6.5e9, 1)
 
 
+# noise figure in three views of the core
+
+def test_noise_views_known_answer():
+    views = datasheet.read_noise_views(CASES / "noise_views_record.md")
+    assert views["schematic"] == ("run schematic on commit 3333333",
+                                  {"tt": 1.8501, "ss_cold": 1.6, "ss_hot": 2.7301, "ff_cold": 1.2, "ff_hot": 1.9})
+    assert views["wired"][1] == {"tt": 2.07, "ss_cold": 1.82, "ss_hot": 2.97, "ff_cold": 1.34}
+
+
+def test_noise_table_names_each_run_and_a_missing_corner():
+    views = datasheet.read_noise_views(CASES / "noise_views_record.md")
+    table = datasheet.markdown_noise(views, "Noise figure in three views of the core", "commit 3333333")
+    assert "| Corner | Schematic core (dB), run schematic on commit 3333333 | " in table
+    assert "| tt | 1.85 | 1.99 | 2.07 | +0.22 |" in table
+    assert "| ff_hot | 1.90 | 2.05 | no figure in its run |  |" in table
+
+
+def without_figures(text, view):
+    head, rest = text.split(f"view {view} on")
+    section, tail = rest.split("\nview ", 1)
+    return f"{head}view {view} on{section.replace('nf_db', 'gain_db')}\nview {tail}"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("view quiet on", "view other on"), "unknown or repeated view"),
+    (lambda text: text.replace("view wired on", "view quiet on"), "unknown or repeated view"),
+    (lambda text: text.replace("noise_views ss_cold: final_code=20, nf_db=1.75", "noise_views tt: nf_db=1.75"), "repeats the corner tt"),
+    (lambda text: text.replace("noise_views ff_hot: final_code=5, nf_db=1.9", "noise_views nominal: nf_db=1.9"), "names no corner"),
+    (lambda text: text.replace("nf_db=2.07", "nf_db=high"), "not a number"),
+    (lambda text: text.replace("final_code=3, nf_db=1.3", "final code 3"), "not a list of name=number"),
+    (lambda text: text.replace("```\nview schematic", "```\nnoise_views tt: nf_db=1.8\nview schematic"), "before any line naming its view"),
+    (lambda text: text.split("view wired")[0] + "```\n", "no run of the view wired"),
+    (lambda text: without_figures(text, "quiet"), "no noise figure of the view quiet"),
+    (lambda text: text.replace("```", "~~~"), "no code block"),
+])
+def test_noise_views_garbled_record_fails(tmp_path, change, message):
+    path = write(tmp_path, "noise_views.md", change((CASES / "noise_views_record.md").read_text()))
+    with pytest.raises(Error, match=message):
+        datasheet.read_noise_views(path)
+
+
+def test_generator_fills_the_noise_block_without_a_run(tmp_path):
+    doc = write(tmp_path, "datasheet.md", "# sheet\n" + "\n".join(datasheet.NOISE_MARKERS) + "\nend\n")
+    datasheet.main(["--run", str(tmp_path / "no_run"), "--run-name", "", "--only", "noise",
+                    "--noise-record", str(CASES / "noise_views_record.md"), "--doc", str(doc)])
+    text = doc.read_text()
+    assert "from the record Noise figure in three views of the core (make noise-views, commit 3333333)" in text
+    assert "| ss_hot | 2.73 | 2.90 | 2.97 | +0.24 |" in text and text.endswith("end\n")
+
+
+def test_generator_noise_block_needs_its_markers(tmp_path):
+    doc = write(tmp_path, "datasheet.md", "# sheet\n")
+    with pytest.raises(Error, match="noise: generated"):
+        datasheet.main(["--run-name", "", "--only", "noise", "--noise-record", str(CASES / "noise_views_record.md"),
+                        "--doc", str(doc)])
+    assert doc.read_text() == "# sheet\n"
+
+
 # the whole generator on a small synthetic run
 
 def synthetic_run(folder):

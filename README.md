@@ -117,8 +117,8 @@ The whole sign-off is `signoff run signoff/lna.toml` (every row of the specifica
 and `signoff run signoff/lna_core.toml` (DRC, LVS and extraction of the drawn core, with one row on the core alone),
 which `.ci/run` runs after building, testing and the project's own check of two layout rules (`make layout-check`).
 Longer records that CI does not run are make targets: `compression-sweep`, `two-tone`, `trim-mismatch`, `sleep-gmin`,
-`crossings`, `comparator-mismatch`, `le-resistance`, `low-mode-supply` and `model-check`, each writing its result
-under doc/. The reference manual of the
+`crossings`, `comparator-mismatch`, `le-resistance`, `low-mode-supply`, `model-check`, `parasitic-record` and
+`noise-views`, each writing its result under doc/. The reference manual of the
 IP is doc/datasheet.md; `make datasheet RUN=<run folder> RUN_NAME="<name>"` regenerates its tables and plots from a
 sign-off run.
 

@@ -175,6 +175,18 @@ def read_run(folder):
         return str(error)
 
 
+def printed_reasons(text):
+    """{(variant, corner): line} of what signoff sim printed for each run of a variant, such as its refusal of a
+    netlist before the bench ran."""
+    reasons, variant = {}, None
+    for line in text.splitlines():
+        if match := re.match(r"variant (\w+) on commit \w+:", line):
+            variant = match[1]
+        elif variant and (match := re.match(r"parasitics (\w+): (.*)$", line.strip())):
+            reasons[(variant, match[1])] = match[2]
+    return reasons
+
+
 def cell(values, name, digits):
     return "failed" if isinstance(values, str) else f"{values[name]:.{digits}f}"
 
@@ -185,6 +197,10 @@ def record(runs, printed, output):
              for variant in VARIANTS for corner in FIVE_CORNERS
              if corner in RECORD_CORNERS or variant == STABILITY_VARIANT}
     text = pathlib.Path(printed).read_text()
+    reasons = printed_reasons(text)
+    for key, values in found.items():
+        if isinstance(values, str) and key in reasons:
+            found[key] = f"{values}; signoff sim printed: {reasons[key]}"
     # the make target names the commit that each variant ran on
     commits = sorted(set(re.findall(r"(?m)^variant \w+ on commit (\w+):", text)))
     if not commits:

@@ -77,14 +77,16 @@ def test_record_marks_a_failed_run(tmp_path):
             (folder / "command.log").write_text(f"nf_db = {nf}\ns11_max_db = -14.0\nk_min = 3.5\ninput_re_min_ohm = 12.5\n")
     printed = tmp_path / "printed.txt"
     printed.write_text("variant none: 0 capacitors, 0.0 fF\nvariant none on commit 1234567: signoff sim\n"
-                       "variant all on commit 89abcde: signoff sim\n")
+                       "variant all on commit 89abcde: signoff sim\n"
+                       "parasitics ss_hot: all.spice is not an extraction of this cell\n")
     output = tmp_path / "parasitics.md"
     parasitics.record(runs, printed, output)
     text = output.read_text()
     assert "from the runs on commits 1234567, 89abcde" in text
     assert "| base_ground | base lines to ground | tt | 1.900 | -0.100 | -14.00 | 3.500 | 12.50 |" in text
     assert "| all | every capacitor on the base, emitter and middle nodes | ss_hot | failed |  | failed | failed | failed |" in text
-    assert "all at ss_hot: no line 'nf_db = number' in the log" in text
+    assert ("all at ss_hot: no line 'nf_db = number' in the log; signoff sim printed: all.spice is not an "
+            "extraction of this cell") in text
     assert "| ff_cold | 3.500 | 12.50 | 1.900 |" in text
 
 

@@ -53,6 +53,15 @@ def record(runs, output):
     commands = view_commands(printed)
     found = {(view, corner): read_noise(runs / view / "spec" / "noise_views" / corner / "command.log")
              for view in VIEWS for corner in CORNERS}
+    reasons, view = {}, None
+    for line in printed.splitlines():
+        if match := VIEW_LINE.match(line.strip()):
+            view = match[1]
+        elif view and (match := re.match(r"noise_views (\w+): (.*)$", line.strip())):
+            reasons[(view, match[1])] = match[2]
+    for key, value in found.items():
+        if isinstance(value, str) and key in reasons:
+            found[key] = f"{value}; signoff sim printed: {reasons[key]}"
     commits = sorted({commit for commit, _ in commands.values()})
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
     source = ("commits " if len(commits) > 1 else "commit ") + ", ".join(commits) + (" with uncommitted changes" if dirty else "")

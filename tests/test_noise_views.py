@@ -7,6 +7,7 @@ noise_views tt: nf_db=1.85
 view quiet on commit abc1234: signoff sim sweeps/lna_sweeps.toml noise_views -D extracted_netlist=quiet.spice
 noise_views tt: nf_db=1.95
 view wired on commit abc1234: signoff sim sweeps/lna_sweeps.toml noise_views -D extracted_netlist=wired.spice
+noise_views tt: the command of bench noise_views exited with 1: ngspice run ac_noise failed
 signoff sim ended with a failure on the wired view; the record keeps its lines
 """
 
@@ -28,7 +29,8 @@ def test_record_has_a_column_for_each_view_and_marks_failures(tmp_path):
     assert "from the runs on commit abc1234" in text
     assert "| tt | 1.851 | 1.950 | failed |" in text
     assert "| ff_hot | failed | failed | failed |" in text
-    assert "- wired at tt: no line 'nf_db = number' in the log" in text
+    assert ("- wired at tt: no line 'nf_db = number' in the log; signoff sim printed: the command of bench "
+            "noise_views exited with 1: ngspice run ac_noise failed") in text
     assert "view quiet on commit abc1234: signoff sim" in text
 
 

@@ -63,7 +63,8 @@ def record(runs, output):
         if isinstance(value, str) and key in reasons:
             found[key] = f"{value}; signoff sim printed: {reasons[key]}"
     commits = sorted({commit for commit, _ in commands.values()})
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    # the records themselves are left out, since one record target may rewrite them before another
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"], capture_output=True, text=True).stdout.strip()
     source = ("commits " if len(commits) > 1 else "commit ") + ", ".join(commits) + (" with uncommitted changes" if dirty else "")
 
     lines = ["# Noise figure in three views of the core", "",

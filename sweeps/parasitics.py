@@ -205,7 +205,8 @@ def record(runs, printed, output):
     commits = sorted(set(re.findall(r"(?m)^variant \w+ on commit (\w+):", text)))
     if not commits:
         commits = [subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"]
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    # the records themselves are left out, since one record target may rewrite them before another
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"], capture_output=True, text=True).stdout.strip()
     source = ("commits " if len(commits) > 1 else "commit ") + ", ".join(commits) + (" with uncommitted changes" if dirty else "")
 
     lines = ["# Noise cost of the drawn core's capacitance", "",

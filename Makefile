@@ -183,10 +183,11 @@ noise-views-record:
 	PYTHONPATH=. $(PYTHON) -m sweeps.noise_views record $(NOISE_RUNS) doc/records/noise_views.md
 
 # the datasheet's plots and tables from one sign-off run folder, which RUN_NAME names in every caption,
-# for example make datasheet RUN_NAME="CI of commit abc1234"
+# for example make datasheet RUN_NAME="CI of commit abc1234"; the noise table comes from the record of make
+# noise-views, whose runs its columns name
 RUN ?= $(BUILD)/signoff
 RUN_NAME ?=
-DATASHEET_PARTS ?= table,gain_s11,noise_figure,calibration,compression
+DATASHEET_PARTS ?= table,noise,gain_s11,noise_figure,calibration,compression
 
 .PHONY: datasheet
 

@@ -393,7 +393,7 @@ def markdown_linearity(rows, run_name, compression_record, two_tone_record):
 def read_noise_views(path, corners=CORNERS):
     """{view: (run, {corner: nf_db})} from the record of the noise figure in three views of lna_core, whose printed
     lines give each view's run as 'view NAME on commit HASH: COMMAND' followed by its summary lines
-    'noise_views CORNER: name=value, ...'. A corner that printed no noise figure is left out of its view."""
+    'noise_views CORNER: name=value, ...'. A corner whose run failed or printed no noise figure is left out of its view."""
     views, view = {}, None
     summary = re.compile(r"noise_views\s+(\S+):(.*)$")
     for line in printed_block(path).splitlines():
@@ -414,6 +414,9 @@ def read_noise_views(path, corners=CORNERS):
             raise DatasheetError(f"{where} names no corner of {', '.join(corners)}")
         if corner in views[view][1]:
             raise DatasheetError(f"{where} repeats the corner {corner}")
+        # signoff sim prints a failed run's exit in place of its figures; the corner stays without a figure
+        if re.match(r"the command of bench noise_views exited with \d+", match[2].strip()):
+            continue
         figures = summary_figures(match[2], where, corner)
         if "nf_db" in figures:
             views[view][1][corner] = figures["nf_db"]
@@ -435,7 +438,7 @@ def markdown_noise(views, record, origin):
              "|---|" + "---|" * (len(NOISE_VIEWS) + 1)]
     for corner in CORNERS:
         found = [views[view][1].get(corner) for view, _ in NOISE_VIEWS]
-        cells = ["no figure in its run" if value is None else f"{value:.2f}" for value in found]
+        cells = ["failed in its run" if value is None else f"{value:.2f}" for value in found]
         difference = "" if found[0] is None or found[-1] is None else f"{found[-1] - found[0]:+.2f}"
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {difference} |")
     return "\n".join(lines)

@@ -385,7 +385,7 @@ def test_noise_table_names_each_run_and_a_missing_corner():
     table = datasheet.markdown_noise(views, "Noise figure in three views of the core", "commit 3333333")
     assert "| Corner | Schematic core (dB), run schematic on commit 3333333 | " in table
     assert "| tt | 1.85 | 1.99 | 2.07 | +0.22 |" in table
-    assert "| ff_hot | 1.90 | 2.05 | no figure in its run |  |" in table
+    assert "| ff_hot | 1.90 | 2.05 | failed in its run |  |" in table
 
 
 def without_figures(text, view):

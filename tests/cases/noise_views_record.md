@@ -29,5 +29,6 @@ noise_views tt: final_code=14, nf_db=2.07
 noise_views ss_cold: final_code=20, nf_db=1.82
 noise_views ss_hot: final_code=28, nf_db=2.97
 noise_views ff_cold: final_code=3, nf_db=1.34 and 2 more
+noise_views ff_hot: the command of bench noise_views exited with 1: ngspice run wake failed (Note: Transient op started); see runs/wired/spec/noise_views/ff_hot/wake.log
 signoff sim ended with a failure on the wired view; the record keeps its lines
 ```

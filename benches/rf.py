@@ -64,16 +64,17 @@ def gain_match_noise(code, guess):
 
 
 def noise_match(side_ma, side_vce):
-    """Noise parameters of one side's input units at their bias, bare and with CEX, from one .sp run at 5.2 GHz.
+    """Noise parameters of one side's input units at their bias, bare and with CEX if there is one, from one .sp run at 5.2 GHz.
     Each copy is a common-emitter two-port whose emitter current is the side's, with its VCE held by a source that
     follows the emitter, so that the noise optimum is the units' own and not that of the cascode or RB."""
     core = (lnasim.ROOT / "netlist" / "lna_core.sp").read_text()
     cex = re.search(r"(?m)^xcexp BP EMP cap_cmim (w=\S+ l=\S+)", core)
     units = len(re.findall(r"(?m)^xinp\d+ MIDP BP EMP GND twenty", core)) * 20
-    if not cex or not units:
-        raise SystemExit("lna_core.sp no longer has xcexp or the input groups xinp of twenty units")
+    if not units or (not cex and re.search(r"(?mi)^xcex", core)):
+        raise SystemExit("lna_core.sp no longer has the input groups xinp of twenty units, or has a CEX of another form")
+    # without CEX both copies are bare
     lines = []
-    for copy, extra in ((1, ""), (2, f"xcex b2 e2 cap_cmim {cex[1]}")):
+    for copy, extra in ((1, ""), (2, f"xcex b2 e2 cap_cmim {cex[1]}" if cex else "")):
         base, collector = 2 * copy - 1, 2 * copy
         lines += [f"xq{copy}_{unit} c{copy} b{copy} e{copy} 0 npn13G2 Nx=1" for unit in range(units)]
         lines += [

@@ -81,6 +81,8 @@ GND_X, VBIAS_X, VCAS_X, BASE_DROP_X, REPB_DROP_X, EMITTER_DROP_X, VDD_X = 80.5, 
 STITCH_LEFT = -68.0
 # two base trunks from each side's line to its CEX, each between two of the replica cascodes' Metal5 emitter drops
 TRUNKS_X, TRUNK_W, TRUNK_STACK, TRUNK_SPREAD = (-40.2, -33.5), 4.0, 3.0, 14.0
+# the port's TopMetal2 landing where a side has no CEX
+PORT_PAD = (13.0, 7.6)
 STACK_X = sum(TRUNKS_X) / len(TRUNKS_X)
 
 
@@ -579,11 +581,18 @@ class Core:
         """CEX: top plate to the base line by a Metal5 trunk, which is the base path's feed and carries the port
         label on the plate, and bottom plate to the emitter drop. Returns the trunk's segments."""
         d = self.draw
-        _, height = self.size(self.passive(name))
-        y = edge - height if side < 0 else edge
-        cell, origin = self.place(name, x_left, y)
-        plate, bottom, mim = self.mim_plates(cell, origin)
-        self.top_plate(cell, origin)
+        if name in self.passives:
+            _, height = self.size(self.passive(name))
+            y = edge - height if side < 0 else edge
+            cell, origin = self.place(name, x_left, y)
+            plate, bottom, _ = self.mim_plates(cell, origin)
+            self.top_plate(cell, origin)
+        else:
+            # without CEX the port lands on a TopMetal2 pad where its plate would be
+            width, height = PORT_PAD
+            y = edge - height if side < 0 else edge
+            plate = bottom = (x_left, y, x_left + width, y + height)
+            d.box("tm2", *plate)
         inner = max(bottom[1], bottom[3]) if side < 0 else min(bottom[1], bottom[3])
         # the stack stays clear of the replica's TopMetal bus and straps, and spreads over both trunks for more
         # TopVia1 and TopVia2
@@ -599,10 +608,11 @@ class Core:
         for x in TRUNKS_X:
             d.box("m5", x - TRUNK_W / 2, line_y, x + TRUNK_W / 2, stack_y)
         d.label("BP" if side < 0 else "BN", "tm2", (plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
-        arm_y = (bottom[1] + 2.0) if side < 0 else (bottom[3] - 2.0)
-        d.box("m5", EMITTER_DROP_X - 0.5, arm_y - 0.5, bottom[0] + 1.0, arm_y + 0.5)
-        d.stack(EMITTER_DROP_X, emitter_bus_y, 2.0, 2.0, "m5", "tm2")
-        d.box("m5", EMITTER_DROP_X - 0.5, emitter_bus_y, EMITTER_DROP_X + 0.5, arm_y)
+        if name in self.passives:
+            arm_y = (bottom[1] + 2.0) if side < 0 else (bottom[3] - 2.0)
+            d.box("m5", EMITTER_DROP_X - 0.5, arm_y - 0.5, bottom[0] + 1.0, arm_y + 0.5)
+            d.stack(EMITTER_DROP_X, emitter_bus_y, 2.0, 2.0, "m5", "tm2")
+            d.box("m5", EMITTER_DROP_X - 0.5, emitter_bus_y, EMITTER_DROP_X + 0.5, arm_y)
         units = SIDE_UNITS
         stack = [wire("tm2", abs(plate_inner - stack_y), TRUNK_SPREAD, units),
                  (VIA_OHM["topvia2"] / counts["topvia2"], 0.0, units), (VIA_OHM["topvia1"] / counts["topvia1"], 0.0, units)]

@@ -88,10 +88,8 @@ xrbr1 VBIAS rbr1 GND rppd w=0.5u l=3.5u b=0
 xrbr2 rbr1 rbr2 GND rppd w=0.5u l=3.5u b=0
 xrbr3 rbr2 REPB GND rppd w=0.5u l=3.5u b=0
 
-* cex, 150 fF: the drawn base lines add their own capacitance at the input, and at 377 fF the noise optimum fell
-* to about 10 ohm against the 50 ohm source; 13 um wide so that both base trunks still land on the plate
-xcexp BP EMP cap_cmim w=13u l=7.6u
-xcexn BN EMN cap_cmim w=13u l=7.6u
+* no cex: with the drawn base lines' own capacitance, none gave the least noise figure at ss_hot of none, 75 fF
+* and 150 fF, each with lb and rt re-centred; the port lands on a pad where its plate was
 
 * tank, ct split in two for a later switched bank
 xctp1 OUTP VDD cap_cmim w=15.5u l=15.5u
@@ -99,10 +97,10 @@ xctp2 OUTP VDD cap_cmim w=15.5u l=15.5u
 xctn1 OUTN VDD cap_cmim w=15.5u l=15.5u
 xctn2 OUTN VDD cap_cmim w=15.5u l=15.5u
 
-* tank load, 238 ohm holds the gain near 19.5 dB at tt with the smaller cex, and the loaded q stays low enough
-* that cmim spread costs under 1 dB
-xrtp OUTP VDD GND rppd w=4u l=3.4u b=0
-xrtn OUTN VDD GND rppd w=4u l=3.4u b=0
+* tank load, 163 ohm holds the gain near 19 dB at tt without cex, and the loaded q stays low enough that cmim
+* spread costs under 1 dB
+xrtp OUTP VDD GND rppd w=4u l=2.25u b=0
+xrtn OUTN VDD GND rppd w=4u l=2.25u b=0
 
 * cascode base decoupling
 xcvc VCAS GND cap_cmim w=36u l=36u

@@ -52,18 +52,18 @@ core with the other blocks as schematics. Records name their make target. The co
        -21.6 dBm at tt and -24.6 dBm at ff_cold.
      - major
      - CEX (cap_cmim, base to emitter) was 377 fF, to bring the input to 600 fF. On the drawn core the wide base
-       lines load the input as well, and the noise figure needed the optimum source resistance back (see R20), so
-       CEX is now 150 fF and the input 402 to 513 fF a side at ff_cold and ss_hot (rf bench). Compression is read
-       on the transducer gain, the mixer voltage over half the source emf, in every bench and record. The model
-       bench balances the drawn core's own junction law (its emitter and base DC currents against the port
-       voltage, swept with self-heating off) at DC through RB and the emitter's DC path, at f, and at 2f through
-       the common-mode return, and clips the output at the cascodes' DC knee.
-     - Record Compression of the transistors (make compression-sweep, commit 94a98e5): P1dB against available
-       power is -9.85 dBm at tt, -11.78 at ss_hot, -11.96 at ss_cold, -2.19 at ff_cold and -1.76 dBm at ff_hot,
-       at least 10 dB above the -22 dBm limit. Record The model against the transistors (make model-check, commit
-       978c57a): the model's P1dB is within 1.01 dB of the sweep at every corner, and its model_compression row
-       gave 0.07 dB at tt. On the earlier, port-referred basis the model gave -1.25 dBm at tt (CI of commit
-       8bf43c9), which hid the junction's compression.
+       lines load the input as well, and the noise figure needed the optimum source resistance back (see R20 and
+       R32), so CEX went to 150 fF and then out, and the input is the units' own capacitance and the base lines'.
+       Compression is read on the transducer gain, the mixer voltage over half the source emf, in every bench and
+       record. The model bench balances the drawn core's own junction law (its emitter and base DC currents against
+       the port voltage, swept with self-heating off) at DC through RB and the emitter's DC path, at f, and at 2f
+       through the common-mode return, and clips the output at the cascodes' DC knee.
+     - Record Compression of the transistors (make compression-sweep, commit d2589f4, no CEX): P1dB against
+       available power is -11.85 dBm at tt, -13.19 at ss_hot, -13.37 at ss_cold, -1.99 at ff_cold and FFHOT dBm
+       at ff_hot, at least 8.6 dB above the -22 dBm limit (with CEX at 150 fF, commit 94a98e5: -9.85, -11.78,
+       -11.96, -2.19 and -1.76 dBm). Record The model against the transistors (make model-check) compares the
+       model's P1dB with the sweep at every corner. On the earlier, port-referred basis the model gave -1.25 dBm
+       at tt (CI of commit 8bf43c9), which hid the junction's compression.
    * - DR5
      - In sleep and with EN low, VCAS at 0.88 VDD and no bias let the input HBTs reach 1.51 to 1.57 V at 1.98 V.
      - major
@@ -312,4 +312,34 @@ core with the other blocks as schematics. Records name their make target. The co
        that leaves the trim bench's matrix, and it took 7.5 minutes at ss_cold and ff_cold beside a CI run on
        commit ed7d182. The clean-clone CI run of commit ed7d182 ended SIGNOFF PASS on lna and lna_core in 2,009 s
        (spec 1,520 s, faults 273 s), over the 1,800 s asked.
-
+   * - R32
+     - The drawing cost 0.38 dB of noise at tt and 0.54 dB at ss_hot through capacitance alone, and CEX was
+       thought to cost little.
+     - major
+     - CEX is taken out. With the drawn base lines' own capacitance on the input, none, 75 fF and 150 fF were
+       each re-centred with LB and RT on the wired extracted core, and none gave the least noise figure at ss_hot
+       (development runs of the rf bench on commit 4cb9a6c with the extracted core's CEX and RT edited: 2.67 dB
+       without CEX and LB 2.28 nH, 2.82 dB at 75 fF and LB 2.07 nH, 2.97 dB at 150 fF and LB 1.9 nH).
+       LB is 2.28 nH (7.45 ohm at Q 10) and RT 163 ohm, LE is unchanged, so RER, the DAC and the replica's
+       tracking stay as they were. The port lands on a TopMetal2 pad where CEX's plate was. P1dB against
+       available power on the transistors falls by 1.4 to 2.0 dB at the slow corners and stays at least 8.6 dB
+       above the -22 dBm limit. The floorplan of the base tracks is unchanged (see Design failures, Noise figure
+       of the drawn core: the base node's wiring).
+     - Development runs on commit d2589f4 (signoff sim rf): NF 1.90 dB at tt and 2.67 dB at ss_hot, against 2.07
+       and 2.97 dB with CEX at 150 fF. Record Noise figure in three views of the core (make noise-views): the
+       schematic gives 1.58 dB at tt and 2.16 dB at ss_hot, so the drawing still costs 0.32 and
+       0.51 dB, above the 0.2 dB asked. Record Noise cost of the drawn core's capacitance (make
+       parasitic-record, commit d2589f4) gives the cost of each group: the base lines to ground 0.12 and 0.18 dB at
+       tt and ss_hot, to their own emitters 0.09 and 0.14 dB, to the replica 0.08 and 0.11 dB. Record Compression of the transistors (make
+       compression-sweep, commit 4a7823c): P1dB -11.85 dBm at tt, -13.19 at ss_hot, -13.37 at ss_cold, -1.99 at ff_cold and
+       FFHOT dBm at ff_hot.
+   * - R33
+     - With the base lines' capacitance to ground taken out of the extracted netlist, K fell to -1.47 at 18.6 GHz
+       at tt on the core of the review; the input's real part at 17 to 20 GHz was held positive by that parasitic.
+     - major
+     - The input was re-centred with CEX at 150 fF (R20) and then without CEX (R32). The circuit now holds K well
+       above 1 by itself, so no damping element was added; the record takes the parasitic out at every corner.
+     - Record Noise cost of the drawn core's capacitance (make parasitic-record): with only the base lines'
+       capacitance to ground taken out, K's least value from 1 to 20 GHz is 33.9 at tt, 36.9 at ss_hot, 36.8 at ff_hot and 27.7 at
+       ff_cold (commit d2589f4); the run at ss_cold passed its 30 minutes in the calibration and gave no figure. With
+       CEX at 150 fF (record on commits 52c697c and c67c1b7) it was 15.5, 19.8, 16.8, 14.4 and 11.2.

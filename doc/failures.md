@@ -253,6 +253,25 @@ With its base, middle and output paths in place the drawn core missed the 3.5 dB
 
 A third drawing with 0.36 um tracks and one via pair a column was worked out in the layout script and not run, because it traded 20 fF of the base line's capacitance for 0.7 ohm of path, about even in noise. The noise parameters showed the cause. At tt the optimum source resistance was 10.3 ohm against the 50 ohm source, with 683 fF at the input, because CEX (377 fF) and the wider base lines loaded the base. The paths' resistance cost only about 0.1 dB. CEX is now 150 fF and LB 1.9 nH (6.21 ohm at Q 10) re-centres the match, and RT is 238 ohm so that the gain at tt stays near 19.5 dB. The optimum moves to 23.6 ohm and the input capacitance to 456 fF at tt (402 fF at ff_cold). At ff_cold the same bench gives 1.34 dB, S11 -12.6 dB and 19.96 dB of gain. The input capacitance is now below the 600 fF that DR4 once asked for; the transistors' compression against available power at five corners is in the record Compression of the transistors.
 
+## Noise figure of the drawn core: the base node's wiring
+
+With CEX at 150 fF the wired extracted core gave 2.07 dB at tt and 2.97 dB at ss_hot against 1.56 dB for the schematic core at tt (record Noise figure in three views of the core, commit 0e41eb2). Taking each group of the extracted capacitors out in turn (record Noise cost of the drawn core's capacitance, commits 52c697c and c67c1b7) showed that the base node costs most: its capacitance to ground 0.15 dB at tt and 0.20 dB at ss_hot, to its own emitter 0.12 and 0.17 dB, to the replica's nets 0.09 and 0.12 dB, and to the other side's middle node 0.06 and 0.10 dB. The emitters' and middle nodes' capacitance to ground cost at most 0.06 dB.
+
+Magic's node record of the base net (flat.ext of `make extract`) puts most of its 83 fF to ground in the edges of the Metal3 base tracks through the array (about 1,490 um of edge a side) and of the Metal1 at each unit's base, not in the 4 um line beside the array. Three drawings were tried in the layout script and extracted, without an rf run, because the extraction alone showed them not worth one:
+
+| Drawing | Base path P / N (ohm) | BP to ground (fF) | BP in all (fF) |
+|---|---|---|---|
+| As signed (0.8 um base tracks, 4 um line) | 1.22 / 1.12 | 82.7 | 276.7 |
+| Base tracks 0.36 um | 1.69 / 1.63 | 76.5 | 261.9 |
+| Base line 2 um | 1.48 / 1.38 | 79.3 | 255.3 |
+| 1.5 um more between the P base line and the replica's lines | 1.23 / 1.14 | 83.6 | 269.2 |
+
+At about 0.08 dB an ohm of base path, each narrower drawing gives back in resistance what it saves in capacitance. The gap to the replica's lines took the P base line's coupling to the replica only from 69.6 to 60.8 fF, so the replica's tracks and straps that cross the line carry most of it. CEX was then taken out (Design review R32), which brought the wired core to 1.90 dB at tt and 2.67 dB at ss_hot (signoff sim rf on commit d2589f4). The schematic core of that design gives 1.58 dB at tt (record Noise figure in three views of the core), so the drawing still costs 0.32 dB there. Cutting that needs a floorplan whose base tracks do not cross the array's height, for example each side's quadrants fed from both edges or the replica's columns routed to their own edge, which was not drawn.
+
+## Drawn core: sides unequal at the input
+
+The P side's base net carries 274 fF of wiring capacitance and the N side's 232 fF (make extract on commit d2589f4), because the replica's lines and tracks lie on the P side's edge of the array: BP couples to the replica's nets by 69.6 fF, BN by 14.2 fF. The output paths also differ, 3.70 ohm against 2.21 ohm. The differential figures hold, but the conversion from a differential input to a common-mode output (Scd21) is only 24 to 26 dB below Sdd21 at 5.2 GHz (make touchstone on commit 9e51d1d, CEX at 150 fF). Moving the replica's lines 1.5 um further out removed only 9 fF. A balanced drawing needs half of the replica's columns routed to the N side's edge, whose emitter path must then still be n/m of a side's; it was not drawn.
+
 ## Low mode follows the supply
 
 The modes bench of CI of commit f2324fb gives 1.46 mA a side in the low mode at tt and 1.8 V, and 1.60 mA at 1.98 V. That is 6.7% over the 1.5 mA target. The model, which carries only the reference's VBE law between the modes, gives -3.2% at tt. The model check (record The model against the transistors, runs on commit be6f70a) agrees within 0.61 points in the low mode at 1.8 V and 1.62 V and misses by 10.2 and 10.5 points at ff_cold and ff_hot, which run at 1.98 V.

@@ -1,4 +1,6 @@
 lna function: enable, calibrate on transistors, then amplify a 5.2 GHz tone
+* the long transient solves with klu, whose pivot order does not follow the values (see lnasim)
+.options klu
 .include $ROOT/netlist/lna.sp
 .include $ROOT/netlist/lna_analog.sp
 .param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u

@@ -1,4 +1,6 @@
 lna sleep: supply current with EN low, then with MODE at 00 and EN high after a calibration, from one transient
+* the long transient solves with klu, whose pivot order does not follow the values (see lnasim)
+.options klu
 .include $ROOT/netlist/lna.sp
 .include $ROOT/netlist/lna_analog.sp
 

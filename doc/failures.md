@@ -304,6 +304,10 @@ In the clean-clone CI run of commit 81a7d6c the function bench at ss_cold had no
 
 With the sums after the run the bench took 348 s at ff_cold and 385 s at tt, but at ss_cold it ran past 25 minutes of its own (development runs signoff sim function, one corner each, on the change after commit 43200d7). So the slow corner moved with details of the deck that change no figure. Printing the transient's progress showed where. At ss_cold the deck with the SIN sources reached 97 ns in 160 s, while the trim deck passed 487 ns in 70 s. The same deck with the two 50 ohm resistors to ground and no sources ran as fast as the trim deck, and with the sources held at 0 V DC it was as slow as with the tone. So the slow step comes from the matrix that the source's extra nodes make, not from any signal, and the trajectory is sensitive to the matrix's structure (a guess at the mechanism: pivoting that changes the round-off of an ill-conditioned node during wake-up, not reduced). The source is now the Norton equivalent of the 100 ohm source: 50 ohm a side to ground, as in the trim bench, and SIN current sources, which add no matrix entry. Up to 1.0 us the bench therefore solves the trim bench's matrix. The emf for the transducer gain is the known source waveform. In the clean-clone CI run of commit ed7d182 the bench took 270 to 304 s at every corner. A time-out of 60 minutes that commit 849f403 gave the bench as a guard was taken back to signoff's 30 minutes once this was seen.
 
+## Calibration at ss_cold twelve times slower after a 0.5 mohm change
+
+After the layout script's base paths moved from 1.2165 to 1.2160 ohm (the CEX pad), the calibration transient at ss_cold ran past 18 minutes in the noise-views record and the trim bench past its 30 minutes in the model check, where the same deck with the older paths took 80 s. The two decks differ only in those two resistors. Over the first 0.3 us both took exactly 2,336 iterations and 909 time points, but 188 s against 16 s of analysis time (single runs on a loaded machine), so each matrix solution cost twelve times as much. Sparse 1.3 orders its pivots by their values, and the small change led it to an order with far more fill. With `.options klu` the slow deck took 13.6 s and with pivrel = 0.1 19.9 s. KLU does not run .noise in this ngspice, so the whole circuit's transients (the trim, function and sleep decks and every transient deck of the command benches without an .ac, .noise or .sp analysis) now solve with KLU, and the small-signal decks keep Sparse. On the change, rf at tt and ff_cold, sleep at ss_hot and function at ss_cold printed the same figures as before to their last digits or met their rows (signoff sim, one bench at one corner each).
+
 ## Start-up sense HBT at VDD in sleep
 
 The first version of the vr-sensing start-up (commit cee4ae5) put q2's collector straight on its PMOS diode. In sleep and with VDDD absent q2 carries nothing, so its collector rose to VDD, and the modes bench at tt and 1.98 V gave 1.77 V of VCE on q2 in both states, over the 1.5 V row (record run of make low-mode-supply, stopped and rerun). An NMOS cascode with its gate on active now limits q2's collector to VDD less a VGS, and a small NMOS grounds the collector in sleep, when the cascode is off. The wake-up transients at tt and ss_cold and at 1.62 and 1.98 V did not change (/work/runs/bias/wake_z3).

@@ -17,10 +17,10 @@ MAX_POINTS = 100000
 # end of the middle path that layout/wiring.py cuts into the extracted core, 5 mV below the net at 2.5 mA.
 WIRED_COLLECTOR = "mid{side}_middle_{side}_w"
 FAILURES = ["error", "timestep too small", "aborted", "interrupted"]
-# Transients of the whole circuit solve with KLU. Sparse orders its pivots by value, and after a 0.5 mohm change of
-# one path it made the calibration at ss_cold 12 times slower per iteration with the same time points. This ngspice
-# has no .noise under KLU, so the small-signal decks keep Sparse.
-KLU = ".options klu\n"
+# Transients of the whole circuit pivot with pivrel 0.1. At the default, Sparse's pivot order made the calibration
+# at ss_cold 12 times slower per iteration after a 0.5 mohm change of one path, with the same time points. KLU
+# avoided that but lost operating points that Sparse finds, and this ngspice has no .noise under KLU.
+PIVOTS = ".options pivrel=0.1\n"
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
@@ -70,7 +70,7 @@ def simulate(name, body, transient_op=False, max_points=MAX_POINTS):
     folder = run_folder()
     deck = folder / f"{name}.sp"
     if re.search(r"(?mi)^\s*\.?tran\s", body) and not re.search(r"(?mi)^\s*\.?(noise|ac|sp)\s", body):
-        body = KLU + body
+        body = PIVOTS + body
     bound = f".control\nstop after {max_points}\n"
     body = body.replace(".control\n", bound, 1) if ".control\n" in body else body + "\n" + bound + ".endc"
     deck.write_text(f"* {name}\n{header()}{body}\n.end\n")

@@ -1,6 +1,6 @@
 lna sleep: supply current with EN low, then with MODE at 00 and EN high after a calibration, from one transient
-* the long transient solves with klu, whose pivot order does not follow the values (see lnasim)
-.options klu
+* the long transient pivots with pivrel 0.1, as the command benches' do (see lnasim)
+.options pivrel=0.1
 .include $ROOT/netlist/lna.sp
 .include $ROOT/netlist/lna_analog.sp
 

@@ -1,6 +1,6 @@
 lna trim: calibration from enable on transistors
-* the long transient solves with klu, whose pivot order does not follow the values (see lnasim)
-.options klu
+* the long transient pivots with pivrel 0.1, as the command benches' do (see lnasim)
+.options pivrel=0.1
 .include $ROOT/netlist/lna.sp
 .include $ROOT/netlist/lna_analog.sp
 .param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u

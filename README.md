@@ -17,7 +17,7 @@ of the input stage carries the current that the bench's reference asks for. The 
                  QCAS (15) <------------- VCAS -------------> QCAS (15)
                    |                 (lna_cascode_bias)           |
    INP -CC-LB--+--QIN (60)                                   QIN (60)--+--LB-CC- INN
-               |   |  CEX                                 CEX  |       |
+               |   |                                           |       |
                RB  LE                                          LE      RB
                |   |                                           |       |
                +---+------------- VBIAS (lna_bias) ------------+-------+

@@ -13,7 +13,7 @@ The IP is the low-noise amplifier of a 5.2 GHz WLAN receiver. It amplifies a dif
                  QCAS (15) <------------- VCAS -------------> QCAS (15)
                    |                 (lna_cascode_bias)           |
    INP -CC-LB--+--QIN (60)                                   QIN (60)--+--LB-CC- INN
-               |   |  CEX                                 CEX  |       |
+               |   |                                           |       |
                RB  LE                                          LE      RB
                |   |                                           |       |
                +---+------------- VBIAS (lna_bias) ------------+-------+
@@ -25,7 +25,7 @@ The IP is the low-noise amplifier of a 5.2 GHz WLAN receiver. It amplifies a dif
                                     +-------- lna_level_up <----+ (VDDD to VDD)
 ```
 
-The input units QIN (60 a side), the cascodes QCAS, the replica QREP and the base-emitter capacitors CEX form the drawn core, lna_core. The inductors LB, LE and LT are lumped and lie outside the core, with a series resistance for a Q of 10 at 5.2 GHz. The bias, the DAC, the cascode bias, the comparator and the level shifters run from VDD. The trim logic runs from VDDD.
+The input units QIN (60 a side), the cascodes QCAS and the replica QREP form the drawn core, lna_core; the input has no base-emitter capacitor. The inductors LB, LE and LT are lumped and lie outside the core, with a series resistance for a Q of 10 at 5.2 GHz. The bias, the DAC, the cascode bias, the comparator and the level shifters run from VDD. The trim logic runs from VDDD.
 
 ## Pins
 
@@ -197,11 +197,11 @@ The figures are from `make touchstone` on commit 9e51d1d, whose five rf runs gav
 
 ## Layout
 
-The drawn core, lna_core, is 162 by 208 um. Its 120 input units and 80 replica units form one array of 20 columns by 10 rows in common centroid, inside a ring of tied-off dummy units. The two sides are mirror images about the vertical axis, and the replica's centroid lies at the centre of the array. The P side's wiring, cascodes and passives lie below the array and the N side's above it, so the two sides are also mirrored about the horizontal axis. Every port is labelled on metal in the top cell. Each side's bases share a 4 um line on Metal4 and Metal5, fed near its centre by two Metal5 trunks from CEX's top plate, where BP and BN are labelled. The extraction is capacitance only, so the layout script computes each emitter, base, middle and output path's resistance from the drawn geometry, weighted by each unit's share of the current, and the emitter paths' inductance too. The benches add them where the drawing puts them.
+The drawn core, lna_core, is 162 by 208 um. Its 120 input units and 80 replica units form one array of 20 columns by 10 rows in common centroid, inside a ring of tied-off dummy units. The two sides are mirror images about the vertical axis, and the replica's centroid lies at the centre of the array. The P side's wiring, cascodes and passives lie below the array and the N side's above it, so the two sides are also mirrored about the horizontal axis. Every port is labelled on metal in the top cell. Each side's bases share a 4 um line on Metal4 and Metal5, fed near its centre by two Metal5 trunks from a TopMetal2 pad, where BP and BN are labelled. The extraction is capacitance only, so the layout script computes each emitter, base, middle and output path's resistance from the drawn geometry, weighted by each unit's share of the current, and the emitter paths' inductance too. The benches add them where the drawing puts them.
 
 ![lna_core](lna_core_layout.png)
 
-Layout of lna_core, drawn by `make layout-png` from the layout of commit 978c57a, with CEX at 150 fF and the base lines fed by their trunks.
+Layout of lna_core, drawn by `make layout-png` from the layout of commit 0bb7b49, without CEX and with the base lines fed by their trunks from the port pads.
 
 ## Plots
 

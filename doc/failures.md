@@ -306,7 +306,9 @@ With the sums after the run the bench took 348 s at ff_cold and 385 s at tt, but
 
 ## Calibration at ss_cold twelve times slower after a 0.5 mohm change
 
-After the layout script's base paths moved from 1.2165 to 1.2160 ohm (the CEX pad), the calibration transient at ss_cold ran past 18 minutes in the noise-views record and the trim bench past its 30 minutes in the model check, where the same deck with the older paths took 80 s. The two decks differ only in those two resistors. Over the first 0.3 us both took exactly 2,336 iterations and 909 time points, but 188 s against 16 s of analysis time (single runs on a loaded machine), so each matrix solution cost twelve times as much. Sparse 1.3 orders its pivots by their values, and the small change led it to an order with far more fill. With `.options klu` the slow deck took 13.6 s and with pivrel = 0.1 19.9 s. KLU does not run .noise in this ngspice, so the whole circuit's transients (the trim, function and sleep decks and every transient deck of the command benches without an .ac, .noise or .sp analysis) now solve with KLU, and the small-signal decks keep Sparse. On the change, rf at tt and ff_cold, sleep at ss_hot and function at ss_cold printed the same figures as before to their last digits or met their rows (signoff sim, one bench at one corner each).
+After the layout script's base paths moved from 1.2165 to 1.2160 ohm (the port pad that replaced CEX), the calibration transient at ss_cold ran past 18 minutes in the noise-views record and the trim bench past its 30 minutes in the model check, where the same deck with the older paths took 80 s. The two decks differ only in those two resistors. Over the first 0.3 us both took exactly 2,336 iterations and 909 time points, but 188 s against 16 s of analysis time (single runs on a loaded machine), so each matrix solution cost twelve times as much. Sparse 1.3 orders its pivots by their values, and the small change led it to an order with far more fill. With `.options klu` the slow deck took 13.6 s and with pivrel = 0.1 19.9 s.
+
+KLU was tried first for every whole-circuit transient. In the clean-clone CI run of commit 0bb7b49 with KLU, three operating points that Sparse finds were lost (the trim at tt sample 5, the bias loop's wake-up state at ff_cold, and the modes bench's VDDD-absent transient at tt and 1.98 V), and this ngspice runs no .noise under KLU. The whole circuit's transients (the trim, function and sleep decks and every transient deck of the command benches without an .ac, .noise or .sp analysis) now keep Sparse with pivrel = 0.1. With it the VDDD-absent deck of that run converged without the transient fallback, and the bias loop bench at ff_cold met its row with 57.3 degrees as before (signoff sim bias_loop at ff_cold).
 
 ## Start-up sense HBT at VDD in sleep
 

@@ -14,7 +14,7 @@ Inside a column, each side has its own Metal3 base track, Metal3 collector track
 
 RER is six rppd strips of 31.91 by 0.5 um stacked below the replica's bus, every second one mirrored, so that the facing pins of two strips share one pad. The near pads rise on Metal1 and Metal2 into planes from Metal3 to TopMetal2, which the replica's TopMetal2 drop reaches from above. The far plates stay on Metal1 and Metal2 and run left to a bar that carries the REPG label. The strips end 2 um short of the P side's tank plates, and the planes are 29.5 um wide, because a wider plane would need slits.
 
-Each side's bases gather on a base line 4 um wide on Metal4 and Metal5 below (P) or above (N) the array. Every unit reaches its column's Metal3 base track through three pairs of Via1 and Via2, and the track, 0.8 um wide and widened away from the column's centre, lands on the line through nine rows of two Via3. Two Metal5 trunks, 4 um wide and placed between the replica cascodes' Metal5 emitter drops at x = -40.2 and -33.5 um, run from the line to a TopVia stack beside CEX, whose TopMetal2 joins CEX's top plate. The port BP (BN) is on that plate, so CEX sits at the port and the whole base path lies between CEX and the bases. The RB chain reaches the line at its left end.
+Each side's bases gather on a base line 4 um wide on Metal4 and Metal5 below (P) or above (N) the array. Every unit reaches its column's Metal3 base track through three pairs of Via1 and Via2, and the track, 0.8 um wide and widened away from the column's centre, lands on the line through nine rows of two Via3. Two Metal5 trunks, 4 um wide and placed between the replica cascodes' Metal5 emitter drops at x = -40.2 and -33.5 um, run from the line to a TopVia stack, whose TopMetal2 joins a 13 by 7.6 um TopMetal2 pad. The port BP (BN) is on that pad, where CEX's plate lay before CEX was taken out, so the whole base path lies between the port and the bases. The RB chain reaches the line at its left end.
 
 Every unit's substrate ring carries contacts on its centre line, 0.37 um from TRANS, and a Metal1 mesh over the rings ties them to GND. The mesh also shorts the dummies, and every N+ area lies within a few um of a tie.
 
@@ -27,7 +27,7 @@ Every port is labelled on metal in the top cell.
 | VDD | Metal5 | Spine on the right |
 | GND | Metal1 | Substrate mesh, left edge of the array |
 | OUTP, OUTN | Metal4 | Output lines below and above the cascode rows |
-| BP, BN | TopMetal2 | Top plate of each side's CEX, which the base trunks feed |
+| BP, BN | TopMetal2 | Each side's port pad, which the base trunks feed |
 | EMP, EMN | TopMetal2 | Centre of each side's emitter bus, which is the only tap of that path |
 | VCAS, VBIAS | Metal5 | Spines on the left |
 | REPC | Metal4 | Replica cascodes' collector line |
@@ -51,7 +51,7 @@ The extraction holds no resistance, so the script also computes, with the same w
 
 | Path | P side (ohm) | N side (ohm) | Main parts |
 |---|---|---|---|
-| Base, port to bases | 1.217 | 1.121 | TopVia stack 0.21, trunks 0.30 (P) and 0.18 (N), line 0.21, tracks and vias 0.50 |
+| Base, port to bases | 1.216 | 1.120 | TopVia stack 0.21, trunks 0.30 (P) and 0.18 (N), line 0.21, tracks and vias 0.50 |
 | Middle, input collectors to cascode emitters | 2.065 | 2.043 | One Via1 and Via2 a unit, tracks, the 1.2 um middle line |
 | Output, cascode collectors to the tank | 3.700 | 2.209 | The 1.2 um output line to its drop; the P side's drop lies farther along |
 
@@ -59,20 +59,20 @@ The N side's base path is lower because its passives lie closer to the array, so
 
 ## Extracted capacitance
 
-Capacitance from build/extracted/lna_core.spice of commit 94a98e5, summed over its capacitor cards, in fF. The total includes the coupling to every other net. The devices' own capacitance, CEX's included, is not in it.
+Capacitance from build/extracted/lna_core.spice of commit d2589f4, summed over its capacitor cards, in fF. The total includes the coupling to every other net. The devices' own capacitance is not in it.
 
 | Net | To GND | Total | Largest couplings |
 |---|---|---|---|
-| BP | 82.7 | 276.7 | MIDN 57.9, EMP 43.1, REPM 24.4 |
-| BN | 84.3 | 233.3 | MIDP 61.8, EMN 47.4, MIDN 16.2 |
-| EMP | 59.6 | 264.7 | REPE 64.5, EMN 47.8, BP 43.1 |
-| EMN | 66.4 | 242.7 | EMP 47.8, BN 47.4, REPE 40.2 |
-| OUTP | 18.9 | 56.2 | VCAS 12.1, REPM 7.5, REPE 5.7 |
-| OUTN | 18.5 | 41.9 | VCAS 12.1, VDD 5.4, BN 2.9 |
-| MIDP | 54.1 | 211.7 | BN 61.8, EMP 26.9, REPM 23.7 |
-| MIDN | 59.0 | 182.9 | BP 57.9, EMN 25.4, BN 16.2 |
+| BP | 83.2 | 274.4 | MIDN 57.9, EMP 40.2, REPM 24.4 |
+| BN | 85.3 | 231.5 | MIDP 61.8, EMN 44.8, MIDN 16.2 |
+| EMP | 55.2 | 253.6 | REPE 64.5, EMN 47.8, BP 40.2 |
+| EMN | 62.0 | 234.5 | EMP 47.8, BN 44.8, REPE 40.2 |
+| OUTP | 18.9 | 56.0 | VCAS 12.1, REPM 7.5, REPE 5.7 |
+| OUTN | 18.7 | 41.6 | VCAS 12.1, VDD 5.4, BN 2.7 |
+| MIDP | 54.1 | 211.4 | BN 61.8, EMP 26.6, REPM 23.7 |
+| MIDN | 59.0 | 182.6 | BP 57.9, EMN 25.1, BN 16.2 |
 
-The P side carries more capacitance than the N side on BP (by 43 fF), on EMP (by 22 fF) and on OUTP (by 14 fF), because the replica's bus, middle line and cascodes lie on the P side. The 4 um base lines carry about 30 fF more to ground each than the 0.6 um lines they replaced. Each base line's coupling to the other side's middle net (58 and 62 fF) is the largest single load on the input.
+The P side carries more capacitance than the N side on BP (by 43 fF), on EMP (by 19 fF) and on OUTP (by 14 fF), because the replica's bus, middle line and cascodes lie on the P side. The 4 um base lines carry about 30 fF more to ground each than the 0.6 um lines they replaced. Each base line's coupling to the other side's middle net (58 and 62 fF) is the largest single load on the input.
 
 ## Extracted dummies
 

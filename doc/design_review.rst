@@ -59,8 +59,8 @@ core with the other blocks as schematics. Records name their make target. The co
        the port voltage, swept with self-heating off) at DC through RB and the emitter's DC path, at f, and at 2f
        through the common-mode return, and clips the output at the cascodes' DC knee.
      - Record Compression of the transistors (make compression-sweep, commit 4a7823c, no CEX): P1dB against
-       available power is -11.85 dBm at tt, -13.19 at ss_hot, -13.37 at ss_cold, and -1.99 at ff_cold, at least 8.6 dB above the -22
-       dBm limit; the run at ff_hot passed its 120 minutes and gave no figure (with CEX at 150 fF, commit 94a98e5: -9.85, -11.78,
+       available power is -11.85 dBm at tt, -13.19 at ss_hot, -13.37 at ss_cold, -1.99 at ff_cold and -2.71 at ff_hot (run again
+       with KLU after the first run passed its 120 minutes), at least 8.6 dB above the -22 dBm limit (with CEX at 150 fF, commit 94a98e5: -9.85, -11.78,
        -11.96, -2.19 and -1.76 dBm). Record The model against the transistors (make model-check) was last made on
        commit 978c57a with CEX at 150 fF and has not been made again without CEX; the CI's model rows run on the
        present core. On the earlier, port-referred basis the model gave -1.25 dBm
@@ -332,8 +332,8 @@ core with the other blocks as schematics. Records name their make target. The co
        0.51 dB, above the 0.2 dB asked. Record Noise cost of the drawn core's capacitance (make
        parasitic-record, commit d2589f4) gives the cost of each group: the base lines to ground 0.12 and 0.18 dB at
        tt and ss_hot, to their own emitters 0.09 and 0.14 dB, to the replica 0.08 and 0.11 dB. Record Compression of the transistors (make
-       compression-sweep, commit 4a7823c): P1dB -11.85 dBm at tt, -13.19 at ss_hot, -13.37 at ss_cold and -1.99 at ff_cold; the
-       run at ff_hot passed its 120 minutes and gave no figure.
+       compression-sweep, commit 4a7823c): P1dB -11.85 dBm at tt, -13.19 at ss_hot, -13.37 at ss_cold, -1.99 at ff_cold and
+       -2.71 at ff_hot.
    * - R33
      - With the base lines' capacitance to ground taken out of the extracted netlist, K fell to -1.47 at 18.6 GHz
        at tt on the core of the review; the input's real part at 17 to 20 GHz was held positive by that parasitic.

@@ -13,6 +13,9 @@ compression ff_cold: final_code=3, side_current_ma=2.4883, port_gain_fall_db=2.0
 Not a sign-off. Schematic of lna_bias, lna_trim_dac, lna_cascode_bias, lna_comparator, lna_level_up and 2 more; runs in /work/runs/me/compression/ff_cold/spec
 compression ff_hot: the command of bench compression had not finished after 120 minutes (patience = 3 triples every time-out); see /work/runs/me/compression/ff_hot/spec/compression/ff_hot/command.log
 Not a sign-off. Schematic of lna_bias, lna_trim_dac, lna_cascode_bias, lna_comparator, lna_level_up and 2 more; runs in /work/runs/me/compression/ff_hot/spec
+# ff_hot again on commit bb700d1, the same core with its transients solved by KLU:
+compression ff_hot: final_code=14, side_current_ma=2.4849, port_gain_fall_db=1.104, levels_not_extrapolated=1, small_signal_db=16.562, p1db_last_window_dbm=-2.372, p1db_dbm=-2.706
+Not a sign-off. Schematic of lna_bias, lna_trim_dac, lna_cascode_bias, lna_comparator, lna_level_up and 2 more; runs in /work/runs/me/compression_klu/ff_hot/spec
 ```
 
 ## tt
@@ -162,4 +165,30 @@ The log of the bench's command at ff_hot, as the run wrote it.
 final_code = 14
 # compression_op: no operating point from the settled state with its thermal nodes free, by direct iteration
 side_current_ma = 2.4849
+compression_point: level_dbm -40 transducer_gain_db 16.5621 port_gain_db 18.8119
+level_windows: level_dbm -40 last_window_transducer_gain_db 16.5621 drift_time_constant_ns 0.00
+compression_point: level_dbm -20 transducer_gain_db 16.4213 port_gain_db 18.7713
+level_windows: level_dbm -20 last_window_transducer_gain_db 16.4487 drift_time_constant_ns 17.47
+compression_point: level_dbm -14 transducer_gain_db 16.0856 port_gain_db 18.7033
+level_windows: level_dbm -14 last_window_transducer_gain_db 16.1658 drift_time_constant_ns 17.82
+compression_point: level_dbm -10 transducer_gain_db 15.7874 port_gain_db 18.7661
+level_windows: level_dbm -10 last_window_transducer_gain_db 15.9102 drift_time_constant_ns 17.74
+compression_point: level_dbm -8 transducer_gain_db 15.7041 port_gain_db 18.8496
+level_windows: level_dbm -8 last_window_transducer_gain_db 15.8013 drift_time_constant_ns 17.40
+compression_point: level_dbm -6 transducer_gain_db 15.6763 port_gain_db 18.9790
+level_windows: level_dbm -6 last_window_transducer_gain_db 15.7778 drift_time_constant_ns 16.93
+compression_point: level_dbm -4 transducer_gain_db 15.6567 port_gain_db 19.0190
+level_windows: level_dbm -4 last_window_transducer_gain_db 15.7187 drift_time_constant_ns 13.88
+compression_point: level_dbm -2 transducer_gain_db 15.5105 port_gain_db 18.9262
+level_windows: level_dbm -2 last_window_transducer_gain_db 15.5263 drift_time_constant_ns 10.69
+compression_point: level_dbm 0 transducer_gain_db 15.1448 port_gain_db 18.7330
+level_windows: level_dbm 0 last_window_transducer_gain_db 15.1640 drift_time_constant_ns 10.83
+# level 2 dBm: the gain drifts by -0.0196 and then +0.0045 dB, not as one decaying exponential, so its last window stands
+compression_point: level_dbm 2 transducer_gain_db 13.2636 port_gain_db 17.7079
+level_windows: level_dbm 2 last_window_transducer_gain_db 13.2636 drift_time_constant_ns nan
+port_gain_fall_db = 1.1040
+levels_not_extrapolated = 1
+small_signal_db = 16.5621
+p1db_last_window_dbm = -2.372
+p1db_dbm = -2.706
 ```

@@ -82,7 +82,7 @@ half the source emf. On that basis the model bench gives a P1dB of -10.01 dBm at
 (record The model against the transistors, commit 978c57a), and a new project row (model_compression, at tt) holds the model's compression at -10 dBm
 against a short transistor transient in the same bench. The next CI run replaces the two rows.
 
-Since that run the drawn core carries its base, middle and output paths, and CEX is 150 fF, LB 1.9 nH and RT 238 ohm. In the clean-clone CI run of commit ed7d182 (2,009 s on 8 cores, SIGNOFF PASS on lna and lna_core, every row met on the extracted core) the rf bench gives NF 2.07 dB at tt and 2.97 dB at ss_hot, S11 at most -12.5 dB (ss_hot), gain at least 17.16 dB (ss_hot), K at least 29.5 and |Delta| at most 0.980. The model's P1dB is -10.01 dBm at tt and -11.64 dBm at ss_cold, the model agrees on gain within 0.34 dB, the core current after trim is within 0.82% (ss_cold) and 2.32% over ten mismatch samples, the reference starts in 0.10 us (ss_hot), the power is 16.55 mW, and the function bench gives 18.00 to 20.24 dB. The sleep current is 0.67 uA at ss_hot and 1.20 uA at ff_hot, so the stretch row is missed at ff_hot. The transistors' P1dB against available power is -11.96 dBm at the worst corner, ss_cold (record Compression of the transistors). The table above is still that of commit 8bf43c9.
+Since that run the drawn core carries its base, middle and output paths, and the input has no CEX, with LB at 2.28 nH and RT at 163 ohm. In the clean-clone CI run of commit c51adb5 on the extracted core the rf bench gives NF 1.90 dB at tt, 1.53 at ss_cold, 2.67 at ss_hot, 1.27 at ff_cold and 2.18 dB at ff_hot, S11 at most -11.89 dB (ss_hot), gain at least 16.78 dB (ss_hot) and K at least 30.7, and the model bench gives P1dB from -12.87 dBm (ss_cold) to -2.13 dBm and a gain error of at most 0.42 dB (ss_cold). The transistors' P1dB against available power is -13.37 dBm at the worst corner, ss_cold (record Compression of the transistors). The sign-off verdict and wall time of that run are given in the design review's row R26. The table above is still that of commit 8bf43c9.
 
 The trim logic's own rows (its self-checking bench, its reset test, and the OpenROAD flow with no violation and
 0.167 ns of least slack) are met. `signoff run signoff/lna_core.toml` passes in the same run: zero DRC errors, an LVS

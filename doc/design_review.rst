@@ -312,7 +312,11 @@ core with the other blocks as schematics. Records name their make target. The co
        so that run ended at 3,431 s with the spec check in error. The bench's source is now a Norton equivalent
        that leaves the trim bench's matrix, and it took 7.5 minutes at ss_cold and ff_cold beside a CI run on
        commit ed7d182. The clean-clone CI run of commit ed7d182 ended SIGNOFF PASS on lna and lna_core in 2,009 s
-       (spec 1,520 s, faults 273 s), over the 1,800 s asked.
+       (spec 1,520 s, faults 273 s), over the 1,800 s asked, and that of commit 90c33ab took 1,749 s. The starts now
+       leave gmin stepping to the last starts, so the whole settled state at ff_hot converges by source stepping
+       in 34 s instead of 110 s per analysis (rf 284 s, model 305 s at ff_hot in development runs). On the core
+       without CEX the whole circuit's transients pivot with pivrel 0.1 (see Design failures), and the clean-clone
+       CI run of commit c51adb5 was still in its spec phase after 42 minutes, so the row stays not met.
    * - R32
      - The drawing cost 0.38 dB of noise at tt and 0.54 dB at ss_hot through capacitance alone, and CEX was
        thought to cost little.

@@ -17,7 +17,9 @@ def main():
         raise SystemExit("bias_loop.sp no longer has the source vs1 that sets the mode")
     guess = lnasim.settled_state("wake", waking)
 
-    log = lnasim.simulate("loop", circuit + lnasim.nodesets(guess) + "\n.control" + control.replace(".end\n", "").rstrip())
+    # the operating point from the wake-up state is fragile at ff_cold, so it takes the benches' sequence of starts
+    control = control.replace(".end\n", "").rstrip()
+    log = lnasim.operating_point_run("loop", lambda start: circuit + lnasim.nodesets(start) + "\n.control\nop" + control, guess)
     values = read_values(log, ["phase_margin_deg", "crossover_mhz"])
     print(f"phase_margin_deg = {values['phase_margin_deg']:.3f}")
     print(f"crossover_mhz = {values['crossover_mhz']:.3f}")

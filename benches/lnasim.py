@@ -17,10 +17,14 @@ MAX_POINTS = 100000
 # end of the middle path that layout/wiring.py cuts into the extracted core, 5 mV below the net at 2.5 mA.
 WIRED_COLLECTOR = "mid{side}_middle_{side}_w"
 FAILURES = ["error", "timestep too small", "aborted", "interrupted"]
-# Transients of the whole circuit pivot with pivrel 0.1. At the default, Sparse's pivot order made the calibration
-# at ss_cold 12 times slower per iteration after a 0.5 mohm change of one path, with the same time points. KLU
-# avoided that but lost operating points that Sparse finds, and this ngspice has no .noise under KLU.
-PIVOTS = ".options pivrel=0.1\n"
+# Transients of the whole circuit solve with KLU, which took 0.4 to 0.8 times Sparse's time on the same decks.
+# Sparse's time follows the pivot order that the values at the start choose, and every pivrel tried left some deck
+# several times slower. KLU's starting operating point fails on some decks where Sparse's converges, so a transient
+# that fails under KLU runs again under Sparse. This ngspice has no .noise under KLU, so decks with small-signal
+# analyses stay on Sparse.
+SOLVERS = (".options klu\n", ".options pivrel={pivrel}\n")
+SPARSE_PIVREL = 1e-4
+CALIBRATED = pathlib.Path("calibration.ic")
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
@@ -67,10 +71,18 @@ def side_vce():
 def simulate(name, body, transient_op=False, max_points=MAX_POINTS):
     """Run one deck in the run folder; any ngspice failure stops the bench with a non-zero exit.
     An operating point that ngspice found only by its transient fallback is a failure unless transient_op is set."""
+    if not re.search(r"(?mi)^\s*\.?tran\s", body) or re.search(r"(?mi)^\s*\.?(noise|ac|sp)\s", body):
+        return run_deck(name, body, transient_op, max_points)
+    try:
+        return run_deck(name, SOLVERS[0] + body, transient_op, max_points)
+    except SystemExit as failure:
+        print(f"# {name}: {failure}; run again under Sparse")
+    return run_deck(f"{name}_sparse", SOLVERS[1].format(pivrel=SPARSE_PIVREL) + body, transient_op, max_points)
+
+
+def run_deck(name, body, transient_op, max_points):
     folder = run_folder()
     deck = folder / f"{name}.sp"
-    if re.search(r"(?mi)^\s*\.?tran\s", body) and not re.search(r"(?mi)^\s*\.?(noise|ac|sp)\s", body):
-        body = PIVOTS + body
     bound = f".control\nstop after {max_points}\n"
     body = body.replace(".control\n", bound, 1) if ".control\n" in body else body + "\n" + bound + ".endc"
     deck.write_text(f"* {name}\n{header()}{body}\n.end\n")
@@ -94,11 +106,15 @@ def calibrate():
         project_text("benches/lna_fixture.sp"),
         "rsp inp 0 50",
         "rsn inn 0 50",
-        ".tran 0.5n 1.05u",
         ".save v(done) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)",
-        ".meas tran done_level find v(done) at=1.0u",
-        *[f".meas tran bit{index} find v(xdut.t{index}) at=1.0u" for index in range(5)],
+        ".control",
+        "tran 0.5n 1.05u",
+        "meas tran done_level find v(done) at=1.0u",
+        *[f"meas tran bit{index} find v(xdut.t{index}) at=1.0u" for index in range(5)],
+        f"wrnodev {CALIBRATED.name}",
+        ".endc",
     ])
+    (run_folder() / CALIBRATED).unlink(missing_ok=True)
     values = read_values(simulate("calibration", body), ["done_level", *[f"bit{index}" for index in range(5)]])
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     if values["done_level"] < 0.5 * vddd:
@@ -106,15 +122,34 @@ def calibrate():
     return sum((values[f"bit{index}"] > 0.5 * vddd) << index for index in range(5))
 
 
+def calibrated_state():
+    """Nodeset terms for lna_analog in the nominal mode at the calibrated code, from the end of the last calibration,
+    150 ns after DONE. The input coupling capacitors' far plates follow each fixture's own input termination, so those
+    nodes are left free."""
+    try:
+        state = read_node_state(run_folder() / CALIBRATED)
+    except ValueError as error:
+        raise SystemExit(f"no calibrated state: {error}") from None
+    inside = "v(xdut.xana."
+    free = ("xccp.", "xccn.")
+    terms = [f"v(xdut.{node[len(inside):]}={value:.9g}" for node, value in state.items()
+             if node.startswith(inside) and "#" not in node and not any(part in node[len(inside):] for part in free)]
+    if not terms:
+        raise SystemExit(f"the calibration wrote no node of lna_analog to {CALIBRATED}")
+    return terms
+
+
 def logic_levels(code, sel=(1, 0), half=1, wake=False):
     """DC sources for the logic ports of lna_analog, each through 100 ohm as from the logic's buffers.
-    With wake, the mode bits rise at 10 ns, so that a transient starts from the sleep state."""
-    levels = {f"T{index}": (code >> index) & 1 for index in range(5)} | {"HALF": half, "SEL1": sel[0], "SEL0": sel[1], "CRST": 0}
+    In an active mode CRST is high, as the logic holds it after DONE to park the comparator.
+    With wake, the mode bits and CRST rise at 10 ns, so that a transient starts from the sleep state."""
+    active = int(any(sel))
+    levels = {f"T{index}": (code >> index) & 1 for index in range(5)} | {"HALF": half, "SEL1": sel[0], "SEL0": sel[1], "CRST": active}
     lines = []
     for port in LOGIC_VECTOR:
         name = port.lower()
         level = "{vddd}" if levels[port] else 0
-        if wake and port.startswith("SEL") and levels[port]:
+        if wake and port in ("SEL1", "SEL0", "CRST") and levels[port]:
             level = "pulse(0 {vddd} 10n 1n 1n 1 2)"
         lines.append(f"vlogic_{name} logic_{name}_src 0 {level}")
         lines.append(f"rlogic_{name} logic_{name}_src logic_{name} 100")

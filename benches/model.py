@@ -309,6 +309,10 @@ def string_resistances(vr):
     return {mode: values[f"r_{mode}"] for mode in strings}
 
 
+# the trim law's transient holds the calibrated code this long before its first step
+LAW_START = 50e-9
+
+
 def corner_vddd():
     header = open(os.environ["SIGNOFF_HEADER"]).read() if os.environ.get("SIGNOFF_HEADER") else ""
     found = re.search(r"(?im)^\.param\s+vddd\s*=\s*(\S+)", header)
@@ -317,24 +321,41 @@ def corner_vddd():
     return float(found[1])
 
 
-def trim_law(guess, vddd):
-    """Side and replica emitter currents of the whole analog circuit with its logic ports held at code 0, at the top
-    code, and at the top code with HALF on: the DAC's law as the replica sees it."""
+def trim_law(code, guess, vddd):
+    """Side and replica emitter currents of the whole analog circuit with its logic ports at code 0, at the top code,
+    and at the top code with HALF on: the DAC's law as the replica sees it.
+    One transient starts at the calibrated state and steps the logic ports through the three settings, each held for
+    400 ns and read over its last 50 ns, because operating points at code 0 from the calibrated state failed their
+    quick starts and took minutes of stepping."""
     r_replica = spice_number(netlist_value((lnasim.ROOT / "netlist" / "lna_emitter_paths.sp").read_text(),
                                            r"r_emitter_replica=(\S+)", "r_emitter_replica"))
     settings = [("zero", 0, 0), ("top", 31, 0), ("half", 31, 1)]
+    hold, edge = 400e-9, 1e-9
 
-    def reads(name):
-        return [f"let law_{name}_replica_ma = v(xdut.repg) / {r_replica:.6g} * 1e3",
-                f"let law_{name}_side_p_ma = i(l.xdut.lep) * 1e3",
-                f"let law_{name}_side_n_ma = i(l.xdut.len) * 1e3",
-                f"print law_{name}_replica_ma law_{name}_side_p_ma law_{name}_side_n_ma"]
+    def source(port, levels):
+        points = [(0.0, levels[0])]
+        for index, level in enumerate(levels[1:]):
+            switch = LAW_START + index * hold
+            points += [(switch, points[-1][1]), (switch + edge, level)]
+        return f"vlogic_{port} logic_{port}_src 0 pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")"
 
     def body(start):
-        lines = [lnasim.analog_fixture(0, half=0, guess=start), ".control", "op", *reads("zero")]
-        for name, code, half in settings[1:]:
-            lines += [f"alter vlogic_t{index} = {vddd if (code >> index) & 1 else 0:g}" for index in range(5)]
-            lines += [f"alter vlogic_half = {vddd if half else 0:g}", "op", *reads(name)]
+        fixture = lnasim.analog_fixture(code, half=1, guess=start).split("\n")
+        for index in range(5):
+            levels = [vddd * ((value >> index) & 1) for value in [code] + [setting[1] for setting in settings]]
+            fixture = [source(f"t{index}", levels) if line.startswith(f"vlogic_t{index} ") else line for line in fixture]
+        levels = [vddd] + [vddd * setting[2] for setting in settings]
+        fixture = [source("half", levels) if line.startswith("vlogic_half ") else line for line in fixture]
+        lines = [*fixture, ".control", "op", f"tran 1n {LAW_START + len(settings) * hold:.4g}"]
+        for index, (name, _, _) in enumerate(settings):
+            window = f"from={LAW_START + (index + 1) * hold - 50e-9:.4g} to={LAW_START + (index + 1) * hold:.4g}"
+            lines += [f"meas tran law_{name}_replica_v avg v(xdut.repg) {window}",
+                      f"meas tran law_{name}_side_p avg i(l.xdut.lep) {window}",
+                      f"meas tran law_{name}_side_n avg i(l.xdut.len) {window}",
+                      f"let law_{name}_replica_ma = law_{name}_replica_v / {r_replica:.6g} * 1e3",
+                      f"let law_{name}_side_p_ma = law_{name}_side_p * 1e3",
+                      f"let law_{name}_side_n_ma = law_{name}_side_n * 1e3",
+                      f"print law_{name}_replica_ma law_{name}_side_p_ma law_{name}_side_n_ma"]
         return "\n".join(lines + [".endc"])
 
     names = [f"law_{name}_{part}" for name, _, _ in settings for part in ("replica_ma", "side_p_ma", "side_n_ma")]
@@ -408,7 +429,7 @@ def main():
     temperature_k, vdd = corner_conditions()
     code = lnasim.calibrate()
     print(f"final_code = {code}")
-    guess = lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
+    guess = lnasim.calibrated_state()
     state = transistors(code, guess)
     block, frequency, admittance = core_block(state)
     knee = output_knee(state, vdd)
@@ -514,7 +535,7 @@ def main():
         print(f"compression_error_db = {abs(level - DRIVE_DBM):.4f}")
 
     # the nominal trim from its own chain: the DAC's law, the comparator's trip and the replica's tracking
-    law = trim_law(guess, corner_vddd())
+    law = trim_law(code, guess, corner_vddd())
     trip, designed_trip = comparator_trip(state)
     step = (law["law_top_replica_ma"] - law["law_zero_replica_ma"]) * 1e-3 / 31
     chain = lna_model.TrimChain(

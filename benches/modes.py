@@ -73,7 +73,13 @@ def main():
     input_vce = {}
     for name, state in STATES.items():
         state = {"code": code} | state
-        guess = lnasim.settled_state(f"wake_{name}", fixture(**state, wake=True)) if name in ACTIVE else ()
+        # the calibration ends in the nominal mode, so only the other modes need a wake-up of their own
+        if name == "nominal":
+            guess = lnasim.calibrated_state()
+        elif name in ACTIVE:
+            guess = lnasim.settled_state(f"wake_{name}", fixture(**state, wake=True))
+        else:
+            guess = ()
         results[name], input_vce[name] = operating_point(name, **state, guess=guess)
     results["vddd_absent"] = without_vddd()
 

@@ -126,7 +126,7 @@ def main(noise_parameters=True, with_stability=True):
     """The bench; the records leave out the noise-parameter deck, or the .sp run too, and print the rest alike."""
     code = lnasim.calibrate()
     print(f"final_code = {code}")
-    guess = lnasim.settled_state("wake", lnasim.analog_fixture(code, wake=True))
+    guess = lnasim.calibrated_state()
     gain_min, s11_max, nf, gain_center, side_ma, side_vce = gain_match_noise(code, guess)
     print(f"gain_min_db = {gain_min:.4f}")
     print(f"gain_5g2_db = {gain_center:.4f}")

@@ -113,3 +113,71 @@ def test_ngspice_quits_on_a_failed_operating_point(tmp_path):
                                            "echo reached\n.endc\n.end\n"))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0 and "reached" not in done.stdout
+
+
+def solver_runs(monkeypatch, body, failing):
+    """The decks that simulate hands to ngspice, with a stand-in that fails the named decks."""
+    runs = []
+
+    def run_deck(name, deck, transient_op, max_points):
+        runs.append((name, deck))
+        if name in failing:
+            raise SystemExit(f"ngspice run {name} failed")
+        return "log"
+
+    monkeypatch.setattr(lnasim, "run_deck", run_deck)
+    try:
+        lnasim.simulate("deck", body)
+    except SystemExit:
+        pass
+    return runs
+
+
+def test_a_transient_runs_under_klu_alone_when_it_converges(monkeypatch):
+    runs = solver_runs(monkeypatch, ".control\ntran 1n 1u\n.endc", failing=set())
+    assert [name for name, _ in runs] == ["deck"]
+    assert runs[0][1].startswith(".options klu\n")
+
+
+def test_a_transient_that_fails_under_klu_runs_again_under_sparse(monkeypatch):
+    runs = solver_runs(monkeypatch, ".tran 0.5n 1u", failing={"deck"})
+    assert [name for name, _ in runs] == ["deck", "deck_sparse"]
+    assert runs[1][1].startswith(f".options pivrel={lnasim.SPARSE_PIVREL}\n") and "klu" not in runs[1][1]
+
+
+def test_a_failure_under_both_solvers_stops_the_bench(monkeypatch):
+    with pytest.raises(SystemExit, match="deck_sparse"):
+        monkeypatch.setattr(lnasim, "run_deck", lambda name, *rest: (_ for _ in ()).throw(SystemExit(f"{name} failed")))
+        lnasim.simulate("deck", ".control\ntran 1n 1u\n.endc")
+
+
+def test_small_signal_decks_stay_on_sparse(monkeypatch):
+    for body in [".control\nop\nnoise v(a) v1 lin 2 1 2\n.endc", ".control\ntran 1n 1u\nac lin 2 1 2\n.endc",
+                 ".control\nop\n.endc"]:
+        runs = solver_runs(monkeypatch, body, failing=set())
+        assert runs[-1][1] == body
+
+
+def test_the_calibrated_state_maps_onto_the_analog_fixture(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "calibration.ic").write_text(
+        "* Intermediate Transient Solution\n.ic v(xdut.xana.xcore.bp)=0.8\n.ic v(xdut.xana.xccp.1)=0\n"
+        ".ic v(xdut.t4)=1.08\n.ic v(vdd)=1.8\n.ic v(xdut.xana.xcomparator.stage)=0.1\n")
+    assert lnasim.calibrated_state() == ["v(xdut.xcore.bp)=0.8", "v(xdut.xcomparator.stage)=0.1"]
+
+
+def test_no_calibrated_state_stops(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="no calibrated state"):
+        lnasim.calibrated_state()
+    (tmp_path / "calibration.ic").write_text(".ic v(vdd)=1.8\n")
+    with pytest.raises(SystemExit, match="no node of lna_analog"):
+        lnasim.calibrated_state()
+
+
+def test_crst_is_high_in_the_active_modes_only():
+    assert "vlogic_crst logic_crst_src 0 {vddd}" in lnasim.logic_levels(13, sel=(0, 1)).split("\n")
+    assert "vlogic_crst logic_crst_src 0 0" in lnasim.logic_levels(0, sel=(0, 0), half=0).split("\n")
+    woken = lnasim.logic_levels(13, sel=(1, 0), wake=True).split("\n")
+    assert "vlogic_crst logic_crst_src 0 pulse(0 {vddd} 10n 1n 1n 1 2)" in woken
+    assert "vlogic_sel0 logic_sel0_src 0 0" in woken

@@ -308,7 +308,31 @@ With the sums after the run the bench took 348 s at ff_cold and 385 s at tt, but
 
 After the layout script's base paths moved from 1.2165 to 1.2160 ohm (the port pad that replaced CEX), the calibration transient at ss_cold ran past 18 minutes in the noise-views record and the trim bench past its 30 minutes in the model check, where the same deck with the older paths took 80 s. The two decks differ only in those two resistors. Over the first 0.3 us both took exactly 2,336 iterations and 909 time points, but 188 s against 16 s of analysis time (single runs on a loaded machine), so each matrix solution cost twelve times as much. Sparse 1.3 orders its pivots by their values, and the small change led it to an order with far more fill. With `.options klu` the slow deck took 13.6 s and with pivrel = 0.1 19.9 s.
 
-KLU was tried first for every whole-circuit transient. In the clean-clone CI run of commit 0bb7b49 with KLU, three operating points that Sparse finds were lost (the trim at tt sample 5, the bias loop's wake-up state at ff_cold, and the modes bench's VDDD-absent transient at tt and 1.98 V), and this ngspice runs no .noise under KLU. The whole circuit's transients (the trim, function and sleep decks and every transient deck of the command benches without an .ac, .noise or .sp analysis) now keep Sparse with pivrel = 0.1. With it the VDDD-absent deck of that run converged without the transient fallback, and the bias loop bench at ff_cold met its row with 57.3 degrees as before (signoff sim bias_loop at ff_cold).
+KLU was tried first for every whole-circuit transient. In the clean-clone CI run of commit 0bb7b49 with KLU, three operating points that Sparse finds were lost (the trim at tt sample 5, the bias loop's wake-up state at ff_cold, and the modes bench's VDDD-absent transient at tt and 1.98 V), and this ngspice runs no .noise under KLU. Pivrel 0.1 with Sparse was tried next (commit c51adb5), and in its clean-clone CI run the modes bench at ss_cold passed its 20 minutes: its wake-up transient in the low mode took 544 s and the calibration at ss_cold and 1.98 V 468 s, against about 40 and 190 s elsewhere, and the trim at tt sample 10 took 750 s.
+
+## Whole-circuit transients: KLU first, Sparse as the second try
+
+Copies of the decks of the CI run of commit c51adb5 were run alone, one thread each, with only the solver options changed (development runs in /work/runs/piv and /work/runs/piv2). Sparse's time depends on its pivot order, and every pivrel had its slow decks:
+
+| Deck | KLU | Sparse, pivrel 1e-3 | 1e-4 | 1e-2 | 0.1 |
+|---|---|---|---|---|---|
+| Calibration, ss_cold | 67 s | past 12 minutes (stopped) | 92 s | 87 s | 84 s |
+| Wake-up in the low mode, ss_cold | 17 s | 25 s | not run | 25 s | past 10 minutes (stopped) |
+| Trim, tt sample 10 | 79 s | 205 s | 174 s | 368 s | 750 s in CI, loaded |
+
+The trim, function and sleep decks of all their corners and samples were then run over their first 300 ns alone. The sums were 453 s with KLU, 622 s at pivrel 1e-4, 691 s at 0.1, 701 s at 1e-2 and 1,539 s at the default 1e-3, where the decks at ss_cold and ff_cold took 4 to 16 times the others. With KLU each deck's results agreed with Sparse's to within 1e-4 of each figure, apart from averages of the logic's supply current of about 0.1 uA.
+
+KLU's starting operating point failed on some decks where Sparse's converges, and which decks depends on KLU's own pivrel: at 1e-3 and 1e-4 the trim at tt sample 5, at 1e-5 and 1e-6 the trim and function at ss_hot and at tt. Every such start first meets the HBT thermal limiter's NaN in the sleep state at time zero and then fails its gmin and source stepping on a singular matrix. A transient operating point in its place took more than 6 minutes. A deck bench has no second try, because any ngspice error voids the run, so the trim, function and sleep decks solve with Sparse at pivrel 1e-4, which had the fewest slow runs. The command benches run each transient under KLU first and, if it fails, again under Sparse at pivrel 1e-4, which costs the 10 to 20 s that the failed start took.
+
+The bias loop bench at ff_cold then found no operating point for its .ac analyses from the end of a wake-up transient that KLU had solved, as in the CI run of commit 0bb7b49, although that state differed from Sparse's by at most 0.23 mV. Its .ac analyses now take the benches' sequence of starts, and it gave a phase margin of 57.305 degrees as before (signoff sim bias_loop at ff_cold).
+
+## Model bench's trim law from operating points
+
+The model bench read the trim DAC's law from three operating points of the whole analog circuit (codes 0, 31 and 31 with HALF), started from the settled state at the calibrated code. In the CI run of commit c51adb5 the first start failed at every corner, and at tt every start failed until the whole settled state with every stepping converged, 530 s in all. The law now comes from one transient that starts at the calibrated state and steps the logic ports through the three settings, 400 ns each, read over the last 50 ns of each. The bias settles to 0.003% within 100 ns of a code step (trim bench waveforms of that run). The model bench gave the same figures to the fourth decimal at tt, where the law's transient took 20 s, and at ff_hot its bias errors moved by at most 0.0024 points (signoff sim model at tt and at ff_hot on the change).
+
+## Fixtures held CRST low after calibration
+
+The command benches hold the logic ports of lna_analog at fixed levels to stand for the calibrated state, and held CRST low in every mode. The logic holds CRST high after DONE, which parks the comparator with its gain stage off, so the fixtures' comparator sat in a state that the circuit never has after calibration. It came to light when the end of the calibration transient was taken as the starting guess of the operating points in the nominal mode, in place of a wake-up transient of its own: the comparator's nodes did not match, and the model bench's operating point at tt failed its first two starts. CRST is now high in the active modes and low with EN low. With the calibration's end as the guess, the model bench's operating point at tt converged at the first start. On the change, the rf bench at ss_hot and the modes bench at tt and at ss_cold (both supplies) printed the same figures as the CI run of commit c51adb5, and the model bench at tt the same to within 0.0002 of each figure (signoff sim, one bench and corner at a time).
 
 ## Start-up sense HBT at VDD in sleep
 

@@ -43,27 +43,37 @@ RING_CENTRE = (2.9, -2.88, 3.33)  # x, bottom y, top y of the substrate ring's c
 
 COLUMNS, ROWS = 22, 12
 HALF_W, HALF_H = COLUMNS * PITCH_X / 2, ROWS * PITCH_Y / 2
-# left half of the array, outside in; the right half is its mirror image
-LEFT_HALF = "SRSSRSRSRS"
+# left half of the array, outside in, with the side of each column's base track (-1 left, +1 right); the right half
+# is its mirror image with the sides swapped
+LEFT_HALF = "PRNNRRPPNR"
+LEFT_SIGNS = (-1, -1, 1, -1, -1, -1, 1, -1, -1, -1)
 SIDE_UNITS, REPLICA_UNITS, DUMMIES = 60, 80, 64
 # 1 ohm of side-referred excess moves the core current by about 8.3% at ff_cold
 MISMATCH_OHM = 0.03
 
 TRACK_W = 0.36
 VIA_PITCH = 0.41
-# via pairs from each unit's base stripe to its track; the base track widens away from the column's centre
+# via pairs from each unit's base stripe to its track; the base track widens away from the column's centre, up to
+# the column's edge where the neighbour's facing track is of the same side, and over the ring where it is a dummy
 BASE_VIA_PAIRS = 3
-BASE_TRACK_W = 0.8
-BASE_TRACK_SHIFT = (BASE_TRACK_W - TRACK_W) / 2
+BASE_TRACK_W, BASE_TRACK_INNER, DUMMY_REACH = 0.8, 1.92, 0.6
 BASE_OFFSET, COLLECTOR_OFFSET, EMITTER_OFFSET = 2.1, 1.45, 1.67
-EMITTER_TRACK_W, REPLICA_STRAP_W, VIA_TRACK_W = 1.68, 5.02, 1.9
+# a side's emitter strap starts at the column's collector side and stops short of its base track; over the bus it
+# widens for more TopVia2
+EMITTER_EDGE, EMITTER_TRACK_W, EMITTER_VIA_W, REPLICA_STRAP_W = 2.55, 3.47, 4.0, 5.02
 
-# distances out from the dummy ring, bottom (P side and replica) and top (N side)
-# each side's base line is 4 um wide on Metal4 and Metal5, and everything beyond it moves out by the extra width
-BASE_WIDTH = 4.0
-WIDER = BASE_WIDTH - 0.6
-EMITTER_BAND, REPLICA_BAND = (1.0, 9.0), (14.0 + WIDER, 25.0 + WIDER)
-BASE_BAND = (1.0, 1.0 + BASE_WIDTH)
+# distances out from the dummy ring, bottom (P side and replica) and top (N side); a TopMetal2 bus wider than 5 um
+# keeps 5 um from its neighbours, which puts the emitter bus 4 um out and moves the replica's bus and everything
+# beyond it out by WIDER
+WIDER = 7.0
+EMITTER_BAND, REPLICA_BAND = (4.0, 16.0), (14.0 + WIDER, 25.0 + WIDER)
+# each side's base line is TopMetal2 over its own dummy row, inside the array's edge, so that the emitter and
+# replica straps cross it on TopMetal1 and every other line lies outside it; the units' base stripes lie low in the
+# kit cell, so the N side's line sits deeper in its row and both sides' tracks are equally long
+BASE_BAND, TOP_BASE_BAND = (-5.0, -1.05), (-7.7, -3.75)
+# each column's track rises to the line through a stack whose TopMetal1 pad lies between two emitter straps, which
+# narrow to the least width across the line
+STACK_W, NARROW_STRAP_W = 4.4, 2.0
 REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND, MIDDLE_BAND = (2.2 + WIDER, 2.8 + WIDER), (3.4 + WIDER, 4.6 + WIDER), (5.2 + WIDER, 6.4 + WIDER)
 BOTTOM_CASCODES, REPLICA_CASCODES, TOP_CASCODES = 8.0 + WIDER, 20.0 + WIDER, 8.0 + WIDER
 BOTTOM_PASSIVES, TOP_PASSIVES = 32.0 + WIDER, 21.0 + WIDER
@@ -74,16 +84,12 @@ CASCODE_LEFT, LINE_LEFT, LINE_RIGHT = -70.35, -72.5, 30.0
 # space between the facing pins of two RER strips, which their shared pad spans
 RER_GAP = 2.4
 # tank passives: P side right of RER, N side left of CVC; each output drop lands on its first plate
-P_TANK_LEFT, P_OUTPUT_X, N_TANK_LEFT, N_OUTPUT_X, CVC_LEFT, CVC_NEAR = 12.0, 26.8, -25.0, -20.1, 31.0, 11.0 + WIDER
+P_TANK_LEFT, P_OUTPUT_X, N_TANK_LEFT, N_OUTPUT_X, CVC_LEFT, CVC_NEAR = 12.0, 26.8, -25.0, -20.1, 31.0, 14.0 + WIDER
 
 # x of the vertical runs beside the array
-GND_X, VBIAS_X, VCAS_X, BASE_DROP_X, REPB_DROP_X, EMITTER_DROP_X, VDD_X = 80.5, -78.0, -76.0, -73.5, -71.5, -69.5, 76.0
-STITCH_LEFT = -68.0
-# two base trunks from each side's line to its CEX, each between two of the replica cascodes' Metal5 emitter drops
-TRUNKS_X, TRUNK_W, TRUNK_STACK, TRUNK_SPREAD = (-40.2, -33.5), 4.0, 3.0, 14.0
-# the port's TopMetal2 landing where a side has no CEX
-PORT_PAD = (13.0, 7.6)
-STACK_X = sum(TRUNKS_X) / len(TRUNKS_X)
+GND_X, VBIAS_X, VCAS_X, BASE_DROP_X, REPB_DROP_X, VDD_X = 80.5, -78.0, -76.0, -73.5, -71.5, 76.0
+# each side's port is the left end of its base line, at the cell's edge
+PORT_X = -81.0
 
 
 def snap(value):
@@ -316,7 +322,7 @@ class Core:
     def build(self):
         self.tracks = {"P": [], "N": [], "REP": []}
         self.lines = {}
-        self.trunks = {}
+        self.stacks = {}
         self.cascodes = []
         self.array()
         self.ring_ties()
@@ -326,12 +332,15 @@ class Core:
         self.spines()
         return self.library
 
-    def column_kinds(self):
-        return [LEFT_HALF[a] if a < 10 else LEFT_HALF[19 - a] for a in range(20)]
+    def column_plan(self):
+        """(net, base track side) of each inner column, left to right."""
+        swap = {"P": "N", "N": "P", "R": "REP"}
+        left = [("REP" if kind == "R" else kind, sign) for kind, sign in zip(LEFT_HALF, LEFT_SIGNS)]
+        return left + [(swap[kind], -sign) for kind, sign in reversed(list(zip(LEFT_HALF, LEFT_SIGNS)))]
 
     def array(self):
         d = self.draw
-        kinds = self.column_kinds()
+        plan = self.plan = self.column_plan()
         for column in range(COLUMNS):
             for row in range(ROWS):
                 x, y = self.column_x(column), self.array_y(row)
@@ -343,25 +352,15 @@ class Core:
         d.box("m1", -HALF_W, -HALF_H, -HALF_W + 0.75, HALF_H)
         d.box("m1", HALF_W - 0.75, -HALF_H, HALF_W, HALF_H)
         counted = {"P": 0, "N": 0, "REP": 0}
-        for a, kind in enumerate(kinds):
+        for a, (net, sign) in enumerate(plan):
             x = self.column_x(a + 1)
-            outer = -1 if a < 10 else 1
             for row in range(1, 11):
-                if kind == "R":
-                    net = "REP"
-                elif (row <= 5) == (a < 10):
-                    net = "P"
-                else:
-                    net = "N"
                 counted[net] += 1
-                sign = outer if net in ("P", "REP") else -outer
                 y = self.array_y(row)
                 self.base_via(x, y, sign * BASE_OFFSET, BASE_VIA_PAIRS)
-                # a unit's collector track lies on the far side of the column from its own base track, so that
-                # in the columns where both sides' tracks run together each base track neighbours the other
-                # side's collector, whose signal is in phase with it, rather than its own
                 self.collector_via(x, y, -sign * COLLECTOR_OFFSET)
-                self.unit_ohms = self.emitter_stack(x, y, "tm1", sign * EMITTER_OFFSET)
+                stub = sign if net == "REP" else -sign
+                self.unit_ohms = self.emitter_stack(x, y, "tm1", stub * EMITTER_OFFSET)
                 self.tracks[net].append((a, x, sign, y))
         assert counted == {"P": SIDE_UNITS, "N": SIDE_UNITS, "REP": REPLICA_UNITS}, counted
         assert 2 * COLUMNS + 2 * (ROWS - 2) == DUMMIES
@@ -383,6 +382,22 @@ class Core:
         self.draw.box(metal, x0, self.out(side, d0), x1, self.out(side, d1))
         return self.out(side, (d0 + d1) / 2)
 
+    def facing(self, net, a, sign):
+        """What a column's base track faces across its edge: the ring's dummies, the same side's base track, or
+        another column's track."""
+        neighbour = a + sign
+        if not 0 <= neighbour < len(self.plan):
+            return "dummy"
+        return "pair" if self.plan[neighbour] == (net, -sign) else "other"
+
+    def base_track(self, net, a, x, sign):
+        """Centre and width of a column's base track."""
+        if net == "REP":
+            return x + sign * BASE_OFFSET, TRACK_W
+        outer = {"dummy": PITCH_X / 2 + DUMMY_REACH, "pair": PITCH_X / 2,
+                 "other": BASE_TRACK_INNER + BASE_TRACK_W}[self.facing(net, a, sign)]
+        return x + sign * (BASE_TRACK_INNER + outer) / 2, outer - BASE_TRACK_INNER
+
     def m3_track(self, x, y_from, y_line, rows, width=TRACK_W):
         """An M3 track from a unit's via to a line, with Via3 at its end, in two columns on a wide track."""
         d = self.draw
@@ -396,29 +411,74 @@ class Core:
                 d.square("via3", x + (j - (columns - 1) / 2) * VIA_PITCH, cy, 0.19)
 
     def unit_lines(self, net, side, base_band, collector_band):
-        """M4 lines for one net group's bases and collectors, and the M3 tracks down or up to them."""
+        """M4 lines for one net group's bases and collectors, and the M3 tracks down or up to them; a side's bases
+        go to its TopMetal2 line instead."""
         by_column = {}
         for a, x, sign, y in self.tracks[net]:
             by_column.setdefault((a, x, sign), []).append(y)
         xs = [x for _, x, _ in by_column]
         left, right = min(min(xs) - 3.0, LINE_LEFT), max(max(xs) + 3.0, 66.0)
-        base_y = self.line("m4", side, base_band, left, right)
         collector_y = self.line("m4", side, collector_band, left, right)
-        if net != "REP":
-            # Metal5 doubles the side's base line; it starts right of the CEX's emitter drop
-            self.line("m5", side, base_band, STITCH_LEFT, right)
-            self.draw.vias("via4", STITCH_LEFT, self.out(side, base_band[0]), right, self.out(side, base_band[1]))
-        base_rows = max(1, int((base_band[1] - base_band[0] - 0.4 + 0.22) // VIA_PITCH))
         collector_rows = 2 if collector_band[1] - collector_band[0] >= 1.0 else 1
+        if net == "REP":
+            base_y = self.line("m4", side, base_band, left, right)
+            base_rows = max(1, int((base_band[1] - base_band[0] - 0.4 + 0.22) // VIA_PITCH))
+        else:
+            base_y, base_rows = self.base_line(net, side, base_band, by_column), 0
         for (a, x, sign), ys in by_column.items():
             far = max(ys) if side < 0 else min(ys)
-            self.m3_track(x + sign * (BASE_OFFSET + BASE_TRACK_SHIFT), far + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2,
-                          base_y, base_rows, BASE_TRACK_W)
+            if net == "REP":
+                self.m3_track(x + sign * BASE_OFFSET, far + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2, base_y, base_rows)
             self.m3_track(x - sign * COLLECTOR_OFFSET, far + (COLLECTOR_STRIPE[2] + COLLECTOR_STRIPE[3]) / 2,
                           collector_y, collector_rows)
         self.lines[net] = {"columns": by_column, "base": (base_y, base_band, base_rows),
                            "collector": (collector_y, collector_band, collector_rows), "span": (left, right)}
         return base_y, collector_y
+
+    def stack_x(self, net, a, x, sign):
+        """Centre of the stack that lifts a column's base track to the line, clear of its own narrowed strap."""
+        if self.facing(net, a, sign) == "pair":
+            return snap(x + sign * PITCH_X / 2)
+        centre, _ = self.base_track(net, a, x, sign)
+        return snap(x + sign * max(abs(centre - x), NARROW_STRAP_W - EMITTER_EDGE + 1.64 + STACK_W / 2))
+
+    def base_line(self, net, side, band, columns):
+        """A side's TopMetal2 line over its dummy row, the port at its left end, and each column's track and stack."""
+        d = self.draw
+        low, high = sorted((self.out(side, band[0]), self.out(side, band[1])))
+        line_y = (low + high) / 2
+        self.stacks[net] = {}
+        for (a, x, sign), ys in columns.items():
+            far = max(ys) if side < 0 else min(ys)
+            centre, width = self.base_track(net, a, x, sign)
+            stripe = far + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2
+            toward = 1 if line_y > stripe else -1
+            edge = high if toward > 0 else low
+            d.box("m3", centre - width / 2, stripe - toward * 0.2, centre + width / 2, edge)
+            stack_x = self.stack_x(net, a, x, sign)
+            if stack_x in self.stacks[net]:
+                self.stacks[net][stack_x][1].append((a, x, sign))
+                continue
+            x0, x1 = stack_x - STACK_W / 2, stack_x + STACK_W / 2
+            for metal in ("m3", "m4", "m5", "tm1"):
+                d.box(metal, x0, low, x1, high)
+            ohms = 0.0
+            for via in ("via3", "via4", "topvia1", "topvia2"):
+                enclosure = max(VIA_RULES[via][3], VIA_RULES[via][4])
+                ohms += VIA_OHM[via] / d.vias(via, x0, low, x1, high, enclosure)
+            self.stacks[net][stack_x] = (ohms, [(a, x, sign)])
+        right = max(self.stacks[net]) + STACK_W / 2 + 0.5
+        d.box("tm2", PORT_X, low, right, high)
+        d.label("BP" if side < 0 else "BN", "tm2", PORT_X + 1.0, line_y)
+        # the bias chain's drop lands on Metal5 under the line's left end
+        d.stack(BASE_DROP_X, line_y, 2.0, 2.0, "m5", "tm2")
+        return line_y
+
+    @staticmethod
+    def narrowed(net):
+        """Depth into the array over which a side's straps are narrow: past the deeper of the two lines by
+        TopMetal1's space, the same on both sides, and short of the first units' TopVia1."""
+        return -min(BASE_BAND[0], TOP_BASE_BAND[0]) + 1.65
 
     def emitter_buses(self):
         """TopMetal1 tracks from each emitter group to its TopMetal2 bus, which is tapped once."""
@@ -440,14 +500,14 @@ class Core:
                     left, right = x - REPLICA_STRAP_W / 2, x + REPLICA_STRAP_W / 2
                     d.box("tm1", left, end, right, y_far)
                 else:
-                    centre = x + sign * EMITTER_OFFSET
-                    outer = centre + sign * EMITTER_TRACK_W / 2
-                    inner = outer - sign * VIA_TRACK_W
-                    d.box("tm1", centre - EMITTER_TRACK_W / 2, end, centre + EMITTER_TRACK_W / 2, y_near)
-                    left, right = sorted((inner, outer))
+                    edge = x - sign * EMITTER_EDGE
+                    narrow = self.out(side, -self.narrowed(net))
+                    d.box("tm1", edge, end, edge + sign * EMITTER_TRACK_W, narrow)
+                    d.box("tm1", edge, narrow, edge + sign * NARROW_STRAP_W, y_near)
+                    left, right = sorted((edge, edge + sign * EMITTER_VIA_W))
                     d.box("tm1", left, y_near, right, y_far)
                 count = d.vias("topvia2", left, y_near, right, y_far)
-                feeds.append((x, sorted(ys, key=lambda value: -side * value), count, (left + right) / 2))
+                feeds.append((x, sorted(ys, key=lambda value: side * value), count, (left + right) / 2))
             self.bus[net] = (feeds, y_near, y_far)
         d.label("EMP", "tm2", 0.0, self.out(-1, sum(EMITTER_BAND) / 2))
         d.label("EMN", "tm2", 0.0, self.out(1, sum(EMITTER_BAND) / 2))
@@ -577,48 +637,6 @@ class Core:
         d.box("m5", bottom_plates[1][2] - 1, vdd_y_pin - 0.5, cx, vdd_y_pin + 0.5)
         return feeder
 
-    def cex(self, name, side, x_left, edge, line_y, emitter_bus_y):
-        """CEX: top plate to the base line by a Metal5 trunk, which is the base path's feed and carries the port
-        label on the plate, and bottom plate to the emitter drop. Returns the trunk's segments."""
-        d = self.draw
-        if name in self.passives:
-            _, height = self.size(self.passive(name))
-            y = edge - height if side < 0 else edge
-            cell, origin = self.place(name, x_left, y)
-            plate, bottom, _ = self.mim_plates(cell, origin)
-            self.top_plate(cell, origin)
-        else:
-            # without CEX the port lands on a TopMetal2 pad where its plate would be
-            width, height = PORT_PAD
-            y = edge - height if side < 0 else edge
-            plate = bottom = (x_left, y, x_left + width, y + height)
-            d.box("tm2", *plate)
-        inner = max(bottom[1], bottom[3]) if side < 0 else min(bottom[1], bottom[3])
-        # the stack stays clear of the replica's TopMetal bus and straps, and spreads over both trunks for more
-        # TopVia1 and TopVia2
-        stack_y = inner - side * (2.0 + TRUNK_STACK / 2)
-        half, spread = TRUNK_STACK / 2, TRUNK_SPREAD / 2
-        for metal in ("m5", "tm1", "tm2"):
-            d.box(metal, STACK_X - spread, stack_y - half, STACK_X + spread, stack_y + half)
-        counts = {"topvia1": d.vias("topvia1", STACK_X - spread + 0.1, stack_y - half + 0.42,
-                                    STACK_X + spread - 0.1, stack_y + half - 0.42, 0.0),
-                  "topvia2": d.vias("topvia2", STACK_X - spread, stack_y - half, STACK_X + spread, stack_y + half, 0.5)}
-        plate_inner = plate[3] if side < 0 else plate[1]
-        d.box("tm2", STACK_X - spread, stack_y, STACK_X + spread, plate_inner + side * 1.0)
-        for x in TRUNKS_X:
-            d.box("m5", x - TRUNK_W / 2, line_y, x + TRUNK_W / 2, stack_y)
-        d.label("BP" if side < 0 else "BN", "tm2", (plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
-        if name in self.passives:
-            arm_y = (bottom[1] + 2.0) if side < 0 else (bottom[3] - 2.0)
-            d.box("m5", EMITTER_DROP_X - 0.5, arm_y - 0.5, bottom[0] + 1.0, arm_y + 0.5)
-            d.stack(EMITTER_DROP_X, emitter_bus_y, 2.0, 2.0, "m5", "tm2")
-            d.box("m5", EMITTER_DROP_X - 0.5, emitter_bus_y, EMITTER_DROP_X + 0.5, arm_y)
-        units = SIDE_UNITS
-        stack = [wire("tm2", abs(plate_inner - stack_y), TRUNK_SPREAD, units),
-                 (VIA_OHM["topvia2"] / counts["topvia2"], 0.0, units), (VIA_OHM["topvia1"] / counts["topvia1"], 0.0, units)]
-        trunk_ohms = SHEET_OHM["m5"] * abs(stack_y - self.out(side, BASE_BAND[1])) / TRUNK_W
-        return stack, trunk_ohms
-
     # sides
 
     def bottom_side(self):
@@ -626,7 +644,6 @@ class Core:
         side = -1
         bp_y, midp_y = self.unit_lines("P", side, BASE_BAND, MIDDLE_BAND)
         repb_y, repm_y = self.unit_lines("REP", side, REPLICA_BASE_BAND, REPLICA_COLLECTOR_BAND)
-        d.box("m4", BASE_DROP_X - 0.5, bp_y - 0.3, -60.0, bp_y + 0.3)
         d.box("m4", REPB_DROP_X - 0.5, repb_y - 0.3, -60.0, repb_y + 0.3)
 
         # cascodes of the P side, then the replica's
@@ -651,16 +668,14 @@ class Core:
         self.vbias_ends = [vbias_y]
         d.box("m2", VBIAS_X - 0.5, vbias_y - 0.3, rbp_start + 0.3, vbias_y + 0.3)
         self.drop(REPB_DROP_X, repb_y, rbr_end)
-        self.drop(BASE_DROP_X, bp_y, rbp_end)
-        self.trunks["P"] = self.cex("xcexp", side, -44.6, edge, bp_y, self.out(side, sum(EMITTER_BAND) / 2))
+        self.drop(BASE_DROP_X, bp_y, rbp_end, on_metal5=True)
         self.vdd_ends = [self.tank(side, P_TANK_LEFT, edge, outp, P_OUTPUT_X, "OUTP")]
         self.rer(edge)
 
     def top_side(self):
         d = self.draw
         side = 1
-        bn_y, midn_y = self.unit_lines("N", side, BASE_BAND, MIDDLE_BAND)
-        d.box("m4", BASE_DROP_X - 0.5, bn_y - 0.3, -60.0, bn_y + 0.3)
+        bn_y, midn_y = self.unit_lines("N", side, TOP_BASE_BAND, MIDDLE_BAND)
         vcas_n = self.out(side, TOP_CASCODES + 8.3)
         outn = self.out(side, TOP_CASCODES + 9.8)
         self.cascode_row(15, side, TOP_CASCODES, midn_y, "m3", vcas_n, outn, CASCODE_LEFT)
@@ -673,16 +688,16 @@ class Core:
         rbn_start, rbn_end = self.bias_chain(["xrbn1", "xrbn2", "xrbn3", "xrbn4"], -56.0, edge + 3.0, vbias_y)
         self.vbias_ends.append(vbias_y)
         d.box("m2", VBIAS_X - 0.5, vbias_y - 0.3, rbn_start + 0.3, vbias_y + 0.3)
-        self.drop(BASE_DROP_X, bn_y, rbn_end)
-        self.trunks["N"] = self.cex("xcexn", side, -44.6, edge, bn_y, self.out(side, sum(EMITTER_BAND) / 2))
+        self.drop(BASE_DROP_X, bn_y, rbn_end, on_metal5=True)
         cvc_top = self.cvc(vcas_n)
         self.vdd_ends.append(self.tank(side, N_TANK_LEFT, edge, outn, N_OUTPUT_X, "OUTN", cvc_top + 2.0))
 
-    def drop(self, x, line_y, end):
+    def drop(self, x, line_y, end, on_metal5=False):
         """M5 from a line beside the array to a resistor chain's end."""
         d = self.draw
         ex, ey = end
-        d.stack(x, line_y, 1.0, 0.6, "m4", "m5")
+        if not on_metal5:
+            d.stack(x, line_y, 1.0, 0.6, "m4", "m5")
         d.stack(x, ey, 1.0, 0.6, "m4", "m5")
         d.box("m5", x - 0.5, line_y, x + 0.5, ey)
         d.box("m4", x, ey - 0.3, ex, ey + 0.3)
@@ -792,14 +807,19 @@ class Core:
         bus_y = (y_near + y_far) / 2
         bus_width = abs(y_far - y_near)
         track_width = REPLICA_STRAP_W if net == "REP" else EMITTER_TRACK_W
+        via_width = REPLICA_STRAP_W if net == "REP" else EMITTER_VIA_W
         segments = []
         injections = []
+        side = 1 if y_near > 0 else -1
+        narrow = y_near if net == "REP" else self.out(side, -self.narrowed(net))
         for x, ys, count, via_x in feeds:
             segments += [(self.unit_ohms, 0.0, 1)] * len(ys)
             for k in range(1, len(ys)):
                 segments.append(wire("tm1", abs(ys[k] - ys[k - 1]), track_width, k))
-            segments.append(wire("tm1", abs(ys[-1] - y_near), track_width, len(ys)))
-            segments.append(wire("tm1", abs(y_near - bus_y), VIA_TRACK_W if net != "REP" else track_width, len(ys)))
+            segments.append(wire("tm1", abs(ys[-1] - narrow), track_width, len(ys)))
+            if narrow != y_near:
+                segments.append(wire("tm1", abs(narrow - y_near), NARROW_STRAP_W, len(ys)))
+            segments.append(wire("tm1", abs(y_near - bus_y), via_width, len(ys)))
             segments.append((VIA_OHM["topvia2"] / count, 0.0, len(ys)))
             injections.append((via_x, len(ys)))
         return segments + gather(injections, 0.0, ("tm2",), bus_width)
@@ -819,16 +839,26 @@ class Core:
         return segments, injections
 
     def base_network(self, net):
-        """Segments of one side's base path, from the port on CEX's top plate through the trunk and the line to
-        every unit's base."""
+        """Segments of one side's base path, from the port at the line's left end through the line, the stacks and
+        the tracks to every unit's base."""
         info = self.lines[net]
         line_y, band, _ = info["base"]
-        segments, injections = self.column_segments(info["columns"], info["base"], BASE_STRIPE,
-                                                    BASE_OFFSET + BASE_TRACK_SHIFT, BASE_VIA_PAIRS, lambda sign: sign,
-                                                    BASE_TRACK_W)
-        stack, trunk_ohms = self.trunks[net]
-        line = line_network(injections, [(x, trunk_ohms) for x in TRUNKS_X], ("m4", "m5"), band[1] - band[0])
-        return stack + segments + [line]
+        segments = []
+        for (a, x, sign), ys in info["columns"].items():
+            _, width = self.base_track(net, a, x, sign)
+            stripes = sorted((y + (BASE_STRIPE[2] + BASE_STRIPE[3]) / 2 for y in ys), key=lambda value: abs(value - line_y),
+                             reverse=True)
+            segments += [((VIA_OHM["via1"] + VIA_OHM["via2"]) / BASE_VIA_PAIRS, 0.0, 1)] * len(ys)
+            for k in range(1, len(stripes)):
+                segments.append(wire("m3", abs(stripes[k] - stripes[k - 1]), width, k))
+            segments.append(wire("m3", abs(stripes[-1] - line_y), width, len(ys)))
+        injections = []
+        for stack_x, (ohms, members) in self.stacks[net].items():
+            units = sum(len(info["columns"][member]) for member in members)
+            segments.append((ohms, 0.0, units))
+            injections.append((stack_x, units))
+        line = line_network(injections, [(PORT_X, 1e-9)], ("tm2",), abs(band[1] - band[0]))
+        return segments + [line]
 
     def middle_network(self, net, row):
         """Segments of one side's middle net, from the input units' collectors along the line to the cascodes'

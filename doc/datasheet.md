@@ -197,11 +197,11 @@ The figures are from `make touchstone` on commit 9e51d1d, whose five rf runs gav
 
 ## Layout
 
-The drawn core, lna_core, is 162 by 208 um. Its 120 input units and 80 replica units form one array of 20 columns by 10 rows in common centroid, inside a ring of tied-off dummy units. The two sides are mirror images about the vertical axis, and the replica's centroid lies at the centre of the array. The P side's wiring, cascodes and passives lie below the array and the N side's above it, so the two sides are also mirrored about the horizontal axis. Every port is labelled on metal in the top cell. Each side's bases share a 4 um line on Metal4 and Metal5, fed near its centre by two Metal5 trunks from a TopMetal2 pad, where BP and BN are labelled. The extraction is capacitance only, so the layout script computes each emitter, base, middle and output path's resistance from the drawn geometry, weighted by each unit's share of the current, and the emitter paths' inductance too. The benches add them where the drawing puts them.
+The drawn core, lna_core, is 162 by 218 um. Its 120 input units and 80 replica units form one array of 20 columns by 10 rows in common centroid, inside a ring of tied-off dummy units. Every column holds ten units of one side or of the replica. The two sides are mirror images about the vertical axis, and the replica's centroid lies at the centre of the array. The P side's wiring, cascodes and passives lie below the array and the N side's above it. Every port is labelled on metal in the top cell. Each side's bases share a TopMetal2 line over its own row of dummies, whose left end at the cell's edge carries BP or BN. The extraction is capacitance only, so the layout script computes each emitter, base, middle and output path's resistance from the drawn geometry, weighted by each unit's share of the current, and the emitter paths' inductance too. The benches add them where the drawing puts them.
 
 ![lna_core](lna_core_layout.png)
 
-Layout of lna_core, drawn by `make layout-png` from the layout of commit 0bb7b49, without CEX and with the base lines fed by their trunks from the port pads.
+Layout of lna_core, drawn by `make layout-png` from the layout of commit cada484.
 
 ## Plots
 

@@ -94,6 +94,10 @@ The first extraction gave 107 fF between each side's base and collector, because
 
 The replica's straps first had as many TopVia2 as a side's five-unit tracks while carrying ten units, and the path ends in a via stack down to RER's Metal1 pin, which no side path has. The replica bus is now 11 um tall with eight TopVia2 a strap, which matches n/m of a side's network within 0.001 ohm. The drop and stack to RER add about 0.115 ohm, which cannot be drawn away because RER's pin is on Metal1 and the sides' taps are on TopMetal2, so RER is made smaller by that amount.
 
+## Drawn core: emitter straps counted from the near unit
+
+The layout script weighted each emitter strap's stretches in reverse order: it took the stretch beside the unit nearest the bus as carrying one unit, and the whole strap from the farthest unit to the bus as carrying them all. On the drawing of commit 8d76a7f this gave the P side's path as 0.1595 ohm, where the strap's stretches taken from the farthest unit give 0.1341 ohm, and overstated the replica's excess by 0.013 ohm side-referred. The script now takes each strap's units from the farthest, and the drawing of commit cada484 is matched on that figure.
+
 ## Drawn core: dummies' self-heating
 
 The extracted core gives every npn13G2 the model's default self-heating, and the unmodified extracted netlist prints the thermal limiter's NaN message once at tt. Its results at tt, ff_cold and ff_hot were the same as those of the netlist with selft = 0 on the 64 dummies, and a single biased npn13G2 prints the message at ff_hot too, so the message is not by itself a failure. The sign-off still simulates the netlist with the dummies' self-heating off, which changes nothing else.
@@ -266,11 +270,25 @@ Magic's node record of the base net (flat.ext of `make extract`) puts most of it
 | Base line 2 um | 1.48 / 1.38 | 79.3 | 255.3 |
 | 1.5 um more between the P base line and the replica's lines | 1.23 / 1.14 | 83.6 | 269.2 |
 
-At about 0.08 dB an ohm of base path, each narrower drawing gives back in resistance what it saves in capacitance. The gap to the replica's lines took the P base line's coupling to the replica only from 69.6 to 60.8 fF, so the replica's tracks and straps that cross the line carry most of it. CEX was then taken out (Design review R32), which brought the wired core to 1.90 dB at tt and 2.67 dB at ss_hot (signoff sim rf on commit d2589f4). The schematic core of that design gives 1.58 dB at tt (record Noise figure in three views of the core), so the drawing still costs 0.32 dB there. Cutting that needs a floorplan whose base tracks do not cross the array's height, for example each side's quadrants fed from both edges or the replica's columns routed to their own edge, which was not drawn.
+At about 0.08 dB an ohm of base path, each narrower drawing gives back in resistance what it saves in capacitance. The gap to the replica's lines took the P base line's coupling to the replica only from 69.6 to 60.8 fF, so the replica's tracks and straps that cross the line carry most of it. CEX was then taken out (Design review R32), which brought the wired core to 1.90 dB at tt and 2.67 dB at ss_hot (signoff sim rf on commit d2589f4). The schematic core of that design gives 1.58 dB at tt (record Noise figure in three views of the core), so the drawing still costs 0.32 dB there.
+
+The floorplan was then drawn again so that no track crosses the other side's units: every column holds ten units of one side, and each side's base line is fed at the cell's left edge. Feeding each side's quadrants from both edges of the array was not drawn, because the two sides' feeds would have to cross each other over the array, where the emitter straps leave no room for the TopMetal1 pads of the crossing. Three drawings were extracted (make extract) and simulated (signoff sim signoff/lna.toml rf on the wired extracted core, development runs in /work/runs/h_floor):
+
+| Drawing | Base path P / N (ohm) | BP / BN in all (fF) | NF at tt / ss_hot (dB) | Runs |
+|---|---|---|---|---|
+| One side a column, 5 um Metal4 and Metal5 line fed at its left end | 1.29 / 1.29 | 158.3 / 135.6 | 1.823 / not run | rf_A_tt |
+| The same with joined base tracks and a 4 um line | 1.17 / 1.17 | 152.6 / 135.0 | 1.812 / 2.535 | rf_B_tt, rf_B_ss_hot |
+| TopMetal2 line over each side's dummy row (commit cada484) | 0.74 / 0.74 | 118.5 / 115.9 | 1.772 / 2.475 | rf_C_tt, rf_C_ss_hot |
+
+The first drawing took away the couplings to the other side's middle node (57.9 and 61.8 fF) and most of the replica's, and the step from 1.90 to 1.82 dB at tt came mostly from the replica's share, as the record Noise cost of the drawn core's capacitance predicts: the other side's middle node costs almost nothing. The line over the dummy row takes the straps' crossings off Metal5 and the line's stacks off the bands outside the ring, and TopMetal2 cuts the base path by 0.43 ohm. The drawing of commit cada484 is 0.19 dB above the schematic core at tt and 0.32 dB above it at ss_hot (2.16 dB), so the aim of 0.2 dB is met at tt only. What remains on each base net is about 67 fF to ground and 34 fF to its own emitter, most of it in the array's tracks and in each unit's base wiring beside its emitter stack.
+
+With less capacitance at the input the match moved. S11 is at most -20.8 dB at tt and -20.4 dB at ss_hot, and the gain at 5.2 GHz is 17.73 dB at tt and 16.82 dB at ss_hot, against 19.43 and 17.74 dB on commit d2589f4 (record Noise cost of the drawn core's capacitance), as when the base lines' capacitance to ground was taken out in that record. LB and RT were not centred again.
 
 ## Drawn core: sides unequal at the input
 
-The P side's base net carries 274 fF of wiring capacitance and the N side's 232 fF (make extract on commit d2589f4), because the replica's lines and tracks lie on the P side's edge of the array: BP couples to the replica's nets by 69.6 fF, BN by 14.2 fF. The output paths also differ, 3.70 ohm against 2.21 ohm. The differential figures hold, but the conversion from a differential input to a common-mode output (Scd21) is only 24 to 26 dB below Sdd21 at 5.2 GHz (make touchstone on commit 9e51d1d, CEX at 150 fF). Moving the replica's lines 1.5 um further out removed only 9 fF. A balanced drawing needs half of the replica's columns routed to the N side's edge, whose emitter path must then still be n/m of a side's; it was not drawn.
+The P side's base net carries 274 fF of wiring capacitance and the N side's 232 fF (make extract on commit d2589f4), because the replica's lines and tracks lie on the P side's edge of the array: BP couples to the replica's nets by 69.6 fF, BN by 14.2 fF. The output paths also differ, 3.70 ohm against 2.21 ohm. The differential figures hold, but the conversion from a differential input to a common-mode output (Scd21) is only 24 to 26 dB below Sdd21 at 5.2 GHz (make touchstone on commit 9e51d1d, CEX at 150 fF). Moving the replica's lines 1.5 um further out removed only 9 fF.
+
+In the drawing of commit cada484 each side's base line lies over its own row of dummies, so the replica's lines no longer run beside it and only the replica's straps cross the P side's line. BP carries 118.5 fF and BN 115.9 fF, of which 6.9 and 1.5 fF go to the replica's nets (make extract). The replica's columns were not routed to the N side's edge, and Scd21 was not measured again. The output paths are unchanged.
 
 ## Low mode follows the supply
 

@@ -1,6 +1,6 @@
 core_rf: lna_core with a stand-in bias, lumped inductors and the mixer load
 
-.param lb=2.28n le=0.476n lt=0.98n
+.param lb=2.2n le=0.476n lt=0.98n
 .param w0=6.2832*5.2e9
 
 * supplies and stand-in bias

@@ -301,22 +301,19 @@ core with the other blocks as schematics. Records name their make target. The co
        start that failed.
      - minor
      - lna_bias's reference HBT runs without self-heating, whose thermal limiter met NaN at the ss_hot start. A
-       start that may not take the transient operating point runs without it, and ngspice quits at the first failed
-       analysis, so a failed start costs about 80 s instead of about 260 s. The model's planted fault aims at the
-       function bench at tt. The compression record runs its corners at once.
-     - Not met. In the clean-clone CI run of commit 81a7d6c the spec phase of lna was CPU-bound on 8 cores and its
-       benches other than the function bench at ss_cold ended 1,556 s after it began; the faults took 346 s and
-       lna_core about 2 minutes. ff_hot costs most: rf 840 s, model 907 s and modes 624 and 633 s there, against
-       147, 447, 204 and 234 s at tt, because every analysis of its settled start solves the operating point by
-       source stepping. The function bench's transient ran past 30 minutes at one cold corner (see Design failures),
-       so that run ended at 3,431 s with the spec check in error. The bench's source is now a Norton equivalent
-       that leaves the trim bench's matrix, and it took 7.5 minutes at ss_cold and ff_cold beside a CI run on
-       commit ed7d182. The clean-clone CI run of commit ed7d182 ended SIGNOFF PASS on lna and lna_core in 2,009 s
-       (spec 1,520 s, faults 273 s), over the 1,800 s asked, and that of commit 90c33ab took 1,749 s. The starts now
-       leave gmin stepping to the last starts, so the whole settled state at ff_hot converges by source stepping
-       in 34 s instead of 110 s per analysis (rf 284 s, model 305 s at ff_hot in development runs). On the core
-       without CEX the whole circuit's transients pivot with pivrel 0.1 (see Design failures), and the clean-clone
-       CI run of commit c51adb5 was still in its spec phase after 42 minutes, so the row stays not met.
+       start that may not take the transient operating point runs without it, ngspice quits at the first failed
+       analysis, and gmin stepping comes after the starts without it. The command benches solve the whole
+       circuit's transients under KLU and run a transient again under Sparse at pivrel 1e-4 only if KLU fails; the
+       deck benches (trim, function, sleep) solve under Sparse at pivrel 1e-4 (see Design failures). The nominal
+       mode's operating points start from the calibration's own end instead of a second wake-up, the model's trim
+       law comes from one transient instead of three operating points, the function bench reads 5 ns windows of
+       its tone, and lna_core's sign-off runs beside lna's. The model's planted fault aims at the function bench at
+       tt.
+     - Met. The clean-clone CI run of commit 17b1a29 ended SIGNOFF PASS on lna and lna_core in 1,268 s on 8 cores
+       (spec 906 s, faults 252 s), with two rf runs of a trial drawing beside it for part of that time. Before
+       the change, the run of commit ed7d182 took 2,009 s and that of 90c33ab 1,749 s, and on the core without CEX
+       with pivrel 0.1 the run of c51adb5 failed after 2,487 s, when the modes bench at ss_cold passed its 20
+       minutes.
    * - R32
      - The drawing cost 0.38 dB of noise at tt and 0.54 dB at ss_hot through capacitance alone, and CEX was
        thought to cost little.

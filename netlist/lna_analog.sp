@@ -6,11 +6,11 @@
 * input coupling, base and emitter inductors (q 10 at 5.2 ghz, the series r stands at dc too)
 xccp INP INPC cap_cmim w=45u l=45u
 xccn INN INNC cap_cmim w=45u l=45u
-* lb, 2.28 nh centres the match between ss_hot and ff_cold without cex
-lbp INPC lbpr 2.28n
-rlbp lbpr BP 7.45
-lbn INNC lbnr 2.28n
-rlbn lbnr BN 7.45
+* lb, 2.2 nh centres the match between ss_hot and ff_cold with the base lines drawn over the dummy rows
+lbp INPC lbpr 2.2n
+rlbp lbpr BP 7.19
+lbn INNC lbnr 2.2n
+rlbn lbnr BN 7.19
 lep EMPW lepr 0.476n
 rlep lepr GND 1.56
 len EMNW lenr 0.476n

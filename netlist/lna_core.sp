@@ -97,10 +97,10 @@ xctp2 OUTP VDD cap_cmim w=15.5u l=15.5u
 xctn1 OUTN VDD cap_cmim w=15.5u l=15.5u
 xctn2 OUTN VDD cap_cmim w=15.5u l=15.5u
 
-* tank load, 163 ohm holds the gain near 19 dB at tt without cex, and the loaded q stays low enough that cmim
-* spread costs under 1 dB
-xrtp OUTP VDD GND rppd w=4u l=2.25u b=0
-xrtn OUTN VDD GND rppd w=4u l=2.25u b=0
+* tank load, 230 ohm holds the gain near 19 dB at tt with the drawn input's lower capacitance, and the loaded q
+* stays low enough that the least in-band gain is within about 1 dB of the gain at 5.2 ghz at every corner
+xrtp OUTP VDD GND rppd w=4u l=3.29u b=0
+xrtn OUTN VDD GND rppd w=4u l=3.29u b=0
 
 * cascode base decoupling
 xcvc VCAS GND cap_cmim w=36u l=36u

@@ -1,7 +1,5 @@
 lna sleep: supply current with EN low, then with MODE at 00 and EN high after a calibration, from one transient
-* Sparse at pivrel 1e-4, the setting with the fewest slow runs on these decks; KLU, which the command benches try
-* first, failed the starting operating point of one trim sample, and a failed run here has no second try (see lnasim)
-.options pivrel=1e-4
+* run by benches/deck.py, which chooses the solver and inlines the includes
 .include $ROOT/netlist/lna.sp
 .include $ROOT/netlist/lna_analog.sp
 

@@ -1,7 +1,5 @@
 lna trim: calibration from enable on transistors
-* Sparse at pivrel 1e-4, the setting with the fewest slow runs on these decks; KLU, which the command benches try
-* first, failed the starting operating point of one trim sample, and a failed run here has no second try (see lnasim)
-.options pivrel=1e-4
+* run by benches/deck.py, which chooses the solver and inlines the includes
 .include $ROOT/netlist/lna.sp
 .include $ROOT/netlist/lna_analog.sp
 .param en_on=1 clk_on=1 mode1_on=1 mode0_on=0 iref_amps=50u

@@ -303,8 +303,8 @@ core with the other blocks as schematics. Records name their make target. The co
      - lna_bias's reference HBT runs without self-heating, whose thermal limiter met NaN at the ss_hot start. A
        start that may not take the transient operating point runs without it, ngspice quits at the first failed
        analysis, and gmin stepping comes after the starts without it. The command benches solve the whole
-       circuit's transients under KLU and run a transient again under Sparse at pivrel 1e-4 only if KLU fails; the
-       deck benches (trim, function, sleep) solve under Sparse at pivrel 1e-4 (see Design failures). The nominal
+       circuit's transients under KLU and run a transient again under Sparse at pivrel 1e-4 only if KLU fails, and
+       the trim, function and sleep decks run as commands so that they do the same (see Design failures). The nominal
        mode's operating points start from the calibration's own end instead of a second wake-up, the model's trim
        law comes from one transient instead of three operating points, the function bench reads 5 ns windows of
        its tone, and lna_core's sign-off runs beside lna's. The model's planted fault aims at the function bench at

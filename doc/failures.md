@@ -282,7 +282,22 @@ The floorplan was then drawn again so that no track crosses the other side's uni
 
 The first drawing took away the couplings to the other side's middle node (57.9 and 61.8 fF) and most of the replica's, and the step from 1.90 to 1.82 dB at tt came mostly from the replica's share, as the record Noise cost of the drawn core's capacitance predicts: the other side's middle node costs almost nothing. The line over the dummy row takes the straps' crossings off Metal5 and the line's stacks off the bands outside the ring, and TopMetal2 cuts the base path by 0.43 ohm. The drawing of commit cada484 is 0.19 dB above the schematic core at tt and 0.32 dB above it at ss_hot (2.16 dB), so the aim of 0.2 dB is met at tt only. What remains on each base net is about 67 fF to ground and 34 fF to its own emitter, most of it in the array's tracks and in each unit's base wiring beside its emitter stack.
 
-With less capacitance at the input the match moved. S11 is at most -20.8 dB at tt and -20.4 dB at ss_hot, and the gain at 5.2 GHz is 17.73 dB at tt and 16.82 dB at ss_hot, against 19.43 and 17.74 dB on commit d2589f4 (record Noise cost of the drawn core's capacitance), as when the base lines' capacitance to ground was taken out in that record. LB and RT were not centred again.
+With less capacitance at the input the match moved. S11 is at most -20.8 dB at tt and -20.4 dB at ss_hot, and the gain at 5.2 GHz is 17.73 dB at tt and 16.82 dB at ss_hot, against 19.43 and 17.74 dB on commit d2589f4 (record Noise cost of the drawn core's capacitance), as when the base lines' capacitance to ground was taken out in that record.
+
+LB and RT were then centred again on that drawing (development runs of signoff sim rf in /work/runs/lb, LB's series resistance kept at Q 10):
+
+| LB (nH) | RT (ohm) | NF tt / ss_hot (dB) | Gain at 5.2 GHz, tt (dB) | Least gain, ss_hot (dB) | S11, tt / ss_hot / ff_cold (dB) |
+|---|---|---|---|---|---|
+| 1.6 | 163 | 1.631 / 2.256 | 16.91 | 16.21 | -10.7 / -14.6 / not run |
+| 1.9 | 163 | 1.679 / 2.332 | 17.42 | 16.38 | -13.8 / -21.0 / -9.15 |
+| 2.28 | 163 | 1.772 / 2.475 | 17.73 | 16.02 | -20.8 / -20.4 / not run |
+| 2.7 | 163 | 1.915 / 2.689 | 17.55 | 15.05 | -19.6 / -12.8 / not run |
+| 3.1 | 163 | 2.087 / 2.941 | 16.92 | 13.85 | -13.0 / -9.3 / not run |
+| 2.1 | 230 | 1.660 / 2.318 | 19.42 | 17.59 | -16.9 / -27.2 / -10.48 |
+| 2.2 | 230 | 1.687 / 2.358 | 19.49 | 17.47 | -18.9 / -22.9 / -11.24 |
+| 2.28 | 230 | 1.710 / 2.392 | 19.52 | 17.35 | -20.8 / -20.3 / -11.90 |
+
+A smaller LB lowers the noise, mostly through its own series resistance, but moves the match at ff_cold, where S11 passed -10 dB below 2.1 nH. RT sets the gain, and 230 ohm brings it back to about 19 dB at tt. LB is 2.2 nH (7.19 ohm) and RT 230 ohm (rppd 4 by 3.29 um), which keeps 1.2 dB of margin on S11 at ff_cold. At the other corners that design gave NF 1.389 dB at ss_cold, 1.145 dB at ff_cold and 1.924 dB at ff_hot, the least in-band gain 18.84, 18.92 and 18.26 dB, and K at least 23.9 at every corner.
 
 ## Drawn core: sides unequal at the input
 
@@ -340,7 +355,7 @@ Copies of the decks of the CI run of commit c51adb5 were run alone, one thread e
 
 The trim, function and sleep decks of all their corners and samples were then run over their first 300 ns alone. The sums were 453 s with KLU, 622 s at pivrel 1e-4, 691 s at 0.1, 701 s at 1e-2 and 1,539 s at the default 1e-3, where the decks at ss_cold and ff_cold took 4 to 16 times the others. With KLU each deck's results agreed with Sparse's to within 1e-4 of each figure, apart from averages of the logic's supply current of about 0.1 uA.
 
-KLU's starting operating point failed on some decks where Sparse's converges, and which decks depends on KLU's own pivrel: at 1e-3 and 1e-4 the trim at tt sample 5, at 1e-5 and 1e-6 the trim and function at ss_hot and at tt. Every such start first meets the HBT thermal limiter's NaN in the sleep state at time zero and then fails its gmin and source stepping on a singular matrix. A transient operating point in its place took more than 6 minutes. A deck bench has no second try, because any ngspice error voids the run, so the trim, function and sleep decks solve with Sparse at pivrel 1e-4, which had the fewest slow runs. The command benches run each transient under KLU first and, if it fails, again under Sparse at pivrel 1e-4, which costs the 10 to 20 s that the failed start took.
+KLU's starting operating point failed on some decks where Sparse's converges, and which decks depends on KLU's own pivrel: at 1e-3 and 1e-4 the trim at tt sample 5, at 1e-5 and 1e-6 the trim and function at ss_hot and at tt. Every such start first meets the HBT thermal limiter's NaN in the sleep state at time zero and then fails its gmin and source stepping on a singular matrix. A transient operating point in its place took more than 6 minutes. The command benches run each transient under KLU first and, if it fails, again under Sparse at pivrel 1e-4, which costs the 10 to 20 s that the failed start took. A deck bench has no second try, because any ngspice error voids the run, so the trim, function and sleep decks were first left on Sparse at pivrel 1e-4, which had the fewest slow runs. On the next drawing of the core (CI run of commit 97b28c3, stopped) the trim at ss_cold ran past 22 minutes and the function bench at ss_cold past 12 minutes at that setting, where the other corners took 2 to 4 minutes. The three decks therefore now run as commands (benches/deck.py), through the same KLU-then-Sparse runs. Over their first 20 ns on that drawing, KLU's starting operating point failed only at tt sample 1, which then ran under Sparse (signoff sim trim at tt with two samples).
 
 The bias loop bench at ff_cold then found no operating point for its .ac analyses from the end of a wake-up transient that KLU had solved, as in the CI run of commit 0bb7b49, although that state differed from Sparse's by at most 0.23 mV. Its .ac analyses now take the benches' sequence of starts, and it gave a phase margin of 57.305 degrees as before (signoff sim bias_loop at ff_cold).
 

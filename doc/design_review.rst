@@ -294,8 +294,8 @@ core with the other blocks as schematics. Records name their make target. The co
        DC resistance that only the lumped model fixes.
      - major
      - The datasheet states the 1.56 ohm that the trim assumes and the current's sensitivity to it.
-     - Record Trimmed core current against LE's DC resistance (make le-resistance, commit db7fa03): -4.73%/ohm at
-       tt and -8.79%/ohm at ff_cold, so 0.5 ohm would run the core 5.5% and 8.8% high; the code does not move.
+     - Record Trimmed core current against LE's DC resistance (make le-resistance, commit 338649a): -4.76%/ohm at
+       tt and -8.85%/ohm at ff_cold, so 0.5 ohm would run the core 5.7% and 9.2% high; the code does not move.
    * - R26
      - CI took 2,299 s on 8 cores, with about 100 s lost at ss_hot in each command bench to a first operating-point
        start that failed.
@@ -309,8 +309,9 @@ core with the other blocks as schematics. Records name their make target. The co
        law comes from one transient instead of three operating points, the function bench reads 5 ns windows of
        its tone, and lna_core's sign-off runs beside lna's. The model's planted fault aims at the function bench at
        tt.
-     - Met. The clean-clone CI run of commit 17b1a29 ended SIGNOFF PASS on lna and lna_core in 1,268 s on 8 cores
-       (spec 906 s, faults 252 s), with two rf runs of a trial drawing beside it for part of that time. Before
+     - Met. The clean-clone CI run of commit 338649a, on the redrawn core, ended SIGNOFF PASS on lna and lna_core
+       in 1,198 s on 8 cores (spec 886 s, faults 194 s), and that of commit 17b1a29, on the drawing before it, in
+       1,268 s (spec 906 s, faults 252 s) with two rf runs of a trial drawing beside it for part of that time. Before
        the change, the run of commit ed7d182 took 2,009 s and that of 90c33ab 1,749 s, and on the core without CEX
        with pivrel 0.1 the run of c51adb5 failed after 2,487 s, when the modes bench at ss_cold passed its 20
        minutes.
@@ -321,27 +322,35 @@ core with the other blocks as schematics. Records name their make target. The co
      - CEX is taken out. With the drawn base lines' own capacitance on the input, none, 75 fF and 150 fF were
        each re-centred with LB and RT on the wired extracted core, and none gave the least noise figure at ss_hot
        (development runs of the rf bench on commit 4cb9a6c with the extracted core's CEX and RT edited: 2.67 dB
-       without CEX and LB 2.28 nH, 2.82 dB at 75 fF and LB 2.07 nH, 2.97 dB at 150 fF and LB 1.9 nH).
-       LB is 2.28 nH (7.45 ohm at Q 10) and RT 163 ohm, LE is unchanged, so RER, the DAC and the replica's
-       tracking stay as they were. The port lands on a TopMetal2 pad where CEX's plate was. P1dB against
-       available power on the transistors falls by 1.4 to 2.0 dB at the slow corners and stays at least 8.6 dB
-       above the -22 dBm limit. The floorplan of the base tracks is unchanged (see Design failures, Noise figure
-       of the drawn core: the base node's wiring).
-     - Development runs on commit d2589f4 (signoff sim rf): NF 1.90 dB at tt and 2.67 dB at ss_hot, against 2.07
-       and 2.97 dB with CEX at 150 fF. Record Noise figure in three views of the core (make noise-views): the
-       schematic gives 1.58 dB at tt and 2.16 dB at ss_hot, so the drawing still costs 0.32 and
-       0.51 dB, above the 0.2 dB asked. Record Noise cost of the drawn core's capacitance (make
-       parasitic-record, commit d2589f4) gives the cost of each group: the base lines to ground 0.12 and 0.18 dB at
-       tt and ss_hot, to their own emitters 0.09 and 0.14 dB, to the replica 0.08 and 0.11 dB. Record Compression of the transistors (make
-       compression-sweep, commit 4a7823c): P1dB -11.85 dBm at tt, -13.19 at ss_hot, -13.37 at ss_cold, -1.99 at ff_cold and
-       -2.71 at ff_hot.
+       without CEX and LB 2.28 nH, 2.82 dB at 75 fF and LB 2.07 nH, 2.97 dB at 150 fF and LB 1.9 nH). The core
+       was then drawn again so that no track crosses the other side's units: every column holds ten units of one
+       side, and each side's base line is TopMetal2 over its own row of dummies, fed at the cell's left edge, which
+       also takes the replica's lines away from the P side's base (see Design failures, Noise figure of the drawn
+       core: the base node's wiring). LB (2.2 nH, 7.19 ohm at Q 10) and RT (230 ohm) were centred again on that
+       drawing for the match at ff_cold and about 19 dB of gain at tt. LE is unchanged, so RER, the DAC and the
+       replica's tracking stay as they were.
+     - Record Noise figure in three views of the core (make noise-views, commit 338649a), schematic, extracted
+       capacitance only and wired, in dB: tt 1.508, 1.598, 1.687; ss_cold 1.240, 1.308, 1.389; ss_hot 2.061,
+       2.241, 2.358; ff_cold 1.054, 1.081, 1.145; ff_hot 1.741, 1.832, 1.924. The drawing costs 0.18 dB at tt and
+       at most 0.18 dB at the other corners except ss_hot, where it costs 0.30 dB, so the 0.2 dB asked is not met
+       there after three drawings (narrower tracks and line, CEX taken out, the new floorplan). What remains on each
+       base net is about 67 fF to ground and 34 fF to its own emitter, in the array's tracks and each unit's base
+       wiring. Record Noise cost of the drawn core's capacitance (make parasitic-record, commit 338649a): no single
+       group now costs more than 0.06 dB (each base line to its own emitter, 0.03 dB at tt and 0.06 dB at ss_hot).
+       In the CI run of commit 338649a the rf bench gives NF 1.69 dB at tt and 2.36 dB at ss_hot against 1.90 and
+       2.67 dB on the drawing before it (CI of commit c51adb5). Record Compression of the transistors (make
+       compression-sweep, commit 4a7823c, on the drawing before the redraw): P1dB against available power -11.85 dBm
+       at tt and -13.37 dBm at worst (ss_cold), at least 8.6 dB above the -22 dBm limit; it was not made again on
+       the redrawn core, where the model gives -11.32 dBm at worst (ss_hot, CI of commit 338649a).
    * - R33
      - With the base lines' capacitance to ground taken out of the extracted netlist, K fell to -1.47 at 18.6 GHz
        at tt on the core of the review; the input's real part at 17 to 20 GHz was held positive by that parasitic.
      - major
-     - The input was re-centred with CEX at 150 fF (R20) and then without CEX (R32). The circuit now holds K well
-       above 1 by itself, so no damping element was added; the record takes the parasitic out at every corner.
-     - Record Noise cost of the drawn core's capacitance (make parasitic-record): with only the base lines'
-       capacitance to ground taken out, K's least value from 1 to 20 GHz is 33.9 at tt, 36.9 at ss_hot, 36.8 at ff_hot and 27.7 at
-       ff_cold (commit d2589f4); the run at ss_cold passed its 30 minutes in the calibration and gave no figure. With
-       CEX at 150 fF (record on commits 52c697c and c67c1b7) it was 15.5, 19.8, 16.8, 14.4 and 11.2.
+     - The input was re-centred with CEX at 150 fF (R20), then without CEX, and again on the redrawn core (R32).
+       The circuit holds K well above 1 by itself, so no damping element was added; the record takes the parasitic
+       out at every corner.
+     - Record Noise cost of the drawn core's capacitance (make parasitic-record, commit 338649a): with only the base
+       lines' capacitance to ground taken out, K's least value from 1 to 20 GHz is 19.5 at tt, 18.2 at ss_cold,
+       16.8 at ss_hot, 24.3 at ff_cold and 21.5 at ff_hot, and the input's least real part is at least 31.5 ohm.
+       On the drawing before it (commit d2589f4) it was 33.9, 36.9, 36.8 and 27.7 at tt, ss_hot, ff_hot and
+       ff_cold, with no figure at ss_cold.

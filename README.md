@@ -46,49 +46,44 @@ of the input stage carries the current that the bench's reference asks for. The 
 ## Results
 
 Every figure below was printed by `signoff run signoff/lna.toml` in the run of `.ci/run` in a clean clone of commit
-8bf43c9 (2026-12-24, 3,163 s on 8 cores, with two runs of the power sweep beside it), which ended SIGNOFF PASS, with
-the bench named in the table. The benches simulate the whole circuit in the nominal mode after trim, with the drawn
-core extracted (capacitance only, with the emitter paths' resistance and inductance from the layout script added) and
-every other block as its schematic with estimated wire loads. The model rows come from the half-circuit model, whose
-parameters the model bench takes from block simulations of the drawn core at each corner.
+338649a (2026-12-25, 1,198 s on 8 cores), which ended SIGNOFF PASS, with the bench named in the table. The benches
+simulate the whole circuit in the nominal mode after trim, with the drawn core extracted (capacitance only, with the
+emitter, base, middle and output paths' resistance from the layout script added) and every other block as its
+schematic. The model rows come from the half-circuit model, whose parameters the model bench takes from block
+simulations of the drawn core at each corner. Compression is referred to the available power (the transducer gain).
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Gain, least from 5.15 to 5.35 GHz | at least 13 dB | 19.23 dB | 16.96 dB (ss_hot) | rf |
-| Noise figure at 5.2 GHz | at most 3.5 dB | 2.23 dB | 3.27 dB (ss_hot) | rf |
-| Input reflection, greatest in band | at most -10 dB | -18.5 dB | -13.1 dB (ff_cold) | rf |
-| Mixed-mode K, least from 1 to 20 GHz | above 1 | 12.4 | 3.57 (ff_cold) | rf |
-| Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.985 | 0.986 (ss_cold) | rf |
-| Input P1dB | at least -22 dBm | -1.25 dBm | -7.51 dBm (ss_hot) | model |
-| Input IIP3, tones 20 MHz apart | at least -10 dBm (stretch) | +4.69 dBm | +1.70 dBm (ss_hot) | model |
-| Model gain at 5.2 GHz against the transistors | at most 0.5 dB | 0.04 dB | 0.07 dB (ss_hot) | model |
-| Model input reflection at 5.2 GHz | at most -10 dB | -18.7 dB | -13.1 dB (ff_cold) | model |
-| Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.55 dB | 17.97 dB (ss_hot) | function |
-| Gain at -22 dBm in the same transient | reported | 19.62 dB | 18.16 dB (ss_hot) | function |
-| Core current error after trim, worse side | at most 5% | 0.45% | 0.73% (ss_cold) | trim |
-| The same over ten mismatch samples | at most 5% | 2.56% (worst sample) | | trim |
-| Core current error before trim | reported | 3.3% | 26.8% (ff_cold) | trim |
-| Calibration time from EN | at most 2 us | 0.853 us | 0.853 us | trim |
-| Reference start-up to 2% | at most 0.4 us | 0.24 us | 0.32 us (ss_hot) | trim |
-| Phase margin of the bias loop | at least 45 deg | 72.5 deg | 58.0 deg (ff_cold) | bias_loop |
-| Power, both supplies, calibration circuits on | at most 20 mW (tt) | 16.5 mW | | trim |
-| Largest HBT VCE in any mode at 1.98 V | at most 1.5 V | 1.23 V | 1.38 V (ss_cold) | modes |
-| Least input HBT VCE in an active mode | at least 0.4 V | 0.76 V | 0.53 V (ss_cold) | modes |
-| Sleep current at 85 C | under 1 uA (stretch) | | 0.44 uA (ff_hot) | sleep |
+| Gain, least from 5.15 to 5.35 GHz | at least 13 dB | 19.26 dB | 17.47 dB (ss_hot) | rf |
+| Noise figure at 5.2 GHz | at most 3.5 dB | 1.69 dB | 2.36 dB (ss_hot) | rf |
+| Input reflection, greatest in band | at most -10 dB | -18.9 dB | -11.2 dB (ff_cold) | rf |
+| Mixed-mode K, least from 1 to 20 GHz | above 1 | 29.7 | 23.9 (ss_hot) | rf |
+| Mixed-mode delta, greatest from 1 to 20 GHz | below 1 | 0.965 | 0.968 (ss_cold) | rf |
+| Input P1dB, transducer gain | at least -22 dBm | -7.75 dBm | -11.32 dBm (ss_hot) | model |
+| Input IIP3, tones 20 MHz apart | at least -10 dBm (stretch) | +8.40 dBm | +1.23 dBm (ff_cold) | model |
+| Model gain at 5.2 GHz against the transistors | at most 0.5 dB | 0.04 dB | 0.05 dB (ff_hot) | model |
+| Model input reflection at 5.2 GHz | at most -10 dB | -19.4 dB | -11.4 dB (ff_cold) | model |
+| Model's compression level against a transistor transient | at most 2 dB | 1.70 dB |  | model |
+| Gain at 5.2 GHz in a transient after calibration | at least 13 dB | 19.44 dB | 18.24 dB (ss_hot) | function |
+| Core current error after trim, worse side | at most 5% | 0.68% | 0.98% (ss_cold) | trim |
+| The same over ten mismatch samples | at most 5% | 3.92% (worst sample) |  | trim |
+| Core current error before trim | reported | 3.4% | 27.2% (ff_cold) | trim |
+| Calibration time from EN | at most 2 us | 0.853 us | 0.853 us (ss_cold) | trim |
+| Reference start-up to 2% | at most 0.4 us | 0.060 us | 0.101 us (ss_hot) | trim |
+| Phase margin of the bias loop | at least 45 deg | 71.7 deg | 57.3 deg (ff_cold) | bias_loop |
+| Power, both supplies, calibration circuits on | at most 20 mW (tt) | 16.58 mW |  | trim |
+| Largest HBT VCE in any mode at 1.98 V | at most 1.5 V | 1.23 V | 1.38 V (ss_cold vdd=1.98) | modes |
+| Least input HBT VCE in an active mode | at least 0.4 V | 0.75 V | 0.52 V (ss_cold) | modes |
+| Sleep current at 85 C | under 1 uA (stretch) |  | 1.20 uA (ff_hot) | sleep |
 
-The P1dB row and the gain at -22 dBm above are on the earlier basis, the mixer voltage over the port voltage, which at
-resonance hardly sees the input junction. Every compression figure is now the transducer gain, the mixer voltage over
-half the source emf. On that basis the model bench gives a P1dB of -10.01 dBm at tt and -11.64 dBm at ss_cold
-(record The model against the transistors, commit 978c57a), and a new project row (model_compression, at tt) holds the model's compression at -10 dBm
-against a short transistor transient in the same bench. The next CI run replaces the two rows.
-
-Since that run the drawn core carries its base, middle and output paths, and the input has no CEX, with LB at 2.28 nH and RT at 163 ohm. In the clean-clone CI run of commit c51adb5 on the extracted core the rf bench gives NF 1.90 dB at tt, 1.53 at ss_cold, 2.67 at ss_hot, 1.27 at ff_cold and 2.18 dB at ff_hot, S11 at most -11.89 dB (ss_hot), gain at least 16.78 dB (ss_hot) and K at least 30.7, and the model bench gives P1dB from -12.87 dBm (ss_cold) to -2.13 dBm and a gain error of at most 0.42 dB (ss_cold). The transistors' P1dB against available power is -13.37 dBm at the worst corner, ss_cold (record Compression of the transistors). The sign-off verdict and wall time of that run are given in the design review's row R26. The table above is still that of commit 8bf43c9.
+The sleep current at ff_hot misses its stretch limit (Design failures, Sleep current with MODE at 00 above 1 uA at
+ff_hot). The model's compression check at tt holds with 0.30 dB to spare. The model's IIP3 at tt (+8.40 dBm) is 7.96 dB above the transistors' two-tone figure, +0.44 dBm (record Two-tone intercept of the transistors, commit 338649a), outside the model's 3 dB claim (Design failures, Model's IIP3 at tt on the redrawn core). signoff/pending lists these and
+the records outside CI that were not made again on this core.
 
 The trim logic's own rows (its self-checking bench, its reset test, and the OpenROAD flow with no violation and
-0.167 ns of least slack) are met. `signoff run signoff/lna_core.toml` passes in the same run: zero DRC errors, an LVS
+0.161 ns of least slack) are met. `signoff run signoff/lna_core.toml` passes in the same run: zero DRC errors, an LVS
 match, and the drawn core alone, biased by the project's own bias, DAC and cascode-bias netlists at code 16, gives
-at least 17.57 dB (ss_hot) of gain at 5.2 GHz at its worst corner. The drawn core and its emitter paths are described in doc/layout.md,
-and the records outside CI in doc/records/ and doc/comparator_mismatch.md.
+at least 17.87 dB (ss_hot) of gain at 5.2 GHz. The drawn core and its paths are described in Drawn core, and the records outside CI are under doc/records/.
 
 ## Getting started
 

@@ -297,13 +297,13 @@ LB and RT were then centred again on that drawing (development runs of signoff s
 | 2.2 | 230 | 1.687 / 2.358 | 19.49 | 17.47 | -18.9 / -22.9 / -11.24 |
 | 2.28 | 230 | 1.710 / 2.392 | 19.52 | 17.35 | -20.8 / -20.3 / -11.90 |
 
-A smaller LB lowers the noise, mostly through its own series resistance, but moves the match at ff_cold, where S11 passed -10 dB below 2.1 nH. RT sets the gain, and 230 ohm brings it back to about 19 dB at tt. LB is 2.2 nH (7.19 ohm) and RT 230 ohm (rppd 4 by 3.29 um), which keeps 1.2 dB of margin on S11 at ff_cold. At the other corners that design gave NF 1.389 dB at ss_cold, 1.145 dB at ff_cold and 1.924 dB at ff_hot, the least in-band gain 18.84, 18.92 and 18.26 dB, and K at least 23.9 at every corner.
+A smaller LB lowers the noise, mostly through its own series resistance, but moves the match at ff_cold, where S11 passed -10 dB below 2.1 nH. RT sets the gain, and 230 ohm brings it back to about 19 dB at tt. LB is 2.2 nH (7.19 ohm) and RT 230 ohm (rppd 4 by 3.29 um), which keeps 1.2 dB of margin on S11 at ff_cold. At the other corners that design gave NF 1.389 dB at ss_cold, 1.145 dB at ff_cold and 1.924 dB at ff_hot, the least in-band gain 18.84, 18.92 and 18.26 dB, and K at least 23.9 at every corner. On that design the record Noise figure in three views of the core (make noise-views, commit 338649a) gives 1.508 dB for the schematic core at tt and 2.061 dB at ss_hot, so the drawing costs 0.18 dB at tt, 0.30 dB at ss_hot and at most 0.18 dB at the other corners.
 
 ## Drawn core: sides unequal at the input
 
 The P side's base net carries 274 fF of wiring capacitance and the N side's 232 fF (make extract on commit d2589f4), because the replica's lines and tracks lie on the P side's edge of the array: BP couples to the replica's nets by 69.6 fF, BN by 14.2 fF. The output paths also differ, 3.70 ohm against 2.21 ohm. The differential figures hold, but the conversion from a differential input to a common-mode output (Scd21) is only 24 to 26 dB below Sdd21 at 5.2 GHz (make touchstone on commit 9e51d1d, CEX at 150 fF). Moving the replica's lines 1.5 um further out removed only 9 fF.
 
-In the drawing of commit cada484 each side's base line lies over its own row of dummies, so the replica's lines no longer run beside it and only the replica's straps cross the P side's line. BP carries 118.5 fF and BN 115.9 fF, of which 6.9 and 1.5 fF go to the replica's nets (make extract). The replica's columns were not routed to the N side's edge, and Scd21 was not measured again. The output paths are unchanged.
+In the drawing of commit cada484 each side's base line lies over its own row of dummies, so the replica's lines no longer run beside it and only the replica's straps cross the P side's line. BP carries 118.5 fF and BN 115.9 fF, of which 6.9 and 1.5 fF go to the replica's nets (make extract). The replica's columns were not routed to the N side's edge. The output paths are unchanged. With LB and RT centred again on that drawing, Scd21 is -23.9 to -26.3 dB at 5.2 GHz against an Sdd21 of 8.1 to 11.1 dB, so the conversion is 34 to 36 dB below the differential gain at every corner, where it was 24 to 26 dB below (make touchstone RUN= the CI run of commit 338649a).
 
 ## Low mode follows the supply
 
@@ -435,3 +435,7 @@ With CEX at 150 fF (commit 978c57a) the model check gives the model's P1dB withi
 What the model still leaves out:
 - The junction's charges under drive. A quasi-static describing function of the core's small-signal base and emitter admittances at 5.2 GHz against the DC base voltage (development run cv_law) matches the fixed-bias drive within 0.16 mS up to 47 mV, and with it the model falls 0.696 dB at -10 dBm, as the transistors do. But at -6 and -4 dBm it falls only 0.88 and 0.80 dB, and from -30 to -6 dBm the imaginary part of its input impedance rises by 0.1 ohm, where the reduced case's rises by 3.25 ohm and the model's without the charges by 4.3 ohm, so it is not in the model. Why the charges that match at a fixed bias overshoot in the network is not found.
 - The fall of VCAS, which matters at tt from -4 dBm up.
+
+## Model's IIP3 at tt on the redrawn core
+
+On the core with each side's base line over its own dummy row, LB at 2.2 nH and RT at 230 ohm, the model bench gives an IIP3 of +8.40 dBm at tt (+13.12 dBm on the P side's half-circuit and +8.40 dBm on the N side's) and +1.23 to +2.60 dBm at the other corners (CI run of commit 338649a). The transistors' two-tone transient at tt gives +0.44 dBm (record Two-tone intercept of the transistors, commit 338649a), so the model is 7.96 dB high there, against the 3 dB that its check claims. The model's P1dB at tt is -7.75 dBm, and an intercept 16 dB above the 1 dB point, where the other corners sit 5 to 13 dB above it, points to a near cancellation of the model's third-order term at tt. A guess at the cause, not reduced: the model's term from the base network at the tone spacing, whose sensitivity the model already gets with the wrong sign (see Model's compression and intercept against the transistors at tt), cancels the input junction's own term at this bias and match. The row is a stretch row at -10 dBm and the transistors meet it by 10.4 dB, but the model's figure at tt is not to be trusted.

@@ -13,10 +13,15 @@ POSTS = {"trim": "benches/trim_post.py", "sleep": "benches/sleep_post.py"}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*")
 
 
-def body(name):
-    """The deck without its title line and .end, with each $ROOT include inlined as lnasim reads the project's files."""
+def body(name, replaced=None):
+    """The deck without its title line and .end, with each $ROOT include inlined as lnasim reads the project's files,
+    or, for a path in replaced, as the text given there."""
+    replaced = replaced or {}
     text = (lnasim.ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
-    text = re.sub(r"(?m)^\.include \$ROOT/(\S+)\s*$", lambda match: lnasim.project_text(match[1]), text)
+    if missing := [path for path in replaced if f".include $ROOT/{path}\n" not in text]:
+        raise SystemExit(f"benches/{name}.sp no longer includes {', '.join(missing)}")
+    text = re.sub(r"(?m)^\.include \$ROOT/(\S+)\s*$",
+                  lambda match: replaced.get(match[1]) or lnasim.project_text(match[1]), text)
     if "$ROOT" in text:
         raise SystemExit(f"benches/{name}.sp names $ROOT outside an include")
     return re.sub(r"(?m)^\.end\s*\Z", "", text.rstrip()).rstrip()

@@ -3,7 +3,7 @@
 import math
 import re
 
-from benches import lnasim
+from benches import deck, lnasim
 from measure.figures import read_values, worst_error_pct
 
 TARGET = 2.5e-3
@@ -54,21 +54,7 @@ def analog_text(dc_ohms):
 
 def trim_body(dc_ohms):
     """The trim bench's deck around the changed lna_analog, without its title line and .end."""
-    deck = (lnasim.ROOT / "benches" / "trim.sp").read_text().split("\n")
-    include = ".include $ROOT/netlist/lna_analog.sp"
-    if include not in deck or deck[-1].strip() not in (".end", "") or ".end" not in [line.strip() for line in deck]:
-        raise SystemExit("benches/trim.sp no longer includes lna_analog.sp as this record expects")
-    body = []
-    for line in deck[1:]:
-        if line.strip() == ".end":
-            break
-        if line == include:
-            body.append(analog_text(dc_ohms))
-        elif line.startswith(".include $ROOT/"):
-            body.append(lnasim.project_text(line.split("$ROOT/", 1)[1]))
-        else:
-            body.append(line)
-    return "\n".join(body)
+    return deck.body("trim", {"netlist/lna_analog.sp": analog_text(dc_ohms)})
 
 
 def main():

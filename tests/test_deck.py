@@ -35,3 +35,10 @@ def test_a_deck_without_figures_or_post_fails(project, monkeypatch):
     monkeypatch.setattr(lnasim, "simulate", lambda name, body: "no figures here\n")
     with pytest.raises(SystemExit, match="printed no figure"):
         deck.main("function")
+
+
+def test_a_replaced_include_takes_the_given_text(project):
+    (project / "benches" / "trim.sp").write_text("title\n.include $ROOT/netlist/part.sp\nx1 a 0 part\n.end\n")
+    assert deck.body("trim", {"netlist/part.sp": "* changed part"}) == "* changed part\nx1 a 0 part"
+    with pytest.raises(SystemExit, match="no longer includes netlist/other.sp"):
+        deck.body("trim", {"netlist/other.sp": "* other"})

@@ -176,6 +176,8 @@ At the crossing ff_hot_low (ff, 85 C, 1.62 V) the bias network's DC bench (bias_
 
 The bench alone at that crossing (a development run) logs "The temperature limiting function received NaN" before its first operating point, and every node but the supplies is then NaN, so gmin stepping, source stepping and the transient operating point all fail. Its nodesets are not the cause, because it fails without them too. With self-heating off (selft=0) in every HBT of the deck, the bench converges at the crossing and gives 2.345 mA a side at code 16, an LSB of 1.87% and a trim code of 19.4. With it off in the reference's HBT alone, the first operating point converges and the next one fails. So the kit model's thermal limiter at the bench's DC start is the cause, as with the core's tied-off dummies. Which devices start at no dissipation is not reduced further, and the bench is not mended, so the item stays in the list of open items.
 
+In the record of commit 338649a the same bench also found no operating point at ss_cold_high (the same transient-operating-point failure), and at ss_bcs_passives it was still stepping its operating point after about 14 minutes and was stopped by hand; it gave its figures at ff_wcs_passives alone. That run was not reduced, so its cause is a guess: the same thermal limiter's NaN at the DC start, which its log shows before the stepping.
+
 ## Trim at ff_hot: one mismatch sample without an operating point
 
 In the 50-sample trim record at ff_hot (make trim-mismatch), sample 40 stopped with "Transient op failed, timestep too small" and gave no figure. The other 49 samples met the core current row (0.31 to 3.39%).
@@ -439,3 +441,8 @@ What the model still leaves out:
 ## Model's IIP3 at tt on the redrawn core
 
 On the core with each side's base line over its own dummy row, LB at 2.2 nH and RT at 230 ohm, the model bench gives an IIP3 of +8.40 dBm at tt (+13.12 dBm on the P side's half-circuit and +8.40 dBm on the N side's) and +1.23 to +2.60 dBm at the other corners (CI run of commit 338649a). The transistors' two-tone transient at tt gives +0.44 dBm (record Two-tone intercept of the transistors, commit 338649a), so the model is 7.96 dB high there, against the 3 dB that its check claims. The model's P1dB at tt is -7.75 dBm, and an intercept 16 dB above the 1 dB point, where the other corners sit 5 to 13 dB above it, points to a near cancellation of the model's third-order term at tt. A guess at the cause, not reduced: the model's term from the base network at the tone spacing, whose sensitivity the model already gets with the wrong sign (see Model's compression and intercept against the transistors at tt), cancels the input junction's own term at this bias and match. The row is a stretch row at -10 dBm and the transistors meet it by 10.4 dB, but the model's figure at tt is not to be trusted.
+
+## Sleep-gmin record: active modes at ss_cold_gmin in saturation
+
+make sleep-gmin on commit 338649a was stopped after about 25 minutes, before it wrote its record. Its run at ss_cold_gmin (gmin 1e-15, no 1e12 ohm shunts, 1.62 V) gave at most 1.084 V of VCE with EN low and with VDDD absent, the states the record is for. Its active modes failed every operating-point start except the last one, which takes the ramped transient operating point, and sit with the input units at 0.07 to 0.11 V of VCE and side currents 4 to 9% low (1.43, 2.40 and 3.23 mA). The modes bench at the sign-off's gmin reaches no such state (0.52 V at worst at ss_cold in the CI run of commit 338649a), and the record of commit bc6c4c2 gave 0.53 V there. The ramped start is known to settle in a state without gain (see the operating-point starts in benches/lnasim.py), so that state is a guess at the cause, not reduced. The record stays in the list of open items.
+

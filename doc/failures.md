@@ -444,5 +444,5 @@ On the core with each side's base line over its own dummy row, LB at 2.2 nH and 
 
 ## Sleep-gmin record: active modes at ss_cold_gmin in saturation
 
-make sleep-gmin on commit 338649a was stopped after about 25 minutes, before it wrote its record. Its run at ss_cold_gmin (gmin 1e-15, no 1e12 ohm shunts, 1.62 V) gave at most 1.084 V of VCE with EN low and with VDDD absent, the states the record is for. Its active modes failed every operating-point start except the last one, which takes the ramped transient operating point, and sit with the input units at 0.07 to 0.11 V of VCE and side currents 4 to 9% low (1.43, 2.40 and 3.23 mA). The modes bench at the sign-off's gmin reaches no such state (0.52 V at worst at ss_cold in the CI run of commit 338649a), and the record of commit bc6c4c2 gave 0.53 V there. The ramped start is known to settle in a state without gain (see the operating-point starts in benches/lnasim.py), so that state is a guess at the cause, not reduced. The record stays in the list of open items.
+make sleep-gmin on commit 338649a was stopped after about 25 minutes, before it wrote its record. Its run at ss_cold_gmin (gmin 1e-15, no 1e12 ohm shunts, 1.62 V) gave at most 1.084 V of VCE with EN low and with VDDD absent, the states the record is for. Its active modes failed every operating-point start except the last one, which takes the ramped transient operating point, and sit with the input units at 0.07 to 0.11 V of VCE and side currents 4 to 9% low (1.43, 2.40 and 3.23 mA). The modes bench at the sign-off's gmin reaches no such state (0.52 V at worst at ss_cold in the CI run of commit 338649a), and the record of commit bc6c4c2 gave 0.53 V there. The ramped start is known to settle in a state without gain (the benches' sequence of operating-point starts), so that state is a guess at the cause, not reduced. The record stays in the list of open items.
 

@@ -16,7 +16,9 @@ MAX_POINTS = 100000
 # The input units' emitters are the core's port. Their collectors are the middle net in the schematic, and the far
 # end of the middle path that layout/wiring.py cuts into the extracted core, 5 mV below the net at 2.5 mA.
 WIRED_COLLECTOR = "mid{side}_middle_{side}_w"
-FAILURES = ["error", "timestep too small", "aborted", "interrupted"]
+# Icarus's vvp only warns when the compiled logic is missing, and the run goes on without the logic
+FAILURES = ["error", "timestep too small", "aborted", "interrupted", "unable to open input file",
+            "mismatched xspice/co-simulator"]
 # Transients of the whole circuit solve with KLU, which took 0.4 to 0.8 times Sparse's time on the same decks.
 # Sparse's time follows the pivot order that the values at the start choose, and every pivrel tried left some deck
 # several times slower. KLU's starting operating point fails on some decks where Sparse's converges, so a transient
@@ -25,6 +27,8 @@ FAILURES = ["error", "timestep too small", "aborted", "interrupted"]
 SOLVERS = (".options klu\n", ".options pivrel={pivrel}\n")
 SPARSE_PIVREL = 1e-4
 CALIBRATED = pathlib.Path("calibration.ic")
+# the name under which netlist/lna.sp reads the compiled trim logic from the folder ngspice runs in
+TRIM_LOGIC = "lna_trim"
 MIXER_LOAD = "ccp outp mixp 2p\nrmp mixp 0 2k\ncmp mixp 0 150f\nccn outn mixn 2p\nrmn mixn 0 2k\ncmn mixn 0 150f"
 
 
@@ -35,13 +39,17 @@ def run_folder():
 
 
 def project_text(relative):
-    """A project netlist with $ROOT resolved; the trim logic is linked into the run folder, since ngspice lowers the case of sim_args."""
-    text = (ROOT / relative).read_text()
+    """A project file's text for a deck in the run folder: $ROOT resolved, and each include's relative name made
+    absolute from the file's own folder, where ngspice looks for it. The compiled trim logic that lna.sp names in
+    sim_args is linked into the run folder, where ngspice reads it."""
+    path = ROOT / relative
+    text = path.read_text()
     if "sim_args" in text:
-        link = run_folder() / "lna_trim_logic"
+        link = run_folder() / TRIM_LOGIC
         link.unlink(missing_ok=True)
         link.symlink_to(ROOT / "build" / "rtl" / "lna_trim")
-        text = text.replace("$ROOT/build/rtl/lna_trim", "./lna_trim_logic")
+    text = re.sub(r'(?mi)^(\.include\s+)"?([^\s"$/][^\s"]*)"?\s*$',
+                  lambda match: f"{match[1]}{(path.parent / match[2]).resolve()}", text)
     return text.replace("$ROOT", str(ROOT))
 
 

@@ -1,5 +1,6 @@
 * lna_analog
-.include $ROOT/netlist/lna_emitter_paths.sp
+* the emitter paths lie beside this file, where ngspice looks for an include's relative name
+.include lna_emitter_paths.sp
 
 .subckt lna_analog VDD VDDD GND INP INN OUTP OUTN IREF T4 T3 T2 T1 T0 HALF SEL1 SEL0 CRST CMP
 

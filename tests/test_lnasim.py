@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -181,3 +182,45 @@ def test_crst_is_high_in_the_active_modes_only():
     woken = lnasim.logic_levels(13, sel=(1, 0), wake=True).split("\n")
     assert "vlogic_crst logic_crst_src 0 pulse(0 {vddd} 10n 1n 1n 1 2)" in woken
     assert "vlogic_sel0 logic_sel0_src 0 0" in woken
+
+
+def test_an_include_by_relative_name_is_made_absolute_from_the_files_folder(tmp_path, monkeypatch):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "top.sp").write_text("* top\n.include part.sp\n.include \"sub/other.sp\"\n"
+                                                 ".include $ROOT/benches/x.sp\n.include /abs/y.sp\n")
+    monkeypatch.setattr(lnasim, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert lnasim.project_text("netlist/top.sp").splitlines() == [
+        "* top", f".include {tmp_path}/netlist/part.sp", f".include {tmp_path}/netlist/sub/other.sp",
+        f".include {tmp_path}/benches/x.sp", ".include /abs/y.sp"]
+
+
+def test_the_trim_logic_is_linked_into_the_run_folder_under_the_netlists_name(tmp_path, monkeypatch):
+    monkeypatch.setattr(lnasim, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "lna.sp").write_text(f'.model m d_cosim simulation="ivlng" sim_args=["{lnasim.TRIM_LOGIC}"]\n')
+    text = lnasim.project_text("netlist/lna.sp")
+    assert text == (tmp_path / "netlist" / "lna.sp").read_text()
+    assert (tmp_path / "run" / lnasim.TRIM_LOGIC).readlink() == tmp_path / "build" / "rtl" / "lna_trim"
+
+
+def test_the_shipped_netlists_read_no_environment_variable_and_name_the_linked_logic():
+    # a $ followed by a space opens a comment; one followed by a name is a variable
+    netlists = sorted((lnasim.ROOT / "netlist").glob("*.sp"))
+    assert netlists and not [path.name for path in netlists if re.search(r"\$\{?[A-Za-z_]", path.read_text())]
+    assert f'sim_args=["{lnasim.TRIM_LOGIC}"]' in (lnasim.ROOT / "netlist" / "lna.sp").read_text()
+
+
+def test_a_run_whose_trim_logic_is_missing_fails(tmp_path, monkeypatch):
+    # vvp only warns that it cannot open the compiled logic, and ngspice goes on without it
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    body = ("va a 0 0\naa [a a a a a] [ad bd cd dd ed] bridge\n.model bridge adc_bridge in_low=0.5 in_high=0.5\n"
+            "at [ad bd cd dd ed] [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9] logic\n"
+            f'.model logic d_cosim simulation="ivlng" sim_args=["{lnasim.TRIM_LOGIC}"]\n.control\ntran 1n 5n\n.endc')
+    with pytest.raises(SystemExit, match="(?i)unable to open input file|mismatched xspice"):
+        lnasim.run_deck("missing_logic", body, False, 1000)

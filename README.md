@@ -118,11 +118,17 @@ IP is doc/datasheet.md; `make datasheet RUN=<run folder> RUN_NAME="<name>"` rege
 sign-off run. `make touchstone` writes the amplifier's S-parameters at the five corners as Touchstone files under
 build/touchstone, from new rf runs or, with `RUN=<run folder>`, from those of an earlier sign-off run.
 
+To use the IP in a deck of one's own, include the block netlists and the upper levels from netlist/, give the deck
+the kit's models and `.param vddd`, and run ngspice in a folder that holds the compiled trim logic under the name
+`lna_trim` (`ln -s /path/to/lna/build/rtl/lna_trim lna_trim`, after `make rtl`). The netlists read no environment
+variable. The datasheet's section Simulating the IP lists the files and gives an example deck, which `make test`
+runs from a folder outside the project.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| netlist/ | One hand-written subcircuit a block, and the upper levels lna_analog and lna |
+| netlist/ | One hand-written subcircuit a block, and the upper levels lna_analog and lna; a deck of one's own includes them as the datasheet's section Simulating the IP shows |
 | rtl/ | The trim logic (SystemVerilog) |
 | benches/ | ngspice decks and command benches of the sign-off configuration |
 | model/ | The half-circuit model of gain, match, noise, compression, IIP3 and each mode's bias, with tests in tests/ |

@@ -203,6 +203,108 @@ The drawn core, lna_core, is 162 by 218 um. Its 120 input units and 80 replica u
 
 Layout of lna_core, drawn by `make layout-png` from the layout of commit cada484.
 
+## Simulating the IP
+
+The IP is delivered as ngspice netlists of the kit's devices, with the trim logic compiled for Icarus Verilog and
+joined to them through ngspice's d_cosim code model. `make` builds everything below that lies under build/.
+
+| File | Holds |
+|---|---|
+| netlist/lna.sp | The top level `lna`, with the pins in the order of the example below, the pin buffers and the trim logic's co-simulation |
+| netlist/lna_analog.sp | The analog level `lna_analog`; it includes netlist/lna_emitter_paths.sp, the drawn emitter paths, from its own folder |
+| netlist/lna_core.sp, lna_bias.sp, lna_trim_dac.sp, lna_cascode_bias.sp, lna_comparator.sp, lna_level_up.sp, lna_level_down.sp | One block a file, the schematic view |
+| build/extracted/lna_core_wired.spice | The drawn core extracted (capacitance only) with its drawn base, middle and output path resistances; it takes the place of netlist/lna_core.sp for the extracted view |
+| build/rtl/lna_trim | The trim logic compiled for Icarus (`make rtl`) |
+
+A deck that uses the IP gives it three things:
+
+- **The kit.** The model sections of the corner (.lib lines), the OSDI models (loaded with `pre_osdi` in the deck's
+  control section, or in a .spiceinit), and the kit's standard-cell netlist, for the pin buffers sg13g2_buf_1.
+- **`.param vddd`**, the digital supply in volts. Half of it is the threshold at which the logic reads its inputs,
+  and it is the high level of the logic's outputs; it must equal the supply at the VDDD pin.
+- **The compiled trim logic as `lna_trim` in the folder where ngspice runs**, for example a link made with
+  `ln -s /path/to/lna/build/rtl/lna_trim lna_trim`. ngspice lowers the case of the d_cosim model's sim_args and
+  expands no environment variable in them, so lna.sp names the logic by this bare name, which Icarus's vvp opens
+  from the working folder. If it is not there, vvp prints `lna_trim: Unable to open input file.` and ngspice only
+  warns `mismatched XSPICE/co-simulator input counts: 5/0`; the run then goes on without the logic, the code stays
+  at zero and DONE never rises. Treat either line as an error.
+
+No environment variable is read by the IP's netlists. The netlists' own includes are relative to their folder, so the
+including deck names them by any absolute or relative path.
+
+The deck below enables the IP at the typical corner, lets it calibrate and prints DONE's time and the code's bits.
+Replace /path/to/lna with the IP's folder. While finding its first operating point, ngspice prints a singular-matrix
+warning that names an internal node of the bias block's switch xmclc, and the kit's resistor model prints OSDI(debug) vmax
+warnings for the cascode bias's resistors; the sign-off's benches print the same and go on. On one thread the run
+took 111 s (tests/test_user_deck.py, first run on this machine). `make test` runs this deck as it stands here, from a
+folder outside the project with capitals in its path and no variable ROOT set, and holds it to DONE 0.853 us after EN
+and code 14 (T3, T2 and T1 high): the figures that the trim bench printed at tt on the same netlists
+(development run i20_trim, `signoff sim signoff/lna.toml trim --corner tt --samples 0`: cal_time_us 0.85277,
+final_code 14).
+
+<!-- example deck: run by tests/test_user_deck.py -->
+```spice
+LNA at the typical corner: enable and calibrate
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include /path/to/lna/netlist/lna_core.sp
+.include /path/to/lna/netlist/lna_bias.sp
+.include /path/to/lna/netlist/lna_trim_dac.sp
+.include /path/to/lna/netlist/lna_cascode_bias.sp
+.include /path/to/lna/netlist/lna_comparator.sp
+.include /path/to/lna/netlist/lna_level_up.sp
+.include /path/to/lna/netlist/lna_level_down.sp
+.include /path/to/lna/netlist/lna_analog.sp
+.include /path/to/lna/netlist/lna.sp
+.options klu method=gear reltol=1e-4 rshunt=1e12
+.temp 27
+.param vdd=1.8 vddd=1.2
+
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+* 50 uA into IREF from VDD
+iref vdd iref 50u
+ven en 0 pwl(0 0 50n 0 51n {vddd})
+vclk clk 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+* MODE = 10, the nominal mode
+vmode1 mode1 0 {vddd}
+vmode0 mode0 0 0
+* 50 ohm source a side, and the mixer's input a side
+rsp inp 0 50
+rsn inn 0 50
+ccp outp mixp 2p
+rmp mixp 0 2k
+cmp mixp 0 150f
+ccn outn mixn 2p
+rmn mixn 0 2k
+cmn mixn 0 150f
+*    VDD  VDDD GND INP INN OUTP OUTN IREF EN CLK MODE1 MODE0 DONE
+xlna vdd vddd 0   inp inn outp outn iref en clk mode1 mode0 done lna
+.save v(done) v(xlna.t4) v(xlna.t3) v(xlna.t2) v(xlna.t1) v(xlna.t0)
+
+.control
+set num_threads=1
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+tran 0.5n 1u
+meas tran t_done when v(done)=0.6 rise=1
+meas tran t4 find v(xlna.t4) at=0.95u
+meas tran t3 find v(xlna.t3) at=0.95u
+meas tran t2 find v(xlna.t2) at=0.95u
+meas tran t1 find v(xlna.t1) at=0.95u
+meas tran t0 find v(xlna.t0) at=0.95u
+.endc
+.end
+```
+<!-- end of example deck -->
+
 ## Plots
 
 `make datasheet RUN=<run folder> RUN_NAME="<name>"` draws the plots below from a sign-off run, and fails if an input is missing.

@@ -446,3 +446,9 @@ On the core with each side's base line over its own dummy row, LB at 2.2 nH and 
 
 make sleep-gmin on commit 338649a was stopped after about 25 minutes, before it wrote its record. Its run at ss_cold_gmin (gmin 1e-15, no 1e12 ohm shunts, 1.62 V) gave at most 1.084 V of VCE with EN low and with VDDD absent, the states the record is for. Its active modes failed every operating-point start except the last one, which takes the ramped transient operating point, and sit with the input units at 0.07 to 0.11 V of VCE and side currents 4 to 9% low (1.43, 2.40 and 3.23 mA). The modes bench at the sign-off's gmin reaches no such state (0.52 V at worst at ss_cold in the CI run of commit 338649a), and the record of commit bc6c4c2 gave 0.53 V there. The ramped start is known to settle in a state without gain (the benches' sequence of operating-point starts), so that state is a guess at the cause, not reduced. The record stays in the list of open items.
 
+
+## The shipped netlists loaded only inside the project's benches
+
+netlist/lna_analog.sp included its emitter paths as `$ROOT/netlist/lna_emitter_paths.sp`, and netlist/lna.sp named the compiled trim logic in d_cosim's sim_args as `$ROOT/build/rtl/lna_trim`. The benches put the project's root in place of `$ROOT` before ngspice read either file, so no bench met the fault. A deck of one's own that includes the two netlists stops at the include with ROOT unset ("Cannot read environmental variable ROOT"). With ROOT set, the include loads, but sim_args is neither expanded nor left in its case: in a reduced deck (the d_cosim instance alone, run from /tmp) ngspice handed `$root/build/rtl/lna_trim` to Icarus's vvp, and a literal path with capitals reached vvp in lower case. vvp prints "Unable to open input file.", ngspice only warns "mismatched XSPICE/co-simulator input counts: 5/0", and the transient runs on without the logic.
+
+Fix: lna_analog.sp includes lna_emitter_paths.sp by its bare name, which ngspice looks for in the including file's folder; lna.sp names the logic `lna_trim`, which vvp opens from the folder where ngspice runs, and a deck of one's own links build/rtl/lna_trim there (datasheet, Simulating the IP). The benches resolve the netlists' relative includes from the netlists' folder and link the logic into each run folder, and a run whose log holds either of vvp's or ngspice's lines above now fails. make test runs the datasheet's example deck from a folder outside the project, with capitals in its path and ROOT unset.

@@ -8,6 +8,8 @@ import subprocess
 
 import pytest
 
+from measure.figures import read_values
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
 MARKERS = ("<!-- example deck: run by tests/test_user_deck.py -->", "<!-- end of example deck -->")
@@ -29,13 +31,6 @@ def example_deck(text):
     if PLACEHOLDER not in blocks[0]:
         raise ValueError(f"the example deck does not name the IP's folder as {PLACEHOLDER}")
     return blocks[0]
-
-
-def measured(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not match:
-        raise AssertionError(f"the example deck printed no {name}")
-    return float(match[1])
 
 
 def test_the_example_deck_is_read_from_between_the_markers():
@@ -61,7 +56,8 @@ def test_the_datasheet_example_calibrates_outside_the_project(tmp_path):
     (tmp_path / "lna_tt.log").write_text(log)
     problems = re.findall(r"(?im)^.*(error|unable to open|mismatched xspice|model issue|failed).*$", log)
     assert done.returncode == 0 and not problems, f"exit {done.returncode}: {problems[:5]}"
+    values = read_values(log, ["t_done", *[f"t{bit}" for bit in range(5)]])
     vddd = 1.2
-    assert measured(log, "t_done") - EN_RISE_US * 1e-6 == pytest.approx(CAL_TIME_US * 1e-6, abs=5e-9)
-    code = sum((measured(log, f"t{bit}") > 0.5 * vddd) << bit for bit in range(5))
+    assert values["t_done"] - EN_RISE_US * 1e-6 == pytest.approx(CAL_TIME_US * 1e-6, abs=5e-9)
+    code = sum((values[f"t{bit}"] > 0.5 * vddd) << bit for bit in range(5))
     assert code == CODE

@@ -8,13 +8,14 @@ import subprocess
 
 import pytest
 
+from benches import lnasim
 from measure.figures import read_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
 MARKERS = ("<!-- example deck: run by tests/test_user_deck.py -->", "<!-- end of example deck -->")
 PLACEHOLDER = "/path/to/lna"
-# the trim bench at tt on the same netlists (development run i20_trim): calibration time from EN and the code found
+# the trim bench at tt with the drawn core extracted (development run i20_trim): calibration time from EN and code
 CAL_TIME_US = 0.853
 CODE = 14
 EN_RISE_US = 0.05
@@ -54,7 +55,8 @@ def test_the_datasheet_example_calibrates_outside_the_project(tmp_path):
     done = subprocess.run(["ngspice", "-b", "lna_tt.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (tmp_path / "lna_tt.log").write_text(log)
-    problems = re.findall(r"(?im)^.*(error|unable to open|mismatched xspice|model issue|failed).*$", log)
+    # the benches' failure lines, and a model the deck left unloaded or a measure that failed
+    problems = re.findall(rf"(?im)^.*(?:{'|'.join(lnasim.FAILURES + ['model issue', 'failed'])}).*$", log)
     assert done.returncode == 0 and not problems, f"exit {done.returncode}: {problems[:5]}"
     values = read_values(log, ["t_done", *[f"t{bit}" for bit in range(5)]])
     vddd = 1.2

@@ -238,9 +238,9 @@ warning that names an internal node of the bias block's switch xmclc, and the ki
 warnings for the cascode bias's resistors; the sign-off's benches print the same and go on. On one thread the run
 took 111 s (tests/test_user_deck.py, first run on this machine). `make test` runs this deck as it stands here, from a
 folder outside the project with capitals in its path and no variable ROOT set, and holds it to DONE 0.853 us after EN
-and code 14 (T3, T2 and T1 high): the figures that the trim bench printed at tt on the same netlists
-(development run i20_trim, `signoff sim signoff/lna.toml trim --corner tt --samples 0`: cal_time_us 0.85277,
-final_code 14).
+and code 14 (T3, T2 and T1 high). The deck takes the core's schematic view; those are the figures that the trim
+bench printed at tt on the same block netlists with the drawn core extracted (development run i20_trim,
+`signoff sim signoff/lna.toml trim --corner tt --samples 0`: cal_time_us 0.85277, final_code 14).
 
 <!-- example deck: run by tests/test_user_deck.py -->
 ```spice
